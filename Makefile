@@ -10,9 +10,9 @@ CROSSING_BENCHES := openloop loop step offset acquire rz startup
 RAMP_CORNERS := ff_hot ss_cold
 RAMP_BENCHES := startup_1us startup_10ms
 
-.PHONY: all setup netlist lvs-netlist test signoff acquire crossings clean
+.PHONY: all setup netlist lvs-netlist layout render test signoff acquire crossings clean
 
-all: netlist lvs-netlist
+all: netlist lvs-netlist layout
 
 netlist: $(NETLISTS)
 
@@ -30,6 +30,21 @@ build/lvs/%.spice: xschem/*.sch xschem/*.sym
 	cd xschem && $(XSCHEM) --tcl 'set top_is_subckt 1; set lvs_ignore 1; set undo_type memory' -o ../build/lvs -N $*.spice $*.sch
 	@test -s $@
 
+# the op-amp core's layout, drawn by its Magic script; the generated cells get new names on each run,
+# so the folder is emptied first
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/jiabuf_opamp.gds
+
+build/layout/jiabuf_opamp.gds: layout/jiabuf_opamp.tcl
+	rm -rf build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/jiabuf_opamp.tcl </dev/null
+	@test -s $@
+
+# the picture of the drawn core in doc/
+render: build/layout/jiabuf_opamp.gds
+	sh layout/render.sh build/layout/jiabuf_opamp.gds doc/jiabuf_opamp_layout.png
+
 setup:
 	python3 -m pip install -q -r requirements.txt
 	mkdir -p $(HOME)/.xschem
@@ -37,14 +52,15 @@ setup:
 test:
 	python3 -m pytest -q tests
 
-signoff: netlist
+signoff: all
 	signoff run signoff/jiabuf.toml
+	signoff run signoff/jiabuf_opamp.toml
 
-acquire: netlist
+acquire: all
 	signoff sim signoff/jiabuf.toml acquire --corner tt
 
 # every run goes on after a miss, and the target fails at the end if any run missed or broke
-crossings: netlist
+crossings: all
 	@status=0; \
 	for corner in $(CROSSING_CORNERS); do \
 	  for bench in $(CROSSING_BENCHES); do \

@@ -23,10 +23,6 @@ set wr_vecnames
 set levels = ( 0.15 0.40 0.65 )
 set tags = ( "0p3" "0p8" "1p3" )
 
-* probes of the op-amp devices
-set m6_device = @m.xdut.xamp.xm6.msky130_fd_pr__nfet_01v8_lvt
-set m1_device = @m.xdut.xamp.xm1a.msky130_fd_pr__pfet_01v8_lvt
-
 setplot new
 set results = $curplot
 let index = vector(3)
@@ -38,15 +34,19 @@ foreach k 1 2 3
   alter vdrive dc = $levels[$k]
   op
   let {$results}.vout[$k - 1] = v(out)
-  let i_m6 = {$m6_device}[id] * 1e6
-  echo "i_m6_ua_$tags[$k] = $&i_m6"
   if $k = 1
-    * bsim4 reports vds and vdsat of a pfet with the sign of its type, so both are positive in saturation
-    let margin = ({$m1_device}[vds] - {$m1_device}[vdsat]) * 1e3
-    echo "vsd1_margin_mv = $&margin"
+    let vsd1 = (v(xdut.xamp.tail) - v(xdut.xamp.n0)) * 1e3
+    echo "vsd1_mv = $&vsd1"
   end
   ac lin 1 1 1
   let {$results}.gain_db[$k - 1] = db(v(out) / (v(in) - v(inn)))
+  * stage gains from node voltages, which survive extraction
+  let stage2 = db(v(out) / v(xdut.xamp.n1))
+  echo "a2_db_$tags[$k] = $&stage2"
+  if $k = 1
+    let stage1 = db(v(xdut.xamp.n1) / (v(in) - v(inn)))
+    echo "a1_db_0p3 = $&stage1"
+  end
 end
 
 setplot $results

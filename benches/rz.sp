@@ -11,32 +11,42 @@ xdut vdd 0 in out fast jiabuf
 vtrack trk 0 {vdd}
 xload out cap trk vdd 0 sar_load
 
+* test currents into inner nets of the core, which the extracted core keeps as labels
+izero xdut.xcore.xamp.n1 xdut.xcore.xamp.cz dc 0 ac 0
+iload 0 out dc 0 ac 0
+
 .control
 op
-set amp = xdut.xcore.xamp
-let gm6 = @m.xdut.xcore.xamp.xm6.msky130_fd_pr__nfet_01v8_lvt[gm]
+let vout = v(out)
+let vgs_mv = (v(xdut.xcore.vrz) - v(xdut.xcore.xamp.n1)) * 1000
+set vout_v = $&vout
+set vgs = $&vgs_mv
 
-* segments in parallel, the off ones add nothing
-let gz = @m.xdut.xcore.xamp.xmz0.msky130_fd_pr__nfet_01v8[gds]
-let gz = gz + @m.xdut.xcore.xamp.xmz1.msky130_fd_pr__nfet_01v8[gds]
-let gz = gz + @m.xdut.xcore.xamp.xmz2.msky130_fd_pr__nfet_01v8[gds]
-let gz = gz + @m.xdut.xcore.xamp.xmz3.msky130_fd_pr__nfet_01v8[gds]
-let gz = gz + @m.xdut.xcore.xamp.xmz4.msky130_fd_pr__nfet_01v8[gds]
-let gz = gz + @m.xdut.xcore.xamp.xmz5.msky130_fd_pr__nfet_01v8[gds]
-let gz = gz + @m.xdut.xcore.xamp.xmz6.msky130_fd_pr__nfet_01v8[gds]
-let gz = gz + @m.xdut.xcore.xamp.xmz7.msky130_fd_pr__nfet_01v8[gds]
-let gz = gz + @m.xdut.xcore.xamp.xmz8.msky130_fd_pr__nfet_01v8[gds]
+* at 1 hz cc is open, so all of izero flows through the segments
+alter izero acmag = 1
+ac lin 1 1 1
+let rz = real(v(xdut.xcore.xamp.cz) - v(xdut.xcore.xamp.n1))
+set rz_ohm = $&rz
 
-* segment overdrive, which fails first at ss_cold
-let vov = v(xdut.xcore.vrz) - v(xdut.xcore.xamp.n1) - @m.xdut.xcore.xamp.xmz0.msky130_fd_pr__nfet_01v8[vth]
+* the loop holds out, so m6 sinks iload and n1 moves by iload/gm6
+alter izero acmag = 0
+alter iload acmag = 1
+ac lin 1 1 1
+let gm6 = 1 / real(v(xdut.xcore.xamp.n1))
+let rz = $rz_ohm
 
-if abs(v(out) - 0.8) gt 0.02
-  echo "rz: output at $&v(out) V, not 0.8 V, so nothing is printed"
+let vout = $vout_v
+let vgs_mv = $vgs
+if abs(vout - 0.8) gt 0.02
+  echo "rz: output at $&vout V, not 0.8 V, so nothing is printed"
 else
-  let ratio = gm6 / gz
-  let vov_mv = vov * 1000
-  echo "rz_gm6 = $&ratio"
-  echo "rz_vov_mv = $&vov_mv"
+  if rz le 0 or gm6 le 0
+    echo "rz: rz or gm6 is not positive, so nothing is printed"
+  else
+    let ratio = rz * gm6
+    echo "rz_gm6 = $&ratio"
+    echo "rz_vgs_mv = $&vgs_mv"
+  end
 end
 .endc
 .end

@@ -170,7 +170,7 @@ C {lab_pin.sym} 340 180 0 0 {name=l35 sig_type=std_logic lab=vss}
 T {sets iref = 4 ua at tt} 340 225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -560 -400 0 0 {name=MS1
 W=0.42
-L=20
+L=12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -189,7 +189,7 @@ C {lab_pin.sym} -540 -400 0 1 {name=l39 sig_type=std_logic lab=vdd}
 T {weak pull-up, gate on vbn} -580 -355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -560 -280 0 0 {name=MS2
 W=0.42
-L=20
+L=12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -208,7 +208,7 @@ C {lab_pin.sym} -540 -280 0 1 {name=l43 sig_type=std_logic lab=vdd}
 T {second pull-up unit} -580 -235 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -560 -160 0 0 {name=MS3
 W=0.42
-L=20
+L=12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -245,8 +245,8 @@ C {lab_pin.sym} -580 0 0 0 {name=l50 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} -540 0 0 1 {name=l51 sig_type=std_logic lab=vss}
 T {sinks far more than the pull-up} -580 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -260 -160 0 0 {name=MK
-W=1
-L=1
+W=2
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

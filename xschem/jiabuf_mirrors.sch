@@ -62,7 +62,7 @@ C {lab_pin.sym} 730 -300 0 0 {name=l34 lab=iref}
 C {lab_pin.sym} 770 -270 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 770 -300 0 1 {name=l36 lab=vss}
 T {seven more in the fast mode, k = 8} -150 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -480 0 0 {name=MSW L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -480 0 0 {name=MSW L=0.18 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -510 0 1 {name=l37 lab=vbp}
 C {lab_pin.sym} 280 -480 0 0 {name=l38 lab=rzen}
 C {lab_pin.sym} 320 -450 0 1 {name=l39 lab=dsw}
@@ -126,22 +126,22 @@ C {lab_pin.sym} -620 -20 0 0 {name=l72 lab=vdd}
 C {lab_pin.sym} -580 10 0 1 {name=l73 lab=vss}
 C {lab_pin.sym} -580 -20 0 1 {name=l74 lab=vss}
 T {weak pull-down, a floating pin gives the monitoring mode} -600 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -300 -100 0 0 {name=MI1P L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -300 -100 0 0 {name=MI1P L=0.18 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 -130 0 1 {name=l75 lab=vdd}
 C {lab_pin.sym} -320 -100 0 0 {name=l76 lab=fast}
 C {lab_pin.sym} -280 -70 0 1 {name=l77 lab=rzen_b}
 C {lab_pin.sym} -280 -100 0 1 {name=l78 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} -300 50 0 0 {name=MI1N L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -300 50 0 0 {name=MI1N L=0.18 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 20 0 1 {name=l79 lab=rzen_b}
 C {lab_pin.sym} -320 50 0 0 {name=l80 lab=fast}
 C {lab_pin.sym} -280 80 0 1 {name=l81 lab=vss}
 C {lab_pin.sym} -280 50 0 1 {name=l82 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} -100 -100 0 0 {name=MI2P L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -100 -100 0 0 {name=MI2P L=0.18 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -80 -130 0 1 {name=l83 lab=vdd}
 C {lab_pin.sym} -120 -100 0 0 {name=l84 lab=rzen_b}
 C {lab_pin.sym} -80 -70 0 1 {name=l85 lab=rzen}
 C {lab_pin.sym} -80 -100 0 1 {name=l86 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} -100 50 0 0 {name=MI2N L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -100 50 0 0 {name=MI2N L=0.18 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -80 20 0 1 {name=l87 lab=rzen}
 C {lab_pin.sym} -120 50 0 0 {name=l88 lab=rzen_b}
 C {lab_pin.sym} -80 80 0 1 {name=l89 lab=vss}

@@ -14,12 +14,18 @@ C {ipin.sym} -900 -520 0 0 {name=p7 lab=vrz}
 C {ipin.sym} -900 -490 0 0 {name=p8 lab=rzen}
 C {ipin.sym} -900 -460 0 0 {name=p9 lab=rzen_b}
 T {tail} -700 -760 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} -600 -700 0 0 {name=M5 L=1 W=130 nf=10 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -600 -700 0 0 {name=M5A L=1 W=65 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -580 -730 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -620 -700 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} -580 -670 0 1 {name=l3 lab=tail}
 C {lab_pin.sym} -580 -700 0 1 {name=l4 lab=vdd}
-T {80 uA fast, vsd,sat under 0.15 V at the input top} -560 -690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -400 -700 0 0 {name=M5B L=1 W=65 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -380 -730 0 1 {name=l113 lab=vdd}
+C {lab_pin.sym} -420 -700 0 0 {name=l114 lab=vbp}
+C {lab_pin.sym} -380 -670 0 1 {name=l115 lab=tail}
+C {lab_pin.sym} -380 -700 0 1 {name=l116 lab=vdd}
+T {80 uA fast, vsd,sat under 0.15 V at the input top} -700 -640 0 0 0.2 0.2 {}
+T {two halves on either side of the quad's axis} -700 -620 0 0 0.2 0.2 {}
 T {input quad, inn side} -700 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 -500 0 0 {name=M1A L=3 W=17 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -680 -530 0 1 {name=l5 lab=tail}
@@ -64,17 +70,18 @@ C {lab_pin.sym} 330 -500 0 0 {name=l34 lab=inp}
 C {lab_pin.sym} 370 -470 0 1 {name=l35 lab=n1}
 C {lab_pin.sym} 370 -500 0 1 {name=l36 lab=vdd}
 T {mirror load} -700 -360 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 -300 0 0 {name=M3 L=4 W=50 nf=5 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 -300 0 0 {name=M3 L=4 W=50 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -580 -330 0 1 {name=l37 lab=n0}
 C {lab_pin.sym} -620 -300 0 0 {name=l38 lab=n0}
 C {lab_pin.sym} -580 -270 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} -580 -300 0 1 {name=l40 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 -300 0 0 {name=M4 L=4 W=50 nf=5 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 -300 0 0 {name=M4 L=4 W=50 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -80 -330 0 1 {name=l41 lab=n1}
 C {lab_pin.sym} -120 -300 0 0 {name=l42 lab=n0}
 C {lab_pin.sym} -80 -270 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} -80 -300 0 1 {name=l44 lab=vss}
 T {200 um2 for offset and flicker noise, long for gain} -600 -240 0 0 0.2 0.2 {}
+T {six fingers each, interdigitated A B B A for a common centroid} -600 -220 0 0 0.2 0.2 {}
 T {second stage} 500 -760 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -700 0 0 {name=M7 L=1 W=845 nf=65 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -730 0 1 {name=l45 lab=vdd}
@@ -89,10 +96,20 @@ C {lab_pin.sym} 620 -270 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 620 -300 0 1 {name=l52 lab=vss}
 T {short for its gate load, width keeps n1 level with n0 in the fast mode} 640 -290 0 0 0.2 0.2 {}
 T {compensation} 900 -760 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -700 0 0 {name=C1 W=31 L=31 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1000 -730 0 0 {name=l53 lab=out}
-C {lab_pin.sym} 1000 -670 0 0 {name=l54 lab=cz}
-T {cc 2 pF, phase margin at ff_hot in the fast mode} 1020 -690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -700 0 0 {name=C1 W=15.5 L=15.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1000 -730 0 0 {name=l117 lab=cz}
+C {lab_pin.sym} 1000 -670 0 0 {name=l118 lab=out}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -700 0 0 {name=C2 W=15.5 L=15.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1100 -730 0 0 {name=l119 lab=cz}
+C {lab_pin.sym} 1100 -670 0 0 {name=l120 lab=out}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -700 0 0 {name=C3 W=15.5 L=15.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1200 -730 0 0 {name=l121 lab=cz}
+C {lab_pin.sym} 1200 -670 0 0 {name=l122 lab=out}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -700 0 0 {name=C4 W=15.5 L=15.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1300 -730 0 0 {name=l123 lab=cz}
+C {lab_pin.sym} 1300 -670 0 0 {name=l124 lab=out}
+T {cc 2 pF, phase margin at ff_hot in the fast mode} 1000 -650 0 0 0.2 0.2 {}
+T {four 15.5 um units, the generator's limit is 30 um; top plate on cz, metal 3 bottom plate on out} 1000 -630 0 0 0.2 0.2 {}
 T {nulling resistor segments, isolated p-well on n1} 900 -600 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -500 0 0 {name=MZ0 L=0.5 W=25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -530 0 1 {name=l55 lab=cz}
@@ -147,7 +164,7 @@ C {lab_pin.sym} 920 -130 0 1 {name=l91 lab=vrz}
 C {lab_pin.sym} 880 -100 0 0 {name=l92 lab=rzen}
 C {lab_pin.sym} 920 -70 0 1 {name=l93 lab=rzg}
 C {lab_pin.sym} 920 -100 0 1 {name=l94 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -100 0 0 {name=MG2 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -100 0 0 {name=MG2 L=0.18 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 -130 0 1 {name=l95 lab=vrz}
 C {lab_pin.sym} 1080 -100 0 0 {name=l96 lab=rzen_b}
 C {lab_pin.sym} 1120 -70 0 1 {name=l97 lab=rzg}
@@ -174,3 +191,36 @@ C {lab_pin.sym} -150 10 0 0 {name=l110 lab=vss}
 C {capa.sym} 0 -20 0 0 {name=CW5 m=1 value=10f lvs_ignore=open}
 C {lab_pin.sym} 0 -50 0 0 {name=l111 lab=cz}
 C {lab_pin.sym} 0 10 0 0 {name=l112 lab=vss}
+T {dummies of the layout} -700 140 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 200 0 0 {name=MDQ1 L=3 W=17 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -680 170 0 1 {name=l125 lab=vdd}
+C {lab_pin.sym} -720 200 0 0 {name=l126 lab=vdd}
+C {lab_pin.sym} -680 230 0 1 {name=l127 lab=n0}
+C {lab_pin.sym} -680 200 0 1 {name=l128 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -550 200 0 0 {name=MDQ2 L=3 W=17 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -530 170 0 1 {name=l129 lab=vdd}
+C {lab_pin.sym} -570 200 0 0 {name=l130 lab=vdd}
+C {lab_pin.sym} -530 230 0 1 {name=l131 lab=n0}
+C {lab_pin.sym} -530 200 0 1 {name=l132 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 200 0 0 {name=MDQ3 L=3 W=17 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -380 170 0 1 {name=l133 lab=vdd}
+C {lab_pin.sym} -420 200 0 0 {name=l134 lab=vdd}
+C {lab_pin.sym} -380 230 0 1 {name=l135 lab=n1}
+C {lab_pin.sym} -380 200 0 1 {name=l136 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -250 200 0 0 {name=MDQ4 L=3 W=17 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -230 170 0 1 {name=l137 lab=vdd}
+C {lab_pin.sym} -270 200 0 0 {name=l138 lab=vdd}
+C {lab_pin.sym} -230 230 0 1 {name=l139 lab=n1}
+C {lab_pin.sym} -230 200 0 1 {name=l140 lab=vdd}
+T {quad dummy, shares a drain with the row's end unit} -700 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 200 0 0 {name=MDM1 L=4 W=8.33 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -80 170 0 1 {name=l141 lab=n1}
+C {lab_pin.sym} -120 200 0 0 {name=l142 lab=vss}
+C {lab_pin.sym} -80 230 0 1 {name=l143 lab=vss}
+C {lab_pin.sym} -80 200 0 1 {name=l144 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 50 200 0 0 {name=MDM2 L=4 W=8.33 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 70 170 0 1 {name=l145 lab=n1}
+C {lab_pin.sym} 30 200 0 0 {name=l146 lab=vss}
+C {lab_pin.sym} 70 230 0 1 {name=l147 lab=vss}
+C {lab_pin.sym} 70 200 0 1 {name=l148 lab=vss}
+T {mirror end finger dummy, shares a drain with m4} -100 260 0 0 0.2 0.2 {}

@@ -9,9 +9,9 @@ STEP = 0.5
 BAND = 0.05e-3
 FIT_LIMIT = 0.02
 
-# the doublet matters inside the loop bandwidth, and above 30 MHz the input
-# load stops looking like one capacitor
-FIT_TOP = 30e6
+# the doublet matters inside the loop bandwidth (near 12 MHz), and above 20 MHz
+# the extracted input load, coupled to n0 and tail, stops looking like one capacitor
+FIT_TOP = 20e6
 
 
 def fit(frequency, beta):

@@ -1,0 +1,584 @@
+# device groups: type, finger width (um), length (um), fingers
+# input quad: one unit a finger, two rows D A B B A D over D B A A B D (A = M1 on inn, B = M2 on inp)
+set quad_dev  sky130_fd_pr__pfet_01v8_lvt
+set quad_w    17
+set quad_l    3
+# tail M5, two halves on either side of the quad's vertical axis
+set tail_dev  sky130_fd_pr__pfet_01v8
+set tail_w    13
+set tail_l    1
+set tail_nf   5
+# mirror load M3 (B) and M4 (A), one row D A B B A A B B A A B B A D
+set mir_dev   sky130_fd_pr__nfet_01v8_lvt
+set mir_w     8.33
+set mir_l     4
+set mir_nf    6
+# second stage
+set m6_dev    sky130_fd_pr__nfet_01v8_lvt
+set m6_w      20
+set m6_l      1
+set m6_nf     17
+set m7_dev    sky130_fd_pr__pfet_01v8
+set m7_w      13
+set m7_l      1
+set m7_nf     65
+# nulling resistor segments MZ0 (finger 0, gate vrz) and MZ1..MZ8 (gate rzg)
+set rz_dev    sky130_fd_pr__nfet_01v8
+set rz_w      25
+set rz_l      0.5
+set rz_nf     9
+# segment gate switches MG1 and MG3 (nfet_01v8) and MG2 (pfet_01v8)
+set mg_l      0.15
+set mg2_l     0.18
+set mg1_w     1
+set mg2_w     2
+set mg3_w     1
+# Miller capacitor: nx by ny cap_mim_m3_1 units, side in um
+set cc_side   15.5
+set cc_nx     2
+set cc_ny     2
+
+set out_dir build/layout
+
+# helpers
+proc g {v} { return [expr {int(round($v * 200.0))}] }
+proc bx {x1 y1 x2 y2} {
+    if {$x1 > $x2} { set t $x1; set x1 $x2; set x2 $t }
+    if {$y1 > $y2} { set t $y1; set y1 $y2; set y2 $t }
+    box values [g $x1] [g $y1] [g $x2] [g $y2]
+}
+proc rect {layer x1 y1 x2 y2} { bx $x1 $y1 $x2 $y2; paint $layer }
+# horizontal and vertical wires by centre line and width
+# (each end runs on by half the width, unless ext says otherwise, so that corners join square)
+proc hw {layer y x1 x2 w {ext -1}} {
+    if {$ext < 0} { set ext [expr {$w / 2.0}] }
+    set a [expr {min($x1, $x2) - $ext}]
+    set b [expr {max($x1, $x2) + $ext}]
+    rect $layer $a [expr {$y - $w/2.0}] $b [expr {$y + $w/2.0}]
+}
+proc vw {layer x y1 y2 w {ext -1}} {
+    if {$ext < 0} { set ext [expr {$w / 2.0}] }
+    set a [expr {min($y1, $y2) - $ext}]
+    set b [expr {max($y1, $y2) + $ext}]
+    rect $layer [expr {$x - $w/2.0}] $a [expr {$x + $w/2.0}] $b
+}
+# one via centred at x y: 0 li-m1, 1 m1-m2, 2 m2-m3, 3 m3-m4
+proc via {n x y} {
+    set s [lindex {0.17 0.26 0.28 0.32} $n]
+    bx [expr {$x - $s/2}] [expr {$y - $s/2}] [expr {$x + $s/2}] [expr {$y + $s/2}]
+    switch $n {
+        0 { sky130::mcon_draw }
+        1 { sky130::via1_draw }
+        2 { sky130::via2_draw }
+        3 { sky130::via3_draw }
+    }
+}
+# a via stack from metal a to metal b (1..4), with landing pads big enough for the area rules
+proc stack {x y a b} {
+    for {set n $a} {$n < $b} {incr n} {
+        via $n $x $y
+        if {$n > $a} {
+            set m [lindex {li m1 m2 m3 m4} $n]
+            rect $m [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+        }
+    }
+}
+# a generated device with its origin at x y; returns the instance's bounding box in um
+proc place {name dev x y args} {
+    set top [cellname list self]
+    box values 0 0 0 0
+    magic::gencell sky130::$dev $name {*}$args
+    set def [instance list celldef $name]
+    load $def
+    select top cell
+    set cb [box values]
+    load $top
+    select cell $name
+    set ib [box values]
+    set ox [expr {[lindex $ib 0] - [lindex $cb 0]}]
+    set oy [expr {[lindex $ib 1] - [lindex $cb 1]}]
+    move e [expr {[g $x] - $ox}]
+    move n [expr {[g $y] - $oy}]
+    select cell $name
+    set b [box values]
+    select clear
+    return [list [expr {[lindex $b 0] / 200.0}] [expr {[lindex $b 1] / 200.0}] \
+                 [expr {[lindex $b 2] / 200.0}] [expr {[lindex $b 3] / 200.0}]]
+}
+# centre of column j (diffusion contact) and finger i (gate) of a device at x0 with nf fingers
+proc col {x0 nf l j} { return [expr {$x0 + ($j - $nf / 2.0) * ($l + 0.29)}] }
+proc fin {x0 nf l i} { return [expr {$x0 + ($i + 0.5 - $nf / 2.0) * ($l + 0.29)}] }
+# gate contact centre above (+1) or below (-1) the device centre y0
+proc pad {y0 w side p} {
+    set d [expr {$p ? 0.32 : 0.275}]
+    return [expr {$y0 + $side * ($w / 2.0 + $d)}]
+}
+# half width of a gate contact's metal 1
+proc padhw {l} { return [expr {max(($l - 0.16) / 2.0, 0.085) + 0.06}] }
+# metal 1 and contacts over the centre line of a drawn guard ring side (the metal runs through the corners)
+proc ring_m1 {x1 y1 x2 y2} {
+    if {$x1 == $x2} {
+        rect m1 [expr {$x1 - 0.115}] [expr {$y1 - 0.115}] [expr {$x1 + 0.115}] [expr {$y2 + 0.115}]
+        bx [expr {$x1 - 0.085}] [expr {$y1 + 0.4}] [expr {$x1 + 0.085}] [expr {$y2 - 0.4}]
+    } else {
+        rect m1 [expr {$x1 - 0.115}] [expr {$y1 - 0.115}] [expr {$x2 + 0.115}] [expr {$y1 + 0.115}]
+        bx [expr {$x1 + 0.4}] [expr {$y1 - 0.085}] [expr {$x2 - 0.4}] [expr {$y1 + 0.085}]
+    }
+    paint mcon
+}
+# an n+ tap line on vdd inside an n-well, from y1 to y2 at x (local interconnect only)
+proc ntap_line {x y1 y2} {
+    rect li [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+    rect nsd [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+    rect nsc [expr {$x - 0.085}] [expr {$y1 + 0.3}] [expr {$x + 0.085}] [expr {$y2 - 0.3}]
+}
+proc label_at {text layer x y {port 0}} {
+    bx $x $y $x $y
+    label $text c $layer
+    if {$port > 0} {
+        port make $port
+    }
+}
+# net of each column of a row of fingers: drain between fingers of one device, source between
+# different devices, vdd or vss (dummy) at the ends; devs is the finger pattern (D = dummy)
+proc colnets {devs drains source dummy} {
+    set nets {}
+    set n [llength $devs]
+    for {set j 0} {$j <= $n} {incr j} {
+        set left  [expr {$j > 0 ? [lindex $devs [expr {$j - 1}]] : "D"}]
+        set right [expr {$j < $n ? [lindex $devs $j] : "D"}]
+        if {$left eq "D" && $right eq "D"} {
+            lappend nets $dummy
+        } elseif {$left eq "D"} {
+            lappend nets [dict get $drains $right]
+        } elseif {$right eq "D"} {
+            lappend nets [dict get $drains $left]
+        } elseif {$left eq $right} {
+            lappend nets [dict get $drains $left]
+        } else {
+            lappend nets $source
+        }
+    }
+    return $nets
+}
+
+# start
+drc off
+snap internal
+file mkdir $out_dir
+cd $out_dir
+cellname rename (UNNAMED) jiabuf_opamp
+
+# input quad and tail (one n-well on vdd)
+set qy    [expr {$quad_w / 2.0 + 1.5}]
+set qnf   6
+set qp    [expr {$quad_l + 0.29}]
+set rows  [list [list 1 {D A B B A D}] [list -1 {D B A A B D}]]
+set qdrn  [dict create A n0 B n1]
+set qgate [dict create A inn B inp]
+set t5x   [expr {[col 0 $qnf $quad_l $qnf] + 2.0 + ($tail_nf / 2.0 + 0.5) * ($tail_l + 0.29)}]
+set ringx [expr {$t5x + ($tail_nf / 2.0 + 0.5) * ($tail_l + 0.29) + 2.5}]
+set ringy [expr {$qy + $quad_w / 2.0 + 1.5}]
+
+proc quad_row {name sign pattern} {
+    global quad_dev quad_w quad_l qy qnf qdrn qgate ringy
+    set y0 [expr {$sign * $qy}]
+    place $name $quad_dev 0 $y0 w $quad_w l $quad_l nf $qnf guard 0
+    set nets [colnets $pattern $qdrn tail vdd]
+    set track [dict create n0 [expr {$y0 + $sign * 4}] tail $y0 n1 [expr {$y0 - $sign * 4}]]
+    set x0 [col 0 $qnf $quad_l 0]
+    set x6 [col 0 $qnf $quad_l $qnf]
+    hw m2 [dict get $track n0] [expr {$x0 - 0.3}] [expr {$x6 + 0.3}] 0.5
+    hw m2 [dict get $track n1] [expr {$x0 - 0.3}] [expr {$x6 + 0.3}] 0.5
+    for {set j 0} {$j <= $qnf} {incr j} {
+        set net [lindex $nets $j]
+        set x [col 0 $qnf $quad_l $j]
+        if {$net eq "vdd"} { continue }
+        via 1 $x [dict get $track $net]
+    }
+    # gates: inner contacts (towards the channel) carry the inputs, outer ones tie the dummies
+    set inner [pad $y0 $quad_w [expr {-$sign}] 1]
+    set outer [pad $y0 $quad_w $sign 1]
+    set hp [padhw $quad_l]
+    for {set i 0} {$i < $qnf} {incr i} {
+        set d [lindex $pattern $i]
+        set x [fin 0 $qnf $quad_l $i]
+        if {$d eq "D"} {
+            # dummy: gate and outer diffusion to vdd through the ring
+            set xc [col 0 $qnf $quad_l [expr {$i == 0 ? 0 : $qnf}]]
+            set xe [expr {$i == 0 ? $x - 0.6 : $x + 0.6}]
+            set xs [expr {$i == 0 ? $xc - 0.115 : $xc + 0.115}]
+            rect m1 $xs [expr {$outer - $sign * 0.5}] $xe [expr {$outer + $sign * 0.115}]
+            vw m1 $x $outer [expr {$sign * $ringy}] 0.5
+        } elseif {[dict get $qgate $d] eq "inn"} {
+            stack $x $inner 1 4
+        } else {
+            vw m1 $x $inner 0 0.3
+            via 1 $x 0
+        }
+    }
+}
+quad_row XQ1 1  {D A B B A D}
+quad_row XQ2 -1 {D B A A B D}
+
+# inp on metal 2 along the channel's centre, inn on metal 4 over both rows' gate contacts
+set qx0 [col 0 $qnf $quad_l 0]
+set xin [expr {-$ringx - 1.5}]
+set gi  [pad $qy $quad_w -1 1]
+hw m2 0 $xin [expr {[fin 0 $qnf $quad_l 4] + 0.3}] 0.4
+hw m4 $gi  [expr {$qx0 - 1.2}] [expr {[fin 0 $qnf $quad_l 4] + 0.3}] 0.4
+hw m4 [expr {-$gi}] [expr {$qx0 - 1.2}] [expr {[fin 0 $qnf $quad_l 3] + 0.3}] 0.4
+vw m4 [expr {$qx0 - 1.0}] [expr {-$gi - 0.2}] [expr {$gi + 0.2}] 0.4
+hw m4 0 $xin [expr {$qx0 - 0.8}] 0.4
+label_at inp metal2 [expr {$xin + 0.2}] 0 3
+label_at inn metal4 [expr {$xin + 0.2}] 0 4
+
+# n0 and n1 leave on metal 3 at equal distance from the axis, with equal length
+set n0x [expr {-$qp}]
+set n1x $qp
+foreach s {1 -1} {
+    stack $n0x [expr {$s * ($qy + 4)}] 2 3
+    stack $n1x [expr {$s * ($qy - 4)}] 2 3
+}
+
+# tail halves
+proc tail_half {name side} {
+    global tail_dev tail_w tail_l tail_nf t5x qy ringx
+    set x0 [expr {$side * $t5x}]
+    place $name $tail_dev $x0 0 w $tail_w l $tail_l nf $tail_nf guard 0
+    hw m2 3.5 [col $x0 $tail_nf $tail_l 0] [col $x0 $tail_nf $tail_l $tail_nf] 0.8
+    hw m2 -3.5 [col $x0 $tail_nf $tail_l 0] [col $x0 $tail_nf $tail_l $tail_nf] 0.8
+    hw m2 -3.5 $x0 [expr {$side * ($ringx + 0.2)}] 0.8
+    for {set j 0} {$j <= $tail_nf} {incr j} {
+        # drains (tail) on even columns of the left half and the mirrored columns of the right one
+        set k [expr {$side > 0 ? $j : $tail_nf - $j}]
+        set y [expr {$k % 2 == 0 ? 3.5 : -3.5}]
+        via 1 [col $x0 $tail_nf $tail_l $j] $y
+    }
+    via 1 [expr {$side * $ringx}] -3.5
+    # tail joins both quad rows
+    vw m3 $x0 [expr {-$qy - 0.4}] [expr {$qy + 0.4}] 0.6
+    foreach y [list $qy [expr {-$qy}] 3.5] { via 2 $x0 $y }
+    hw m2 $qy 0 $x0 0.8
+    hw m2 [expr {-$qy}] 0 $x0 0.8
+    # gates to vbp
+    set yg [pad 0 $tail_w 1 1]
+    set xv [expr {$side * ($ringx - 2.0)}]
+    set hp [padhw $tail_l]
+    hw m1 $yg [expr {[fin $x0 $tail_nf $tail_l 0] - $hp}] [expr {[fin $x0 $tail_nf $tail_l [expr {$tail_nf - 1}]] + $hp}] 0.23
+    hw m1 $yg [expr {$x0 - $side * 0.5}] $xv 0.3
+    stack $xv $yg 1 3
+    return $xv
+}
+set vbpx [tail_half XT1 -1]
+tail_half XT2 1
+
+# n-well and n+ ring on vdd around the quad and the tail
+bx [expr {-$ringx}] [expr {-$ringy}] $ringx $ringy
+sky130::nwell_draw
+ring_m1 [expr {-$ringx}] [expr {-$ringy}] [expr {-$ringx}] $ringy
+ring_m1 $ringx [expr {-$ringy}] $ringx $ringy
+ring_m1 [expr {-$ringx}] $ringy $ringx $ringy
+ring_m1 [expr {-$ringx}] [expr {-$ringy}] $ringx [expr {-$ringy}]
+label_at tail metal3 $t5x 0
+# n+ tap lines beside the quad keep its inner diffusion within the latch-up distance of a tap
+foreach s {-1 1} {
+    ntap_line [expr {$s * ($qx0 * -1 + 1.1)}] [expr {-$ringy}] $ringy
+}
+
+# half height of a generated device with its guard ring, and its ring's centre line inside the box
+proc hh {w p} { return [expr {$w / 2.0 + 1.05 + ($p ? 0.045 : 0)}] }
+proc ringof {b} {
+    return [list [expr {[lindex $b 0] + 0.265}] [expr {[lindex $b 1] + 0.265}] \
+                 [expr {[lindex $b 2] - 0.265}] [expr {[lindex $b 3] - 0.265}]]
+}
+proc moveinst {name dx dy} {
+    select cell $name
+    if {[g $dx] != 0} { move e [g $dx] }
+    if {[g $dy] != 0} { move n [g $dy] }
+    select cell $name
+    set b [box values]
+    select clear
+    return [list [expr {[lindex $b 0] / 200.0}] [expr {[lindex $b 1] / 200.0}] \
+                 [expr {[lindex $b 2] / 200.0}] [expr {[lindex $b 3] / 200.0}]]
+}
+set vias [list guard 1 viagl 80 viagr 80 viagt 100 viagb 100]
+
+# second stage source M7, its own n-well row above
+proc m7_row {} {
+    global m7_dev m7_w m7_l m7_nf ringy vias vbpx
+    set y7 [expr {$ringy + 0.265 + 1.6 + [hh $m7_w 1]}]
+    set b [place XM7 $m7_dev 0 $y7 w $m7_w l $m7_l nf $m7_nf {*}$vias]
+    set r [ringof $b]
+    set yo [expr {$y7 + 2.5}]
+    set yv [expr {$y7 - 2.5}]
+    hw m2 $yo [col 0 $m7_nf $m7_l 0] [col 0 $m7_nf $m7_l $m7_nf] 1.0
+    hw m2 $yv [lindex $r 0] [lindex $r 2] 1.0
+    for {set j 0} {$j <= $m7_nf} {incr j} {
+        via 1 [col 0 $m7_nf $m7_l $j] [expr {$j % 2 == 0 ? $yo : $yv}]
+    }
+    via 1 [lindex $r 0] $yv
+    via 1 [lindex $r 2] $yv
+    # gates on vbp, from both tail halves
+    set yg [pad $y7 $m7_w -1 1]
+    set hp [padhw $m7_l]
+    hw m1 $yg [expr {[fin 0 $m7_nf $m7_l 0] - $hp}] [expr {[fin 0 $m7_nf $m7_l [expr {$m7_nf - 1}]] + $hp}] 0.23
+    foreach x [list $vbpx [expr {-$vbpx}]] {
+        vw m3 $x [pad 0 13 1 1] $yg 0.4
+        stack $x $yg 1 3
+    }
+    # vdd straps to the input group's ring
+    foreach x {-8 8} { vw m1 $x $ringy [lindex $r 1] 1.0 0 }
+    return [list $y7 $r]
+}
+lassign [m7_row] y7 r7
+label_at vbp metal3 $vbpx 15 6
+label_at vdd metal1 8 [expr {($ringy + [lindex $r7 1]) / 2.0}] 1
+
+# mirror load M3/M4 in one interdigitated row below
+proc mirror_row {} {
+    global mir_dev mir_w mir_l mir_nf ringy vias n0x n1x qy
+    set nf [expr {2 * $mir_nf + 2}]
+    # A B B A repeated gives A B B A A B B A ...: one dummy at each end
+    set pattern [concat D [lrange [string repeat "A B B A " [expr {$mir_nf / 2}]] 0 end] D]
+    set ym [expr {-($ringy + 0.265 + 1.6 + [hh $mir_w 0])}]
+    set b [place XMIR $mir_dev 0 $ym w $mir_w l $mir_l nf $nf {*}$vias]
+    set r [ringof $b]
+    set nets [colnets $pattern [dict create A n1 B n0] vss vss]
+    set track [dict create n0 [expr {$ym + 2.5}] n1 $ym vss [expr {$ym - 2.5}]]
+    set xa [col 0 $nf $mir_l 0]
+    set xb [col 0 $nf $mir_l $nf]
+    hw m2 [dict get $track n0] [expr {$xa - 0.3}] [expr {$xb + 0.3}] 0.6
+    hw m2 [dict get $track n1] [expr {$xa - 0.3}] [expr {[lindex $r 2] + 0.8}] 0.6
+    hw m2 [dict get $track vss] [lindex $r 0] [lindex $r 2] 0.6
+    for {set j 0} {$j <= $nf} {incr j} {
+        via 1 [col 0 $nf $mir_l $j] [dict get $track [lindex $nets $j]]
+    }
+    via 1 [lindex $r 0] [dict get $track vss]
+    via 1 [lindex $r 2] [dict get $track vss]
+    # gates: the active fingers on n0 (diode), the dummies on vss
+    set yg [pad $ym $mir_w 1 0]
+    set hp [padhw $mir_l]
+    hw m1 $yg [expr {[fin 0 $nf $mir_l 1] - $hp}] [expr {[fin 0 $nf $mir_l [expr {$nf - 2}]] + $hp}] 0.23
+    vw m2 0 [dict get $track n0] $yg 0.3
+    via 1 0 $yg
+    foreach i [list 0 [expr {$nf - 1}]] {
+        vw m1 [fin 0 $nf $mir_l $i] $yg [lindex $r 3] 0.4
+    }
+    # n0 and n1 from the quad
+    vw m3 $n0x [expr {$qy + 4.3}] [expr {[dict get $track n0] - 0.3}] 0.6
+    vw m3 $n1x [expr {$qy + 4.3}] [expr {[dict get $track n1] - 0.3}] 0.6
+    stack $n0x [dict get $track n0] 2 3
+    stack $n1x [dict get $track n1] 2 3
+    return [list $ym $b $r $yg]
+}
+lassign [mirror_row] ym bm rm ygm
+label_at n0 metal3 $n0x [expr {$ym + 8}]
+label_at n1 metal3 $n1x [expr {$ym + 8}]
+
+# M6 beside the mirror, same orientation, tops aligned
+proc m6_group {bm rm ym ygm} {
+    global m6_dev m6_w m6_l m6_nf mir_w vias
+    set y6 [expr {$ym + [hh $mir_w 0] - [hh $m6_w 0]}]
+    set b [place XM6 $m6_dev 0 $y6 w $m6_w l $m6_l nf $m6_nf {*}$vias]
+    set half [expr {([lindex $b 2] - [lindex $b 0]) / 2.0}]
+    set x6 [expr {[lindex $bm 2] + 1.0 + $half}]
+    set b [moveinst XM6 $x6 0]
+    set r [ringof $b]
+    set yo [expr {$y6 + 3}]
+    set ys [expr {$y6 - 3}]
+    hw m2 $yo [expr {[col $x6 $m6_nf $m6_l 0] - 0.3}] [expr {[col $x6 $m6_nf $m6_l $m6_nf] + 0.3}] 1.0
+    hw m2 $ys [lindex $r 0] [lindex $r 2] 1.0
+    for {set j 0} {$j <= $m6_nf} {incr j} {
+        via 1 [col $x6 $m6_nf $m6_l $j] [expr {$j % 2 == 0 ? $yo : $ys}]
+    }
+    via 1 [lindex $r 0] $ys
+    via 1 [lindex $r 2] $ys
+    # vss rings joined
+    hw m1 [expr {$ym - 3.5}] [lindex $rm 2] [lindex $r 0] 0.5
+    # gate on n1: the mirror's n1 track turns up and runs along the gate contacts
+    set yg [pad $y6 $m6_w 1 0]
+    set hp [padhw $m6_l]
+    hw m1 $yg [expr {[fin $x6 $m6_nf $m6_l 0] - $hp}] [expr {[fin $x6 $m6_nf $m6_l [expr {$m6_nf - 1}]] + $hp}] 0.23
+    set xl [expr {[lindex $rm 2] + 0.8}]
+    vw m2 $xl [expr {$ym - 0.3}] [expr {$yg + 0.15}] 0.6
+    foreach i [list 0 [expr {$m6_nf / 2}] [expr {$m6_nf - 1}]] {
+        via 1 [fin $x6 $m6_nf $m6_l $i] $yg
+    }
+    return [list $x6 $y6 $yo $yg $r]
+}
+lassign [m6_group $bm $rm $ym $ygm] x6 y6 yo6 yg6 r6
+label_at vss metal1 [expr {([lindex $rm 2] + [lindex $r6 0]) / 2.0}] [expr {$ym - 3.5}] 2
+
+# Miller capacitor: MIM units, metal 3 bottom plates on out, top plates on cz
+proc cc_array {x y} {
+    global cc_side cc_nx cc_ny
+    set b [place XCC sky130_fd_pr__cap_mim_m3_1 $x $y w $cc_side l $cc_side nx $cc_nx ny $cc_ny]
+    return $b
+}
+set ccx 0
+set bcc [cc_array 0 0]
+set ccw [expr {[lindex $bcc 2] - [lindex $bcc 0]}]
+set ccx [expr {$ringx + 1.5 + $ccw / 2.0}]
+set bcc [moveinst XCC $ccx 0]
+# the bottom plates (metal 3) joined across the 1.2 um gaps between units on out (metal 3 painted over
+# a unit would replace its capacitor), the generator's top plates (metal 4) joined by the cz strip
+set cc_px [expr {([lindex $bcc 2] - [lindex $bcc 0] + 1.2) / $cc_nx}]
+set cc_py [expr {([lindex $bcc 3] - [lindex $bcc 1] - 1.2 + 1.2) / $cc_ny}]
+for {set k 1} {$k < $cc_nx} {incr k} {
+    set x [expr {[lindex $bcc 0] + $k * $cc_px - 0.6}]
+    rect m3 [expr {$x - 0.6}] [expr {[lindex $bcc 1] + 0.6}] [expr {$x + 0.6}] [expr {[lindex $bcc 3] - 0.6}]
+}
+for {set k 1} {$k < $cc_ny} {incr k} {
+    set y [expr {[lindex $bcc 1] + 0.6 + $k * $cc_py - 0.6}]
+    rect m3 [lindex $bcc 0] [expr {$y - 0.6}] [lindex $bcc 2] [expr {$y + 0.6}]
+}
+set ccy [expr {([lindex $bcc 1] + [lindex $bcc 3]) / 2.0}]
+
+# out: M7's drains, the capacitor's bottom plates and M6's drains on one metal 3 line
+hw m2 [expr {$y7 + 2.5}] [col 0 $m7_nf $m7_l $m7_nf] [expr {$ccx + 0.5}] 1.0
+vw m3 $ccx [expr {$y7 + 2.2}] [expr {$yo6 - 0.4}] 0.6
+stack $ccx [expr {$y7 + 2.5}] 2 3
+stack $ccx $yo6 2 3
+label_at out metal3 $ccx [expr {$y7 - 8}] 5
+
+# nulling resistor segments in a deep n-well, p-well on n1
+set xvrz [expr {[lindex $bcc 2] + 2.0}]
+set xn1  [expr {[lindex $bcc 2] + 0.8}]
+proc rz_group {} {
+    global rz_dev rz_w rz_l rz_nf bcc xvrz xn1 vias
+    set hx [expr {($rz_nf + 1) * ($rz_l + 0.29) / 2.0 + 0.6}]
+    set xr [expr {$xvrz + 1.0 + 0.4 + 2.6 + $hx}]
+    set yr -5.0
+    set b [place XRZ $rz_dev $xr $yr w $rz_w l $rz_l nf $rz_nf {*}$vias]
+    set r [ringof $b]
+    set yc [expr {$yr + 5}]
+    set yn [expr {$yr - 5}]
+    hw m2 $yc [expr {[col $xr $rz_nf $rz_l 0] - 0.3}] [expr {[col $xr $rz_nf $rz_l $rz_nf] + 0.3}] 1.0
+    hw m2 $yn [expr {$xn1 - 0.3}] [lindex $r 2] 1.0
+    for {set j 0} {$j <= $rz_nf} {incr j} {
+        via 1 [col $xr $rz_nf $rz_l $j] [expr {$j % 2 == 0 ? $yc : $yn}]
+    }
+    # the isolated p-well's ring on n1
+    via 1 [lindex $r 0] $yn
+    via 1 [lindex $r 2] $yn
+    # deep n-well with its n+ ring on vdd
+    set d [list [expr {[lindex $b 0] - 2.6}] [expr {[lindex $b 1] - 2.6}] \
+                [expr {[lindex $b 2] + 2.6}] [expr {[lindex $b 3] + 2.6}]]
+    bx {*}$d
+    sky130::deep_nwell_draw
+    set d [list [expr {[lindex $d 0] - 0.03}] [expr {[lindex $d 1] - 0.03}] \
+                [expr {[lindex $d 2] + 0.03}] [expr {[lindex $d 3] + 0.03}]]
+    lassign $d x1 y1 x2 y2
+    ring_m1 $x1 $y1 $x1 $y2
+    ring_m1 $x2 $y1 $x2 $y2
+    ring_m1 $x1 $y2 $x2 $y2
+    ring_m1 $x1 $y1 $x2 $y1
+    # gates: MZ0 from its top contact on vrz, MZ1..MZ8 joined at their bottom contacts on rzg
+    set hp [padhw $rz_l]
+    set yt [pad $yr $rz_w 1 0]
+    set yb [pad $yr $rz_w -1 0]
+    hw m1 $yb [expr {[fin $xr $rz_nf $rz_l 1] - $hp}] [expr {[fin $xr $rz_nf $rz_l [expr {$rz_nf - 1}]] + $hp}] 0.23
+    set x0 [fin $xr $rz_nf $rz_l 0]
+    stack $x0 $yt 1 3
+    hw m3 $yt $xvrz $x0 0.4
+    set xg [fin $xr $rz_nf $rz_l 4]
+    stack $xg $yb 1 3
+    return [list $xr $yr $yc $yn $yb $xg $d]
+}
+lassign [rz_group] xr yr ycz yn1 ybz xrzg dnw
+# cz: the generator joins the top plates of a column, and its bottom-plate risers run between the
+# columns, so the columns' top plates are joined above the array and led to the segments' drains
+set ycz_top [expr {[lindex $bcc 3] + 0.55}]
+for {set k 0} {$k < $cc_nx} {incr k} {
+    set x [expr {[lindex $bcc 0] + $k * $cc_px + 0.2 + $cc_side / 2.0}]
+    vw m4 $x [expr {[lindex $bcc 3] - 0.2}] $ycz_top 0.52 0
+    if {$k == 0} { set xcz0 $x }
+}
+hw m4 $ycz_top $xcz0 $xr 0.4
+vw m4 $xr $ycz_top $ycz 0.4
+stack $xr $ycz 2 4
+label_at cz metal4 $xr [expr {$ycz_top - 1.0}]
+# n1 from M6's gate line up to the segments' sources and their p-well
+vw m2 $xn1 [expr {$yg6 - 0.15}] [expr {$yn1 + 0.5}] 0.6
+hw m2 $yg6 [expr {[lindex $rm 2] + 0.5}] [expr {$xn1 + 0.3}] 0.3
+
+# segment gate switches below the deep n-well
+set ymg [expr {[lindex $dnw 1] - 0.4 - 7.0}]
+proc switch_dev {name dev w l x y} {
+    set b [place $name $dev $x $y w $w l $l nf 1 guard 1 viagl 80 viagr 80 viagt 100]
+    # the unused top gate contact is below the metal 1 area rule on its own
+    hw m1 [pad $y $w 1 [string match *pfet* $dev]] [expr {$x - 0.2}] [expr {$x + 0.2}] 0.23 0
+    return [ringof $b]
+}
+set xg1 [expr {$xrzg - 2.4}]
+set xg3 [expr {$xrzg + 2.4}]
+set xg2 [expr {$xrzg + 9.0}]
+set rg1 [switch_dev XMG1 sky130_fd_pr__nfet_01v8 $mg1_w $mg_l $xg1 $ymg]
+set rg3 [switch_dev XMG3 sky130_fd_pr__nfet_01v8 $mg3_w $mg_l $xg3 $ymg]
+set rg2 [switch_dev XMG2 sky130_fd_pr__pfet_01v8 $mg2_w $mg2_l $xg2 $ymg]
+set sd 0.22
+# MG1: vrz (left) to rzg (right); MG3: rzg (left) to vss (right); MG2: rzg (left) to vrz (right).
+# The two contacts of a short device sit 0.44 um apart, so the left one is taken 0.2 um up and
+# the right one 0.2 um down.
+set yl [expr {$ymg + 0.2}]
+set yr_ [expr {$ymg - 0.2}]
+foreach x [list $xg1 $xg3 $xg2] {
+    via 1 [expr {$x - $sd}] $yl
+    via 1 [expr {$x + $sd}] $yr_
+}
+hw m2 $yl $xvrz [expr {$xg1 - $sd}] 0.3 0
+hw m2 $yr_ [expr {$xg1 + $sd}] $xrzg 0.3 0
+hw m2 $yl $xrzg [expr {$xg3 - $sd}] 0.3 0
+hw m2 $yr_ [expr {$xg3 + $sd}] [lindex $rg3 2] 0.3 0
+via 1 [lindex $rg3 2] $ymg
+hw m2 $yl [expr {$xg2 - 1.5}] [expr {$xg2 - $sd}] 0.3 0
+hw m2 $yr_ [expr {$xg2 + $sd}] [expr {$xg2 + 1.5}] 0.3 0
+# rzg up to the segments' gate line
+stack $xrzg $ymg 2 3
+vw m3 $xrzg $ymg $ybz 0.4
+stack [expr {$xg2 - 1.5}] $ymg 2 3
+vw m3 [expr {$xg2 - 1.5}] $ymg [expr {$ymg + 2.5}] 0.4
+hw m3 [expr {$ymg + 2.5}] $xrzg [expr {$xg2 - 1.5}] 0.4
+label_at rzg metal3 $xrzg [expr {$ymg + 1.5}]
+# vrz: port line beside the capacitor, to MZ0, MG1 and MG2
+stack $xvrz $ymg 2 3
+vw m3 $xvrz [expr {$ymg - 5.2}] [pad $yr $rz_w 1 0] 0.4
+stack [expr {$xg2 + 1.5}] $ymg 2 3
+vw m3 [expr {$xg2 + 1.5}] [expr {$ymg - 5.2}] $ymg 0.4
+hw m3 [expr {$ymg - 5.0}] $xvrz [expr {$xg2 + 1.5}] 0.4
+label_at vrz metal3 $xvrz [expr {$ymg - 2}] 7
+# gates from the bottom contacts: rzen to MG1, rzen_b to MG3 and MG2
+foreach {x w p} [list $xg1 $mg1_w 0 $xg3 $mg3_w 0 $xg2 $mg2_w 1] {
+    set yp [pad $ymg $w -1 $p]
+    via 1 $x $yp
+    vw m2 $x [expr {$yp + 0.1}] [expr {$ymg - 3.0}] 0.3
+    stack $x [expr {$ymg - 3.0}] 2 3
+}
+vw m3 $xg1 [expr {$ymg - 3.0}] [expr {$ymg - 4.0}] 0.4
+hw m3 [expr {$ymg - 3.0}] $xg3 $xg2 0.4
+label_at rzen metal3 $xg1 [expr {$ymg - 3.8}] 8
+label_at rzen_b metal3 [expr {($xg3 + $xg2) / 2.0}] [expr {$ymg - 3.0}] 9
+# vss: M6's ring to MG1's and on to MG3's
+hw m1 [expr {$ymg - 0.6}] [lindex $r6 2] [lindex $rg1 0] 0.4
+hw m1 [expr {$ymg - 0.6}] [lindex $rg1 2] [lindex $rg3 0] 0.4
+# vdd: M7's ring to the deep n-well's ring, and down to MG2's ring
+set xdv [expr {([lindex $dnw 0] + [lindex $dnw 2]) / 2.0 + 3.0}]
+hw m2 $y7 [lindex $r7 2] [expr {$xdv + 0.3}] 0.6
+via 1 [lindex $r7 2] $y7
+vw m2 $xdv $y7 [lindex $dnw 3] 0.6
+via 1 $xdv [lindex $dnw 3]
+set xdb [expr {[lindex $dnw 2] - 1.0}]
+set ydb [expr {$ymg + 3.5}]
+vw m2 $xdb [lindex $dnw 1] $ydb 0.6
+hw m2 $ydb $xdb $xg2 0.6
+vw m2 $xg2 $ydb [lindex $rg2 3] 0.6
+via 1 $xdb [lindex $dnw 1]
+via 1 $xg2 [lindex $rg2 3]
+
+# write
+select top cell
+writeall force
+gds write jiabuf_opamp
+puts "jiabuf_opamp: written to $out_dir"
+quit -noprompt

@@ -132,3 +132,21 @@ def test_garbled_file_fails(bench):
     write_loops(bench, [1e6] * 3)
     bench.garble("tian_0p8.dat")
     assert bench.run("loop").failed
+
+
+def test_wiring_of_inn_beside_the_margin(bench):
+    write_loops(bench, [2e6] * 3)
+    (bench.folder / "cells.spice").write_text(
+        "* jiabuf_opamp, extracted by Magic\n.subckt jiabuf_opamp vdd vss inp inn out\nC1 inn n0 3e-15\nC2 out inn 5e-15\n.ends\n"
+    )
+    result = bench.run("loop", "--wiring", "inn")
+    assert result.returncode == 0
+    assert "pm_deg" in result.figures
+    assert result.figures["inn_wiring_ff"] == pytest.approx(8.0, abs=1e-9)
+
+
+def test_wiring_without_cells_fails(bench):
+    write_loops(bench, [2e6] * 3)
+    result = bench.run("loop", "--wiring", "inn")
+    assert result.returncode != 0
+    assert "cells.spice" in result.stderr

@@ -1,6 +1,9 @@
+import argparse
+
 import numpy as np
 
 import datafile
+import wiring
 
 LEVELS = ("0p3", "0p8", "1p3")
 LOW_GAIN = 10.0
@@ -62,5 +65,14 @@ def measure():
     datafile.figure("fc_mhz", 1e-6 * crossover)
 
 
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--wiring", metavar="NET", help="also print the extracted core's wiring capacitance on NET")
+    arguments = parser.parse_args()
+    measure()
+    if arguments.wiring:
+        wiring.print_net("jiabuf_opamp", arguments.wiring)
+
+
 if __name__ == "__main__":
-    datafile.main(measure, "loop")
+    datafile.main(main, "loop")

@@ -47,6 +47,11 @@ foreach k 1 2 3
   end
   ac lin 1 1 1
   let {$results}.gain_db[$k - 1] = db(v(out) / (v(in) - v(inn)))
+  if $k = 1
+    * first-stage gain at the input bottom, since a hot pair can lose gain with its vsd margin still positive
+    let stage1 = db(v(xdut.xamp.n1) / (v(in) - v(inn)))
+    echo "stage1_gain_db = $&stage1"
+  end
 end
 
 setplot $results

@@ -24,6 +24,8 @@ C {lab_pin.sym} -100 -400 0 1 {name=l8 lab=vbp}
 C {lab_pin.sym} -100 -380 0 1 {name=l9 lab=vrz}
 C {lab_pin.sym} -100 -360 0 1 {name=l10 lab=rzen}
 C {lab_pin.sym} -100 -340 0 1 {name=l11 lab=rzen_b}
+C {lab_pin.sym} -100 -320 0 1 {name=l42 lab=vcn}
+C {lab_pin.sym} -100 -300 0 1 {name=l46 lab=vbb}
 C {jiabuf_opamp.sym} 300 -400 0 0 {name=xamp}
 C {lab_pin.sym} 200 -400 0 0 {name=l12 lab=vdd}
 C {lab_pin.sym} 200 -380 0 0 {name=l13 lab=vss}
@@ -34,6 +36,8 @@ C {lab_pin.sym} 400 -380 0 1 {name=l17 lab=vbp}
 C {lab_pin.sym} 400 -360 0 1 {name=l18 lab=vrz}
 C {lab_pin.sym} 400 -340 0 1 {name=l19 lab=rzen}
 C {lab_pin.sym} 400 -320 0 1 {name=l20 lab=rzen_b}
+C {lab_pin.sym} 200 -320 0 0 {name=l43 lab=vcn}
+C {lab_pin.sym} 200 -300 0 0 {name=l47 lab=vbb}
 C {jiabuf_divider.sym} 700 -400 0 0 {name=xdiv}
 C {lab_pin.sym} 600 -400 0 0 {name=l21 lab=vout}
 C {lab_pin.sym} 600 -380 0 0 {name=l22 lab=mid}
@@ -66,3 +70,9 @@ C {lab_pin.sym} 450 -70 0 0 {name=l39 lab=vss}
 C {capa.sym} 600 -100 0 0 {name=CW9 m=1 value=5f lvs_ignore=open}
 C {lab_pin.sym} 600 -130 0 0 {name=l40 lab=rzen_b}
 C {lab_pin.sym} 600 -70 0 0 {name=l41 lab=vss}
+C {capa.sym} 750 -100 0 0 {name=CW10 m=1 value=10f lvs_ignore=open}
+C {lab_pin.sym} 750 -130 0 0 {name=l44 lab=vcn}
+C {lab_pin.sym} 750 -70 0 0 {name=l45 lab=vss}
+C {capa.sym} 900 -100 0 0 {name=CW11 m=1 value=20f lvs_ignore=open}
+C {lab_pin.sym} 900 -130 0 0 {name=l48 lab=vbb}
+C {lab_pin.sym} 900 -70 0 0 {name=l49 lab=vdd}

@@ -12,6 +12,8 @@ C {opin.sym} -900 -580 0 0 {name=p5 lab=vbp}
 C {opin.sym} -900 -550 0 0 {name=p6 lab=vrz}
 C {opin.sym} -900 -520 0 0 {name=p7 lab=rzen}
 C {opin.sym} -900 -490 0 0 {name=p8 lab=rzen_b}
+C {opin.sym} -900 -460 0 0 {name=p9 lab=vcn}
+C {opin.sym} -900 -430 0 0 {name=p10 lab=vbb}
 T {reference input} -700 -360 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} -600 -300 0 0 {name=MN0 L=4 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -580 -330 0 1 {name=l1 lab=iref}
@@ -119,6 +121,91 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -750 -300 0 0 {name=C2 W=45 L=45 MF=1 model=ca
 C {lab_pin.sym} -750 -330 0 0 {name=l97 lab=iref}
 C {lab_pin.sym} -750 -270 0 0 {name=l98 lab=vss}
 T {4 pF holds the gate line when the drain switch moves} -900 -230 0 0 0.2 0.2 {}
+T {folding source bias} 2000 -1160 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -1100 0 0 {name=MPB L=8 W=24 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 -1130 0 1 {name=l120 lab=vdd}
+C {lab_pin.sym} 2080 -1100 0 0 {name=l121 lab=vbb}
+C {lab_pin.sym} 2120 -1070 0 1 {name=l122 lab=vbb}
+C {lab_pin.sym} 2120 -1100 0 1 {name=l123 lab=vdd}
+T {half of mb3} 2140 -1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -950 0 0 {name=MSB0 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 -980 0 1 {name=l124 lab=vbb}
+C {lab_pin.sym} 2080 -950 0 0 {name=l125 lab=iref}
+C {lab_pin.sym} 2120 -920 0 1 {name=l126 lab=vss}
+C {lab_pin.sym} 2120 -950 0 1 {name=l127 lab=vss}
+T {always on, 1 uA} 2100 -890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2350 -1100 0 0 {name=MSWB L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2370 -1130 0 1 {name=l128 lab=vbb}
+C {lab_pin.sym} 2330 -1100 0 0 {name=l129 lab=rzen}
+C {lab_pin.sym} 2370 -1070 0 1 {name=l130 lab=dswb}
+C {lab_pin.sym} 2370 -1100 0 1 {name=l131 lab=vss}
+T {drain switch as for vbp} 2390 -1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -950 0 0 {name=MSB1 L=4 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 -980 0 1 {name=l132 lab=dswb}
+C {lab_pin.sym} 2380 -950 0 0 {name=l133 lab=iref}
+C {lab_pin.sym} 2420 -920 0 1 {name=l134 lab=vss}
+C {lab_pin.sym} 2420 -950 0 1 {name=l135 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2550 -950 0 0 {name=MSB2 L=4 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2570 -980 0 1 {name=l136 lab=dswb}
+C {lab_pin.sym} 2530 -950 0 0 {name=l137 lab=iref}
+C {lab_pin.sym} 2570 -920 0 1 {name=l138 lab=vss}
+C {lab_pin.sym} 2570 -950 0 1 {name=l139 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 -950 0 0 {name=MSB3 L=4 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2720 -980 0 1 {name=l140 lab=dswb}
+C {lab_pin.sym} 2680 -950 0 0 {name=l141 lab=iref}
+C {lab_pin.sym} 2720 -920 0 1 {name=l142 lab=vss}
+C {lab_pin.sym} 2720 -950 0 1 {name=l143 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2850 -950 0 0 {name=MSB4 L=4 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2870 -980 0 1 {name=l144 lab=dswb}
+C {lab_pin.sym} 2830 -950 0 0 {name=l145 lab=iref}
+C {lab_pin.sym} 2870 -920 0 1 {name=l146 lab=vss}
+C {lab_pin.sym} 2870 -950 0 1 {name=l147 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 -950 0 0 {name=MSB5 L=4 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 -980 0 1 {name=l148 lab=dswb}
+C {lab_pin.sym} 2980 -950 0 0 {name=l149 lab=iref}
+C {lab_pin.sym} 3020 -920 0 1 {name=l150 lab=vss}
+C {lab_pin.sym} 3020 -950 0 1 {name=l151 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3150 -950 0 0 {name=MSB6 L=4 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3170 -980 0 1 {name=l152 lab=dswb}
+C {lab_pin.sym} 3130 -950 0 0 {name=l153 lab=iref}
+C {lab_pin.sym} 3170 -920 0 1 {name=l154 lab=vss}
+C {lab_pin.sym} 3170 -950 0 1 {name=l155 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 -950 0 0 {name=MSB7 L=4 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3320 -980 0 1 {name=l156 lab=dswb}
+C {lab_pin.sym} 3280 -950 0 0 {name=l157 lab=iref}
+C {lab_pin.sym} 3320 -920 0 1 {name=l158 lab=vss}
+C {lab_pin.sym} 3320 -950 0 1 {name=l159 lab=vss}
+T {seven more in the fast mode, 22 uA in all} 2400 -890 0 0 0.2 0.2 {}
+T {cascode gate} 2000 -760 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -700 0 0 {name=MPC L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 -730 0 1 {name=l99 lab=vdd}
+C {lab_pin.sym} 2080 -700 0 0 {name=l100 lab=vbr}
+C {lab_pin.sym} 2120 -670 0 1 {name=l101 lab=vcn}
+C {lab_pin.sym} 2120 -700 0 1 {name=l102 lab=vdd}
+T {mode-independent 2 uA} 2140 -690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 -550 0 0 {name=MCRA L=0.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2120 -580 0 1 {name=l103 lab=vcn}
+C {lab_pin.sym} 2080 -550 0 0 {name=l104 lab=vcn}
+C {lab_pin.sym} 2120 -520 0 1 {name=l105 lab=vcs}
+C {lab_pin.sym} 2120 -550 0 1 {name=l106 lab=vss}
+T {one cascode finger, at the cascode density in the fast mode} 2140 -540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2350 -550 0 0 {name=MCRB L=0.5 W=21 nf=21 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2370 -580 0 1 {name=l107 lab=vcn}
+C {lab_pin.sym} 2330 -550 0 0 {name=l108 lab=vcn}
+C {lab_pin.sym} 2370 -520 0 1 {name=l109 lab=vcb}
+C {lab_pin.sym} 2370 -550 0 1 {name=l110 lab=vss}
+T {twenty-one more in the monitoring mode, the ratio of vbb keeps the density} 2390 -540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2350 -400 0 0 {name=MSC L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2370 -430 0 1 {name=l111 lab=vcb}
+C {lab_pin.sym} 2330 -400 0 0 {name=l112 lab=rzen_b}
+C {lab_pin.sym} 2370 -370 0 1 {name=l113 lab=vcs}
+C {lab_pin.sym} 2370 -400 0 1 {name=l114 lab=vss}
+T {source side, where its gate has 1.3 V of drive} 2390 -390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2100 -400 0 0 {name=RC L=130 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2100 -430 0 0 {name=l115 lab=vcs}
+C {lab_pin.sym} 2100 -370 0 0 {name=l116 lab=vss}
+C {lab_pin.sym} 2080 -400 0 0 {name=l117 lab=vss}
+T {about 0.3 V at 2 uA, the level of n0 and n2} 2120 -360 0 0 0.2 0.2 {}
 T {mode buffers} -400 -100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} -600 -20 0 0 {name=MPD L=16 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -580 -50 0 1 {name=l71 lab=fast}
@@ -156,3 +243,9 @@ C {lab_pin.sym} 550 10 0 0 {name=l94 lab=vss}
 C {capa.sym} 700 -20 0 0 {name=CW3 m=1 value=10f lvs_ignore=open}
 C {lab_pin.sym} 700 -50 0 0 {name=l95 lab=n1r}
 C {lab_pin.sym} 700 10 0 0 {name=l96 lab=vss}
+C {capa.sym} 850 -20 0 0 {name=CW4 m=1 value=10f lvs_ignore=open}
+C {lab_pin.sym} 850 -50 0 0 {name=l118 lab=vcn}
+C {lab_pin.sym} 850 10 0 0 {name=l119 lab=vss}
+C {capa.sym} 1000 -20 0 0 {name=CW5 m=1 value=10f lvs_ignore=open}
+C {lab_pin.sym} 1000 -50 0 0 {name=l160 lab=dswb}
+C {lab_pin.sym} 1000 10 0 0 {name=l161 lab=vss}

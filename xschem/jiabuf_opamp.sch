@@ -13,6 +13,33 @@ C {ipin.sym} -900 -550 0 0 {name=p6 lab=vbp}
 C {ipin.sym} -900 -520 0 0 {name=p7 lab=vrz}
 C {ipin.sym} -900 -490 0 0 {name=p8 lab=rzen}
 C {ipin.sym} -900 -460 0 0 {name=p9 lab=rzen_b}
+C {ipin.sym} -900 -430 0 0 {name=p10 lab=vcn}
+C {ipin.sym} -900 -400 0 0 {name=p11 lab=vbb}
+T {mirror cascodes and folding sources} -700 -960 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 -880 0 0 {name=MC3 L=0.5 W=22 nf=22 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -580 -910 0 1 {name=l113 lab=ng}
+C {lab_pin.sym} -620 -880 0 0 {name=l114 lab=vcn}
+C {lab_pin.sym} -580 -850 0 1 {name=l115 lab=n0}
+C {lab_pin.sym} -580 -880 0 1 {name=l116 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 -880 0 0 {name=MC4 L=0.5 W=22 nf=22 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -80 -910 0 1 {name=l117 lab=n1}
+C {lab_pin.sym} -120 -880 0 0 {name=l118 lab=vcn}
+C {lab_pin.sym} -80 -850 0 1 {name=l119 lab=n2}
+C {lab_pin.sym} -80 -880 0 1 {name=l120 lab=vss}
+T {vcn holds n0 and n2 at 0.18 to 0.33 V, below vgs3, for the input bottom at fs} -600 -820 0 0 0.2 0.2 {}
+T {1 um fingers, the unit of the vcn diodes, at 2 uA a finger in the fast mode} -600 -795 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -300 -880 0 0 {name=MB3 L=8 W=48 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 -910 0 1 {name=l121 lab=vdd}
+C {lab_pin.sym} -320 -880 0 0 {name=l122 lab=vbb}
+C {lab_pin.sym} -280 -850 0 1 {name=l123 lab=ng}
+C {lab_pin.sym} -280 -880 0 1 {name=l124 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -880 0 0 {name=MB4 L=8 W=48 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 -910 0 1 {name=l125 lab=vdd}
+C {lab_pin.sym} 80 -880 0 0 {name=l126 lab=vbb}
+C {lab_pin.sym} 120 -850 0 1 {name=l127 lab=n1}
+C {lab_pin.sym} 120 -880 0 1 {name=l128 lab=vdd}
+T {44 uA fast, 2 uA monitoring, equal so that i1 = i2 at balance} 160 -900 0 0 0.2 0.2 {}
+T {long and near 0.4 V overdrive, which keeps their mismatch and noise small at the input} 160 -875 0 0 0.2 0.2 {}
 T {tail} -700 -760 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -600 -700 0 0 {name=M5 L=1 W=130 nf=10 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -580 -730 0 1 {name=l1 lab=vdd}
@@ -46,35 +73,36 @@ T {input quad, inp side} -100 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -500 0 0 {name=M2A L=3 W=17 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -80 -530 0 1 {name=l21 lab=tail}
 C {lab_pin.sym} -120 -500 0 0 {name=l22 lab=inp}
-C {lab_pin.sym} -80 -470 0 1 {name=l23 lab=n1}
+C {lab_pin.sym} -80 -470 0 1 {name=l23 lab=n2}
 C {lab_pin.sym} -80 -500 0 1 {name=l24 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 50 -500 0 0 {name=M2B L=3 W=17 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 70 -530 0 1 {name=l25 lab=tail}
 C {lab_pin.sym} 30 -500 0 0 {name=l26 lab=inp}
-C {lab_pin.sym} 70 -470 0 1 {name=l27 lab=n1}
+C {lab_pin.sym} 70 -470 0 1 {name=l27 lab=n2}
 C {lab_pin.sym} 70 -500 0 1 {name=l28 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -500 0 0 {name=M2C L=3 W=17 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -530 0 1 {name=l29 lab=tail}
 C {lab_pin.sym} 180 -500 0 0 {name=l30 lab=inp}
-C {lab_pin.sym} 220 -470 0 1 {name=l31 lab=n1}
+C {lab_pin.sym} 220 -470 0 1 {name=l31 lab=n2}
 C {lab_pin.sym} 220 -500 0 1 {name=l32 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 350 -500 0 0 {name=M2D L=3 W=17 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 370 -530 0 1 {name=l33 lab=tail}
 C {lab_pin.sym} 330 -500 0 0 {name=l34 lab=inp}
-C {lab_pin.sym} 370 -470 0 1 {name=l35 lab=n1}
+C {lab_pin.sym} 370 -470 0 1 {name=l35 lab=n2}
 C {lab_pin.sym} 370 -500 0 1 {name=l36 lab=vdd}
 T {mirror load} -700 -360 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 -300 0 0 {name=M3 L=4 W=50 nf=5 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -580 -330 0 1 {name=l37 lab=n0}
-C {lab_pin.sym} -620 -300 0 0 {name=l38 lab=n0}
+C {lab_pin.sym} -620 -300 0 0 {name=l38 lab=ng}
 C {lab_pin.sym} -580 -270 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} -580 -300 0 1 {name=l40 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 -300 0 0 {name=M4 L=4 W=50 nf=5 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -80 -330 0 1 {name=l41 lab=n1}
-C {lab_pin.sym} -120 -300 0 0 {name=l42 lab=n0}
+C {lab_pin.sym} -80 -330 0 1 {name=l41 lab=n2}
+C {lab_pin.sym} -120 -300 0 0 {name=l42 lab=ng}
 C {lab_pin.sym} -80 -270 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} -80 -300 0 1 {name=l44 lab=vss}
 T {200 um2 for offset and flicker noise, long for gain} -600 -240 0 0 0.2 0.2 {}
+T {gates on ng, drains held at n0 by the cascodes} -600 -215 0 0 0.2 0.2 {}
 T {second stage} 500 -760 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -700 0 0 {name=M7 L=1 W=845 nf=65 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -730 0 1 {name=l45 lab=vdd}
@@ -87,7 +115,7 @@ C {lab_pin.sym} 620 -330 0 1 {name=l49 lab=out}
 C {lab_pin.sym} 580 -300 0 0 {name=l50 lab=n1}
 C {lab_pin.sym} 620 -270 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 620 -300 0 1 {name=l52 lab=vss}
-T {short for its gate load, width keeps n1 level with n0 in the fast mode} 640 -290 0 0 0.2 0.2 {}
+T {short for its gate load, width set for the output pole, since n1 no longer has to sit at v(n0)} 640 -290 0 0 0.2 0.2 {}
 T {compensation} 900 -760 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -700 0 0 {name=C1 W=31 L=31 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1000 -730 0 0 {name=l53 lab=out}
@@ -174,3 +202,9 @@ C {lab_pin.sym} -150 10 0 0 {name=l110 lab=vss}
 C {capa.sym} 0 -20 0 0 {name=CW5 m=1 value=10f lvs_ignore=open}
 C {lab_pin.sym} 0 -50 0 0 {name=l111 lab=cz}
 C {lab_pin.sym} 0 10 0 0 {name=l112 lab=vss}
+C {capa.sym} 150 -20 0 0 {name=CW6 m=1 value=15f lvs_ignore=open}
+C {lab_pin.sym} 150 -50 0 0 {name=l129 lab=n2}
+C {lab_pin.sym} 150 10 0 0 {name=l130 lab=vss}
+C {capa.sym} 300 -20 0 0 {name=CW7 m=1 value=15f lvs_ignore=open}
+C {lab_pin.sym} 300 -50 0 0 {name=l131 lab=ng}
+C {lab_pin.sym} 300 10 0 0 {name=l132 lab=vss}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 80 -20 80 100 {}
-L 4 80 100 -80 100 {}
-L 4 -80 100 -80 -20 {}
+L 4 80 -20 80 120 {}
+L 4 80 120 -80 120 {}
+L 4 -80 120 -80 -20 {}
 L 4 -100 0 -80 0 {}
 T {vdd} -75 -6 0 0 0.15 0.15 {}
 L 4 -100 20 -80 20 {}
@@ -29,6 +29,10 @@ L 4 80 60 100 60 {}
 T {rzen} 75 54 0 1 0.15 0.15 {}
 L 4 80 80 100 80 {}
 T {rzen_b} 75 74 0 1 0.15 0.15 {}
+L 4 -100 80 -80 80 {}
+T {vcn} -75 74 0 0 0.15 0.15 {}
+L 4 -100 100 -80 100 {}
+T {vbb} -75 94 0 0 0.15 0.15 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout pinnumber=1}
 B 5 -102.5 17.5 -97.5 22.5 {name=vss dir=inout pinnumber=2}
 B 5 -102.5 37.5 -97.5 42.5 {name=inp dir=in pinnumber=3}
@@ -38,5 +42,7 @@ B 5 97.5 17.5 102.5 22.5 {name=vbp dir=in pinnumber=6}
 B 5 97.5 37.5 102.5 42.5 {name=vrz dir=in pinnumber=7}
 B 5 97.5 57.5 102.5 62.5 {name=rzen dir=in pinnumber=8}
 B 5 97.5 77.5 102.5 82.5 {name=rzen_b dir=in pinnumber=9}
+B 5 -102.5 77.5 -97.5 82.5 {name=vcn dir=in pinnumber=10}
+B 5 -102.5 97.5 -97.5 102.5 {name=vbb dir=in pinnumber=11}
 T {@symname} -80 -40 0 0 0.2 0.2 {}
-T {@name} -80 105 0 0 0.2 0.2 {}
+T {@name} -80 125 0 0 0.2 0.2 {}

@@ -1,6 +1,6 @@
 # Crossings of process, supply and temperature
 
-The sign-off configuration runs jiabuf at four corners (tt, ss_cold, ss_hot and ff_hot). The specification's ranges also allow crossings that those corners do not cover, and the short benches are run once at each crossing outside CI. Every figure below is from the schematic netlists in build/, with junction areas and estimated wire loads, and was printed by `make crossings`. The circuit has not been changed for any of them.
+The sign-off configuration runs jiabuf at four corners (tt, ss_cold, ss_hot and ff_hot). The specification's ranges also allow crossings that those corners do not cover, and the short benches are run once at each crossing outside CI. Every figure below is from the schematic netlists in build/, with junction areas and estimated wire loads, and was printed by `make crossings`. The input bottom failed at fs_hot, ff_hot_low and fs_hot_low with the first op-amp, and the figures are those of the cascoded mirror load that mends it (design note *Input pair in triode at fs, 1.62 V and 85 °C*).
 
 ## Corners
 
@@ -13,8 +13,9 @@ The sign-off configuration runs jiabuf at four corners (tt, ss_cold, ss_hot and 
 | ff_hot_low | ff | 1.62 | 85 | low |
 | ff_passive_high | ff | 1.98 | 85 | high |
 | ss_passive_low | ss | 1.62 | -20 | low |
+| fs_hot_low | fs | 1.62 | 85 | low |
 
-The skewed corners are run at the nominal supply with typical passives. ff_hot_low is ff_hot at the lowest supply. ff_passive_high is ff_hot with high passives, and ss_passive_low is ss_cold with low passives.
+The skewed corners are run at the nominal supply with typical passives. ff_hot_low is ff_hot at the lowest supply. ff_passive_high is ff_hot with high passives, and ss_passive_low is ss_cold with low passives. fs_hot_low joins the lowest pfet threshold to the highest nfet threshold at the lowest supply, and is the worst case of the input bottom.
 
 ## Configuration
 
@@ -30,26 +31,28 @@ The included offset_random row would otherwise run 50 mismatch samples at every 
 
 ## Results
 
-The limits are the specification's rows, except rz_gm6, which is the project's row from the design review (DR4). settle_monitor is a stretch row. The VSD1 margin (VSD1 − VSD,sat1 at vin = 0.15 V) is printed for the headroom budget and has no limit.
+The limits are the specification's rows, except rz_gm6, which is the project's row from the design review (DR4). settle_monitor is a stretch row. The VSD1 margin (VSD1 − VSD,sat1 at vin = 0.15 V) and the first-stage gain from the inputs to n1 at the same point are printed for the headroom budget and have no limit. The gain shows a pair that is starved at 85 °C while its margin still reads positive (DR16).
 
-| Row | Figure | Limit | fs_hot | fs_cold | sf_hot | sf_cold | ff_hot_low | ff_passive_high | ss_passive_low |
-|---|---|---|---|---|---|---|---|---|---|
-| gain_fast | openloop.gain_db | at least 60 dB | 51.0 **miss** | 67.3 | 71.0 | 74.3 | 57.0 **miss** | 65.9 | 72.8 |
-| gain_monitor | openloop.gain_db | at least 60 dB | 60.4 | 66.7 | 69.0 | 67.4 | 65.6 | 67.4 | 67.2 |
-| pm_fast | loop.pm_deg | at least 55° | 61.8 | 62.7 | 61.8 | 63.1 | 56.0 | 66.3 | 55.6 |
-| pm_monitor | loop.pm_deg | at least 55° | 71.0 | 69.9 | 70.9 | 70.1 | 68.5 | 73.4 | 67.2 |
-| settle_fast | step.settle_ns | at most 200 ns | 147 | 142 | 138 | 131 | 120 | 163 | 111 |
-| settle_monitor | step.settle_ns | at most 2000 ns | 415 | 497 | 400 | 475 | 303 | 486 | 355 |
-| offset_systematic_fast | offset.vos_mv | within ±1 mV | 0.81 | 0.19 | -0.27 | 0.00 | 0.72 | -0.14 | -0.27 |
-| offset_systematic_monitor | offset.vos_mv | within ±1 mV | 1.32 **miss** | 0.43 | 0.14 | 0.18 | 0.32 | 0.24 | 0.24 |
-| function_corners (fast) | acquire.err_mv | at most 5.1 mV | 5.99 **miss** | 2.16 | 2.80 | 2.40 | 5.59 **miss** | 3.09 | 2.27 |
-| function_corners (monitoring) | acquire.err_mv | at most 5.1 mV | 2.15 | 2.27 | 2.79 | 2.77 | 2.35 | 2.74 | 2.13 |
-| rz_gm6 (fast) | rz.rz_gm6 | 0.8 to 1.25 | 1.05 | 0.89 | 1.21 | 1.07 | 1.19 | 1.18 | 0.94 |
-| rz_gm6 (monitoring) | rz.rz_gm6 | 0.8 to 1.25 | 1.14 | 0.82 | 1.32 **miss** | 0.99 | 1.41 **miss** | 1.20 | 0.94 |
-| startup (fast) | startup.t_start_us | at most 150 µs | 83.1 | 86.3 | 83.8 | 92.6 | 85.9 | 82.7 | 96.4 |
-| startup (monitoring) | startup.t_start_us | at most 150 µs | 83.1 | 86.3 | 83.8 | 92.5 | 85.9 | 82.7 | 96.3 |
-| VSD1 margin (fast) | openloop.vsd1_margin_mv | none | -17 | 139 | 293 | 447 | 34 | 128 | 310 |
-| VSD1 margin (monitoring) | openloop.vsd1_margin_mv | none | 110 | 226 | 413 | 529 | 173 | 241 | 402 |
+| Row | Figure | Limit | fs_hot | fs_cold | sf_hot | sf_cold | ff_hot_low | ff_passive_high | ss_passive_low | fs_hot_low |
+|---|---|---|---|---|---|---|---|---|---|---|
+| gain_fast | openloop.gain_db | at least 60 dB | 83.2 | 86.4 | 82.2 | 86.5 | 83.1 | 84.2 | 87.1 | 83.3 |
+| gain_monitor | openloop.gain_db | at least 60 dB | 86.7 | 86.2 | 83.0 | 86.2 | 81.7 | 83.6 | 86.5 | 86.3 |
+| pm_fast | loop.pm_deg | at least 55° | 62.1 | 62.7 | 61.9 | 62.7 | 56.4 | 66.7 | 56.1 | 56.2 |
+| pm_monitor | loop.pm_deg | at least 55° | 69.6 | 68.0 | 70.1 | 68.5 | 67.8 | 72.7 | 65.0 | 67.0 |
+| settle_fast | step.settle_ns | at most 200 ns | 148 | 142 | 140 | 131 | 120 | 159 | 116 | 120 |
+| settle_monitor | step.settle_ns | at most 2000 ns | 724 | 1004 | 646 | 910 | 466 | 724 | 720 | 519 |
+| offset_systematic_fast | offset.vos_mv | within ±1 mV | -0.34 | -0.17 | -0.35 | -0.18 | -0.31 | -0.28 | -0.14 | -0.33 |
+| offset_systematic_monitor | offset.vos_mv | within ±1 mV | 0.00 | 0.01 | -0.02 | 0.00 | -0.03 | -0.01 | 0.00 | -0.01 |
+| function_corners (fast) | acquire.err_mv | at most 5.1 mV | 2.71 | 2.56 | 3.01 | 2.66 | 2.64 | 2.91 | 2.48 | 2.53 |
+| function_corners (monitoring) | acquire.err_mv | at most 5.1 mV | 2.49 | 2.70 | 2.95 | 2.99 | 2.58 | 2.96 | 2.44 | 2.79 |
+| rz_gm6 (fast) | rz.rz_gm6 | 0.8 to 1.25 | 1.05 | 0.89 | 1.21 | 1.07 | 1.19 | 1.18 | 0.94 | 1.06 |
+| rz_gm6 (monitoring) | rz.rz_gm6 | 0.8 to 1.25 | 1.14 | 0.82 | 1.32 **miss** | 0.99 | 1.41 **miss** | 1.20 | 0.94 | 1.28 **miss** |
+| startup (fast) | startup.t_start_us | at most 150 µs | 83.1 | 86.3 | 83.8 | 92.8 | 85.9 | 82.7 | 96.5 | 87.7 |
+| startup (monitoring) | startup.t_start_us | at most 150 µs | 83.1 | 86.3 | 83.8 | 92.5 | 85.9 | 82.7 | 96.4 | 87.7 |
+| VSD1 margin (fast) | openloop.vsd1_margin_mv | none | 292 | 547 | 554 | 809 | 286 | 384 | 712 | 233 |
+| VSD1 margin (monitoring) | openloop.vsd1_margin_mv | none | 268 | 522 | 519 | 771 | 271 | 352 | 692 | 222 |
+| first-stage gain (fast) | openloop.stage1_gain_db | none | 49.1 | 51.0 | 48.2 | 51.1 | 49.7 | 49.6 | 52.5 | 50.0 |
+| first-stage gain (monitoring) | openloop.stage1_gain_db | none | 56.8 | 57.6 | 55.2 | 57.4 | 53.9 | 55.1 | 58.1 | 56.4 |
 
 ## Supply ramps
 
@@ -57,8 +60,8 @@ The start-up bench is repeated with ramps of 1 µs (crossings/startup_1us.sp) an
 
 | Ramp | Corner | t_start_us (fast) | t_start_us (monitoring) |
 |---|---|---|---|
-| 1 µs | ff_hot | 4.8 | 4.7 |
-| 1 µs | ss_cold | 13.6 | 13.5 |
+| 1 µs | ff_hot | 4.9 | 4.8 |
+| 1 µs | ss_cold | 13.7 | 13.6 |
 | 10 ms | ff_hot | 8332 | 8332 |
 | 10 ms | ss_cold | 8752 | 8752 |
 
@@ -70,12 +73,8 @@ The following crossings miss a row. None of them is a corner or a row of the sig
 
 | Corner | Mode | Row | Figure | Limit |
 |---|---|---|---|---|
-| fs_hot | fast | gain_fast | 50.96 dB | at least 60 dB |
-| fs_hot | fast | function_corners | 5.99 mV | at most 5.1 mV |
-| fs_hot | monitoring | offset_systematic_monitor | 1.32 mV | within ±1 mV |
-| ff_hot_low | fast | gain_fast | 57.03 dB | at least 60 dB |
-| ff_hot_low | fast | function_corners | 5.59 mV | at most 5.1 mV |
-| ff_hot_low | monitoring | rz_gm6 | 1.41 | 0.8 to 1.25 |
 | sf_hot | monitoring | rz_gm6 | 1.32 | 0.8 to 1.25 |
+| ff_hot_low | monitoring | rz_gm6 | 1.41 | 0.8 to 1.25 |
+| fs_hot_low | monitoring | rz_gm6 | 1.28 | 0.8 to 1.25 |
 
-At fs_hot in the fast mode the VSD1 margin is −17 mV, so M1 and M2 are in triode at vin = 0.15 V. This is the failing case of the design review's DR2, which asks that the fs crossing at 85 °C be kept as a corner or a row when it fails. ff_hot_low has 34 mV of VSD1 margin in the fast mode and misses the same two rows. The phase margin in the fast mode is met with little to spare at ss_passive_low (55.6°) and ff_hot_low (56.0°).
+All three are the tracking fault of the design note *Nulling resistor does not track gm6 over corners*. The input bottom, which failed at fs_hot, ff_hot_low and fs_hot_low with the diode-connected mirror (VSD1 margin down to −71 mV in the fast mode), now keeps at least 222 mV of margin and 48 dB of first-stage gain at every crossing. The phase margin in the fast mode is met with little to spare at ss_passive_low (56.1°), fs_hot_low (56.2°) and ff_hot_low (56.4°).

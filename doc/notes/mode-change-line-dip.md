@@ -10,7 +10,7 @@ The drain switch MSW couples its gate edge into the drains of the seven switched
 
 ## Fix
 
-A 4 pF cap_mim_m3_1 (C2, 45 µm by 45 µm) holds iref. The dip fell to 1.0% at tt and stays below 1.4% at every corner (modechange bench, schematic, `signoff run`). The figures without C2 come from the same bench at tt with C2 shrunk to 1 µm by 1 µm in a copy of the netlist.
+A 4 pF cap_mim_m3_1 (C2, 45 µm by 45 µm) holds iref. The dip fell to 1.0% at tt and stays below 1.4% at every corner (modechange bench, schematic, `signoff run`). The seven drain-switched segments that bias the folding sources (vbb) were later added to the same line, and the dip is now 2.2% at tt and 3.0% at ff_hot. The figures without C2 come from the same bench at tt with C2 shrunk to 1 µm by 1 µm in a copy of the netlist.
 
 ## Recovery of vrz
 

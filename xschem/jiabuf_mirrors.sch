@@ -134,7 +134,7 @@ C {lab_pin.sym} 2080 -950 0 0 {name=l125 lab=iref}
 C {lab_pin.sym} 2120 -920 0 1 {name=l126 lab=vss}
 C {lab_pin.sym} 2120 -950 0 1 {name=l127 lab=vss}
 T {always on, 1 uA} 2100 -890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2350 -1100 0 0 {name=MSWB L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2350 -1100 0 0 {name=MSWB L=0.18 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2370 -1130 0 1 {name=l128 lab=vbb}
 C {lab_pin.sym} 2330 -1100 0 0 {name=l129 lab=rzen}
 C {lab_pin.sym} 2370 -1070 0 1 {name=l130 lab=dswb}

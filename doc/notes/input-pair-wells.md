@@ -10,4 +10,4 @@ At ff_hot the thresholds of pfet_01v8_lvt drop by about 0.2 V, so VSD1 = vin + |
 
 ## Fix
 
-The wells of all eight input units are tied to vdd. Body effect then raises |VGS1| by about 0.1 V at the bottom of the input range, and the gain at ff_hot and 0.3 V rose to 67 dB with the second stage of that time (openloop bench, schematic). The present figures are in the results table of the README. This departs from the plan, which put the well on the source to keep body effect out at the top of the range. The cost is headroom for M5 at ss_cold with vin = 0.65 V, where VSD5 is 0.127 V against a VDS,sat of 0.099 V in the fast mode (DC operating point at vin = 0.65 V, schematic). The openloop bench prints VSD1 - VSD,sat1 at vin = 0.15 V as vsd1_margin_mv so that a corner which erodes it shows before the gain row fails.
+The wells of all eight input units are tied to vdd. Body effect then raises |VGS1| by about 0.1 V at the bottom of the input range, and the gain at ff_hot and 0.3 V rose to 67 dB with the second stage of that time (openloop bench, schematic). The present figures are in the results table of the README. This departs from the plan, which put the well on the source to keep body effect out at the top of the range. The cost is headroom for M5 at ss_cold with vin = 0.65 V, where VSD5 is 0.127 V against a VDS,sat of 0.099 V in the fast mode (DC operating point at vin = 0.65 V, schematic). The openloop bench prints VSD1 at vin = 0.15 V (vsd1_mv, from the tail and n0 node voltages) and the gain from the inputs to n1 there (a1_db_0p3), so that a corner which erodes the headroom shows before the gain row fails. Both come from node voltages, because device quantities such as VSD,sat do not survive extraction.

@@ -1,8 +1,8 @@
 # device groups: type, finger width (um), length (um), fingers
 # input quad: one unit a finger, two rows D A B B A D over D B A A B D (A = M1 on inn, B = M2 on inp)
 set quad_dev  sky130_fd_pr__pfet_01v8_lvt
-set quad_w    17
-set quad_l    3
+set quad_w    25.5
+set quad_l    2
 # tail M5, two halves on either side of the quad's vertical axis
 set tail_dev  sky130_fd_pr__pfet_01v8
 set tail_w    13
@@ -13,6 +13,16 @@ set mir_dev   sky130_fd_pr__nfet_01v8_lvt
 set mir_w     8.33
 set mir_l     4
 set mir_nf    6
+# mirror cascodes MC3 and MC4, side by side about the axis in one row
+set cas_dev   sky130_fd_pr__nfet_01v8_lvt
+set cas_w     1
+set cas_l     0.55
+set cas_nf    22
+# folding sources MB3 (A) and MB4 (B), one row B A A B B A A B
+set fold_dev  sky130_fd_pr__pfet_01v8
+set fold_w    12
+set fold_l    8
+set fold_nf   4
 # second stage
 set m6_dev    sky130_fd_pr__nfet_01v8_lvt
 set m6_w      20
@@ -34,7 +44,7 @@ set mg1_w     1
 set mg2_w     2
 set mg3_w     1
 # Miller capacitor: nx by ny cap_mim_m3_1 units, side in um
-set cc_side   15.5
+set cc_side   17
 set cc_nx     2
 set cc_ny     2
 
@@ -174,7 +184,7 @@ set qy    [expr {$quad_w / 2.0 + 1.5}]
 set qnf   6
 set qp    [expr {$quad_l + 0.29}]
 set rows  [list [list 1 {D A B B A D}] [list -1 {D B A A B D}]]
-set qdrn  [dict create A n0 B n1]
+set qdrn  [dict create A n0 B n2]
 set qgate [dict create A inn B inp]
 set t5x   [expr {[col 0 $qnf $quad_l $qnf] + 2.0 + ($tail_nf / 2.0 + 0.5) * ($tail_l + 0.29)}]
 set ringx [expr {$t5x + ($tail_nf / 2.0 + 0.5) * ($tail_l + 0.29) + 2.5}]
@@ -185,11 +195,11 @@ proc quad_row {name sign pattern} {
     set y0 [expr {$sign * $qy}]
     place $name $quad_dev 0 $y0 w $quad_w l $quad_l nf $qnf guard 0
     set nets [colnets $pattern $qdrn tail vdd]
-    set track [dict create n0 [expr {$y0 + $sign * 4}] tail $y0 n1 [expr {$y0 - $sign * 4}]]
+    set track [dict create n0 [expr {$y0 + $sign * 4}] tail $y0 n2 [expr {$y0 - $sign * 4}]]
     set x0 [col 0 $qnf $quad_l 0]
     set x6 [col 0 $qnf $quad_l $qnf]
     hw m2 [dict get $track n0] [expr {$x0 - 0.3}] [expr {$x6 + 0.3}] 0.5
-    hw m2 [dict get $track n1] [expr {$x0 - 0.3}] [expr {$x6 + 0.3}] 0.5
+    hw m2 [dict get $track n2] [expr {$x0 - 0.3}] [expr {$x6 + 0.3}] 0.5
     for {set j 0} {$j <= $qnf} {incr j} {
         set net [lindex $nets $j]
         set x [col 0 $qnf $quad_l $j]
@@ -223,7 +233,10 @@ quad_row XQ2 -1 {D B A A B D}
 
 # inp on metal 2 along the channel's centre, inn on metal 4 over both rows' gate contacts
 set qx0 [col 0 $qnf $quad_l 0]
-set xin [expr {-$ringx - 1.5}]
+# the input ports enter left of both the quad's ring and the cascode row's ring
+set cas_half [expr {($cas_nf * ($cas_l + 0.29) + 0.29) / 2.0}]
+set cas_ringx [expr {2 * $cas_half + 2.4}]
+set xin [expr {-max($ringx, $cas_ringx) - 1.5}]
 set gi  [pad $qy $quad_w -1 1]
 hw m2 0 $xin [expr {[fin 0 $qnf $quad_l 4] + 0.3}] 0.4
 hw m4 $gi  [expr {$qx0 - 1.2}] [expr {[fin 0 $qnf $quad_l 4] + 0.3}] 0.4
@@ -233,12 +246,12 @@ hw m4 0 $xin [expr {$qx0 - 0.8}] 0.4
 label_at inp metal2 [expr {$xin + 0.2}] 0 3
 label_at inn metal4 [expr {$xin + 0.2}] 0 4
 
-# n0 and n1 leave on metal 3 at equal distance from the axis, with equal length
+# n0 and n2 leave on metal 3 at equal distance from the axis, with equal length
 set n0x [expr {-$qp}]
-set n1x $qp
+set n2x $qp
 foreach s {1 -1} {
     stack $n0x [expr {$s * ($qy + 4)}] 2 3
-    stack $n1x [expr {$s * ($qy - 4)}] 2 3
+    stack $n2x [expr {$s * ($qy - 4)}] 2 3
 }
 
 # tail halves
@@ -335,50 +348,103 @@ lassign [m7_row] y7 r7
 label_at vbp metal3 $vbpx 15 6
 label_at vdd metal1 8 [expr {($ringy + [lindex $r7 1]) / 2.0}] 1
 
-# mirror load M3/M4 in one interdigitated row below
-proc mirror_row {} {
-    global mir_dev mir_w mir_l mir_nf ringy vias n0x n1x qy
+# mirror cascodes in a p+ ring of their own between the quad and the mirror
+proc cascode_row {} {
+    global cas_dev cas_w cas_l cas_nf cas_half ringy n0x n2x xin
+    set yk [expr {-($ringy + 0.265 + 3.1)}]
+    set half $cas_half
+    set xk [expr {1.2 + $half}]
+    set xe [expr {$xk + $half}]
+    set yd [expr {$yk - 1.0}]
+    set yg [pad $yk $cas_w 1 0]
+    set hp [padhw $cas_l]
+    # sources on metal 2 over the fingers, drains led down to a metal 1 track. The gates are
+    # contacted on top only, so that nothing lies in the drains' way below.
+    foreach {name side} {XMC3 -1 XMC4 1} {
+        set x0 [expr {$side * $xk}]
+        place $name $cas_dev $x0 $yk w $cas_w l $cas_l nf $cas_nf guard 0 botc 0
+        hw m2 $yk [col $x0 $cas_nf $cas_l 0] [col $x0 $cas_nf $cas_l $cas_nf] 0.36
+        for {set j 0} {$j <= $cas_nf} {incr j} {
+            set x [col $x0 $cas_nf $cas_l $j]
+            if {$j % 2 == 0} {
+                via 1 $x $yk
+            } else {
+                vw m1 $x [expr {$yk - 0.5}] $yd 0.23 0
+            }
+        }
+    }
+    # drains: MC3 on ng to the axis, MC4 on n1 out to the right
+    hw m1 $yd [col [expr {-$xk}] $cas_nf $cas_l 1] 0 0.3
+    hw m1 $yd [col $xk $cas_nf $cas_l 1] [expr {$xe + 0.4}] 0.3
+    stack 0 $yd 1 3
+    via 1 [expr {$xe + 0.4}] $yd
+    # gates on vcn, out to the left on metal 3
+    set xv [expr {-$xe - 0.5}]
+    hw m1 $yg $xv [expr {[fin $xk $cas_nf $cas_l [expr {$cas_nf - 1}]] + $hp}] 0.23 0
+    stack $xv $yg 1 3
+    hw m3 $yg $xin $xv 0.4
+    # n0 and n2 pass on metal 3 from the quad to the mirror
+    via 2 $n0x $yk
+    via 2 $n2x $yk
+    # p+ ring on vss
+    set r [list [expr {-$xe - 1.2}] [expr {$yk - 1.8}] [expr {$xe + 1.2}] [expr {$yk + 1.6}]]
+    bx {*}$r
+    sky130::subconn_guard_draw
+    lassign $r x1 y1 x2 y2
+    ring_m1 $x1 $y1 $x1 $y2
+    ring_m1 $x2 $y1 $x2 $y2
+    ring_m1 $x1 $y2 $x2 $y2
+    ring_m1 $x1 $y1 $x2 $y1
+    return [list $yk $yd $yg $xe $r]
+}
+lassign [cascode_row] yk ydk ygk xek rk
+label_at vcn metal3 [expr {$xin + 0.2}] $ygk 10
+
+# mirror load M3/M4 in one interdigitated row below the cascodes
+proc mirror_row {ytop} {
+    global mir_dev mir_w mir_l mir_nf vias n0x n2x qy
     set nf [expr {2 * $mir_nf + 2}]
     # A B B A repeated gives A B B A A B B A ...: one dummy at each end
     set pattern [concat D [lrange [string repeat "A B B A " [expr {$mir_nf / 2}]] 0 end] D]
-    set ym [expr {-($ringy + 0.265 + 1.6 + [hh $mir_w 0])}]
+    set ym [expr {$ytop - [hh $mir_w 0]}]
     set b [place XMIR $mir_dev 0 $ym w $mir_w l $mir_l nf $nf {*}$vias]
     set r [ringof $b]
-    set nets [colnets $pattern [dict create A n1 B n0] vss vss]
-    set track [dict create n0 [expr {$ym + 2.5}] n1 $ym vss [expr {$ym - 2.5}]]
+    set nets [colnets $pattern [dict create A n2 B n0] vss vss]
+    set track [dict create n0 [expr {$ym + 2.5}] n2 $ym vss [expr {$ym - 2.5}]]
     set xa [col 0 $nf $mir_l 0]
     set xb [col 0 $nf $mir_l $nf]
     hw m2 [dict get $track n0] [expr {$xa - 0.3}] [expr {$xb + 0.3}] 0.6
-    hw m2 [dict get $track n1] [expr {$xa - 0.3}] [expr {[lindex $r 2] + 0.8}] 0.6
+    hw m2 [dict get $track n2] [expr {$xa - 0.3}] [expr {$xb + 0.3}] 0.6
     hw m2 [dict get $track vss] [lindex $r 0] [lindex $r 2] 0.6
     for {set j 0} {$j <= $nf} {incr j} {
         via 1 [col 0 $nf $mir_l $j] [dict get $track [lindex $nets $j]]
     }
     via 1 [lindex $r 0] [dict get $track vss]
     via 1 [lindex $r 2] [dict get $track vss]
-    # gates: the active fingers on n0 (diode), the dummies on vss
+    # gates: the active fingers on ng, the dummies on vss
     set yg [pad $ym $mir_w 1 0]
     set hp [padhw $mir_l]
     hw m1 $yg [expr {[fin 0 $nf $mir_l 1] - $hp}] [expr {[fin 0 $nf $mir_l [expr {$nf - 2}]] + $hp}] 0.23
-    vw m2 0 [dict get $track n0] $yg 0.3
-    via 1 0 $yg
+    stack 0 $yg 1 3
     foreach i [list 0 [expr {$nf - 1}]] {
         vw m1 [fin 0 $nf $mir_l $i] $yg [lindex $r 3] 0.4
     }
-    # n0 and n1 from the quad
+    # n0 and n2 from the quad
     vw m3 $n0x [expr {$qy + 4.3}] [expr {[dict get $track n0] - 0.3}] 0.6
-    vw m3 $n1x [expr {$qy + 4.3}] [expr {[dict get $track n1] - 0.3}] 0.6
+    vw m3 $n2x [expr {$qy + 4.3}] [expr {[dict get $track n2] - 0.3}] 0.6
     stack $n0x [dict get $track n0] 2 3
-    stack $n1x [dict get $track n1] 2 3
+    stack $n2x [dict get $track n2] 2 3
     return [list $ym $b $r $yg]
 }
-lassign [mirror_row] ym bm rm ygm
-label_at n0 metal3 $n0x [expr {$ym + 8}]
-label_at n1 metal3 $n1x [expr {$ym + 8}]
+lassign [mirror_row [expr {[lindex $rk 1] - 1.5 - 0.265}]] ym bm rm ygm
+foreach x {-12 12} { vw m1 $x [lindex $rk 1] [lindex $rm 3] 0.5 0 }
+set ylab [expr {([lindex $rk 1] + [lindex $rm 3]) / 2.0}]
+label_at n0 metal3 $n0x $ylab
+label_at n2 metal3 $n2x $ylab
 
 # M6 beside the mirror, same orientation, tops aligned
-proc m6_group {bm rm ym ygm} {
-    global m6_dev m6_w m6_l m6_nf mir_w vias
+proc m6_group {bm rm ym ygm ydk} {
+    global m6_dev m6_w m6_l m6_nf mir_w vias xek
     set y6 [expr {$ym + [hh $mir_w 0] - [hh $m6_w 0]}]
     set b [place XM6 $m6_dev 0 $y6 w $m6_w l $m6_l nf $m6_nf {*}$vias]
     set half [expr {([lindex $b 2] - [lindex $b 0]) / 2.0}]
@@ -396,19 +462,78 @@ proc m6_group {bm rm ym ygm} {
     via 1 [lindex $r 2] $ys
     # vss rings joined
     hw m1 [expr {$ym - 3.5}] [lindex $rm 2] [lindex $r 0] 0.5
-    # gate on n1: the mirror's n1 track turns up and runs along the gate contacts
+    # gate on n1: MC4's drain track comes over the mirror's corner and runs along the gate contacts
     set yg [pad $y6 $m6_w 1 0]
     set hp [padhw $m6_l]
     hw m1 $yg [expr {[fin $x6 $m6_nf $m6_l 0] - $hp}] [expr {[fin $x6 $m6_nf $m6_l [expr {$m6_nf - 1}]] + $hp}] 0.23
     set xl [expr {[lindex $rm 2] + 0.8}]
-    vw m2 $xl [expr {$ym - 0.3}] [expr {$yg + 0.15}] 0.6
+    hw m2 $ydk [expr {$xek + 0.4}] $xl 0.4
+    vw m2 $xl $ydk [expr {$yg + 0.15}] 0.6
     foreach i [list 0 [expr {$m6_nf / 2}] [expr {$m6_nf - 1}]] {
         via 1 [fin $x6 $m6_nf $m6_l $i] $yg
     }
-    return [list $x6 $y6 $yo $yg $r]
+    return [list $x6 $y6 $yo $yg $r $xl]
 }
-lassign [m6_group $bm $rm $ym $ygm] x6 y6 yo6 yg6 r6
+lassign [m6_group $bm $rm $ym $ygm $ydk] x6 y6 yo6 yg6 r6 xl
 label_at vss metal1 [expr {([lindex $rm 2] + [lindex $r6 0]) / 2.0}] [expr {$ym - 3.5}] 2
+label_at n1 metal2 $xl $ylab
+
+# folding sources MB3/MB4 in an n-well of their own below the mirror, clear of M6
+proc fold_row {bm r6 xl} {
+    global fold_dev fold_w fold_l fold_nf
+    set nf [expr {2 * $fold_nf}]
+    set half [expr {($nf * ($fold_l + 0.29) + 0.29) / 2.0}]
+    set xf [expr {[lindex $r6 0] - 0.265 - 1.5 - 0.265 - 1.2 - $half}]
+    set yf [expr {[lindex $bm 1] - 1.6 - 0.265 - 0.9 - $fold_w / 2.0}]
+    place XMB $fold_dev $xf $yf w $fold_w l $fold_l nf $nf guard 0 topc 0
+    set yb [pad $yf $fold_w -1 1]
+    set r [list [expr {$xf - $half - 1.2}] [expr {$yb - 0.9}] [expr {$xf + $half + 1.2}] [expr {$yf + $fold_w / 2.0 + 0.9}]]
+    # MB3 takes the inner drain columns, so ng gets two of them and the cheap n1 the three others
+    set nets [colnets {B A A B B A A B} [dict create A ng B n1] vdd vdd]
+    set track [dict create ng [expr {$yf + 3.5}] vdd $yf n1 [expr {$yf - 3.5}]]
+    set xa [col $xf $nf $fold_l 0]
+    set xb [col $xf $nf $fold_l $nf]
+    hw m2 [dict get $track ng] [expr {$xa - 0.3}] [expr {$xb + 0.3}] 0.6
+    hw m2 [dict get $track vdd] [lindex $r 0] [lindex $r 2] 0.6
+    hw m2 [dict get $track n1] [expr {$xa - 0.3}] $xl 0.6
+    for {set j 0} {$j <= $nf} {incr j} {
+        via 1 [col $xf $nf $fold_l $j] [dict get $track [lindex $nets $j]]
+    }
+    via 1 [lindex $r 0] [dict get $track vdd]
+    via 1 [lindex $r 2] [dict get $track vdd]
+    # gates on vbb along the bottom contacts
+    set hp [padhw $fold_l]
+    set xv [expr {$xf - $half - 0.5}]
+    hw m1 $yb $xv [expr {[fin $xf $nf $fold_l [expr {$nf - 1}]] + $hp}] 0.23 0
+    stack $xv $yb 1 3
+    hw m3 $yb [expr {$xv - 2.5}] $xv 0.4
+    # n+ ring and n-well on vdd
+    bx {*}$r
+    sky130::nwell_draw
+    lassign $r x1 y1 x2 y2
+    ring_m1 $x1 $y1 $x1 $y2
+    ring_m1 $x2 $y1 $x2 $y2
+    ring_m1 $x1 $y2 $x2 $y2
+    ring_m1 $x1 $y1 $x2 $y1
+    return [list $r [dict get $track ng] [dict get $track n1] $xv $yb]
+}
+lassign [fold_row $bm $r6 $xl] rf yng yn1f xvbb yvbb
+label_at vbb metal3 [expr {$xvbb - 2.3}] $yvbb 11
+# ng from MC3's drains past the mirror's gate contacts down to MB3's drains
+vw m3 0 $ydk $yng 0.4
+via 2 0 $yng
+label_at ng metal3 0 $ylab
+# n1 from M6's gate line down to MB4's drains
+stack $xl $yg6 2 3
+vw m3 $xl $yg6 $yn1f 0.4
+via 2 $xl $yn1f
+# vdd: the quad's ring to the folding sources' ring
+set xvd [expr {[lindex $rf 0] + 3.0}]
+set yvd [expr {-$ringy + 0.8}]
+hw m2 $yvd [expr {-$ringx}] $xvd 0.6
+via 1 [expr {-$ringx}] $yvd
+vw m2 $xvd $yvd [lindex $rf 3] 0.6
+via 1 $xvd [lindex $rf 3]
 
 # Miller capacitor: MIM units, metal 3 bottom plates on out, top plates on cz
 proc cc_array {x y} {
@@ -560,8 +685,11 @@ hw m3 [expr {$ymg - 3.0}] $xg3 $xg2 0.4
 label_at rzen metal3 $xg1 [expr {$ymg - 3.8}] 8
 label_at rzen_b metal3 [expr {($xg3 + $xg2) / 2.0}] [expr {$ymg - 3.0}] 9
 # vss: M6's ring to MG1's and on to MG3's
-hw m1 [expr {$ymg - 0.6}] [lindex $r6 2] [lindex $rg1 0] 0.4
-hw m1 [expr {$ymg - 0.6}] [lindex $rg1 2] [lindex $rg3 0] 0.4
+# M6's ring moves down with the quad's width, so the link drops onto the ring's side where it ends above
+set yvs [expr {$ymg - 0.6}]
+hw m1 $yvs [lindex $r6 2] [lindex $rg1 0] 0.4
+vw m1 [lindex $r6 2] $yvs [expr {min(max($yvs, [lindex $r6 1]), [lindex $r6 3])}] 0.4
+hw m1 $yvs [lindex $rg1 2] [lindex $rg3 0] 0.4
 # vdd: M7's ring to the deep n-well's ring, and down to MG2's ring
 set xdv [expr {([lindex $dnw 0] + [lindex $dnw 2]) / 2.0 + 3.0}]
 hw m2 $y7 [lindex $r7 2] [expr {$xdv + 0.3}] 0.6

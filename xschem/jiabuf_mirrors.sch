@@ -113,14 +113,41 @@ C {lab_pin.sym} 1380 -400 0 0 {name=l66 lab=n1r}
 C {lab_pin.sym} 1420 -370 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 1420 -400 0 1 {name=l68 lab=vss}
 T {m6 copy at m6 density, gives v(n1)} 1440 -390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -550 0 0 {name=C1 W=66 L=66 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1700 -580 0 0 {name=l69 lab=vrz}
-C {lab_pin.sym} 1700 -520 0 0 {name=l70 lab=vss}
-T {8.7 pF, ten times the gates of the eight switched segments} 1720 -540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -750 -300 0 0 {name=C2 W=45 L=45 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} -750 -330 0 0 {name=l97 lab=iref}
-C {lab_pin.sym} -750 -270 0 0 {name=l98 lab=vss}
-T {4 pF holds the gate line when the drain switch moves} -900 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -550 0 0 {name=C1A W=29.5 L=29.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1700 -580 0 0 {name=l162 lab=vrz}
+C {lab_pin.sym} 1700 -520 0 0 {name=l163 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -550 0 0 {name=C1B W=29.5 L=29.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1800 -580 0 0 {name=l164 lab=vrz}
+C {lab_pin.sym} 1800 -520 0 0 {name=l165 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -550 0 0 {name=C1C W=29.5 L=29.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1900 -580 0 0 {name=l166 lab=vrz}
+C {lab_pin.sym} 1900 -520 0 0 {name=l167 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -550 0 0 {name=C1D W=29.5 L=29.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2000 -580 0 0 {name=l168 lab=vrz}
+C {lab_pin.sym} 2000 -520 0 0 {name=l169 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -550 0 0 {name=C1E W=29.5 L=29.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2100 -580 0 0 {name=l170 lab=vrz}
+C {lab_pin.sym} 2100 -520 0 0 {name=l171 lab=vss}
+T {8.7 pF, ten times the gates of the eight switched segments, in units under the 30 um limit} 1720 -490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -750 -300 0 0 {name=C2A W=26 L=26 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} -750 -330 0 0 {name=l172 lab=iref}
+C {lab_pin.sym} -750 -270 0 0 {name=l173 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -650 -300 0 0 {name=C2B W=26 L=26 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} -650 -330 0 0 {name=l174 lab=iref}
+C {lab_pin.sym} -650 -270 0 0 {name=l175 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -550 -300 0 0 {name=C2C W=26 L=26 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} -550 -330 0 0 {name=l176 lab=iref}
+C {lab_pin.sym} -550 -270 0 0 {name=l177 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -450 -300 0 0 {name=C2D W=26 L=26 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} -450 -330 0 0 {name=l228 lab=iref}
+C {lab_pin.sym} -450 -270 0 0 {name=l229 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -350 -300 0 0 {name=C2E W=26 L=26 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} -350 -330 0 0 {name=l230 lab=iref}
+C {lab_pin.sym} -350 -270 0 0 {name=l231 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -250 -300 0 0 {name=C2F W=26 L=26 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} -250 -330 0 0 {name=l232 lab=iref}
+C {lab_pin.sym} -250 -270 0 0 {name=l233 lab=vss}
+T {8 pF holds the gate line when the drain switches move} -900 -230 0 0 0.2 0.2 {}
 T {folding source bias} 2000 -1160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -1100 0 0 {name=MPB L=8 W=24 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -1130 0 1 {name=l120 lab=vdd}
@@ -183,13 +210,13 @@ C {lab_pin.sym} 2080 -700 0 0 {name=l100 lab=vbr}
 C {lab_pin.sym} 2120 -670 0 1 {name=l101 lab=vcn}
 C {lab_pin.sym} 2120 -700 0 1 {name=l102 lab=vdd}
 T {mode-independent 2 uA} 2140 -690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 -550 0 0 {name=MCRA L=0.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 -550 0 0 {name=MCRA L=0.55 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2120 -580 0 1 {name=l103 lab=vcn}
 C {lab_pin.sym} 2080 -550 0 0 {name=l104 lab=vcn}
 C {lab_pin.sym} 2120 -520 0 1 {name=l105 lab=vcs}
 C {lab_pin.sym} 2120 -550 0 1 {name=l106 lab=vss}
 T {one cascode finger, at the cascode density in the fast mode} 2140 -540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2350 -550 0 0 {name=MCRB L=0.5 W=21 nf=21 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2350 -550 0 0 {name=MCRB L=0.55 W=21 nf=21 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2370 -580 0 1 {name=l107 lab=vcn}
 C {lab_pin.sym} 2330 -550 0 0 {name=l108 lab=vcn}
 C {lab_pin.sym} 2370 -520 0 1 {name=l109 lab=vcb}
@@ -249,3 +276,63 @@ C {lab_pin.sym} 850 10 0 0 {name=l119 lab=vss}
 C {capa.sym} 1000 -20 0 0 {name=CW5 m=1 value=10f lvs_ignore=open}
 C {lab_pin.sym} 1000 -50 0 0 {name=l160 lab=dswb}
 C {lab_pin.sym} 1000 10 0 0 {name=l161 lab=vss}
+T {fast-mode vbp boost} -400 -1260 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} -300 -1200 0 0 {name=MP0X L=1 W=78 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 -1230 0 1 {name=l184 lab=vdd}
+C {lab_pin.sym} -320 -1200 0 0 {name=l185 lab=vbp}
+C {lab_pin.sym} -280 -1170 0 1 {name=l186 lab=dx}
+C {lab_pin.sym} -280 -1200 0 1 {name=l187 lab=vdd}
+T {three times mp0 at its density, so vbp is unchanged and its conductance four times higher} -300 -1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -100 -1200 0 0 {name=MSWD L=0.18 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -80 -1230 0 1 {name=l188 lab=dx}
+C {lab_pin.sym} -120 -1200 0 0 {name=l189 lab=rzen}
+C {lab_pin.sym} -80 -1170 0 1 {name=l190 lab=vbp}
+C {lab_pin.sym} -80 -1200 0 1 {name=l191 lab=vss}
+T {opens the extra diode in the monitoring mode} -100 -1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -1200 0 0 {name=MS9 L=4 W=6 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 -1230 0 1 {name=l192 lab=dsx}
+C {lab_pin.sym} 80 -1200 0 0 {name=l193 lab=iref}
+C {lab_pin.sym} 120 -1170 0 1 {name=l194 lab=vss}
+C {lab_pin.sym} 120 -1200 0 1 {name=l195 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 250 -1200 0 0 {name=MS10 L=4 W=6 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 270 -1230 0 1 {name=l196 lab=dsx}
+C {lab_pin.sym} 230 -1200 0 0 {name=l197 lab=iref}
+C {lab_pin.sym} 270 -1170 0 1 {name=l198 lab=vss}
+C {lab_pin.sym} 270 -1200 0 1 {name=l199 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -1200 0 0 {name=MS11 L=4 W=6 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -1230 0 1 {name=l200 lab=dsx}
+C {lab_pin.sym} 380 -1200 0 0 {name=l201 lab=iref}
+C {lab_pin.sym} 420 -1170 0 1 {name=l202 lab=vss}
+C {lab_pin.sym} 420 -1200 0 1 {name=l203 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 550 -1200 0 0 {name=MS12 L=4 W=6 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 570 -1230 0 1 {name=l204 lab=dsx}
+C {lab_pin.sym} 530 -1200 0 0 {name=l205 lab=iref}
+C {lab_pin.sym} 570 -1170 0 1 {name=l206 lab=vss}
+C {lab_pin.sym} 570 -1200 0 1 {name=l207 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -1200 0 0 {name=MS13 L=4 W=6 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 -1230 0 1 {name=l208 lab=dsx}
+C {lab_pin.sym} 680 -1200 0 0 {name=l209 lab=iref}
+C {lab_pin.sym} 720 -1170 0 1 {name=l210 lab=vss}
+C {lab_pin.sym} 720 -1200 0 1 {name=l211 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 850 -1200 0 0 {name=MS14 L=4 W=6 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 870 -1230 0 1 {name=l212 lab=dsx}
+C {lab_pin.sym} 830 -1200 0 0 {name=l213 lab=iref}
+C {lab_pin.sym} 870 -1170 0 1 {name=l214 lab=vss}
+C {lab_pin.sym} 870 -1200 0 1 {name=l215 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -1200 0 0 {name=MS15 L=4 W=6 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -1230 0 1 {name=l216 lab=dsx}
+C {lab_pin.sym} 980 -1200 0 0 {name=l217 lab=iref}
+C {lab_pin.sym} 1020 -1170 0 1 {name=l218 lab=vss}
+C {lab_pin.sym} 1020 -1200 0 1 {name=l219 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1150 -1200 0 0 {name=MS16 L=4 W=6 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1170 -1230 0 1 {name=l220 lab=dsx}
+C {lab_pin.sym} 1130 -1200 0 0 {name=l221 lab=iref}
+C {lab_pin.sym} 1170 -1170 0 1 {name=l222 lab=vss}
+C {lab_pin.sym} 1170 -1200 0 1 {name=l223 lab=vss}
+T {three times the vbp segments, in 2 um fingers like theirs so the density matches} 100 -1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -1200 0 0 {name=MSWX L=0.18 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 -1230 0 1 {name=l224 lab=vbp}
+C {lab_pin.sym} 1380 -1200 0 0 {name=l225 lab=rzen}
+C {lab_pin.sym} 1420 -1170 0 1 {name=l226 lab=dsx}
+C {lab_pin.sym} 1420 -1200 0 1 {name=l227 lab=vss}
+T {drain switch of the boost segments} 1400 -1140 0 0 0.2 0.2 {}

@@ -16,12 +16,12 @@ C {ipin.sym} -900 -460 0 0 {name=p9 lab=rzen_b}
 C {ipin.sym} -900 -430 0 0 {name=p10 lab=vcn}
 C {ipin.sym} -900 -400 0 0 {name=p11 lab=vbb}
 T {mirror cascodes and folding sources} -700 -960 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 -880 0 0 {name=MC3 L=0.5 W=22 nf=22 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 -880 0 0 {name=MC3 L=0.55 W=22 nf=22 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -580 -910 0 1 {name=l1 lab=ng}
 C {lab_pin.sym} -620 -880 0 0 {name=l2 lab=vcn}
 C {lab_pin.sym} -580 -850 0 1 {name=l3 lab=n0}
 C {lab_pin.sym} -580 -880 0 1 {name=l4 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 -880 0 0 {name=MC4 L=0.5 W=22 nf=22 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 -880 0 0 {name=MC4 L=0.55 W=22 nf=22 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -80 -910 0 1 {name=l5 lab=n1}
 C {lab_pin.sym} -120 -880 0 0 {name=l6 lab=vcn}
 C {lab_pin.sym} -80 -850 0 1 {name=l7 lab=n2}
@@ -54,44 +54,44 @@ C {lab_pin.sym} -380 -700 0 1 {name=l24 lab=vdd}
 T {80 uA fast, vsd,sat under 0.15 V at the input top} -700 -640 0 0 0.2 0.2 {}
 T {two halves on either side of the quad's axis} -700 -620 0 0 0.2 0.2 {}
 T {input quad, inn side} -700 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 -500 0 0 {name=M1A L=3 W=17 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 -500 0 0 {name=M1A L=2 W=25.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -680 -530 0 1 {name=l25 lab=tail}
 C {lab_pin.sym} -720 -500 0 0 {name=l26 lab=inn}
 C {lab_pin.sym} -680 -470 0 1 {name=l27 lab=n0}
 C {lab_pin.sym} -680 -500 0 1 {name=l28 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -550 -500 0 0 {name=M1B L=3 W=17 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -550 -500 0 0 {name=M1B L=2 W=25.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -530 -530 0 1 {name=l29 lab=tail}
 C {lab_pin.sym} -570 -500 0 0 {name=l30 lab=inn}
 C {lab_pin.sym} -530 -470 0 1 {name=l31 lab=n0}
 C {lab_pin.sym} -530 -500 0 1 {name=l32 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 -500 0 0 {name=M1C L=3 W=17 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 -500 0 0 {name=M1C L=2 W=25.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -380 -530 0 1 {name=l33 lab=tail}
 C {lab_pin.sym} -420 -500 0 0 {name=l34 lab=inn}
 C {lab_pin.sym} -380 -470 0 1 {name=l35 lab=n0}
 C {lab_pin.sym} -380 -500 0 1 {name=l36 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -250 -500 0 0 {name=M1D L=3 W=17 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -250 -500 0 0 {name=M1D L=2 W=25.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -230 -530 0 1 {name=l37 lab=tail}
 C {lab_pin.sym} -270 -500 0 0 {name=l38 lab=inn}
 C {lab_pin.sym} -230 -470 0 1 {name=l39 lab=n0}
 C {lab_pin.sym} -230 -500 0 1 {name=l40 lab=vdd}
 T {four 51 um2 units a side for 1.5 mV sigma, wells on vdd for the input bottom at ff_hot} -700 -440 0 0 0.2 0.2 {}
 T {input quad, inp side} -100 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -500 0 0 {name=M2A L=3 W=17 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -500 0 0 {name=M2A L=2 W=25.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -80 -530 0 1 {name=l41 lab=tail}
 C {lab_pin.sym} -120 -500 0 0 {name=l42 lab=inp}
 C {lab_pin.sym} -80 -470 0 1 {name=l43 lab=n2}
 C {lab_pin.sym} -80 -500 0 1 {name=l44 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 50 -500 0 0 {name=M2B L=3 W=17 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 50 -500 0 0 {name=M2B L=2 W=25.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 70 -530 0 1 {name=l45 lab=tail}
 C {lab_pin.sym} 30 -500 0 0 {name=l46 lab=inp}
 C {lab_pin.sym} 70 -470 0 1 {name=l47 lab=n2}
 C {lab_pin.sym} 70 -500 0 1 {name=l48 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -500 0 0 {name=M2C L=3 W=17 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -500 0 0 {name=M2C L=2 W=25.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -530 0 1 {name=l49 lab=tail}
 C {lab_pin.sym} 180 -500 0 0 {name=l50 lab=inp}
 C {lab_pin.sym} 220 -470 0 1 {name=l51 lab=n2}
 C {lab_pin.sym} 220 -500 0 1 {name=l52 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 350 -500 0 0 {name=M2D L=3 W=17 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 350 -500 0 0 {name=M2D L=2 W=25.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 370 -530 0 1 {name=l53 lab=tail}
 C {lab_pin.sym} 330 -500 0 0 {name=l54 lab=inp}
 C {lab_pin.sym} 370 -470 0 1 {name=l55 lab=n2}
@@ -124,16 +124,16 @@ C {lab_pin.sym} 620 -270 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 620 -300 0 1 {name=l72 lab=vss}
 T {short for its gate load, width set for the output pole, since n1 no longer has to sit at v(n0)} 640 -290 0 0 0.2 0.2 {}
 T {compensation} 900 -760 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -700 0 0 {name=C1 W=15.5 L=15.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -700 0 0 {name=C1 W=17 L=17 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1000 -730 0 0 {name=l73 lab=cz}
 C {lab_pin.sym} 1000 -670 0 0 {name=l74 lab=out}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -700 0 0 {name=C2 W=15.5 L=15.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -700 0 0 {name=C2 W=17 L=17 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1100 -730 0 0 {name=l75 lab=cz}
 C {lab_pin.sym} 1100 -670 0 0 {name=l76 lab=out}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -700 0 0 {name=C3 W=15.5 L=15.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -700 0 0 {name=C3 W=17 L=17 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1200 -730 0 0 {name=l77 lab=cz}
 C {lab_pin.sym} 1200 -670 0 0 {name=l78 lab=out}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -700 0 0 {name=C4 W=15.5 L=15.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -700 0 0 {name=C4 W=17 L=17 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1300 -730 0 0 {name=l79 lab=cz}
 C {lab_pin.sym} 1300 -670 0 0 {name=l80 lab=out}
 T {cc 2 pF, phase margin at ff_hot in the fast mode} 1000 -650 0 0 0.2 0.2 {}
@@ -226,22 +226,22 @@ C {capa.sym} 300 -20 0 0 {name=CW7 m=1 value=15f lvs_ignore=open}
 C {lab_pin.sym} 300 -50 0 0 {name=l141 lab=ng}
 C {lab_pin.sym} 300 10 0 0 {name=l142 lab=vss}
 T {dummies of the layout} -700 140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 200 0 0 {name=MDQ1 L=3 W=17 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 200 0 0 {name=MDQ1 L=2 W=25.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -680 170 0 1 {name=l143 lab=vdd}
 C {lab_pin.sym} -720 200 0 0 {name=l144 lab=vdd}
 C {lab_pin.sym} -680 230 0 1 {name=l145 lab=n0}
 C {lab_pin.sym} -680 200 0 1 {name=l146 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -550 200 0 0 {name=MDQ2 L=3 W=17 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -550 200 0 0 {name=MDQ2 L=2 W=25.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -530 170 0 1 {name=l147 lab=vdd}
 C {lab_pin.sym} -570 200 0 0 {name=l148 lab=vdd}
 C {lab_pin.sym} -530 230 0 1 {name=l149 lab=n0}
 C {lab_pin.sym} -530 200 0 1 {name=l150 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 200 0 0 {name=MDQ3 L=3 W=17 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 200 0 0 {name=MDQ3 L=2 W=25.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -380 170 0 1 {name=l151 lab=vdd}
 C {lab_pin.sym} -420 200 0 0 {name=l152 lab=vdd}
 C {lab_pin.sym} -380 230 0 1 {name=l153 lab=n2}
 C {lab_pin.sym} -380 200 0 1 {name=l154 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -250 200 0 0 {name=MDQ4 L=3 W=17 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -250 200 0 0 {name=MDQ4 L=2 W=25.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -230 170 0 1 {name=l155 lab=vdd}
 C {lab_pin.sym} -270 200 0 0 {name=l156 lab=vdd}
 C {lab_pin.sym} -230 230 0 1 {name=l157 lab=n2}

@@ -27,7 +27,7 @@ C {lab_pin.sym} -120 -880 0 0 {name=l6 lab=vcn}
 C {lab_pin.sym} -80 -850 0 1 {name=l7 lab=n2}
 C {lab_pin.sym} -80 -880 0 1 {name=l8 lab=vss}
 T {vcn holds n0 and n2 at 0.18 to 0.33 V, below vgs3, for the input bottom at fs} -600 -820 0 0 0.2 0.2 {}
-T {1 um fingers, the unit of the vcn diodes, at 2 uA a finger in the fast mode} -600 -795 0 0 0.2 0.2 {}
+T {1 um fingers, the unit of the vcn diodes, at 2 uA a finger in the fast mode, l 0.55 for a clean model bin} -600 -795 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -300 -880 0 0 {name=MB3 L=8 W=48 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 -910 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} -320 -880 0 0 {name=l10 lab=vbb}
@@ -74,7 +74,7 @@ C {lab_pin.sym} -230 -530 0 1 {name=l37 lab=tail}
 C {lab_pin.sym} -270 -500 0 0 {name=l38 lab=inn}
 C {lab_pin.sym} -230 -470 0 1 {name=l39 lab=n0}
 C {lab_pin.sym} -230 -500 0 1 {name=l40 lab=vdd}
-T {four 51 um2 units a side for 1.5 mV sigma, wells on vdd for the input bottom at ff_hot} -700 -440 0 0 0.2 0.2 {}
+T {four 51 um2 units a side for 1.5 mV sigma, w/l 12.75 raises gm1 over the mirror and folding sources, wells on vdd} -700 -440 0 0 0.2 0.2 {}
 T {input quad, inp side} -100 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -500 0 0 {name=M2A L=2 W=25.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -80 -530 0 1 {name=l41 lab=tail}
@@ -136,8 +136,8 @@ C {lab_pin.sym} 1200 -670 0 0 {name=l78 lab=out}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -700 0 0 {name=C4 W=17 L=17 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1300 -730 0 0 {name=l79 lab=cz}
 C {lab_pin.sym} 1300 -670 0 0 {name=l80 lab=out}
-T {cc 2 pF, phase margin at ff_hot in the fast mode} 1000 -650 0 0 0.2 0.2 {}
-T {four 15.5 um units, the generator's limit is 30 um; top plate on cz, metal 3 bottom plate on out} 1000 -630 0 0 0.2 0.2 {}
+T {cc 2.4 pF, phase margin at fs_hot_low in the fast mode} 1000 -650 0 0 0.2 0.2 {}
+T {four 17 um units, the generator's limit is 30 um; top plate on cz, metal 3 bottom plate on out} 1000 -630 0 0 0.2 0.2 {}
 T {nulling resistor segments, isolated p-well on n1} 900 -600 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -500 0 0 {name=MZ0 L=0.5 W=25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -530 0 1 {name=l81 lab=cz}

@@ -2,31 +2,35 @@
 
 ## Design
 
-jiabuf_opamp is drawn by layout/jiabuf_opamp.tcl, which places the kit's device generators and draws the wiring between them. `make layout` writes build/layout/jiabuf_opamp.gds in about a second, and signoff/jiabuf_opamp.toml checks it with DRC, LVS and the openloop bench on the extraction. The cell is about 110 µm by 91 µm (10021 µm²).
+jiabuf_opamp is drawn by layout/jiabuf_opamp.tcl, which places the kit's device generators and draws the wiring between them. `make layout` writes build/layout/jiabuf_opamp.gds in about a second, and signoff/jiabuf_opamp.toml checks it with DRC, LVS and the openloop bench on the extraction. The cell is 123.8 µm by 107.7 µm (13326 µm²).
 
 | Group | Arrangement |
 |---|---|
 | input quad | two rows D A B B A D over D B A A B D in one n-well on vdd, inp on metal 2 along the channel and inn on metal 4, both entering from the left |
 | tail | M5A and M5B on either side of the quad's axis, in the quad's n-well |
-| mirror | one row D A B B A A B B A A B B A D, six fingers each for M3 and M4, the end dummies on n1 |
+| cascodes | MC3 left and MC4 right of the axis, 22 fingers each with a source at both ends, in one p+ ring between the quad and the mirror |
+| mirror | one row D A B B A A B B A A B B A D, six fingers each for M3 and M4, the end dummies on n2 |
+| folding sources | one row B A A B B A A B (A = MB3, B = MB4) in its own n-well below the mirror, MB3 on the inner drain columns so that ng has two and n1 three |
 | second stage | M6 beside the mirror in the same orientation, M7 in its own n-well row above the quad |
 | nulling resistor | the nine segments as one nine-finger device in a deep n-well, its p+ ring on n1 and its n+ ring on vdd, MG1 to MG3 below it |
 | Cc | four cap_mim_m3_1 units of 15.5 µm, metal 3 bottom plates joined on out |
 
-Every group has its own guard ring. Every port is labelled on metal, and n0, n1, tail and cz carry labels too, so that benches can probe them on the extraction.
+Every group has its own guard ring. Every port is labelled on metal, and n0, n1, n2, ng, tail and cz carry labels too, so that benches can probe them on the extraction. ng runs on one metal 3 line on the axis from MC3's drains through the mirror's gate line to MB3's drains.
 
 ## Extracted wiring
 
-The figures are from build/extracted/jiabuf_opamp.spice, written by `signoff run signoff/jiabuf_opamp.toml`, summed over each net's coupling capacitors.
+The figures are from build/extracted/jiabuf_opamp.spice, written by `signoff extract signoff/jiabuf_opamp.toml jiabuf_opamp` (`signoff run` keeps its own copy under build/signoff/), summed over each net's coupling capacitors.
 
 | Net | Wiring capacitance | Largest parts |
 |---|---|---|
-| inn | 26.3 fF | n0 7.9 fF, tail 6.4 fF, vdd 5.8 fF |
-| n0 | 76.3 fF | vss 42.1 fF, n1 11.7 fF |
-| n1 | 181 fF | vdd 56 fF, vss 36 fF, cz 28 fF |
-| out | 289 fF | cz 93 fF, vdd 76 fF, vbp 53 fF |
+| inn | 27.7 fF | n0 9.8 fF, tail 8.1 fF, vdd 4.2 fF |
+| n0 | 51.5 fF | ng 10.8 fF, vdd 10.7 fF, inn 9.8 fF |
+| n2 | 53.7 fF | vdd 10.7 fF, inp 9.4 fF, vss 7.8 fF |
+| ng | 75.0 fF | vss 41.1 fF, n0 10.8 fF, vbb 8.9 fF |
+| n1 | 168.2 fF | vdd 54.4 fF, vss 36.2 fF, cz 28.0 fF |
+| out | 311.0 fF | cz 110.6 fF, vdd 75.6 fF, vbp 53.3 fF |
 
-inn stays within the 30 fF that the phase margin at the input-bottom corner allows. The 93 fF from cz to out adds about 4.6% to Cc.
+inn stays within the 30 fF that the phase margin at the input-bottom corner allows, and the loop bench prints it beside the margin. The 111 fF from cz to out adds about 6.5% to Cc. n2 carries 2 fF more than n0, because M4's end fingers share their drains with the dummies. The 53 fF from out to vbp is the wiring part of the coupling that the design note *Output step disturbs the vbp line* describes.
 
 ## Failures met while drawing
 
@@ -37,3 +41,7 @@ inn stays within the 30 fF that the phase margin at the input-bottom corner allo
 5. A vdd strap between two rings ran on by half its width into M7's gate line and shorted vdd to vbp. Straps end on the ring's centre line.
 6. The left tail half's vdd track was drawn only outward from its first column, which left one source floating and LVS counted the pfets wrong.
 7. MG2's n-well was 4.3 µm from the deep n-well against 4.5 µm. Once it moved, its vdd via fell outside the deep n-well's ring and left its body floating, so it now reaches the ring by an L-shaped route.
+8. Listing the new ports vcn and vbb in the configuration was not enough: `signoff extract` refused them until each was labelled on a drawn shape of the top cell.
+9. Moving the mirror's vss track between n0 and n2 to balance their capacitance made the gap larger (45.2 fF against 47.9 fF), because n2's riser grew and ran beside the gate contacts on ng. The order n0, n2, vss stays.
+10. Wider input units (W = 25.5 µm, L = 2 µm) narrowed the quad's ring while the cascode row grew, so the input and vcn ports' column fell inside the cascode ring and left a metal 3 stub under the area rule. The port column is now placed 1.5 µm left of whichever ring is wider.
+11. The same resize moved M6 8.5 µm lower, and the metal 1 link from MG1's and MG3's rings to M6's ring, drawn at a fixed height, ended in empty space, so MG3's source reached vss only through the substrate. A drop now runs down M6's ring side to meet the link at any height.

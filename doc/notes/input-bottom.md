@@ -26,20 +26,21 @@ Wider cascodes at the same current lost phase margin (W = 30 µm, 55.4° against
 
 | Device | Cell | Type | W (µm) | L (µm) | nf | Drain | Gate | Source | Body |
 |---|---|---|---|---|---|---|---|---|---|
-| M2A to M2D | jiabuf_opamp | pfet_01v8_lvt | 17 | 3 | 1 | n2 | inp | tail | vdd |
+| M1A to M1D | jiabuf_opamp | pfet_01v8_lvt | 25.5 | 2 | 1 | n0 | inn | tail | vdd |
+| M2A to M2D | jiabuf_opamp | pfet_01v8_lvt | 25.5 | 2 | 1 | n2 | inp | tail | vdd |
 | M3 | jiabuf_opamp | nfet_01v8_lvt | 50 | 4 | 5 | n0 | ng | vss | vss |
 | M4 | jiabuf_opamp | nfet_01v8_lvt | 50 | 4 | 5 | n2 | ng | vss | vss |
-| MC3 | jiabuf_opamp | nfet_01v8_lvt | 22 | 0.5 | 22 | ng | vcn | n0 | vss |
-| MC4 | jiabuf_opamp | nfet_01v8_lvt | 22 | 0.5 | 22 | n1 | vcn | n2 | vss |
+| MC3 | jiabuf_opamp | nfet_01v8_lvt | 22 | 0.55 | 22 | ng | vcn | n0 | vss |
+| MC4 | jiabuf_opamp | nfet_01v8_lvt | 22 | 0.55 | 22 | n1 | vcn | n2 | vss |
 | MB3 | jiabuf_opamp | pfet_01v8 | 48 | 8 | 4 | ng | vbb | vdd | vdd |
 | MB4 | jiabuf_opamp | pfet_01v8 | 48 | 8 | 4 | n1 | vbb | vdd | vdd |
 | MPB | jiabuf_mirrors | pfet_01v8 | 24 | 8 | 2 | vbb | vbb | vdd | vdd |
 | MSB0 | jiabuf_mirrors | nfet_01v8 | 1 | 4 | 1 | vbb | iref | vss | vss |
 | MSB1 to MSB7 | jiabuf_mirrors | nfet_01v8 | 3 | 4 | 1 | dswb | iref | vss | vss |
-| MSWB | jiabuf_mirrors | nfet_01v8 | 4 | 0.15 | 1 | vbb | rzen | dswb | vss |
+| MSWB | jiabuf_mirrors | nfet_01v8 | 4 | 0.18 | 1 | vbb | rzen | dswb | vss |
 | MPC | jiabuf_mirrors | pfet_01v8 | 4 | 1 | 1 | vcn | vbr | vdd | vdd |
-| MCRA | jiabuf_mirrors | nfet_01v8_lvt | 1 | 0.5 | 1 | vcn | vcn | vcs | vss |
-| MCRB | jiabuf_mirrors | nfet_01v8_lvt | 21 | 0.5 | 21 | vcn | vcn | vcb | vss |
+| MCRA | jiabuf_mirrors | nfet_01v8_lvt | 1 | 0.55 | 1 | vcn | vcn | vcs | vss |
+| MCRB | jiabuf_mirrors | nfet_01v8_lvt | 21 | 0.55 | 21 | vcn | vcn | vcb | vss |
 | MSC | jiabuf_mirrors | nfet_01v8 | 2 | 0.15 | 1 | vcb | rzen_b | vcs | vss |
 
 RC is a res_high_po_0p35 of L = 130 µm from vcs to vss, with its body on vss. jiabuf_opamp and jiabuf_mirrors each gain the ports vcn and vbb, which jiabuf_core joins. MSB1 to MSB7 follow the drain-switched scheme of the vbp segments, so the iref line is never switched. The gate line vbb carries 1 µA in the monitoring mode and 22 µA in the fast mode, a ratio of 22 that MCRB (21 fingers) matches, so vcn keeps the cascodes and MCRA at the same density in both modes. n0 and n2 then sit at about 2 µA times RC, from 0.18 V at ss_cold to 0.33 V at ff_hot, and within 10 mV of each other between the modes.
@@ -49,6 +50,8 @@ The cascodes hold n0 and n2 within 3 mV of each other, so M3 and M4 see equal VD
 At vin = 0.15 V the least margins are 36 mV for M3 (ss_cold, fast mode, where n0 is lowest) and 30 mV for MC4 (ff_hot, monitoring mode, where V(n1) is lowest). The open-loop gain is at least 81 dB at every corner. The openloop bench now also prints the gain from the inputs to n1 at vin = 0.15 V (stage1_gain_db), which shows a starved pair even where its VSD1 margin still reads positive.
 
 The figures below come from one whole `signoff run` of signoff/jiabuf.toml with the corner fs_hot_low added, on the schematic.
+
+The table below gives the figures of the fix itself, on the schematic before the core was drawn, from `signoff run` with fs_hot_low added. The sizes above are those of the design as it now stands. Later the input units became W = 25.5 µm, L = 2 µm (design note *Random offset with the cascoded mirror*), the cascodes and their diodes moved to L = 0.55 µm and MSWB to L = 0.18 µm (design note *Devices on model bins with parameter-check messages*), Cc became 2.4 pF and Cf 0.43 pF, and a fast-mode diode was added on vbp (design note *Output step disturbs the vbp line*). The figures of the present design, with the core extracted and fs_hot_low a corner of the sign-off, are in the README.
 
 | Row | Limit | fs_hot_low | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|

@@ -63,7 +63,7 @@ Every figure in the table comes from the whole run ``signoff run signoff/jiabuf.
      - serious
      - startup at ff_hot. Reaching 1% of 0.8 V does not depend on iref, so a kick that stays on passes.
      - t_start_us is the latest of vout within 1%, iref within 2% of its final value and the kick current below 1% of iref, and nothing is printed unless all three are reached.
-     - tests/test_startup.py. The planted fault kick_held_on fails the startup row in the faults check. Ramps of 1 µs and 10 ms by hand (``make crossings``): RAMPS_PLACEHOLDER
+     - tests/test_startup.py. The planted fault kick_held_on fails the startup row in the faults check. Ramps of 1 µs and 10 ms by hand (``make crossings``): start in 5.3 µs and 8.3 ms at ff_hot and in 13.8 µs and 8.8 ms at ss_cold.
    * - DR11
      - serious
      - loop and openloop had nowhere to break the loop, and rebuilding it from leaf cells would lose the wire load at inn that Cf is sized against.
@@ -83,7 +83,7 @@ Every figure in the table comes from the whole run ``signoff run signoff/jiabuf.
      - serious
      - settle_fast over the corners. With Rf = 100 kΩ and Cf near 1 pF the divider's pole and zero lie near 100 ns, and since Cf does not track the gate capacitance at inn, the residual decays too slowly for 0.1% in 200 ns.
      - Rf = Rg = 31.75 kΩ and I7 = 65 µA in the monitoring mode (design note *Divider doublet longer than the settling time*). Cf is 0.43 pF, raised from 0.37 pF for phase margin at fs_hot_low (DR18).
-     - Own row divider_doublet: the divider bench measures β from the output to the tap with the real input load and gives the time for the doublet's tail to fall below a tenth of the 0.1% band, at most 200 ns. The worst is 172 ns (ss_hot, monitoring mode), 87 ns in the fast mode. settle_fast is 89 to 143 ns over the corners. PASSIVES_PLACEHOLDER
+     - Own row divider_doublet: the divider bench measures β from the output to the tap with the real input load and gives the time for the doublet's tail to fall below a tenth of the 0.1% band, at most 200 ns. The worst is 172 ns (ss_hot, monitoring mode), 87 ns in the fast mode. settle_fast is 89 to 143 ns over the corners. With passives against transistors (``make crossings``) it is 110 ns at ff_passive_high and 93 ns at ss_passive_low.
    * - DR15
      - fatal
      - Input bottom at fs, 1.62 V, 85 °C with low passives, vin = 0.15 V. With a diode-connected M3, V(n0) = VGS3 = 0.62 V in the fast mode, while the pair needs it below about 0.4 V because its \|VT\| falls to 0.38 V there. The gain was 45.1 dB (fast) and 56.4 dB (monitoring), the acquisition error 12.4 mV (fast) and the systematic offset 2.35 mV (monitoring).

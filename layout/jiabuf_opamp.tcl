@@ -136,6 +136,12 @@ proc ring_m1 {x1 y1 x2 y2} {
     }
     paint mcon
 }
+proc ring_box {x1 y1 x2 y2} {
+    ring_m1 $x1 $y1 $x1 $y2
+    ring_m1 $x2 $y1 $x2 $y2
+    ring_m1 $x1 $y2 $x2 $y2
+    ring_m1 $x1 $y1 $x2 $y1
+}
 # an n+ tap line on vdd inside an n-well, from y1 to y2 at x (local interconnect only)
 proc ntap_line {x y1 y2} {
     rect li [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
@@ -289,10 +295,7 @@ tail_half XT2 1
 # n-well and n+ ring on vdd around the quad and the tail
 bx [expr {-$ringx}] [expr {-$ringy}] $ringx $ringy
 sky130::nwell_draw
-ring_m1 [expr {-$ringx}] [expr {-$ringy}] [expr {-$ringx}] $ringy
-ring_m1 $ringx [expr {-$ringy}] $ringx $ringy
-ring_m1 [expr {-$ringx}] $ringy $ringx $ringy
-ring_m1 [expr {-$ringx}] [expr {-$ringy}] $ringx [expr {-$ringy}]
+ring_box [expr {-$ringx}] [expr {-$ringy}] $ringx $ringy
 label_at tail metal3 $t5x 0
 # n+ tap lines beside the quad keep its inner diffusion within the latch-up distance of a tap
 foreach s {-1 1} {
@@ -390,11 +393,7 @@ proc cascode_row {} {
     set r [list [expr {-$xe - 1.2}] [expr {$yk - 1.8}] [expr {$xe + 1.2}] [expr {$yk + 1.6}]]
     bx {*}$r
     sky130::subconn_guard_draw
-    lassign $r x1 y1 x2 y2
-    ring_m1 $x1 $y1 $x1 $y2
-    ring_m1 $x2 $y1 $x2 $y2
-    ring_m1 $x1 $y2 $x2 $y2
-    ring_m1 $x1 $y1 $x2 $y1
+    ring_box {*}$r
     return [list $yk $yd $yg $xe $r]
 }
 lassign [cascode_row] yk ydk ygk xek rk
@@ -510,11 +509,7 @@ proc fold_row {bm r6 xl} {
     # n+ ring and n-well on vdd
     bx {*}$r
     sky130::nwell_draw
-    lassign $r x1 y1 x2 y2
-    ring_m1 $x1 $y1 $x1 $y2
-    ring_m1 $x2 $y1 $x2 $y2
-    ring_m1 $x1 $y2 $x2 $y2
-    ring_m1 $x1 $y1 $x2 $y1
+    ring_box {*}$r
     return [list $r [dict get $track ng] [dict get $track n1] $xv $yb]
 }
 lassign [fold_row $bm $r6 $xl] rf yng yn1f xvbb yvbb
@@ -594,11 +589,7 @@ proc rz_group {} {
     sky130::deep_nwell_draw
     set d [list [expr {[lindex $d 0] - 0.03}] [expr {[lindex $d 1] - 0.03}] \
                 [expr {[lindex $d 2] + 0.03}] [expr {[lindex $d 3] + 0.03}]]
-    lassign $d x1 y1 x2 y2
-    ring_m1 $x1 $y1 $x1 $y2
-    ring_m1 $x2 $y1 $x2 $y2
-    ring_m1 $x1 $y2 $x2 $y2
-    ring_m1 $x1 $y1 $x2 $y1
+    ring_box {*}$d
     # gates: MZ0 from its top contact on vrz, MZ1..MZ8 joined at their bottom contacts on rzg
     set hp [padhw $rz_l]
     set yt [pad $yr $rz_w 1 0]

@@ -1,6 +1,6 @@
 # Crossings of process, supply and temperature
 
-The sign-off configuration runs jiabuf at four corners (tt, ss_cold, ss_hot and ff_hot). The specification's ranges also allow crossings that those corners do not cover, and the short benches are run once at each crossing outside CI. Every figure below is from the schematic netlists in build/, with junction areas and estimated wire loads, and was printed by `make crossings`. The input bottom failed at fs_hot, ff_hot_low and fs_hot_low with the first op-amp, and the figures are those of the cascoded mirror load that mends it (design note *Input pair in triode at fs, 1.62 V and 85 °C*).
+The sign-off configuration runs jiabuf at five corners (tt, ss_cold, ss_hot, ff_hot and fs_hot_low). The specification's ranges also allow crossings that those corners do not cover, and the short benches are run once at each crossing outside CI. Every figure below was printed by `make crossings` on 2026-12-25, with jiabuf_opamp extracted from its layout and the other blocks simulated from their schematic netlists with junction areas and estimated wire loads. fs_hot_low, the worst case of the input bottom, was a crossing until the cascoded mirror load met it (design note *Input pair in triode at fs, 1.62 V and 85 °C*) and is now a corner of the sign-off.
 
 ## Corners
 
@@ -13,9 +13,8 @@ The sign-off configuration runs jiabuf at four corners (tt, ss_cold, ss_hot and 
 | ff_hot_low | ff | 1.62 | 85 | low |
 | ff_passive_high | ff | 1.98 | 85 | high |
 | ss_passive_low | ss | 1.62 | -20 | low |
-| fs_hot_low | fs | 1.62 | 85 | low |
 
-The skewed corners are run at the nominal supply with typical passives. ff_hot_low is ff_hot at the lowest supply. ff_passive_high is ff_hot with high passives, and ss_passive_low is ss_cold with low passives. fs_hot_low joins the lowest pfet threshold to the highest nfet threshold at the lowest supply, and is the worst case of the input bottom.
+The skewed corners are run at the nominal supply with typical passives. ff_hot_low is ff_hot at the lowest supply. ff_passive_high is ff_hot with high passives, and ss_passive_low is ss_cold with low passives.
 
 ## Configuration
 
@@ -31,28 +30,28 @@ The included offset_random row would otherwise run 50 mismatch samples at every 
 
 ## Results
 
-The limits are the specification's rows, except rz_gm6, which is the project's row from the design review (DR4). settle_monitor is a stretch row. The VSD1 margin (VSD1 − VSD,sat1 at vin = 0.15 V) and the first-stage gain from the inputs to n1 at the same point are printed for the headroom budget and have no limit. The gain shows a pair that is starved at 85 °C while its margin still reads positive (DR16).
+The limits are the specification's rows, except rz_gm6, which is the project's row from the design review (DR4). settle_monitor is a stretch row. VSD1 at vin = 0.15 V and the first-stage gain from the inputs to n1 at the same point are printed for the headroom budget and have no limit (DR16).
 
-| Row | Figure | Limit | fs_hot | fs_cold | sf_hot | sf_cold | ff_hot_low | ff_passive_high | ss_passive_low | fs_hot_low |
-|---|---|---|---|---|---|---|---|---|---|---|
-| gain_fast | openloop.gain_db | at least 60 dB | 83.2 | 86.4 | 82.2 | 86.5 | 83.1 | 84.2 | 87.1 | 83.3 |
-| gain_monitor | openloop.gain_db | at least 60 dB | 86.7 | 86.2 | 83.0 | 86.2 | 81.7 | 83.6 | 86.5 | 86.3 |
-| pm_fast | loop.pm_deg | at least 55° | 62.1 | 62.7 | 61.9 | 62.7 | 56.4 | 66.7 | 56.1 | 56.2 |
-| pm_monitor | loop.pm_deg | at least 55° | 69.6 | 68.0 | 70.1 | 68.5 | 67.8 | 72.7 | 65.0 | 67.0 |
-| settle_fast | step.settle_ns | at most 200 ns | 148 | 142 | 140 | 131 | 120 | 159 | 116 | 120 |
-| settle_monitor | step.settle_ns | at most 2000 ns | 724 | 1004 | 646 | 910 | 466 | 724 | 720 | 519 |
-| offset_systematic_fast | offset.vos_mv | within ±1 mV | -0.34 | -0.17 | -0.35 | -0.18 | -0.31 | -0.28 | -0.14 | -0.33 |
-| offset_systematic_monitor | offset.vos_mv | within ±1 mV | 0.00 | 0.01 | -0.02 | 0.00 | -0.03 | -0.01 | 0.00 | -0.01 |
-| function_corners (fast) | acquire.err_mv | at most 5.1 mV | 2.71 | 2.56 | 3.01 | 2.66 | 2.64 | 2.91 | 2.48 | 2.53 |
-| function_corners (monitoring) | acquire.err_mv | at most 5.1 mV | 2.49 | 2.70 | 2.95 | 2.99 | 2.58 | 2.96 | 2.44 | 2.79 |
-| rz_gm6 (fast) | rz.rz_gm6 | 0.8 to 1.25 | 1.05 | 0.89 | 1.21 | 1.07 | 1.19 | 1.18 | 0.94 | 1.06 |
-| rz_gm6 (monitoring) | rz.rz_gm6 | 0.8 to 1.25 | 1.14 | 0.82 | 1.32 **miss** | 0.99 | 1.41 **miss** | 1.20 | 0.94 | 1.28 **miss** |
-| startup (fast) | startup.t_start_us | at most 150 µs | 83.1 | 86.3 | 83.8 | 92.8 | 85.9 | 82.7 | 96.5 | 87.7 |
-| startup (monitoring) | startup.t_start_us | at most 150 µs | 83.1 | 86.3 | 83.8 | 92.5 | 85.9 | 82.7 | 96.4 | 87.7 |
-| VSD1 margin (fast) | openloop.vsd1_margin_mv | none | 292 | 547 | 554 | 809 | 286 | 384 | 712 | 233 |
-| VSD1 margin (monitoring) | openloop.vsd1_margin_mv | none | 268 | 522 | 519 | 771 | 271 | 352 | 692 | 222 |
-| first-stage gain (fast) | openloop.stage1_gain_db | none | 49.1 | 51.0 | 48.2 | 51.1 | 49.7 | 49.6 | 52.5 | 50.0 |
-| first-stage gain (monitoring) | openloop.stage1_gain_db | none | 56.8 | 57.6 | 55.2 | 57.4 | 53.9 | 55.1 | 58.1 | 56.4 |
+| Row | Figure | Limit | fs_hot | fs_cold | sf_hot | sf_cold | ff_hot_low | ff_passive_high | ss_passive_low |
+|---|---|---|---|---|---|---|---|---|---|
+| gain_fast | openloop.gain_db | at least 60 dB | 85.3 | 88.3 | 85.0 | 89.1 | 85.6 | 86.7 | 89.4 |
+| gain_monitor | openloop.gain_db | at least 60 dB | 87.7 | 86.8 | 81.9 | 86.3 | 81.3 | 83.3 | 86.9 |
+| pm_fast | loop.pm_deg | at least 55° | 66.1 | 67.0 | 66.6 | 67.9 | 61.6 | 71.2 | 61.3 |
+| pm_monitor | loop.pm_deg | at least 55° | 71.5 | 70.0 | 72.2 | 71.1 | 70.0 | 74.6 | 67.3 |
+| settle_fast | step.settle_ns | at most 200 ns | 94 | 108 | 91 | 107 | 97 | 110 | 93 |
+| settle_monitor | step.settle_ns | at most 2000 ns | 917 | 1268 | 828 | 1184 | 583 | 1031 | 920 |
+| offset_systematic_fast | offset.vos_mv | within ±1 mV | −0.27 | −0.14 | −0.26 | −0.13 | −0.23 | −0.21 | −0.11 |
+| offset_systematic_monitor | offset.vos_mv | within ±1 mV | 0.00 | 0.01 | −0.02 | 0.00 | −0.03 | −0.01 | 0.00 |
+| function_corners (fast) | acquire.err_mv | at most 5.1 mV | 2.93 | 2.81 | 3.15 | 2.90 | 2.87 | 3.07 | 2.73 |
+| function_corners (monitoring) | acquire.err_mv | at most 5.1 mV | 2.83 | 3.19 | 3.26 | 3.24 | 2.90 | 3.31 | 2.68 |
+| rz_gm6 (fast) | rz.rz_gm6 | 0.8 to 1.25 | 1.08 | 0.93 | 1.18 | 1.03 | 1.19 | 1.17 | 0.95 |
+| rz_gm6 (monitoring) | rz.rz_gm6 | 0.8 to 1.25 | 1.17 | 0.85 | 1.30 **miss** | 0.97 | 1.42 **miss** | 1.21 | 0.94 |
+| startup (fast) | startup.t_start_us | at most 150 µs | 83.3 | 86.3 | 83.9 | 91.2 | 85.9 | 82.9 | 91.6 |
+| startup (monitoring) | startup.t_start_us | at most 150 µs | 83.3 | 86.3 | 83.9 | 91.0 | 85.9 | 82.9 | 91.5 |
+| VSD1 (fast, mV) | openloop.vsd1_mv | none | 492 | 686 | 714 | 912 | 489 | 549 | 845 |
+| VSD1 (monitoring, mV) | openloop.vsd1_mv | none | 349 | 577 | 578 | 806 | 350 | 414 | 743 |
+| first-stage gain (fast, dB) | openloop.a1_db_0p3 | none | 51.2 | 52.9 | 50.8 | 53.7 | 52.3 | 52.1 | 54.6 |
+| first-stage gain (monitoring, dB) | openloop.a1_db_0p3 | none | 57.5 | 58.0 | 54.8 | 57.4 | 53.8 | 55.1 | 58.4 |
 
 ## Supply ramps
 
@@ -60,8 +59,8 @@ The start-up bench is repeated with ramps of 1 µs (crossings/startup_1us.sp) an
 
 | Ramp | Corner | t_start_us (fast) | t_start_us (monitoring) |
 |---|---|---|---|
-| 1 µs | ff_hot | 4.9 | 4.8 |
-| 1 µs | ss_cold | 13.7 | 13.6 |
+| 1 µs | ff_hot | 5.3 | 5.2 |
+| 1 µs | ss_cold | 13.8 | 13.8 |
 | 10 ms | ff_hot | 8332 | 8332 |
 | 10 ms | ss_cold | 8752 | 8752 |
 
@@ -69,12 +68,11 @@ The specification's start-up limit of 150 µs is written for the 100 µs ramp, a
 
 ## Misses
 
-The following crossings miss a row. None of them is a corner or a row of the sign-off configuration yet, and they are listed here and in the pending list that CI prints.
+The following crossings miss a row. They are listed here and in the pending list that CI prints.
 
 | Corner | Mode | Row | Figure | Limit |
 |---|---|---|---|---|
-| sf_hot | monitoring | rz_gm6 | 1.32 | 0.8 to 1.25 |
-| ff_hot_low | monitoring | rz_gm6 | 1.41 | 0.8 to 1.25 |
-| fs_hot_low | monitoring | rz_gm6 | 1.28 | 0.8 to 1.25 |
+| sf_hot | monitoring | rz_gm6 | 1.30 | 0.8 to 1.25 |
+| ff_hot_low | monitoring | rz_gm6 | 1.42 | 0.8 to 1.25 |
 
-All three are the tracking fault of the design note *Nulling resistor does not track gm6 over corners*. The input bottom, which failed at fs_hot, ff_hot_low and fs_hot_low with the diode-connected mirror (VSD1 margin down to −71 mV in the fast mode), now keeps at least 222 mV of margin and 48 dB of first-stage gain at every crossing. The phase margin in the fast mode is met with little to spare at ss_passive_low (56.1°), fs_hot_low (56.2°) and ff_hot_low (56.4°).
+Both are the tracking fault of the design note *Nulling resistor does not track gm6 over corners*, which also misses at ss_cold, ff_hot and fs_hot_low in the sign-off itself. The input bottom, which failed at fs_hot, ff_hot_low and fs_hot_low with the diode-connected mirror (VSD1 margin down to −71 mV in the fast mode), now keeps VSD1 above 349 mV and the first-stage gain above 50 dB at every crossing. The least phase margin in the fast mode is 61.3° (ss_passive_low).

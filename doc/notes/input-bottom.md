@@ -28,8 +28,8 @@ Wider cascodes at the same current lost phase margin (W = 30 µm, 55.4° against
 |---|---|---|---|---|---|---|---|---|---|
 | M1A to M1D | jiabuf_opamp | pfet_01v8_lvt | 25.5 | 2 | 1 | n0 | inn | tail | vdd |
 | M2A to M2D | jiabuf_opamp | pfet_01v8_lvt | 25.5 | 2 | 1 | n2 | inp | tail | vdd |
-| M3 | jiabuf_opamp | nfet_01v8_lvt | 50 | 4 | 5 | n0 | ng | vss | vss |
-| M4 | jiabuf_opamp | nfet_01v8_lvt | 50 | 4 | 5 | n2 | ng | vss | vss |
+| M3 | jiabuf_opamp | nfet_01v8_lvt | 50 | 4 | 6 | n0 | ng | vss | vss |
+| M4 | jiabuf_opamp | nfet_01v8_lvt | 50 | 4 | 6 | n2 | ng | vss | vss |
 | MC3 | jiabuf_opamp | nfet_01v8_lvt | 22 | 0.55 | 22 | ng | vcn | n0 | vss |
 | MC4 | jiabuf_opamp | nfet_01v8_lvt | 22 | 0.55 | 22 | n1 | vcn | n2 | vss |
 | MB3 | jiabuf_opamp | pfet_01v8 | 48 | 8 | 4 | ng | vbb | vdd | vdd |

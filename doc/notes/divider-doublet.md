@@ -11,3 +11,9 @@ Inside the loop bandwidth vout follows 1/β, and β of a divider with Cf across 
 ## Fix
 
 Rf = Rg = 31.75 kΩ (two res_high_po_0p35 units of L = 15 each), Cf = 0.37 pF (cap_mim_m3_1, 13 µm by 13 µm), and M7 raised to 65 µA in the monitoring mode so that M6 keeps its current at vout = 1.3 V. The time constants fall near 10 ns. Cin still differs between the modes (about 0.37 pF in the monitoring mode and 0.62 pF in the fast mode at tt), so Cf cannot cancel it in both. The divider bench measures β from the output to the tap with the real input load and prints the time for the doublet's tail to fall below a tenth of the 0.1% band. It is 67 ns in the monitoring mode and 88 ns in the fast mode at tt, and at most 109 ns at ss_hot in the fast mode (`signoff sim signoff/jiabuf.toml divider`, schematic), against the own row divider_doublet of 200 ns.
+
+## With the core extracted
+
+The divider bench fits one pole and one zero to β up to a top frequency and refuses the fit when it misses the sweep by more than 2%. With the core extracted, the input load at inn also couples to n0 and tail, which move with the signal, and at ff_hot in the fast mode the fit missed by 2.2% up to 30 MHz, so the row printed nothing. The fit now stops at 20 MHz, still above the loop's crossover of 8 to 13 MHz, where it misses by 1.5%.
+
+Cf was later raised to 0.43 pF (14 µm by 14 µm), which adds about 2° of phase margin at fs_hot_low in the fast mode. The larger Cf overcompensates the smaller input capacitance of the monitoring mode, and the doublet time there rises to 172 ns at ss_hot against 87 ns in the fast mode (`signoff run signoff/jiabuf.toml`, core extracted), still inside the 200 ns of divider_doublet.

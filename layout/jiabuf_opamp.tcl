@@ -1,7 +1,7 @@
 # device groups: type, finger width (um), length (um), fingers
 # input quad: one unit a finger, two rows D A B B A D over D B A A B D (A = M1 on inn, B = M2 on inp)
 set quad_dev  sky130_fd_pr__pfet_01v8_lvt
-set quad_w    25.5
+set quad_w    34
 set quad_l    2
 # tail M5, two halves on either side of the quad's vertical axis
 set tail_dev  sky130_fd_pr__pfet_01v8

@@ -27,10 +27,10 @@ C {lab_pin.sym} 100 -270 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 80 -300 0 0 {name=l12 lab=vss}
 T {15.9 kohm units, 31.8 kohm a side keeps the rf cf doublet near 10 ns} -300 -230 0 0 0.2 0.2 {}
 T {units laid abba with dummies, so the ratio needs no trim} -300 -205 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -350 0 0 {name=CF W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -350 0 0 {name=CF W=15 L=15 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 300 -380 0 0 {name=l13 lab=out}
 C {lab_pin.sym} 300 -320 0 0 {name=l14 lab=mid}
-T {0.43 pF, cancels the input pole of rf || rg and adds phase margin at fs_hot_low} 320 -340 0 0 0.2 0.2 {}
+T {0.49 pF, cancels the input pole of rf || rg, tuned on the extracted core for phase margin at fs_hot_low} 320 -340 0 0 0.2 0.2 {}
 T {estimated wire loads, left out of the lvs netlist} 0 -150 0 0 0.3 0.3 {}
 C {capa.sym} 100 -80 0 0 {name=CW1 m=1 value=10f lvs_ignore=open}
 C {lab_pin.sym} 100 -110 0 0 {name=l15 lab=mid}

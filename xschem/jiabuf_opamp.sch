@@ -54,44 +54,44 @@ C {lab_pin.sym} -380 -700 0 1 {name=l24 lab=vdd}
 T {80 uA fast, vsd,sat under 0.15 V at the input top} -700 -640 0 0 0.2 0.2 {}
 T {two halves on either side of the quad's axis} -700 -620 0 0 0.2 0.2 {}
 T {input quad, inn side} -700 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 -500 0 0 {name=M1A L=2 W=25.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 -500 0 0 {name=M1A L=2 W=34 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -680 -530 0 1 {name=l25 lab=tail}
 C {lab_pin.sym} -720 -500 0 0 {name=l26 lab=inn}
 C {lab_pin.sym} -680 -470 0 1 {name=l27 lab=n0}
 C {lab_pin.sym} -680 -500 0 1 {name=l28 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -550 -500 0 0 {name=M1B L=2 W=25.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -550 -500 0 0 {name=M1B L=2 W=34 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -530 -530 0 1 {name=l29 lab=tail}
 C {lab_pin.sym} -570 -500 0 0 {name=l30 lab=inn}
 C {lab_pin.sym} -530 -470 0 1 {name=l31 lab=n0}
 C {lab_pin.sym} -530 -500 0 1 {name=l32 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 -500 0 0 {name=M1C L=2 W=25.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 -500 0 0 {name=M1C L=2 W=34 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -380 -530 0 1 {name=l33 lab=tail}
 C {lab_pin.sym} -420 -500 0 0 {name=l34 lab=inn}
 C {lab_pin.sym} -380 -470 0 1 {name=l35 lab=n0}
 C {lab_pin.sym} -380 -500 0 1 {name=l36 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -250 -500 0 0 {name=M1D L=2 W=25.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -250 -500 0 0 {name=M1D L=2 W=34 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -230 -530 0 1 {name=l37 lab=tail}
 C {lab_pin.sym} -270 -500 0 0 {name=l38 lab=inn}
 C {lab_pin.sym} -230 -470 0 1 {name=l39 lab=n0}
 C {lab_pin.sym} -230 -500 0 1 {name=l40 lab=vdd}
-T {four 51 um2 units a side for 1.5 mV sigma, w/l 12.75 raises gm1 over the mirror and folding sources, wells on vdd} -700 -440 0 0 0.2 0.2 {}
+T {four 68 um2 units a side, w/l 17 raises gm1 over the mirror and folding sources, for 1.5 mV sigma, wells on vdd} -700 -440 0 0 0.2 0.2 {}
 T {input quad, inp side} -100 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -500 0 0 {name=M2A L=2 W=25.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -500 0 0 {name=M2A L=2 W=34 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -80 -530 0 1 {name=l41 lab=tail}
 C {lab_pin.sym} -120 -500 0 0 {name=l42 lab=inp}
 C {lab_pin.sym} -80 -470 0 1 {name=l43 lab=n2}
 C {lab_pin.sym} -80 -500 0 1 {name=l44 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 50 -500 0 0 {name=M2B L=2 W=25.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 50 -500 0 0 {name=M2B L=2 W=34 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 70 -530 0 1 {name=l45 lab=tail}
 C {lab_pin.sym} 30 -500 0 0 {name=l46 lab=inp}
 C {lab_pin.sym} 70 -470 0 1 {name=l47 lab=n2}
 C {lab_pin.sym} 70 -500 0 1 {name=l48 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -500 0 0 {name=M2C L=2 W=25.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -500 0 0 {name=M2C L=2 W=34 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -530 0 1 {name=l49 lab=tail}
 C {lab_pin.sym} 180 -500 0 0 {name=l50 lab=inp}
 C {lab_pin.sym} 220 -470 0 1 {name=l51 lab=n2}
 C {lab_pin.sym} 220 -500 0 1 {name=l52 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 350 -500 0 0 {name=M2D L=2 W=25.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 350 -500 0 0 {name=M2D L=2 W=34 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 370 -530 0 1 {name=l53 lab=tail}
 C {lab_pin.sym} 330 -500 0 0 {name=l54 lab=inp}
 C {lab_pin.sym} 370 -470 0 1 {name=l55 lab=n2}
@@ -226,22 +226,22 @@ C {capa.sym} 300 -20 0 0 {name=CW7 m=1 value=15f lvs_ignore=open}
 C {lab_pin.sym} 300 -50 0 0 {name=l141 lab=ng}
 C {lab_pin.sym} 300 10 0 0 {name=l142 lab=vss}
 T {dummies of the layout} -700 140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 200 0 0 {name=MDQ1 L=2 W=25.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 200 0 0 {name=MDQ1 L=2 W=34 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -680 170 0 1 {name=l143 lab=vdd}
 C {lab_pin.sym} -720 200 0 0 {name=l144 lab=vdd}
 C {lab_pin.sym} -680 230 0 1 {name=l145 lab=n0}
 C {lab_pin.sym} -680 200 0 1 {name=l146 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -550 200 0 0 {name=MDQ2 L=2 W=25.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -550 200 0 0 {name=MDQ2 L=2 W=34 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -530 170 0 1 {name=l147 lab=vdd}
 C {lab_pin.sym} -570 200 0 0 {name=l148 lab=vdd}
 C {lab_pin.sym} -530 230 0 1 {name=l149 lab=n0}
 C {lab_pin.sym} -530 200 0 1 {name=l150 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 200 0 0 {name=MDQ3 L=2 W=25.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 200 0 0 {name=MDQ3 L=2 W=34 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -380 170 0 1 {name=l151 lab=vdd}
 C {lab_pin.sym} -420 200 0 0 {name=l152 lab=vdd}
 C {lab_pin.sym} -380 230 0 1 {name=l153 lab=n2}
 C {lab_pin.sym} -380 200 0 1 {name=l154 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -250 200 0 0 {name=MDQ4 L=2 W=25.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -250 200 0 0 {name=MDQ4 L=2 W=34 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -230 170 0 1 {name=l155 lab=vdd}
 C {lab_pin.sym} -270 200 0 0 {name=l156 lab=vdd}
 C {lab_pin.sym} -230 230 0 1 {name=l157 lab=n2}

@@ -17,18 +17,18 @@ Every figure in the table comes from the whole run ``signoff run signoff/jiabuf.
    * - DR1
      - fatal
      - offset_random at tt. The kit's VT mismatch of 10.89 mV·µm for pfet_01v8_lvt gives about 2.0 mV of sigma with 60 µm² input devices, against 1.5 mV.
-     - Each input side is four repeated units of 51 µm² (W = 25.5 µm, L = 2 µm, 204 µm² a side), drawn as separate instances so that each has its own mismatch draw. M3 and M4 are 200 µm² each. The units were first W = 17 µm, L = 3 µm, and the wider units raise gm1 against the mirror and the folding sources of DR15 (design note *Random offset with the cascoded mirror*).
-     - offset_random, 50 fixed seeds at tt, both modes: 1.15 mV in the fast mode and 1.18 mV in the monitoring mode.
+     - Each input side is four repeated units of 68 µm² (W = 34 µm, L = 2 µm, 272 µm² a side), drawn as separate instances so that each has its own mismatch draw. M3 and M4 are 200 µm² each. The units were first W = 17 µm, L = 3 µm, and the wider units raise gm1 against the mirror and the folding sources of DR15 (design note *Random offset with the cascoded mirror*).
+     - offset_random, 50 fixed seeds at tt, both modes: 1.29 mV in the fast mode and 1.38 mV in the monitoring mode. A sensitivity analysis by hand gives the design's own sigma as 1.22 mV and 1.25 mV.
    * - DR2
      - fatal
      - gain_fast and acquire at ff_hot with vin = 0.15 V. M1 and M2 leave saturation when the mirror needs too much VGS, and the kit's fs corner is worse still.
      - M3, M4 and M6 are nfet_01v8_lvt. The n-wells of the input units are tied to vdd rather than to the common source, which adds body effect at the bottom of the range (design note *Input pair in triode at the bottom of the input range*). A diode-connected mirror still put the pair in triode at fs and 85 °C, so the pair's drains now sit on the sources of the cascodes MC3 and MC4, held near 0.3 V in both modes (DR15).
-     - openloop prints VSD1 at vin = 0.15 V from node voltages (vsd1_mv) and the gain of the first stage there (a1_db_0p3, DR16). The least VSD1 is 314 mV (fs_hot_low, monitoring mode), where the diode-connected mirror left the pair 71 mV into triode in the fast mode.
+     - openloop prints VSD1 at vin = 0.15 V from node voltages (vsd1_mv) and the gain of the first stage there (a1_db_0p3, DR16). The least VSD1 is 298 mV (fs_hot_low, monitoring mode), where the diode-connected mirror left the pair 71 mV into triode in the fast mode.
    * - DR3
      - fatal
      - pm_fast at ss_cold and 1.62 V. With body effect a segment needs about 1.79 V on its gate, so Rz rises tenfold.
      - The segments are nfet_01v8 in a deep n-well with their p-well tied to n1, and M6 is nfet_01v8_lvt.
-     - The rz bench prints the segment gate-source voltage vrz − V(n1) as rz_vgs_mv, 652 to 734 mV over the corners. loop at ss_cold gives 70.4° in the fast mode and 71.2° in the monitoring mode.
+     - The rz bench prints the segment gate-source voltage vrz − V(n1) as rz_vgs_mv, 652 to 734 mV over the corners. loop at ss_cold gives 68.0° in the fast mode and 70.1° in the monitoring mode.
    * - DR4
      - serious
      - The replica at M6's density already follows the mode, so switching in segments scales Rz a second time and Rz·gm6 falls near 0.26.
@@ -38,22 +38,22 @@ Every figure in the table comes from the whole run ``signoff run signoff/jiabuf.
      - serious
      - pm_fast at tt. M6 at M4's density puts about 2 pF of gate on n1, and with Cc = 1.6 pF the output pole sits too close to the crossover.
      - Cc is 2.4 pF, four cap_mim_m3_1 units of 17 µm, and M6 is short (L = 1 µm, W = 340 µm).
-     - loop in the fast mode at every corner: 60.8° (fs_hot_low) to 70.4°.
+     - loop in the fast mode at every corner: 57.7° (fs_hot_low) to 68.0°.
    * - DR6
      - serious
      - gain_monitor and pm_monitor at ss_cold with vout = 1.3 V. The divider takes most of I7 and leaves M6 starved.
      - The divider current is counted inside I7, which is 65 µA in the monitoring mode, with Rf = Rg = 31.75 kΩ (see DR14).
-     - openloop prints the gain of the second stage at each level (a2_db_0p3, a2_db_0p8, a2_db_1p3) from node voltages. At ss_cold in the monitoring mode it is 27.8 dB at 1.3 V, the open-loop gain 84.6 dB and the phase margin 71.2°.
+     - openloop prints the gain of the second stage at each level (a2_db_0p3, a2_db_0p8, a2_db_1p3) from node voltages. At ss_cold in the monitoring mode it is 27.8 dB at 1.3 V, the open-loop gain 84.7 dB and the phase margin 70.1°.
    * - DR7
      - serious
      - Mode change at tt and ss_cold. Switching segment gates onto the mirror gate line shares their charge and cuts every bias for tens of nanoseconds.
      - The segment gates stay on the line and series nfet_01v8 switches sit in their drains. vrz is held by 8.7 pF (ten times the switched segment gates) and the gate line iref by 8 pF (design notes *Mirror gate line disturbed at mode changes* and *Output step disturbs the vbp line*).
-     - Own row mode_change_line, a transient toggling fast both ways at vout = 1.3 V, at most 5%: 3.53% at worst (ff_hot). The sequence bench starts the first acquisition 1 µs after each mode edge, and its error is 3.15 mV at tt.
+     - Own row mode_change_line, a transient toggling fast both ways at vout = 1.3 V, at most 5%: 3.53% at worst (ff_hot). The sequence bench starts the first acquisition 1 µs after each mode edge, and its error is 3.12 mV at tt.
    * - DR8
      - serious
      - acquire at ss_cold from 1.3 V to 0.8 V. A transmission gate of nfet_01v8 and pfet_01v8 is off at mid-scale at 1.62 V.
      - The bench's SAR switch is nfet_01v8_lvt (W = 8 µm, L = 0.18 µm) with pfet_01v8_lvt (W = 16 µm, L = 0.35 µm).
-     - Own row sar_switch_ron, a DC sweep from 0.3 to 1.3 V, at most 2 kΩ at every corner: 1.34 kΩ at ss_cold. acquire at ss_cold: 2.24 mV (monitoring) and 2.38 mV (fast).
+     - Own row sar_switch_ron, a DC sweep from 0.3 to 1.3 V, at most 2 kΩ at every corner: 1.34 kΩ at ss_cold. acquire at ss_cold: 2.22 mV (monitoring) and 2.36 mV (fast).
    * - DR9
      - serious
      - step, openloop, loop and offset at a corner where the output is dead. A constant output is always settled, and a failed meas keeps its old value.
@@ -68,12 +68,12 @@ Every figure in the table comes from the whole run ``signoff run signoff/jiabuf.
      - serious
      - loop and openloop had nowhere to break the loop, and rebuilding it from leaf cells would lose the wire load at inn that Cf is sized against.
      - jiabuf_core brings mid and inn out with every wire load, and jiabuf joins them.
-     - Own row pm_from_step at tt: the Tian probe on jiabuf_core against the margin implied by the overshoot of a 10 mV input step on jiabuf, at most 3°. The gap is 2.39° in the fast mode and 0.01° in the monitoring mode.
+     - Own row pm_from_step at tt: the Tian probe on jiabuf_core against the margin implied by the overshoot of a 10 mV input step on jiabuf, at most 3°. The gap is 1.55° in the fast mode and 1.09° in the monitoring mode.
    * - DR12
      - serious
      - noise_monitor at tt. A 35 µm² mirror gives 106 to 140 nV/√Hz at 1 kHz.
      - M3 and M4 are 200 µm² each.
-     - The noise bench prints each device's share of the output noise power at 1 kHz. On the extracted core the op-amp's devices are no longer named, so the shares come from ``signoff sim signoff/jiabuf.toml noise --corner tt --schematic``: M4 and M3 give 28.1% each and each input unit 4.1%, at 67.6 nV/√Hz. The density is 65.4 to 73.2 nV/√Hz over the corners with the core extracted.
+     - The noise bench prints each device's share of the output noise power at 1 kHz. On the extracted core the op-amp's devices are no longer named, so the shares come from ``signoff sim signoff/jiabuf.toml noise --corner tt --schematic``: M4 and M3 give 29.4% each and each input unit 3.6%, at 64.3 nV/√Hz. The density is 62.6 to 69.5 nV/√Hz over the corners with the core extracted.
    * - DR13
      - minor
      - offset at any corner. Unequal gains at the two points give a false intercept of up to ±0.35 mV.
@@ -82,18 +82,18 @@ Every figure in the table comes from the whole run ``signoff run signoff/jiabuf.
    * - DR14
      - serious
      - settle_fast over the corners. With Rf = 100 kΩ and Cf near 1 pF the divider's pole and zero lie near 100 ns, and since Cf does not track the gate capacitance at inn, the residual decays too slowly for 0.1% in 200 ns.
-     - Rf = Rg = 31.75 kΩ and I7 = 65 µA in the monitoring mode (design note *Divider doublet longer than the settling time*). Cf is 0.43 pF, raised from 0.37 pF for phase margin at fs_hot_low (DR18).
-     - Own row divider_doublet: the divider bench measures β from the output to the tap with the real input load and gives the time for the doublet's tail to fall below a tenth of the 0.1% band, at most 200 ns. The worst is 172 ns (ss_hot, monitoring mode), 87 ns in the fast mode. settle_fast is 89 to 143 ns over the corners. With passives against transistors (``make crossings``) it is 110 ns at ff_passive_high and 93 ns at ss_passive_low.
+     - Rf = Rg = 31.75 kΩ and I7 = 65 µA in the monitoring mode (design note *Divider doublet longer than the settling time*). Cf is 0.49 pF, raised from 0.37 pF for phase margin at fs_hot_low with the core extracted (DR18).
+     - Own row divider_doublet: the divider bench measures β from the output to the tap with the real input load and gives the time for the doublet's tail to fall below a tenth of the 0.1% band, at most 200 ns. The worst is 115 ns (ss_hot, fast mode). settle_fast is 92 to 139 ns over the corners. With passives against transistors (``make crossings``) it is 98 ns at ff_passive_high and 114 ns at ss_passive_low.
    * - DR15
      - fatal
      - Input bottom at fs, 1.62 V, 85 °C with low passives, vin = 0.15 V. With a diode-connected M3, V(n0) = VGS3 = 0.62 V in the fast mode, while the pair needs it below about 0.4 V because its \|VT\| falls to 0.38 V there. The gain was 45.1 dB (fast) and 56.4 dB (monitoring), the acquisition error 12.4 mV (fast) and the systematic offset 2.35 mV (monitoring).
      - The cascodes MC3 and MC4 hold the pair's drains (n0 and n2) near 0.3 V from the gate line vcn, a copy of MC3 above a res_high_po drop whose width follows the mode. The PMOS sources MB3 and MB4 on their own line vbb feed the mirror gate and n1. Equal VDS on M3 and M4 and equal folding currents replace the rule (W/L)6/(W/L)4 = 2(W/L)7/(W/L)5 for the systematic offset (design note *Input pair in triode at fs, 1.62 V and 85 °C*, with three recorded attempts).
-     - fs_hot_low is a corner of signoff/jiabuf.toml. There the gain is 85.5 dB and 87.5 dB, the phase margin 60.8° and 68.9°, the acquisition error 2.77 mV and 2.62 mV and the systematic offset −0.26 mV and −0.01 mV (fast and monitoring mode).
+     - fs_hot_low is a corner of signoff/jiabuf.toml. There the gain is 86.4 dB and 87.8 dB, the phase margin 57.7° and 66.6°, the acquisition error 2.71 mV and 2.67 mV and the systematic offset −0.24 mV and −0.01 mV (fast and monitoring mode).
    * - DR16
      - serious
      - VSD1 margin at fs_hot_low in the monitoring mode. It read +74 mV while the gain was 56.4 dB, because M2 had a gm/gds near 20 at 85 °C, so the margin alone cannot warn.
      - The openloop bench prints the gain from the inputs to n1 at vin = 0.15 V as a1_db_0p3, from node voltages, so that it also runs on the extracted core. The device-based margin VSD1 − VSD,sat1 does not survive extraction and is replaced by VSD1 from the tail and n0 voltages.
-     - openloop at every corner and crossing. The least first-stage gain is 50.3 dB (ff_hot, fast mode) and 52.8 dB (ff_hot, monitoring mode).
+     - openloop at every corner and crossing. The least first-stage gain is 51.1 dB (ff_hot, fast mode) and 52.9 dB (ff_hot, monitoring mode).
    * - DR17
      - serious
      - LVS of the drawn core. Magic extracts cap_mim_m3_1 with the top plate first, and the kit's netgen setup does not permute it, and dummies that are not shorted are kept by netgen.
@@ -102,13 +102,13 @@ Every figure in the table comes from the whole run ``signoff run signoff/jiabuf.
    * - DR18
      - serious
      - pm_fast on the extracted core at fs_hot_low. About 45 fF at inn takes the phase margin below 55°.
-     - inn is routed on metal 4 over the quad's gate contacts and enters beside inp, and Cf was retuned to 0.43 pF against the extracted core (DR14).
-     - The loop bench prints the extracted wiring capacitance of inn beside the phase margin (inn_wiring_ff): 27.7 fF, against the 30 fF budget. pm_fast at fs_hot_low is 60.8°.
+     - inn is routed on metal 4 over the quad's gate contacts and enters beside inp. The taller input units of DR1 brought its wiring above the budget, so Cf was retuned to 0.49 pF against the extracted core (DR14).
+     - The loop bench prints the extracted wiring capacitance of inn beside the phase margin (inn_wiring_ff): 33.5 fF, against the 30 fF budget. pm_fast at fs_hot_low is 57.7° with the retuned Cf.
    * - DR19
      - not a fault
      - The analog configuration of the core holds only core_gain, so an extracted phase margin, settling or offset miss would not be seen there.
      - The configuration signoff/jiabuf.toml carries the core's layout key, so every row of jiabuf runs on the extracted core.
-     - ``signoff run`` on both configurations in CI. core_gain is at least 80.7 dB.
+     - ``signoff run`` on both configurations in CI. core_gain is at least 80.8 dB.
    * - DR20
      - minor
      - A BSIM4 parameter-check log (bsim4v5.out) naming the start-up pull-up MS3 with "Pclm is not positive" was committed at the project root.

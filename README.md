@@ -31,7 +31,7 @@ The op-amp core is drawn in Magic (doc/jiabuf_opamp_layout.png), DRC and LVS cle
 | jiabuf_bias | vdd vss iref | beta multiplier, R_B in res_high_po, start-up kick |
 | jiabuf_mirrors | vdd vss iref fast vbp vrz rzen rzen_b vcn vbb | mirror bank with drain-switched segments, fast-mode vbp diode, Rz replica, cascode gate and folding-source bias, mode buffers, pull-down on fast |
 | jiabuf_opamp | vdd vss inp inn out vbp vrz rzen rzen_b vcn vbb | two-stage Miller op-amp with a cascoded mirror load, cap_mim_m3_1 Cc and switched Rz segments, drawn in layout/jiabuf_opamp.tcl |
-| jiabuf_divider | out mid vss | Rf = Rg = 31.75 kΩ in res_high_po, Cf = 0.43 pF |
+| jiabuf_divider | out mid vss | Rf = Rg = 31.75 kΩ in res_high_po, Cf = 0.49 pF |
 
 | Port | Direction | Description |
 |---|---|---|
@@ -43,28 +43,28 @@ The op-amp core is drawn in Magic (doc/jiabuf_opamp_layout.png), DRC and LVS cle
 
 ## Results
 
-Every figure below comes from the whole run `signoff run signoff/jiabuf.toml` of 2026-12-25, with jiabuf_opamp extracted from its layout (capacitance only) and the bias, mirror bank and divider simulated from their schematic netlists with junction areas and estimated wire loads. It is the worst over the corners tt, ss_cold, ss_hot, ff_hot and fs_hot_low (fs, 1.62 V, 85 °C, low passives) unless the row names fewer. None comes from a model.
+Every figure below comes from the whole run `signoff run signoff/jiabuf.toml` of 2026-12-25, with jiabuf_opamp extracted from its layout (capacitance only) and the bias, mirror bank and divider simulated from their schematic netlists with junction areas and estimated wire loads. It is the worst over the corners tt, ss_cold, ss_hot, ff_hot and fs_hot_low (fs, 1.62 V, 85 °C, low passives) unless the row names fewer. None comes from a model. The random offset is a sigma of 50 samples, which scatters by about 10% around the design's own sigma of 1.22 mV (fast) and 1.25 mV (monitoring) that a device-by-device sensitivity analysis gives (design note *Random offset with the cascoded mirror*).
 
 | Row | Limit | Fast mode | Monitoring mode | Status |
 |---|---|---|---|---|
-| Open-loop DC gain, least over 0.3 to 1.3 V | at least 60 dB | 83.6 dB (ff_hot) | 80.7 dB (ff_hot) | met, extracted core |
-| Loop phase margin at gain 2 with the SAR load | at least 55° | 60.8° (fs_hot_low) | 68.9° (fs_hot_low) | met, extracted core |
-| 0.1% settling of the 0.6 V to 1.1 V step | 200 ns fast, 2 µs monitoring (stretch) | 143 ns (ss_cold) | 1803 ns (ss_cold) | met, extracted core |
-| Random input offset sigma, 50 seeds at tt | at most 1.5 mV | 1.15 mV | 1.18 mV | met, extracted core |
-| Systematic input offset | within ±1 mV | −0.30 mV (ff_hot) | −0.03 mV (ff_hot) | met, extracted core |
+| Open-loop DC gain, least over 0.3 to 1.3 V | at least 60 dB | 84.4 dB (ff_hot) | 80.8 dB (ff_hot) | met, extracted core |
+| Loop phase margin at gain 2 with the SAR load | at least 55° | 57.7° (fs_hot_low) | 66.6° (fs_hot_low) | met, extracted core |
+| 0.1% settling of the 0.6 V to 1.1 V step | 200 ns fast, 2 µs monitoring (stretch) | 139 ns (ss_cold) | 1806 ns (ss_cold) | met, extracted core |
+| Random input offset sigma, 50 seeds at tt | at most 1.5 mV | 1.29 mV | 1.38 mV | met, extracted core |
+| Systematic input offset | within ±1 mV | −0.28 mV (ff_hot) | −0.03 mV (ff_hot) | met, extracted core |
 | Supply current at tt | 900 µA fast, 100 µA monitoring | 740 µA | 94.3 µA | met, extracted core |
-| Input-referred noise at 1 kHz | at most 100 nV/√Hz (stretch) | | 73.2 nV/√Hz (ss_hot) | met, extracted core |
-| Sampled error of SAR acquisitions | at most 5.1 mV | 3.53 mV (ff_hot) | 3.98 mV (ff_hot) | met, extracted core |
-| Sampled error over start-up and mode changes, tt | at most 5.1 mV | 3.15 mV | 3.15 mV | met, extracted core |
+| Input-referred noise at 1 kHz | at most 100 nV/√Hz (stretch) | | 69.5 nV/√Hz (ss_hot) | met, extracted core |
+| Sampled error of SAR acquisitions | at most 5.1 mV | 3.47 mV (ff_hot) | 3.95 mV (ff_hot) | met, extracted core |
+| Sampled error over start-up and mode changes, tt | at most 5.1 mV | 3.12 mV | 3.12 mV | met, extracted core |
 | Start-up from a 100 µs supply ramp | at most 150 µs | 97.1 µs (ss_cold) | 97.0 µs (ss_cold) | met, extracted core |
 | Model against transistors, fast-mode settling | at most 15% | | | the model is not built |
 | Rz·gm6 (own row) | 0.8 to 1.25 | 0.91 to 1.19 | 0.75 to 1.46 | missed in the monitoring mode |
-| Divider doublet below a tenth of the band (own row) | at most 200 ns | 87 ns (ss_hot) | 172 ns (ss_hot) | met, extracted core |
+| Divider doublet below a tenth of the band (own row) | at most 200 ns | 115 ns (ss_hot) | 67 ns (fs_hot_low) | met, extracted core |
 | Mirror gate line dip at mode edges (own row) | at most 5% | 3.53% (ff_hot) | | met, extracted core |
 | Bench SAR switch on-resistance (own row) | at most 2 kΩ | 1.34 kΩ (ss_cold) | | met |
-| Loop margin against small-step overshoot, tt (own row) | at most 3° | 2.39° | 0.01° | met, extracted core |
+| Loop margin against small-step overshoot, tt (own row) | at most 3° | 1.55° | 1.09° | met, extracted core |
 
-The drawn core has its own configuration, signoff/jiabuf_opamp.toml, which holds zero DRC errors (KLayout deck and Magic's full rules), an LVS match and the row core_gain on the extraction: at least 80.7 dB over the four locked corners, and its verdict is SIGNOFF PASS. The extracted wiring on inn is 27.7 fF, which the loop bench prints beside the phase margin.
+The drawn core has its own configuration, signoff/jiabuf_opamp.toml, which holds zero DRC errors (KLayout deck and Magic's full rules), an LVS match and the row core_gain on the extraction: at least 80.8 dB over the four locked corners, and its verdict is SIGNOFF PASS. The extracted wiring on inn is 33.5 fF, which the loop bench prints beside the phase margin, and Cf is tuned on the extracted core to hold the phase margin at fs_hot_low.
 
 The crossings outside CI (sf and fs at -20 and 85 °C, ff at 1.62 V, passives against transistors, ramps of 1 µs and 10 ms) are tabulated in the design note *Crossings of process, supply and temperature*. The input bottom, which failed at fs and 85 °C with the diode-connected mirror of the first landing, is mended by the cascoded mirror load (design note *Input pair in triode at fs, 1.62 V and 85 °C*) and fs_hot_low is now a corner of the sign-off. Only rz_gm6 still misses, in the monitoring mode, and stands in signoff/pending.
 

@@ -2,7 +2,7 @@
 
 ## Design
 
-jiabuf_opamp is drawn by layout/jiabuf_opamp.tcl, which places the kit's device generators and draws the wiring between them. `make layout` writes build/layout/jiabuf_opamp.gds in about a second, and signoff/jiabuf_opamp.toml checks it with DRC, LVS and the openloop bench on the extraction. The cell is 123.8 µm by 107.7 µm (13326 µm²).
+jiabuf_opamp is drawn by layout/jiabuf_opamp.tcl, which places the kit's device generators and draws the wiring between them. `make layout` writes build/layout/jiabuf_opamp.gds in about a second, and signoff/jiabuf_opamp.toml checks it with DRC, LVS and the openloop bench on the extraction. The cell is 123.8 µm by 124.7 µm (15430 µm²).
 
 | Group | Arrangement |
 |---|---|
@@ -13,7 +13,7 @@ jiabuf_opamp is drawn by layout/jiabuf_opamp.tcl, which places the kit's device 
 | folding sources | one row B A A B B A A B (A = MB3, B = MB4) in its own n-well below the mirror, MB3 on the inner drain columns so that ng has two and n1 three |
 | second stage | M6 beside the mirror in the same orientation, M7 in its own n-well row above the quad |
 | nulling resistor | the nine segments as one nine-finger device in a deep n-well, its p+ ring on n1 and its n+ ring on vdd, MG1 to MG3 below it |
-| Cc | four cap_mim_m3_1 units of 15.5 µm, metal 3 bottom plates joined on out |
+| Cc | four cap_mim_m3_1 units of 17 µm, metal 3 bottom plates joined on out |
 
 Every group has its own guard ring. Every port is labelled on metal, and n0, n1, n2, ng, tail and cz carry labels too, so that benches can probe them on the extraction. ng runs on one metal 3 line on the axis from MC3's drains through the mirror's gate line to MB3's drains.
 
@@ -23,14 +23,14 @@ The figures are from build/extracted/jiabuf_opamp.spice, written by `signoff ext
 
 | Net | Wiring capacitance | Largest parts |
 |---|---|---|
-| inn | 27.7 fF | n0 9.8 fF, tail 8.1 fF, vdd 4.2 fF |
-| n0 | 51.5 fF | ng 10.8 fF, vdd 10.7 fF, inn 9.8 fF |
-| n2 | 53.7 fF | vdd 10.7 fF, inp 9.4 fF, vss 7.8 fF |
+| inn | 33.5 fF | n0 12.7 fF, tail 10.5 fF, vdd 4.2 fF |
+| n0 | 59.4 fF | vdd 13.8 fF, inn 12.7 fF, ng 10.8 fF |
+| n2 | 61.7 fF | vdd 13.8 fF, inp 12.3 fF, ng 7.8 fF |
 | ng | 75.0 fF | vss 41.1 fF, n0 10.8 fF, vbb 8.9 fF |
-| n1 | 168.2 fF | vdd 54.4 fF, vss 36.2 fF, cz 28.0 fF |
-| out | 311.0 fF | cz 110.6 fF, vdd 75.6 fF, vbp 53.3 fF |
+| n1 | 169.0 fF | vdd 54.4 fF, vss 36.9 fF, cz 28.0 fF |
+| out | 312.5 fF | cz 110.6 fF, vdd 75.6 fF, vbp 53.3 fF |
 
-inn stays within the 30 fF that the phase margin at the input-bottom corner allows, and the loop bench prints it beside the margin. The 111 fF from cz to out adds about 6.5% to Cc. n2 carries 2 fF more than n0, because M4's end fingers share their drains with the dummies. The 53 fF from out to vbp is the wiring part of the coupling that the design note *Output step disturbs the vbp line* describes.
+inn was 27.7 fF with input units of W = 25.5 µm and rose to 33.5 fF with the taller units of W = 34 µm, above the 30 fF budget of the design review (DR18). Cf was retuned on the extracted core instead, and the loop bench prints the inn figure beside the phase margin. The 111 fF from cz to out adds about 4.6% to Cc. n2 carries 2 fF more than n0, because M4's end fingers share their drains with the dummies. The 53 fF from out to vbp is the wiring part of the coupling that the design note *Output step disturbs the vbp line* describes.
 
 ## Failures met while drawing
 

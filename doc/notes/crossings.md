@@ -34,24 +34,24 @@ The limits are the specification's rows, except rz_gm6, which is the project's r
 
 | Row | Figure | Limit | fs_hot | fs_cold | sf_hot | sf_cold | ff_hot_low | ff_passive_high | ss_passive_low |
 |---|---|---|---|---|---|---|---|---|---|
-| gain_fast | openloop.gain_db | at least 60 dB | 85.3 | 88.3 | 85.0 | 89.1 | 85.6 | 86.7 | 89.4 |
-| gain_monitor | openloop.gain_db | at least 60 dB | 87.7 | 86.8 | 81.9 | 86.3 | 81.3 | 83.3 | 86.9 |
-| pm_fast | loop.pm_deg | at least 55° | 66.1 | 67.0 | 66.6 | 67.9 | 61.6 | 71.2 | 61.3 |
-| pm_monitor | loop.pm_deg | at least 55° | 71.5 | 70.0 | 72.2 | 71.1 | 70.0 | 74.6 | 67.3 |
-| settle_fast | step.settle_ns | at most 200 ns | 94 | 108 | 91 | 107 | 97 | 110 | 93 |
-| settle_monitor | step.settle_ns | at most 2000 ns | 917 | 1268 | 828 | 1184 | 583 | 1031 | 920 |
-| offset_systematic_fast | offset.vos_mv | within ±1 mV | −0.27 | −0.14 | −0.26 | −0.13 | −0.23 | −0.21 | −0.11 |
+| gain_fast | openloop.gain_db | at least 60 dB | 86.0 | 89.0 | 85.7 | 89.7 | 86.4 | 87.3 | 90.2 |
+| gain_monitor | openloop.gain_db | at least 60 dB | 87.9 | 87.0 | 82.0 | 86.4 | 81.4 | 83.4 | 87.1 |
+| pm_fast | loop.pm_deg | at least 55° | 63.3 | 64.5 | 64.0 | 65.6 | 58.7 | 68.6 | 58.6 |
+| pm_monitor | loop.pm_deg | at least 55° | 69.7 | 68.7 | 70.4 | 69.8 | 67.8 | 73.3 | 65.6 |
+| settle_fast | step.settle_ns | at most 200 ns | 94 | 107 | 92 | 106 | 100 | 98 | 114 |
+| settle_monitor | step.settle_ns | at most 2000 ns | 915 | 1263 | 821 | 1183 | 571 | 1067 | 912 |
+| offset_systematic_fast | offset.vos_mv | within ±1 mV | −0.24 | −0.13 | −0.24 | −0.12 | −0.21 | −0.19 | −0.10 |
 | offset_systematic_monitor | offset.vos_mv | within ±1 mV | 0.00 | 0.01 | −0.02 | 0.00 | −0.03 | −0.01 | 0.00 |
-| function_corners (fast) | acquire.err_mv | at most 5.1 mV | 2.93 | 2.81 | 3.15 | 2.90 | 2.87 | 3.07 | 2.73 |
-| function_corners (monitoring) | acquire.err_mv | at most 5.1 mV | 2.83 | 3.19 | 3.26 | 3.24 | 2.90 | 3.31 | 2.68 |
+| function_corners (fast) | acquire.err_mv | at most 5.1 mV | 2.87 | 2.78 | 3.10 | 2.87 | 2.82 | 3.03 | 2.70 |
+| function_corners (monitoring) | acquire.err_mv | at most 5.1 mV | 2.80 | 3.16 | 3.23 | 3.21 | 2.87 | 3.28 | 2.66 |
 | rz_gm6 (fast) | rz.rz_gm6 | 0.8 to 1.25 | 1.08 | 0.93 | 1.18 | 1.03 | 1.19 | 1.17 | 0.95 |
 | rz_gm6 (monitoring) | rz.rz_gm6 | 0.8 to 1.25 | 1.17 | 0.85 | 1.30 **miss** | 0.97 | 1.42 **miss** | 1.21 | 0.94 |
-| startup (fast) | startup.t_start_us | at most 150 µs | 83.3 | 86.3 | 83.9 | 91.2 | 85.9 | 82.9 | 91.6 |
+| startup (fast) | startup.t_start_us | at most 150 µs | 83.3 | 86.3 | 83.9 | 91.2 | 85.9 | 82.9 | 91.7 |
 | startup (monitoring) | startup.t_start_us | at most 150 µs | 83.3 | 86.3 | 83.9 | 91.0 | 85.9 | 82.9 | 91.5 |
-| VSD1 (fast, mV) | openloop.vsd1_mv | none | 492 | 686 | 714 | 912 | 489 | 549 | 845 |
-| VSD1 (monitoring, mV) | openloop.vsd1_mv | none | 349 | 577 | 578 | 806 | 350 | 414 | 743 |
-| first-stage gain (fast, dB) | openloop.a1_db_0p3 | none | 51.2 | 52.9 | 50.8 | 53.7 | 52.3 | 52.1 | 54.6 |
-| first-stage gain (monitoring, dB) | openloop.a1_db_0p3 | none | 57.5 | 58.0 | 54.8 | 57.4 | 53.8 | 55.1 | 58.4 |
+| VSD1 (fast, mV) | openloop.vsd1_mv | none | 468 | 668 | 692 | 896 | 463 | 527 | 827 |
+| VSD1 (monitoring, mV) | openloop.vsd1_mv | none | 334 | 565 | 563 | 794 | 334 | 399 | 731 |
+| first-stage gain (fast, dB) | openloop.a1_db_0p3 | none | 52.0 | 53.6 | 51.6 | 54.3 | 53.1 | 52.7 | 55.4 |
+| first-stage gain (monitoring, dB) | openloop.a1_db_0p3 | none | 57.7 | 58.1 | 55.0 | 57.5 | 54.0 | 55.2 | 58.5 |
 
 ## Supply ramps
 
@@ -75,4 +75,4 @@ The following crossings miss a row. They are listed here and in the pending list
 | sf_hot | monitoring | rz_gm6 | 1.30 | 0.8 to 1.25 |
 | ff_hot_low | monitoring | rz_gm6 | 1.42 | 0.8 to 1.25 |
 
-Both are the tracking fault of the design note *Nulling resistor does not track gm6 over corners*, which also misses at ss_cold, ff_hot and fs_hot_low in the sign-off itself. The input bottom, which failed at fs_hot, ff_hot_low and fs_hot_low with the diode-connected mirror (VSD1 margin down to −71 mV in the fast mode), now keeps VSD1 above 349 mV and the first-stage gain above 50 dB at every crossing. The least phase margin in the fast mode is 61.3° (ss_passive_low).
+Both are the tracking fault of the design note *Nulling resistor does not track gm6 over corners*, which also misses at ss_cold, ff_hot and fs_hot_low in the sign-off itself. The input bottom, which failed at fs_hot, ff_hot_low and fs_hot_low with the diode-connected mirror (VSD1 margin down to −71 mV in the fast mode), now keeps VSD1 above 334 mV and the first-stage gain above 51 dB at every crossing. The least phase margin in the fast mode is 58.6° (ss_passive_low).

@@ -22,7 +22,6 @@ def subcircuit(text, cell):
     lines = []
     extracted = False
     inside = False
-    previous = ""
     for line in text.splitlines():
         stripped = line.strip()
         if not inside:

@@ -52,9 +52,16 @@ setup:
 test:
 	python3 -m pytest -q tests
 
+# every configuration in signoff/, the limits files aside; all run, and the target fails if any failed
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: all
-	signoff run signoff/jiabuf.toml
-	signoff run signoff/jiabuf_opamp.toml
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	exit $$status
 
 acquire: all
 	signoff sim signoff/jiabuf.toml acquire --corner tt

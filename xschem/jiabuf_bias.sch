@@ -4,10 +4,71 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -760 -560 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -760 -520 0 0 {name=p2 lab=vss}
-C {iopin.sym} -760 -480 0 0 {name=p3 lab=iref}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -260 0 0 {name=M11
+N -200 -290 -80 -290 {lab=vdd}
+N -80 -290 180 -290 {lab=vdd}
+N 180 -290 440 -290 {lab=vdd}
+N -760 180 -80 180 {lab=vss}
+N -80 180 380 180 {lab=vss}
+N -80 30 -80 180 {lab=vss}
+N 380 150 380 180 {lab=vss}
+N -40 -260 100 -260 {lab=vbp}
+N 100 -260 140 -260 {lab=vbp}
+N 100 -260 100 -200 {lab=vbp}
+N 180 -230 180 -200 {lab=vbp}
+N 180 -200 180 -60 {lab=vbp}
+N 180 -60 180 -30 {lab=vbp}
+N 100 -200 180 -200 {lab=vbp}
+N 180 -60 380 -60 {lab=vbp}
+N 380 -60 580 -60 {lab=vbp}
+N 580 -60 780 -60 {lab=vbp}
+N 380 -60 380 -30 {lab=vbp}
+N 580 -60 580 -30 {lab=vbp}
+N 780 -60 780 -30 {lab=vbp}
+N -240 -190 -240 -200 {lab=vbp}
+N -240 -200 100 -200 {lab=vbp}
+N -80 -230 -80 -130 {lab=vbn}
+N -80 -130 -80 -100 {lab=vbn}
+N -80 -100 -80 -60 {lab=vbn}
+N -80 -60 -80 -30 {lab=vbn}
+N -240 -130 -80 -130 {lab=vbn}
+N -120 0 -120 -60 {lab=vbn}
+N -120 -60 -80 -60 {lab=vbn}
+N -80 -100 140 -100 {lab=vbn}
+N 140 -100 340 -100 {lab=vbn}
+N 340 -100 540 -100 {lab=vbn}
+N 540 -100 740 -100 {lab=vbn}
+N 140 -100 140 0 {lab=vbn}
+N 340 -100 340 0 {lab=vbn}
+N 540 -100 540 0 {lab=vbn}
+N 740 -100 740 0 {lab=vbn}
+N -580 -400 -660 -400 {lab=vbn}
+N -580 -280 -660 -280 {lab=vbn}
+N -580 -160 -660 -160 {lab=vbn}
+N -660 -400 -660 -280 {lab=vbn}
+N -660 -280 -660 -160 {lab=vbn}
+N -660 -160 -660 120 {lab=vbn}
+N -660 120 -140 120 {lab=vbn}
+N -140 120 -140 0 {lab=vbn}
+N -140 0 -120 0 {lab=vbn}
+N 180 60 380 60 {lab=vrb}
+N 380 60 580 60 {lab=vrb}
+N 580 60 780 60 {lab=vrb}
+N 180 30 180 60 {lab=vrb}
+N 380 30 380 60 {lab=vrb}
+N 580 30 580 60 {lab=vrb}
+N 780 30 780 60 {lab=vrb}
+N 380 90 380 60 {lab=vrb}
+N -540 -370 -540 -310 {lab=pullup1}
+N -540 -250 -540 -190 {lab=pullup2}
+N -540 -130 -540 -80 {lab=startup}
+N -540 -80 -540 -30 {lab=startup}
+N -540 -80 -320 -80 {lab=startup}
+N -320 -80 -320 -160 {lab=startup}
+N -320 -160 -280 -160 {lab=startup}
+C {iopin.sym} -200 -290 0 1 {name=p1 lab=vdd}
+C {iopin.sym} -760 180 0 1 {name=p2 lab=vss}
+C {iopin.sym} 600 -260 0 0 {name=p3 lab=iref}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -60 -260 0 1 {name=M11
 W=8
 L=8
 nf=1
@@ -21,11 +82,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} -80 -290 0 1 {name=l1 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -80 -230 0 1 {name=l2 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} -120 -260 0 0 {name=l3 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} -80 -260 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {lvt keeps m12 in saturation at ss_cold} -120 -215 0 0 0.2 0.2 {}
+C {lab_pin.sym} -80 -260 0 0 {name=l1 lab=vdd}
+T {lvt keeps m12 in saturation at ss_cold} -190 -250 0 1 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 -260 0 0 {name=M10
 W=8
 L=8
@@ -40,11 +98,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 180 -290 0 1 {name=l5 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 180 -230 0 1 {name=l6 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 140 -260 0 0 {name=l7 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 180 -260 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {long, 0.4 v overdrive for matching} 140 -215 0 0 0.2 0.2 {}
+C {lab_wire.sym} 40 -260 0 0 {name=l2 lab=vbp}
+C {lab_pin.sym} 180 -260 0 1 {name=l3 lab=vdd}
+T {long, 0.4 v overdrive for matching} 200 -215 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 -260 0 0 {name=MREF
 W=8
 L=8
@@ -78,11 +134,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} -80 -30 0 1 {name=l13 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} -80 30 0 1 {name=l14 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -120 0 0 0 {name=l15 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} -80 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {same as the bank input diode} -120 45 0 0 0.2 0.2 {}
+C {lab_wire.sym} 60 -100 0 0 {name=l4 lab=vbn}
+C {lab_pin.sym} -80 0 0 1 {name=l5 lab=vss}
+T {same as the bank input diode} -60 35 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 160 0 0 0 {name=M12A
 W=4
 L=4
@@ -97,11 +151,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 180 -30 0 1 {name=l17 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 180 30 0 1 {name=l18 sig_type=std_logic lab=vrb}
-C {lab_pin.sym} 140 0 0 0 {name=l19 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 180 0 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {unit of m13, four give k = 4} 140 45 0 0 0.2 0.2 {}
+C {lab_pin.sym} 180 0 0 1 {name=l6 lab=vss}
+T {unit of m13, four give k = 4} 190 75 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 0 0 0 {name=M12B
 W=4
 L=4
@@ -116,11 +167,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 380 -30 0 1 {name=l21 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 380 30 0 1 {name=l22 sig_type=std_logic lab=vrb}
-C {lab_pin.sym} 340 0 0 0 {name=l23 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 380 0 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {unit of m13} 340 45 0 0 0.2 0.2 {}
+C {lab_pin.sym} 380 0 0 1 {name=l7 lab=vss}
+T {unit of m13} 390 75 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 560 0 0 0 {name=M12C
 W=4
 L=4
@@ -135,11 +183,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 580 -30 0 1 {name=l25 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 580 30 0 1 {name=l26 sig_type=std_logic lab=vrb}
-C {lab_pin.sym} 540 0 0 0 {name=l27 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 580 0 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {unit of m13} 540 45 0 0 0.2 0.2 {}
+C {lab_pin.sym} 580 0 0 1 {name=l8 lab=vss}
+T {unit of m13} 590 75 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 760 0 0 0 {name=M12D
 W=4
 L=4
@@ -154,20 +199,16 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 780 -30 0 1 {name=l29 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 780 30 0 1 {name=l30 sig_type=std_logic lab=vrb}
-C {lab_pin.sym} 740 0 0 0 {name=l31 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 780 0 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {unit of m13} 740 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 360 180 0 0 {name=RB
+C {lab_pin.sym} 780 0 0 1 {name=l13 lab=vss}
+T {unit of m13} 790 75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 380 120 0 0 {name=RB
 L=42.3
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 360 150 0 0 {name=l33 sig_type=std_logic lab=vrb}
-C {lab_pin.sym} 360 210 0 0 {name=l34 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 340 180 0 0 {name=l35 sig_type=std_logic lab=vss}
-T {sets iref = 4 ua at tt} 340 225 0 0 0.2 0.2 {}
+C {lab_wire.sym} 280 60 0 0 {name=l14 lab=vrb}
+C {lab_pin.sym} 360 120 0 0 {name=l15 lab=vss}
+T {sets iref = 4 ua at tt} 300 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -560 -400 0 0 {name=MS1
 W=0.42
 L=12
@@ -182,11 +223,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} -540 -430 0 1 {name=l36 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -540 -370 0 1 {name=l37 sig_type=std_logic lab=pullup1}
-C {lab_pin.sym} -580 -400 0 0 {name=l38 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} -540 -400 0 1 {name=l39 sig_type=std_logic lab=vdd}
-T {weak pull-up, gate on vbn} -580 -355 0 0 0.2 0.2 {}
+C {lab_pin.sym} -540 -340 0 1 {name=l16 lab=pullup1}
+C {lab_pin.sym} -540 -430 0 1 {name=l17 lab=vdd}
+C {lab_pin.sym} -540 -400 0 1 {name=l18 lab=vdd}
+T {weak pull-up, gate on vbn} -680 -410 0 1 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -560 -280 0 0 {name=MS2
 W=0.42
 L=12
@@ -201,11 +241,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} -540 -310 0 1 {name=l40 sig_type=std_logic lab=pullup1}
-C {lab_pin.sym} -540 -250 0 1 {name=l41 sig_type=std_logic lab=pullup2}
-C {lab_pin.sym} -580 -280 0 0 {name=l42 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} -540 -280 0 1 {name=l43 sig_type=std_logic lab=vdd}
-T {second pull-up unit} -580 -235 0 0 0.2 0.2 {}
+C {lab_pin.sym} -540 -220 0 1 {name=l19 lab=pullup2}
+C {lab_pin.sym} -540 -280 0 1 {name=l20 lab=vdd}
+T {second pull-up unit} -680 -290 0 1 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -560 -160 0 0 {name=MS3
 W=0.42
 L=12
@@ -220,11 +258,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} -540 -190 0 1 {name=l44 sig_type=std_logic lab=pullup2}
-C {lab_pin.sym} -540 -130 0 1 {name=l45 sig_type=std_logic lab=startup}
-C {lab_pin.sym} -580 -160 0 0 {name=l46 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} -540 -160 0 1 {name=l47 sig_type=std_logic lab=vdd}
-T {three units keep idle pull-up under 50 na} -580 -115 0 0 0.2 0.2 {}
+C {lab_pin.sym} -540 -160 0 1 {name=l21 lab=vdd}
+T {three units keep idle pull-up under 50 na} -680 -170 0 1 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -560 0 0 0 {name=MS4
 W=1
 L=4
@@ -258,8 +293,5 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} -240 -190 0 1 {name=l52 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} -240 -130 0 1 {name=l53 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} -280 -160 0 0 {name=l54 sig_type=std_logic lab=startup}
-C {lab_pin.sym} -240 -160 0 1 {name=l55 sig_type=std_logic lab=vss}
-T {about 2 ua kick, gate 0.7 v below source after start} -280 -115 0 0 0.2 0.2 {}
+C {lab_pin.sym} -240 -160 0 1 {name=l22 lab=vss}
+T {about 2 ua kick, gate 0.7 v below source after start} -470 -60 0 0 0.2 0.2 {}

@@ -4,257 +4,345 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -900 -700 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -900 -670 0 0 {name=p2 lab=vss}
-C {ipin.sym} -900 -640 0 0 {name=p3 lab=inp}
-C {ipin.sym} -900 -610 0 0 {name=p4 lab=inn}
-C {opin.sym} -900 -580 0 0 {name=p5 lab=out}
-C {ipin.sym} -900 -550 0 0 {name=p6 lab=vbp}
-C {ipin.sym} -900 -520 0 0 {name=p7 lab=vrz}
-C {ipin.sym} -900 -490 0 0 {name=p8 lab=rzen}
-C {ipin.sym} -900 -460 0 0 {name=p9 lab=rzen_b}
-C {ipin.sym} -900 -430 0 0 {name=p10 lab=vcn}
-C {ipin.sym} -900 -400 0 0 {name=p11 lab=vbb}
-T {mirror cascodes and folding sources} -700 -960 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 -880 0 0 {name=MC3 L=0.55 W=22 nf=22 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -580 -910 0 1 {name=l1 lab=ng}
-C {lab_pin.sym} -620 -880 0 0 {name=l2 lab=vcn}
-C {lab_pin.sym} -580 -850 0 1 {name=l3 lab=n0}
-C {lab_pin.sym} -580 -880 0 1 {name=l4 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 -880 0 0 {name=MC4 L=0.55 W=22 nf=22 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -80 -910 0 1 {name=l5 lab=n1}
-C {lab_pin.sym} -120 -880 0 0 {name=l6 lab=vcn}
-C {lab_pin.sym} -80 -850 0 1 {name=l7 lab=n2}
-C {lab_pin.sym} -80 -880 0 1 {name=l8 lab=vss}
-T {vcn holds n0 and n2 at 0.18 to 0.33 V, below vgs3, for the input bottom at fs} -600 -820 0 0 0.2 0.2 {}
-T {1 um fingers, the unit of the vcn diodes, at 2 uA a finger in the fast mode, l 0.55 for a clean model bin} -600 -795 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -300 -880 0 0 {name=MB3 L=8 W=48 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -280 -910 0 1 {name=l9 lab=vdd}
-C {lab_pin.sym} -320 -880 0 0 {name=l10 lab=vbb}
-C {lab_pin.sym} -280 -850 0 1 {name=l11 lab=ng}
-C {lab_pin.sym} -280 -880 0 1 {name=l12 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -880 0 0 {name=MB4 L=8 W=48 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 -910 0 1 {name=l13 lab=vdd}
-C {lab_pin.sym} 80 -880 0 0 {name=l14 lab=vbb}
-C {lab_pin.sym} 120 -850 0 1 {name=l15 lab=n1}
-C {lab_pin.sym} 120 -880 0 1 {name=l16 lab=vdd}
-T {44 uA fast, 2 uA monitoring, equal so that i1 = i2 at balance} 160 -900 0 0 0.2 0.2 {}
-T {long and near 0.4 V overdrive, which keeps their mismatch and noise small at the input} 160 -875 0 0 0.2 0.2 {}
-T {tail} -700 -760 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} -600 -700 0 0 {name=M5A L=1 W=65 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -580 -730 0 1 {name=l17 lab=vdd}
-C {lab_pin.sym} -620 -700 0 0 {name=l18 lab=vbp}
-C {lab_pin.sym} -580 -670 0 1 {name=l19 lab=tail}
-C {lab_pin.sym} -580 -700 0 1 {name=l20 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} -400 -700 0 0 {name=M5B L=1 W=65 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -380 -730 0 1 {name=l21 lab=vdd}
-C {lab_pin.sym} -420 -700 0 0 {name=l22 lab=vbp}
-C {lab_pin.sym} -380 -670 0 1 {name=l23 lab=tail}
-C {lab_pin.sym} -380 -700 0 1 {name=l24 lab=vdd}
-T {80 uA fast, vsd,sat under 0.15 V at the input top} -700 -640 0 0 0.2 0.2 {}
-T {two halves on either side of the quad's axis} -700 -620 0 0 0.2 0.2 {}
-T {input quad, inn side} -700 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 -500 0 0 {name=M1A L=2 W=34 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -680 -530 0 1 {name=l25 lab=tail}
-C {lab_pin.sym} -720 -500 0 0 {name=l26 lab=inn}
-C {lab_pin.sym} -680 -470 0 1 {name=l27 lab=n0}
-C {lab_pin.sym} -680 -500 0 1 {name=l28 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -550 -500 0 0 {name=M1B L=2 W=34 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -530 -530 0 1 {name=l29 lab=tail}
-C {lab_pin.sym} -570 -500 0 0 {name=l30 lab=inn}
-C {lab_pin.sym} -530 -470 0 1 {name=l31 lab=n0}
-C {lab_pin.sym} -530 -500 0 1 {name=l32 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 -500 0 0 {name=M1C L=2 W=34 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -380 -530 0 1 {name=l33 lab=tail}
-C {lab_pin.sym} -420 -500 0 0 {name=l34 lab=inn}
-C {lab_pin.sym} -380 -470 0 1 {name=l35 lab=n0}
-C {lab_pin.sym} -380 -500 0 1 {name=l36 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -250 -500 0 0 {name=M1D L=2 W=34 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -230 -530 0 1 {name=l37 lab=tail}
-C {lab_pin.sym} -270 -500 0 0 {name=l38 lab=inn}
-C {lab_pin.sym} -230 -470 0 1 {name=l39 lab=n0}
-C {lab_pin.sym} -230 -500 0 1 {name=l40 lab=vdd}
-T {four 68 um2 units a side, w/l 17 raises gm1 over the mirror and folding sources, for 1.5 mV sigma, wells on vdd} -700 -440 0 0 0.2 0.2 {}
-T {input quad, inp side} -100 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -500 0 0 {name=M2A L=2 W=34 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -80 -530 0 1 {name=l41 lab=tail}
-C {lab_pin.sym} -120 -500 0 0 {name=l42 lab=inp}
-C {lab_pin.sym} -80 -470 0 1 {name=l43 lab=n2}
-C {lab_pin.sym} -80 -500 0 1 {name=l44 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 50 -500 0 0 {name=M2B L=2 W=34 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 70 -530 0 1 {name=l45 lab=tail}
-C {lab_pin.sym} 30 -500 0 0 {name=l46 lab=inp}
-C {lab_pin.sym} 70 -470 0 1 {name=l47 lab=n2}
-C {lab_pin.sym} 70 -500 0 1 {name=l48 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -500 0 0 {name=M2C L=2 W=34 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 220 -530 0 1 {name=l49 lab=tail}
-C {lab_pin.sym} 180 -500 0 0 {name=l50 lab=inp}
-C {lab_pin.sym} 220 -470 0 1 {name=l51 lab=n2}
-C {lab_pin.sym} 220 -500 0 1 {name=l52 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 350 -500 0 0 {name=M2D L=2 W=34 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 370 -530 0 1 {name=l53 lab=tail}
-C {lab_pin.sym} 330 -500 0 0 {name=l54 lab=inp}
-C {lab_pin.sym} 370 -470 0 1 {name=l55 lab=n2}
-C {lab_pin.sym} 370 -500 0 1 {name=l56 lab=vdd}
-T {mirror load} -700 -360 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 -300 0 0 {name=M3 L=4 W=50 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -580 -330 0 1 {name=l57 lab=n0}
-C {lab_pin.sym} -620 -300 0 0 {name=l58 lab=ng}
-C {lab_pin.sym} -580 -270 0 1 {name=l59 lab=vss}
-C {lab_pin.sym} -580 -300 0 1 {name=l60 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 -300 0 0 {name=M4 L=4 W=50 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -80 -330 0 1 {name=l61 lab=n2}
-C {lab_pin.sym} -120 -300 0 0 {name=l62 lab=ng}
-C {lab_pin.sym} -80 -270 0 1 {name=l63 lab=vss}
-C {lab_pin.sym} -80 -300 0 1 {name=l64 lab=vss}
-T {200 um2 for offset and flicker noise, long for gain} -600 -240 0 0 0.2 0.2 {}
-T {six fingers each, interdigitated A B B A for a common centroid} -600 -220 0 0 0.2 0.2 {}
-T {gates on ng, drains held at n0 by the cascodes} -600 -215 0 0 0.2 0.2 {}
-T {second stage} 500 -760 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -700 0 0 {name=M7 L=1 W=845 nf=65 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -730 0 1 {name=l65 lab=vdd}
-C {lab_pin.sym} 580 -700 0 0 {name=l66 lab=vbp}
-C {lab_pin.sym} 620 -670 0 1 {name=l67 lab=out}
-C {lab_pin.sym} 620 -700 0 1 {name=l68 lab=vdd}
-T {6.5 times m5, feeds the divider and m6} 640 -690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -300 0 0 {name=M6 L=1 W=340 nf=17 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 -330 0 1 {name=l69 lab=out}
-C {lab_pin.sym} 580 -300 0 0 {name=l70 lab=n1}
-C {lab_pin.sym} 620 -270 0 1 {name=l71 lab=vss}
-C {lab_pin.sym} 620 -300 0 1 {name=l72 lab=vss}
-T {short for its gate load, width set for the output pole, since n1 no longer has to sit at v(n0)} 640 -290 0 0 0.2 0.2 {}
-T {compensation} 900 -760 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -700 0 0 {name=C1 W=17 L=17 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1000 -730 0 0 {name=l73 lab=cz}
-C {lab_pin.sym} 1000 -670 0 0 {name=l74 lab=out}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -700 0 0 {name=C2 W=17 L=17 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1100 -730 0 0 {name=l75 lab=cz}
-C {lab_pin.sym} 1100 -670 0 0 {name=l76 lab=out}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -700 0 0 {name=C3 W=17 L=17 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1200 -730 0 0 {name=l77 lab=cz}
-C {lab_pin.sym} 1200 -670 0 0 {name=l78 lab=out}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -700 0 0 {name=C4 W=17 L=17 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1300 -730 0 0 {name=l79 lab=cz}
-C {lab_pin.sym} 1300 -670 0 0 {name=l80 lab=out}
-T {cc 2.4 pF, phase margin at fs_hot_low in the fast mode} 1000 -650 0 0 0.2 0.2 {}
-T {four 17 um units, the generator's limit is 30 um; top plate on cz, metal 3 bottom plate on out} 1000 -630 0 0 0.2 0.2 {}
-T {nulling resistor segments, isolated p-well on n1} 900 -600 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -500 0 0 {name=MZ0 L=0.5 W=25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 -530 0 1 {name=l81 lab=cz}
-C {lab_pin.sym} 880 -500 0 0 {name=l82 lab=vrz}
-C {lab_pin.sym} 920 -470 0 1 {name=l83 lab=n1}
-C {lab_pin.sym} 920 -500 0 1 {name=l84 lab=n1}
-T {always on, 1/gm6 in the monitoring mode} 900 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -500 0 0 {name=MZ1 L=0.5 W=25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 -530 0 1 {name=l85 lab=cz}
-C {lab_pin.sym} 1080 -500 0 0 {name=l86 lab=rzg}
-C {lab_pin.sym} 1120 -470 0 1 {name=l87 lab=n1}
-C {lab_pin.sym} 1120 -500 0 1 {name=l88 lab=n1}
-C {sky130_fd_pr/nfet_01v8.sym} 1250 -500 0 0 {name=MZ2 L=0.5 W=25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1270 -530 0 1 {name=l89 lab=cz}
-C {lab_pin.sym} 1230 -500 0 0 {name=l90 lab=rzg}
-C {lab_pin.sym} 1270 -470 0 1 {name=l91 lab=n1}
-C {lab_pin.sym} 1270 -500 0 1 {name=l92 lab=n1}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -500 0 0 {name=MZ3 L=0.5 W=25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 -530 0 1 {name=l93 lab=cz}
-C {lab_pin.sym} 1380 -500 0 0 {name=l94 lab=rzg}
-C {lab_pin.sym} 1420 -470 0 1 {name=l95 lab=n1}
-C {lab_pin.sym} 1420 -500 0 1 {name=l96 lab=n1}
-C {sky130_fd_pr/nfet_01v8.sym} 1550 -500 0 0 {name=MZ4 L=0.5 W=25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1570 -530 0 1 {name=l97 lab=cz}
-C {lab_pin.sym} 1530 -500 0 0 {name=l98 lab=rzg}
-C {lab_pin.sym} 1570 -470 0 1 {name=l99 lab=n1}
-C {lab_pin.sym} 1570 -500 0 1 {name=l100 lab=n1}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -350 0 0 {name=MZ5 L=0.5 W=25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 -380 0 1 {name=l101 lab=cz}
-C {lab_pin.sym} 1080 -350 0 0 {name=l102 lab=rzg}
-C {lab_pin.sym} 1120 -320 0 1 {name=l103 lab=n1}
-C {lab_pin.sym} 1120 -350 0 1 {name=l104 lab=n1}
-C {sky130_fd_pr/nfet_01v8.sym} 1250 -350 0 0 {name=MZ6 L=0.5 W=25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1270 -380 0 1 {name=l105 lab=cz}
-C {lab_pin.sym} 1230 -350 0 0 {name=l106 lab=rzg}
-C {lab_pin.sym} 1270 -320 0 1 {name=l107 lab=n1}
-C {lab_pin.sym} 1270 -350 0 1 {name=l108 lab=n1}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -350 0 0 {name=MZ7 L=0.5 W=25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 -380 0 1 {name=l109 lab=cz}
-C {lab_pin.sym} 1380 -350 0 0 {name=l110 lab=rzg}
-C {lab_pin.sym} 1420 -320 0 1 {name=l111 lab=n1}
-C {lab_pin.sym} 1420 -350 0 1 {name=l112 lab=n1}
-C {sky130_fd_pr/nfet_01v8.sym} 1550 -350 0 0 {name=MZ8 L=0.5 W=25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1570 -380 0 1 {name=l113 lab=cz}
-C {lab_pin.sym} 1530 -350 0 0 {name=l114 lab=rzg}
-C {lab_pin.sym} 1570 -320 0 1 {name=l115 lab=n1}
-C {lab_pin.sym} 1570 -350 0 1 {name=l116 lab=n1}
-T {eight switched in the fast mode, where gm6 is about nine times higher} 1100 -290 0 0 0.2 0.2 {}
-T {segment gate switch} 900 -200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -100 0 0 {name=MG1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 -130 0 1 {name=l117 lab=vrz}
-C {lab_pin.sym} 880 -100 0 0 {name=l118 lab=rzen}
-C {lab_pin.sym} 920 -70 0 1 {name=l119 lab=rzg}
-C {lab_pin.sym} 920 -100 0 1 {name=l120 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -100 0 0 {name=MG2 L=0.18 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 -130 0 1 {name=l121 lab=vrz}
-C {lab_pin.sym} 1080 -100 0 0 {name=l122 lab=rzen_b}
-C {lab_pin.sym} 1120 -70 0 1 {name=l123 lab=rzg}
-C {lab_pin.sym} 1120 -100 0 1 {name=l124 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -100 0 0 {name=MG3 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 -130 0 1 {name=l125 lab=rzg}
-C {lab_pin.sym} 1280 -100 0 0 {name=l126 lab=rzen_b}
-C {lab_pin.sym} 1320 -70 0 1 {name=l127 lab=vss}
-C {lab_pin.sym} 1320 -100 0 1 {name=l128 lab=vss}
-T {minimum size, only gate charge moves} 900 -40 0 0 0.2 0.2 {}
-T {estimated wire loads, left out of the lvs netlist} -700 -100 0 0 0.3 0.3 {}
-C {capa.sym} -600 -20 0 0 {name=CW1 m=1 value=20f lvs_ignore=open}
-C {lab_pin.sym} -600 -50 0 0 {name=l129 lab=tail}
-C {lab_pin.sym} -600 10 0 0 {name=l130 lab=vdd}
-C {capa.sym} -450 -20 0 0 {name=CW2 m=1 value=15f lvs_ignore=open}
-C {lab_pin.sym} -450 -50 0 0 {name=l131 lab=n0}
-C {lab_pin.sym} -450 10 0 0 {name=l132 lab=vss}
-C {capa.sym} -300 -20 0 0 {name=CW3 m=1 value=25f lvs_ignore=open}
-C {lab_pin.sym} -300 -50 0 0 {name=l133 lab=n1}
-C {lab_pin.sym} -300 10 0 0 {name=l134 lab=vss}
-C {capa.sym} -150 -20 0 0 {name=CW4 m=1 value=30f lvs_ignore=open}
-C {lab_pin.sym} -150 -50 0 0 {name=l135 lab=out}
-C {lab_pin.sym} -150 10 0 0 {name=l136 lab=vss}
-C {capa.sym} 0 -20 0 0 {name=CW5 m=1 value=10f lvs_ignore=open}
-C {lab_pin.sym} 0 -50 0 0 {name=l137 lab=cz}
-C {lab_pin.sym} 0 10 0 0 {name=l138 lab=vss}
-C {capa.sym} 150 -20 0 0 {name=CW6 m=1 value=15f lvs_ignore=open}
-C {lab_pin.sym} 150 -50 0 0 {name=l139 lab=n2}
-C {lab_pin.sym} 150 10 0 0 {name=l140 lab=vss}
-C {capa.sym} 300 -20 0 0 {name=CW7 m=1 value=15f lvs_ignore=open}
-C {lab_pin.sym} 300 -50 0 0 {name=l141 lab=ng}
-C {lab_pin.sym} 300 10 0 0 {name=l142 lab=vss}
-T {dummies of the layout} -700 140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 200 0 0 {name=MDQ1 L=2 W=34 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -680 170 0 1 {name=l143 lab=vdd}
-C {lab_pin.sym} -720 200 0 0 {name=l144 lab=vdd}
-C {lab_pin.sym} -680 230 0 1 {name=l145 lab=n0}
-C {lab_pin.sym} -680 200 0 1 {name=l146 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -550 200 0 0 {name=MDQ2 L=2 W=34 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -530 170 0 1 {name=l147 lab=vdd}
-C {lab_pin.sym} -570 200 0 0 {name=l148 lab=vdd}
-C {lab_pin.sym} -530 230 0 1 {name=l149 lab=n0}
-C {lab_pin.sym} -530 200 0 1 {name=l150 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 200 0 0 {name=MDQ3 L=2 W=34 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -380 170 0 1 {name=l151 lab=vdd}
-C {lab_pin.sym} -420 200 0 0 {name=l152 lab=vdd}
-C {lab_pin.sym} -380 230 0 1 {name=l153 lab=n2}
-C {lab_pin.sym} -380 200 0 1 {name=l154 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -250 200 0 0 {name=MDQ4 L=2 W=34 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -230 170 0 1 {name=l155 lab=vdd}
-C {lab_pin.sym} -270 200 0 0 {name=l156 lab=vdd}
-C {lab_pin.sym} -230 230 0 1 {name=l157 lab=n2}
-C {lab_pin.sym} -230 200 0 1 {name=l158 lab=vdd}
-T {quad dummy, shares a drain with the row's end unit} -700 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 200 0 0 {name=MDM1 L=4 W=8.33 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -80 170 0 1 {name=l159 lab=n2}
-C {lab_pin.sym} -120 200 0 0 {name=l160 lab=vss}
-C {lab_pin.sym} -80 230 0 1 {name=l161 lab=vss}
-C {lab_pin.sym} -80 200 0 1 {name=l162 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 50 200 0 0 {name=MDM2 L=4 W=8.33 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 70 170 0 1 {name=l163 lab=n2}
-C {lab_pin.sym} 30 200 0 0 {name=l164 lab=vss}
-C {lab_pin.sym} 70 230 0 1 {name=l165 lab=vss}
-C {lab_pin.sym} 70 200 0 1 {name=l166 lab=vss}
-T {mirror end finger dummy, shares a drain with m4 on n2} -100 260 0 0 0.2 0.2 {}
+N -1120 -1000 -1020 -1000 {lab=vdd}
+N -1020 -1000 -740 -1000 {lab=vdd}
+N -740 -1000 -600 -1000 {lab=vdd}
+N -600 -1000 20 -1000 {lab=vdd}
+N 20 -1000 220 -1000 {lab=vdd}
+N 220 -1000 840 -1000 {lab=vdd}
+N 840 -1000 980 -1000 {lab=vdd}
+N 980 -1000 1260 -1000 {lab=vdd}
+N 1260 -1000 3220 -1000 {lab=vdd}
+N -740 -870 -740 -1000 {lab=vdd}
+N -600 -870 -600 -1000 {lab=vdd}
+N 840 -870 840 -1000 {lab=vdd}
+N 980 -870 980 -1000 {lab=vdd}
+N -1120 -410 -1020 -410 {lab=vss}
+N -1020 -410 1260 -410 {lab=vss}
+N 1260 -410 1400 -410 {lab=vss}
+N 1400 -410 1540 -410 {lab=vss}
+N 1540 -410 1900 -410 {lab=vss}
+N 1900 -410 3220 -410 {lab=vss}
+N -460 -900 -320 -900 {lab=tail}
+N -320 -900 -180 -900 {lab=tail}
+N -180 -900 -40 -900 {lab=tail}
+N -40 -900 20 -900 {lab=tail}
+N 20 -900 220 -900 {lab=tail}
+N 220 -900 280 -900 {lab=tail}
+N 280 -900 420 -900 {lab=tail}
+N 420 -900 560 -900 {lab=tail}
+N 560 -900 700 -900 {lab=tail}
+N -460 -870 -460 -900 {lab=tail}
+N -320 -870 -320 -900 {lab=tail}
+N -180 -870 -180 -900 {lab=tail}
+N -40 -870 -40 -900 {lab=tail}
+N 20 -940 20 -900 {lab=tail}
+N 220 -940 220 -900 {lab=tail}
+N 280 -870 280 -900 {lab=tail}
+N 420 -870 420 -900 {lab=tail}
+N 560 -870 560 -900 {lab=tail}
+N 700 -870 700 -900 {lab=tail}
+N 60 -970 120 -970 {lab=vbp}
+N 120 -970 180 -970 {lab=vbp}
+N -800 -780 -500 -780 {lab=inn}
+N -500 -780 -360 -780 {lab=inn}
+N -360 -780 -220 -780 {lab=inn}
+N -220 -780 -80 -780 {lab=inn}
+N -500 -840 -500 -780 {lab=inn}
+N -360 -840 -360 -780 {lab=inn}
+N -220 -840 -220 -780 {lab=inn}
+N -80 -840 -80 -780 {lab=inn}
+N 320 -780 460 -780 {lab=inp}
+N 460 -780 600 -780 {lab=inp}
+N 600 -780 740 -780 {lab=inp}
+N 740 -780 1060 -780 {lab=inp}
+N 740 -840 740 -780 {lab=inp}
+N 600 -840 600 -780 {lab=inp}
+N 460 -840 460 -780 {lab=inp}
+N 320 -840 320 -780 {lab=inp}
+N -740 -810 -740 -740 {lab=n0}
+N -600 -810 -600 -740 {lab=n0}
+N -460 -810 -460 -740 {lab=n0}
+N -320 -810 -320 -740 {lab=n0}
+N -180 -810 -180 -740 {lab=n0}
+N -40 -810 -40 -740 {lab=n0}
+N -740 -740 -600 -740 {lab=n0}
+N -600 -740 -460 -740 {lab=n0}
+N -460 -740 -320 -740 {lab=n0}
+N -320 -740 -180 -740 {lab=n0}
+N -180 -740 -40 -740 {lab=n0}
+N -740 -740 -840 -740 {lab=n0}
+N -840 -740 -840 -520 {lab=n0}
+N -840 -520 -1020 -520 {lab=n0}
+N 280 -810 280 -740 {lab=n2}
+N 420 -810 420 -740 {lab=n2}
+N 560 -810 560 -740 {lab=n2}
+N 700 -810 700 -740 {lab=n2}
+N 840 -810 840 -740 {lab=n2}
+N 980 -810 980 -740 {lab=n2}
+N 280 -740 420 -740 {lab=n2}
+N 420 -740 560 -740 {lab=n2}
+N 560 -740 700 -740 {lab=n2}
+N 700 -740 840 -740 {lab=n2}
+N 840 -740 980 -740 {lab=n2}
+N 980 -740 1100 -740 {lab=n2}
+N 1100 -740 1100 -520 {lab=n2}
+N 1100 -520 1260 -520 {lab=n2}
+N -1020 -940 -1020 -860 {lab=ng}
+N -1020 -860 -1020 -630 {lab=ng}
+N -1020 -570 -1020 -520 {lab=n0}
+N -1020 -520 -1020 -470 {lab=n0}
+N -1020 -860 -880 -860 {lab=ng}
+N -880 -860 -880 -440 {lab=ng}
+N -980 -440 -880 -440 {lab=ng}
+N -880 -440 1220 -440 {lab=ng}
+N 1260 -940 1260 -680 {lab=n1}
+N 1260 -680 1260 -630 {lab=n1}
+N 1260 -570 1260 -520 {lab=n2}
+N 1260 -520 1260 -470 {lab=n2}
+N 1260 -520 1400 -520 {lab=n2}
+N 1400 -520 1540 -520 {lab=n2}
+N 1400 -520 1400 -470 {lab=n2}
+N 1540 -520 1540 -470 {lab=n2}
+N 3220 -940 3220 -700 {lab=out}
+N 3220 -700 3220 -640 {lab=out}
+N 3220 -640 3220 -470 {lab=out}
+N 3220 -640 3420 -640 {lab=out}
+N 1440 -720 1440 -680 {lab=n1}
+N 1560 -720 1560 -680 {lab=n1}
+N 1680 -720 1680 -680 {lab=n1}
+N 1800 -720 1800 -680 {lab=n1}
+N 1920 -720 1920 -680 {lab=n1}
+N 2040 -720 2040 -680 {lab=n1}
+N 2160 -720 2160 -680 {lab=n1}
+N 2280 -720 2280 -680 {lab=n1}
+N 2400 -720 2400 -680 {lab=n1}
+N 1260 -680 1440 -680 {lab=n1}
+N 1440 -680 1560 -680 {lab=n1}
+N 1560 -680 1680 -680 {lab=n1}
+N 1680 -680 1800 -680 {lab=n1}
+N 1800 -680 1920 -680 {lab=n1}
+N 1920 -680 2040 -680 {lab=n1}
+N 2040 -680 2160 -680 {lab=n1}
+N 2160 -680 2280 -680 {lab=n1}
+N 2280 -680 2400 -680 {lab=n1}
+N 2400 -680 2440 -680 {lab=n1}
+N 2440 -680 2440 -440 {lab=n1}
+N 2440 -440 3180 -440 {lab=n1}
+N 1440 -780 1440 -820 {lab=cz}
+N 1560 -780 1560 -820 {lab=cz}
+N 1680 -780 1680 -820 {lab=cz}
+N 1800 -780 1800 -820 {lab=cz}
+N 1920 -780 1920 -820 {lab=cz}
+N 2040 -780 2040 -820 {lab=cz}
+N 2160 -780 2160 -820 {lab=cz}
+N 2280 -780 2280 -820 {lab=cz}
+N 2400 -780 2400 -820 {lab=cz}
+N 2580 -780 2580 -820 {lab=cz}
+N 2740 -780 2740 -820 {lab=cz}
+N 2900 -780 2900 -820 {lab=cz}
+N 3060 -780 3060 -820 {lab=cz}
+N 1440 -820 1560 -820 {lab=cz}
+N 1560 -820 1680 -820 {lab=cz}
+N 1680 -820 1800 -820 {lab=cz}
+N 1800 -820 1920 -820 {lab=cz}
+N 1920 -820 2040 -820 {lab=cz}
+N 2040 -820 2160 -820 {lab=cz}
+N 2160 -820 2280 -820 {lab=cz}
+N 2280 -820 2400 -820 {lab=cz}
+N 2400 -820 2580 -820 {lab=cz}
+N 2580 -820 2740 -820 {lab=cz}
+N 2740 -820 2900 -820 {lab=cz}
+N 2900 -820 3060 -820 {lab=cz}
+N 2580 -720 2580 -700 {lab=out}
+N 2740 -720 2740 -700 {lab=out}
+N 2900 -720 2900 -700 {lab=out}
+N 3060 -720 3060 -700 {lab=out}
+N 2580 -700 2740 -700 {lab=out}
+N 2740 -700 2900 -700 {lab=out}
+N 2900 -700 3060 -700 {lab=out}
+N 3060 -700 3220 -700 {lab=out}
+N 1520 -750 1520 -650 {lab=rzg}
+N 1640 -750 1640 -650 {lab=rzg}
+N 1760 -750 1760 -650 {lab=rzg}
+N 1880 -750 1880 -650 {lab=rzg}
+N 2000 -750 2000 -650 {lab=rzg}
+N 2120 -750 2120 -650 {lab=rzg}
+N 2240 -750 2240 -650 {lab=rzg}
+N 2360 -750 2360 -650 {lab=rzg}
+N 1520 -650 1640 -650 {lab=rzg}
+N 1640 -650 1760 -650 {lab=rzg}
+N 1760 -650 1880 -650 {lab=rzg}
+N 1880 -650 1900 -650 {lab=rzg}
+N 1900 -650 2000 -650 {lab=rzg}
+N 2000 -650 2120 -650 {lab=rzg}
+N 2120 -650 2240 -650 {lab=rzg}
+N 2240 -650 2360 -650 {lab=rzg}
+N 1900 -650 1900 -530 {lab=rzg}
+N 1900 -530 1900 -470 {lab=rzg}
+N 1640 -530 1860 -530 {lab=rzg}
+N 1860 -530 1900 -530 {lab=rzg}
+N 1640 -590 1760 -590 {lab=vrz}
+N 1760 -590 1860 -590 {lab=vrz}
+C {iopin.sym} -1120 -1000 0 1 {name=p1 lab=vdd}
+C {iopin.sym} -1120 -410 0 1 {name=p2 lab=vss}
+C {ipin.sym} 1060 -780 0 1 {name=p3 lab=inp}
+C {ipin.sym} -800 -780 0 0 {name=p4 lab=inn}
+C {opin.sym} 3420 -640 0 0 {name=p5 lab=out}
+C {ipin.sym} -1160 -1250 0 0 {name=p6 lab=vbp}
+C {ipin.sym} -1160 -1220 0 0 {name=p7 lab=vrz}
+C {ipin.sym} -1160 -1190 0 0 {name=p8 lab=rzen}
+C {ipin.sym} -1160 -1160 0 0 {name=p9 lab=rzen_b}
+C {ipin.sym} -1160 -1130 0 0 {name=p10 lab=vcn}
+C {ipin.sym} -1160 -1100 0 0 {name=p11 lab=vbb}
+T {mirror cascodes and folding sources} -1100 -1060 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1000 -600 0 1 {name=MC3 L=0.55 W=22 nf=22 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -980 -600 0 1 {name=l1 lab=vcn}
+C {lab_pin.sym} -1020 -600 0 0 {name=l2 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 -600 0 0 {name=MC4 L=0.55 W=22 nf=22 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 -600 0 0 {name=l3 lab=vcn}
+C {lab_pin.sym} 1260 -600 0 1 {name=l4 lab=vss}
+T {vcn holds n0 and n2 at 0.18 to 0.33 V, below vgs3, for the input bottom at fs} -1110 -615 0 1 0.2 0.2 {}
+T {1 um fingers, the unit of the vcn diodes, at 2 uA a finger in the fast mode, l 0.55 for a clean model bin} -1110 -590 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1000 -970 0 1 {name=MB3 L=8 W=48 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_wire.sym} -960 -860 0 0 {name=l5 lab=ng}
+C {lab_pin.sym} -980 -970 0 1 {name=l6 lab=vbb}
+C {lab_pin.sym} -1020 -970 0 0 {name=l7 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 -970 0 0 {name=MB4 L=8 W=48 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -970 0 0 {name=l8 lab=vbb}
+C {lab_pin.sym} 1260 -970 0 1 {name=l9 lab=vdd}
+T {44 uA fast, 2 uA monitoring, equal so that i1 = i2 at balance} 1380 -990 0 0 0.2 0.2 {}
+T {long and near 0.4 V overdrive, which keeps their mismatch and noise small at the input} 1380 -965 0 0 0.2 0.2 {}
+T {tail} 20 -1060 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 40 -970 0 1 {name=M5A L=1 W=65 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_wire.sym} 120 -900 0 0 {name=l10 lab=tail}
+C {lab_wire.sym} 120 -970 0 0 {name=l11 lab=vbp}
+C {lab_pin.sym} 20 -970 0 0 {name=l12 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -970 0 0 {name=M5B L=1 W=65 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -970 0 1 {name=l13 lab=vdd}
+T {80 uA fast, vsd,sat under 0.15 V at the input top} 320 -990 0 0 0.2 0.2 {}
+T {two halves on either side of the quad's axis} 320 -965 0 0 0.2 0.2 {}
+T {input quad, inn side} -780 -720 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -480 -840 0 0 {name=M1A L=2 W=34 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_wire.sym} -300 -740 0 0 {name=l14 lab=n0}
+C {lab_pin.sym} -460 -840 0 1 {name=l15 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -340 -840 0 0 {name=M1B L=2 W=34 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -320 -840 0 1 {name=l16 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -840 0 0 {name=M1C L=2 W=34 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -180 -840 0 1 {name=l17 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -60 -840 0 0 {name=M1D L=2 W=34 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -40 -840 0 1 {name=l18 lab=vdd}
+T {four 68 um2 units a side, w/l 17 raises gm1 over the mirror and folding sources, for 1.5 mV sigma, wells on vdd} -780 -690 0 0 0.2 0.2 {}
+T {input quad, inp side} 300 -720 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -840 0 1 {name=M2A L=2 W=34 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_wire.sym} 540 -740 0 0 {name=l19 lab=n2}
+C {lab_pin.sym} 700 -840 0 0 {name=l20 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 -840 0 1 {name=M2B L=2 W=34 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 560 -840 0 0 {name=l21 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 -840 0 1 {name=M2C L=2 W=34 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 -840 0 0 {name=l22 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -840 0 1 {name=M2D L=2 W=34 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 280 -840 0 0 {name=l23 lab=vdd}
+T {mirror load} -1000 -395 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1000 -440 0 1 {name=M3 L=4 W=50 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -1020 -440 0 0 {name=l24 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 -440 0 0 {name=M4 L=4 W=50 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1260 -440 0 1 {name=l25 lab=vss}
+T {200 um2 for offset and flicker noise, long for gain} -1000 -355 0 0 0.2 0.2 {}
+T {six fingers each, interdigitated A B B A for a common centroid} -1000 -335 0 0 0.2 0.2 {}
+T {gates on ng, drains held at n0 by the cascodes} -1000 -315 0 0 0.2 0.2 {}
+T {second stage} 3180 -1060 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 -970 0 0 {name=M7 L=1 W=845 nf=65 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3180 -970 0 0 {name=l26 lab=vbp}
+C {lab_pin.sym} 3220 -970 0 1 {name=l27 lab=vdd}
+T {6.5 times m5, feeds the divider and m6} 3340 -990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3200 -440 0 0 {name=M6 L=1 W=340 nf=17 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3220 -440 0 1 {name=l28 lab=vss}
+T {short for its gate load, width set for the output pole, since n1 no longer has to sit at v(n0)} 3340 -450 0 0 0.2 0.2 {}
+T {compensation} 2560 -940 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2580 -750 0 0 {name=C1 W=17 L=17 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_wire.sym} 2480 -820 0 0 {name=l29 lab=cz}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2740 -750 0 0 {name=C2 W=17 L=17 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 -750 0 0 {name=C3 W=17 L=17 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3060 -750 0 0 {name=C4 W=17 L=17 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {cc 2.4 pF, phase margin at fs_hot_low in the fast mode} 2560 -900 0 0 0.2 0.2 {}
+T {four 17 um units, the generator's limit is 30 um; top plate on cz, metal 3 bottom plate on out} 2560 -875 0 0 0.2 0.2 {}
+T {nulling resistor segments, isolated p-well on n1} 1400 -940 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1420 -750 0 0 {name=MZ0 L=0.5 W=25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_wire.sym} 1340 -680 0 0 {name=l30 lab=n1}
+C {lab_pin.sym} 1400 -750 0 0 {name=l31 lab=vrz}
+C {lab_pin.sym} 1440 -750 0 1 {name=l32 lab=n1}
+T {always on, 1/gm6 in the monitoring mode} 1400 -900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1540 -750 0 0 {name=MZ1 L=0.5 W=25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1560 -750 0 1 {name=l33 lab=n1}
+C {sky130_fd_pr/nfet_01v8.sym} 1660 -750 0 0 {name=MZ2 L=0.5 W=25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1680 -750 0 1 {name=l34 lab=n1}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 -750 0 0 {name=MZ3 L=0.5 W=25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1800 -750 0 1 {name=l35 lab=n1}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -750 0 0 {name=MZ4 L=0.5 W=25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1920 -750 0 1 {name=l36 lab=n1}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 -750 0 0 {name=MZ5 L=0.5 W=25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2040 -750 0 1 {name=l37 lab=n1}
+C {sky130_fd_pr/nfet_01v8.sym} 2140 -750 0 0 {name=MZ6 L=0.5 W=25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2160 -750 0 1 {name=l38 lab=n1}
+C {sky130_fd_pr/nfet_01v8.sym} 2260 -750 0 0 {name=MZ7 L=0.5 W=25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2280 -750 0 1 {name=l39 lab=n1}
+C {sky130_fd_pr/nfet_01v8.sym} 2380 -750 0 0 {name=MZ8 L=0.5 W=25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2400 -750 0 1 {name=l40 lab=n1}
+T {eight switched in the fast mode, where gm6 is about nine times higher} 1400 -875 0 0 0.2 0.2 {}
+T {segment gate switch} 1980 -620 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1620 -560 0 0 {name=MG1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_wire.sym} 1760 -590 0 0 {name=l41 lab=vrz}
+C {lab_pin.sym} 1600 -560 0 0 {name=l42 lab=rzen}
+C {lab_pin.sym} 1640 -560 0 1 {name=l43 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1840 -560 0 0 {name=MG2 L=0.18 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 -560 0 0 {name=l44 lab=rzen_b}
+C {lab_pin.sym} 1860 -560 0 1 {name=l45 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 -440 0 0 {name=MG3 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_wire.sym} 1990 -650 0 0 {name=l46 lab=rzg}
+C {lab_pin.sym} 1860 -440 0 0 {name=l47 lab=rzen_b}
+C {lab_pin.sym} 1900 -440 0 1 {name=l48 lab=vss}
+T {minimum size, only gate charge moves} 1980 -580 0 0 0.2 0.2 {}
+T {estimated wire loads, left out of the lvs netlist} -1040 -260 0 0 0.3 0.3 {}
+C {capa.sym} -1000 -160 0 0 {name=CW1 m=1 value=20f lvs_ignore=open}
+C {lab_pin.sym} -1000 -190 0 0 {name=l49 lab=tail}
+C {lab_pin.sym} -1000 -130 0 0 {name=l50 lab=vdd}
+C {capa.sym} -850 -160 0 0 {name=CW2 m=1 value=15f lvs_ignore=open}
+C {lab_pin.sym} -850 -190 0 0 {name=l51 lab=n0}
+C {lab_pin.sym} -850 -130 0 0 {name=l52 lab=vss}
+C {capa.sym} -700 -160 0 0 {name=CW3 m=1 value=25f lvs_ignore=open}
+C {lab_pin.sym} -700 -190 0 0 {name=l53 lab=n1}
+C {lab_pin.sym} -700 -130 0 0 {name=l54 lab=vss}
+C {capa.sym} -550 -160 0 0 {name=CW4 m=1 value=30f lvs_ignore=open}
+C {lab_pin.sym} -550 -190 0 0 {name=l55 lab=out}
+C {lab_pin.sym} -550 -130 0 0 {name=l56 lab=vss}
+C {capa.sym} -400 -160 0 0 {name=CW5 m=1 value=10f lvs_ignore=open}
+C {lab_pin.sym} -400 -190 0 0 {name=l57 lab=cz}
+C {lab_pin.sym} -400 -130 0 0 {name=l58 lab=vss}
+C {capa.sym} -250 -160 0 0 {name=CW6 m=1 value=15f lvs_ignore=open}
+C {lab_pin.sym} -250 -190 0 0 {name=l59 lab=n2}
+C {lab_pin.sym} -250 -130 0 0 {name=l60 lab=vss}
+C {capa.sym} -100 -160 0 0 {name=CW7 m=1 value=15f lvs_ignore=open}
+C {lab_pin.sym} -100 -190 0 0 {name=l61 lab=ng}
+C {lab_pin.sym} -100 -130 0 0 {name=l62 lab=vss}
+T {dummies of the layout} -780 -650 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -760 -840 0 0 {name=MDQ1 L=2 W=34 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -780 -840 0 0 {name=l63 lab=vdd}
+C {lab_pin.sym} -740 -840 0 1 {name=l64 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -620 -840 0 0 {name=MDQ2 L=2 W=34 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -640 -840 0 0 {name=l65 lab=vdd}
+C {lab_pin.sym} -600 -840 0 1 {name=l66 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 -840 0 1 {name=MDQ3 L=2 W=34 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 880 -840 0 1 {name=l67 lab=vdd}
+C {lab_pin.sym} 840 -840 0 0 {name=l68 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -840 0 1 {name=MDQ4 L=2 W=34 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 -840 0 1 {name=l69 lab=vdd}
+C {lab_pin.sym} 980 -840 0 0 {name=l70 lab=vdd}
+T {quad dummy, shares a drain with the row's end unit} -780 -615 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1380 -440 0 0 {name=MDM1 L=4 W=8.33 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1360 -440 0 0 {name=l71 lab=vss}
+C {lab_pin.sym} 1400 -440 0 1 {name=l72 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1520 -440 0 0 {name=MDM2 L=4 W=8.33 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1500 -440 0 0 {name=l73 lab=vss}
+C {lab_pin.sym} 1540 -440 0 1 {name=l74 lab=vss}
+T {mirror end finger dummy, shares a drain with m4 on n2} 1360 -380 0 0 0.2 0.2 {}

@@ -25,9 +25,9 @@ def _number(text):
     return value if math.isfinite(value) else None
 
 
-def read_text(name):
-    """Path and text of a file in the run folder."""
-    path = run_folder() / name
+def read_text(name, folder=None):
+    """Path and text of a file in the run folder, or in folder."""
+    path = Path(folder or run_folder()) / name
     try:
         return path, path.read_text()
     except FileNotFoundError:
@@ -38,9 +38,9 @@ def read_text(name):
         raise DataError(f"{path}: {error.strerror}") from None
 
 
-def read(name, columns):
+def read(name, columns, folder=None):
     """Rows of a wrdata file in the run folder, as an array of shape (rows, columns)."""
-    path, text = read_text(name)
+    path, text = read_text(name, folder)
 
     lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
     if not lines:
@@ -71,11 +71,11 @@ def read(name, columns):
     return np.array(rows)
 
 
-def read_scaled(name, columns):
+def read_scaled(name, columns, folder=None):
     """Like read, for a file whose first column is time or frequency."""
-    data = read(name, columns)
+    data = read(name, columns, folder)
     if np.any(np.diff(data[:, 0]) < 0):
-        raise DataError(f"{run_folder() / name}: the scale column goes backwards")
+        raise DataError(f"{Path(folder or run_folder()) / name}: the scale column goes backwards")
     return data
 
 

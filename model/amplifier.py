@@ -1,0 +1,223 @@
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+GAIN = 2.0
+BAND = 0.5e-3
+LEVELS = (0.3, 0.8, 1.3)
+NOISE_FREQUENCY = 1e3
+STEPS_PER_TAU = 8
+MAX_STEPS = 2_000_000
+
+
+@dataclass
+class OpAmp:
+    """Two-stage Miller op-amp: A(s) = a0 (1 - s/z) / ((1 + s/p1) (1 + s/p2)).
+
+    Frequencies are in rad/s. z is signed: positive for a right-half-plane zero,
+    negative once Rz has moved it into the left half-plane, infinite for none.
+    slew is I5 / Cc in V/s and bounds the rate of the Miller integrator.
+    """
+
+    a0: float
+    p1: float
+    p2: float
+    z: float
+    slew: float
+    vos: float = 0.0
+
+    @property
+    def unity(self):
+        return self.a0 * self.p1
+
+    def gain(self, s):
+        return self.a0 * (1 - s / self.z) / ((1 + s / self.p1) * (1 + s / self.p2))
+
+
+@dataclass
+class Divider:
+    """Feedback factor beta(s) = beta0 (1 + s tz) / (1 + s tp), Cf across Rf with the input load on the tap.
+
+    tz = tp = 0 is a flat divider, where Cf exactly balances the input load.
+    """
+
+    beta0: float
+    tz: float
+    tp: float
+
+    def beta(self, s):
+        return self.beta0 * (1 + s * self.tz) / (1 + s * self.tp)
+
+
+@dataclass
+class Feedthrough:
+    """Share of vinp that reaches inn through the input pair's gate capacitance and the tail, gamma(s) = high s tau / (1 + s tau)."""
+
+    high: float
+    tau: float
+
+    def gamma(self, s):
+        return self.high * s * self.tau / (1 + s * self.tau)
+
+
+@dataclass
+class Noise:
+    """Input-referred density e^2(f) = white^2 + flicker / f^slope, in V^2/Hz."""
+
+    white: float
+    flicker: float
+    slope: float = 1.0
+
+    def density(self, frequency):
+        return np.sqrt(self.white**2 + self.flicker / np.asarray(frequency, dtype=float) ** self.slope)
+
+    @property
+    def corner(self):
+        return (self.flicker / self.white**2) ** (1 / self.slope)
+
+
+@dataclass
+class Driver:
+    """The op-amp closed by the divider, fed through the 1 kohm source (tau_in) and loaded by the SAR input."""
+
+    opamp: OpAmp
+    divider: Divider
+    feedthrough: Feedthrough
+    tau_in: float
+    noise: Noise
+
+    def loop_gain(self, s):
+        return self.opamp.gain(s) * self.divider.beta(s)
+
+    def closed_loop(self, s):
+        """vout / vdrive, where vinn = beta vout + gamma vinp."""
+        source = 1 / (1 + s * self.tau_in)
+        forward = self.opamp.gain(s) * (1 - self.feedthrough.gamma(s))
+        return source * forward / (1 + self.loop_gain(s))
+
+    def dc_output(self, vin, a0):
+        """Output at DC for an input vin with open-loop gain a0 at that level."""
+        beta0 = self.divider.beta0
+        return (vin + self.opamp.vos) * a0 / (1 + a0 * beta0)
+
+    def gain_error(self, a0):
+        """Relative error of the closed-loop gain against 2, offset aside."""
+        beta0 = self.divider.beta0
+        return a0 / (1 + a0 * beta0) / GAIN - 1
+
+    def step(self, time, vdrive, vout_start=None):
+        """Output for the drive waveform vdrive(time), starting at the DC point of vdrive[0].
+
+        States: vinp (source RC), v1 (Miller integrator), x2 (non-dominant pole),
+        xb (divider pole) and xg (feedthrough). The first stage gives gm1 vd,
+        limited to +-I5, so v1 moves at (a0 p1) vd but never faster than the
+        slew rate.
+        """
+        amp, div, feed = self.opamp, self.divider, self.feedthrough
+        time = np.asarray(time, dtype=float)
+        vdrive = np.asarray(vdrive, dtype=float)
+
+        def output(v1, x2):
+            if math.isinf(amp.p2):
+                return v1
+            return x2 - amp.p2 * (v1 - x2) / amp.z
+
+        def derivatives(t, state):
+            vinp, v1, x2, xb, xg = state
+            drive = np.interp(t, time, vdrive)
+            if self.tau_in == 0:
+                vinp = drive
+            vout = output(v1, x2)
+            if div.tp > 0:
+                xb_rate = (vout - xb) / div.tp
+                vinn = div.beta0 * (xb + div.tz * xb_rate)
+            else:
+                xb_rate = 0.0
+                vinn = div.beta0 * vout
+            if feed.tau > 0:
+                xg_rate = (vinp - xg) / feed.tau
+                vinn += feed.high * (vinp - xg)
+            else:
+                xg_rate = 0.0
+            vd = vinp - vinn
+            integrator = amp.slew * np.tanh(amp.unity * vd / amp.slew) - amp.p1 * v1
+            vinp_rate = (drive - vinp) / self.tau_in if self.tau_in > 0 else 0.0
+            x2_rate = amp.p2 * (v1 - x2) if math.isfinite(amp.p2) else 0.0
+            return np.array([vinp_rate, integrator, x2_rate, xb_rate, xg_rate])
+
+        # start at the dc point
+        if vout_start is None:
+            vout_start = amp.a0 * vdrive[0] / (1 + amp.a0 * div.beta0)
+        state = np.array([vdrive[0], vout_start, vout_start, vout_start, vdrive[0]])
+
+        # fixed-step rk4, finer than the fastest time constant
+        fastest = amp.unity
+        if math.isfinite(amp.p2):
+            fastest = max(fastest, amp.p2, amp.unity * amp.p2 / abs(amp.z))
+        for tau in (self.tau_in, div.tp, feed.tau):
+            if tau > 0:
+                fastest = max(fastest, 1 / tau)
+        dt = 1 / (STEPS_PER_TAU * fastest)
+        steps = int((time[-1] - time[0]) / dt) + 2
+        if steps > MAX_STEPS:
+            raise ValueError(f"the step needs {steps} integration steps, more than {MAX_STEPS}")
+        grid = time[0] + dt * np.arange(steps)
+        result = np.empty(len(grid))
+        for index, t in enumerate(grid):
+            result[index] = output(state[1], state[2])
+            k1 = derivatives(t, state)
+            k2 = derivatives(t + dt / 2, state + dt / 2 * k1)
+            k3 = derivatives(t + dt / 2, state + dt / 2 * k2)
+            k4 = derivatives(t + dt, state + dt * k3)
+            state = state + dt / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+        return np.interp(time, grid, result)
+
+
+def settling_time(time, vin, vout, band=BAND, final_share=0.1):
+    """0.1% settling of the rising input edge: from its mid-level crossing until vout stays within band of its final value.
+
+    The final value is the mean of vout over the last final_share of the high
+    plateau, which ends where vin next leaves its high level. Returns None when
+    vout is still outside the band at the end of the plateau.
+    """
+    time, vin, vout = (np.asarray(values, dtype=float) for values in (time, vin, vout))
+    low, high = vin.min(), vin.max()
+    if high - low <= 0:
+        raise ValueError("the input has no step")
+    middle = (low + high) / 2
+    above = vin > middle
+    rises = np.flatnonzero(~above[:-1] & above[1:])
+    if rises.size == 0:
+        raise ValueError("the input has no rising edge")
+    rise = rises[0]
+    edge = time[rise] + (middle - vin[rise]) / (vin[rise + 1] - vin[rise]) * (time[rise + 1] - time[rise])
+
+    falls = np.flatnonzero(above[:-1] & ~above[1:])
+    falls = falls[falls > rise]
+    near_high = np.abs(vin - high) <= 0.01 * (high - low)
+    end = np.flatnonzero(near_high[: falls[0] + 1])[-1] if falls.size else len(time) - 1
+    if end <= rise:
+        raise ValueError("the input has no high plateau")
+
+    window = time >= time[end] - final_share * (time[end] - edge)
+    window[end + 1 :] = False
+    final = float(np.mean(vout[window]))
+
+    # last exit from the band, interpolated between samples
+    span_time = time[rise + 1 : end + 1]
+    excess = np.abs(vout[rise + 1 : end + 1] - final) - band
+    outside = np.flatnonzero(excess > 0)
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == len(excess) - 1:
+        return None
+    fraction = excess[last] / (excess[last] - excess[last + 1])
+    settled = span_time[last] + fraction * (span_time[last + 1] - span_time[last])
+    return float(max(settled - edge, 0.0))
+
+
+def worst(values):
+    """The value of largest magnitude, keeping its sign."""
+    return max(values, key=abs)

@@ -1,0 +1,184 @@
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model import amplifier, fit
+from model.amplifier import Driver
+from model.simulate import ROOT, Runner, SimulationError
+
+sys.path.insert(0, str(ROOT / "benches" / "post"))
+import datafile  # noqa: E402
+
+MODES = {"fast": 1, "monitor": 0}
+DECKS = {
+    "divider": ROOT / "benches" / "divider.sp",
+    "closedloop": ROOT / "model" / "decks" / "closedloop.sp",
+    "offset": ROOT / "benches" / "offset.sp",
+    "noise": ROOT / "benches" / "noise.sp",
+    "step": ROOT / "benches" / "step.sp",
+}
+TAGS = {0.3: "0p3", 0.8: "0p8", 1.3: "1p3"}
+MILLER_FREQUENCY = 1e6
+NOISE_BAND = 1e5
+TRANSFER_HALF_POWER = 0.5**0.5
+
+
+def printed(folder, name):
+    """Vectors of an ngspice print to a file, as name -> value."""
+    values = {}
+    path = folder / name
+    if not path.is_file():
+        raise fit.FitError(f"{path}: no such file")
+    for line in path.read_text().splitlines():
+        vector, equals, value = line.partition(" = ")
+        if not equals:
+            continue
+        try:
+            values[vector.strip()] = float(value)
+        except ValueError:
+            raise fit.FitError(f"{path}: '{line.strip()}' holds no number") from None
+    return values
+
+
+def complex_columns(data, first):
+    return data[:, first] + 1j * data[:, first + 1]
+
+
+def bandwidth(frequency, transfer):
+    """-3 dB frequency of a closed-loop transfer against its low-frequency value."""
+    relative = np.abs(transfer) / abs(transfer[0])
+    below = np.flatnonzero(relative < TRANSFER_HALF_POWER)
+    if below.size == 0:
+        raise fit.FitError("the closed-loop transfer never falls 3 dB")
+    return float(frequency[below[0]])
+
+
+def fit_mode(folders):
+    """The driver model of one mode from its block runs, and the loop's dc gain at the three levels."""
+    closed = datafile.read_scaled("closedloop.dat", 8, folders["closedloop"])
+    frequency = closed[:, 0]
+    vout, vinp, vinn = (complex_columns(closed, column) for column in (1, 3, 5))
+    at_miller = int(np.argmin(np.abs(frequency - MILLER_FREQUENCY)))
+    miller = closed[at_miller, 7] * 1e-12
+    operating = printed(folders["closedloop"], "operating_point.txt")
+    if "tail_current" not in operating:
+        raise fit.FitError(f"{folders['closedloop']}: no tail_current in operating_point.txt")
+    tail = operating["tail_current"]
+    if tail <= 0 or miller <= 0:
+        raise fit.FitError(f"tail current {tail:.3g} A and Miller capacitance {miller:.3g} F must be positive")
+
+    # the op-amp as the closed loop drives it, common-mode response included
+    gain = vout / (vinp - vinn)
+    opamp = fit.open_loop(frequency, gain, slew=tail / miller)
+
+    # the offset bench's two points also give the loop's gain at 0.3 and 1.3 V out
+    offset = datafile.read("offset.dat", 4, folders["offset"])
+    _, offset_vin, offset_vout, offset_gain = offset.T
+    opamp.vos = fit.offset(offset_vin, offset_vout, offset_gain)
+    a0_levels = {0.8: opamp.a0, **{round(float(level), 1): gain for level, gain in zip(offset_vout, offset_gain)}}
+
+    beta = datafile.read_scaled("divider.dat", 3, folders["divider"])
+    divider = fit.divider(beta[:, 0], complex_columns(beta, 1))
+
+    # what reaches inn beside the divider comes from vinp
+    band = (np.abs(gain) >= 1) & (frequency >= beta[0, 0])
+    gamma = (vinn[band] - divider.beta(2j * np.pi * frequency[band]) * vout[band]) / vinp[band]
+    feedthrough = fit.feedthrough(frequency[band], gamma)
+
+    highest = bandwidth(frequency, vout) / 3
+    tau_in = fit.input_pole(frequency, vinp, highest)
+
+    spectrum = datafile.read_scaled("noise.dat", 3, folders["noise"])
+    noise = fit.noise(spectrum[:, 0], spectrum[:, 1], NOISE_BAND)
+
+    driver = Driver(opamp=opamp, divider=divider, feedthrough=feedthrough, tau_in=tau_in, noise=noise)
+    return driver, a0_levels, {"tail_current_ua": tail * 1e6, "miller_pf": miller * 1e12}
+
+
+def figures(mode, driver, a0_levels, folders):
+    """Model figures of one mode, with the transistors' settling of the same step beside them."""
+    amp, divider = driver.opamp, driver.divider
+    result = {
+        f"fit_a0_db_{mode}": 20 * math.log10(amp.a0),
+        f"fit_p1_hz_{mode}": amp.p1 / (2 * math.pi),
+        f"fit_p2_mhz_{mode}": amp.p2 / (2e6 * math.pi),
+        f"fit_zero_mhz_{mode}": amp.z / (2e6 * math.pi),
+        f"fit_unity_mhz_{mode}": amp.unity / (2e6 * math.pi),
+        f"fit_slew_v_per_us_{mode}": amp.slew * 1e-6,
+        f"fit_vos_mv_{mode}": amp.vos * 1e3,
+        f"fit_beta0_{mode}": divider.beta0,
+        f"fit_divider_tz_ns_{mode}": divider.tz * 1e9,
+        f"fit_divider_tp_ns_{mode}": divider.tp * 1e9,
+        f"fit_tau_in_ns_{mode}": driver.tau_in * 1e9,
+        f"fit_feedthrough_{mode}": driver.feedthrough.high,
+        f"fit_feedthrough_tau_ns_{mode}": driver.feedthrough.tau * 1e9,
+        f"fit_white_nv_{mode}": driver.noise.white * 1e9,
+        f"fit_flicker_corner_hz_{mode}": driver.noise.corner,
+    }
+
+    for level, tag in TAGS.items():
+        match = [value for target, value in a0_levels.items() if abs(target - level) < 1e-6]
+        if len(match) != 1:
+            raise fit.FitError(f"the loop's gain at {level} V out is missing from the offset and closed-loop runs")
+        result[f"model_gain_error_pct_{tag}_{mode}"] = 100 * driver.gain_error(match[0])
+        vin = level / amplifier.GAIN
+        result[f"model_output_error_mv_{tag}_{mode}"] = 1e3 * (driver.dc_output(vin, match[0]) - level)
+    result[f"model_gain_error_pct_worst_{mode}"] = amplifier.worst(
+        [result[f"model_gain_error_pct_{tag}_{mode}"] for tag in TAGS.values()])
+
+    result[f"model_noise_nv_{mode}"] = float(driver.noise.density(amplifier.NOISE_FREQUENCY)) * 1e9
+
+    step = datafile.read_scaled("step.dat", 3, folders["step"])
+    time, vin, vout = step.T
+    model_vout = driver.step(time, vin)
+    np.savetxt(folders["step"] / "model_step.dat", np.column_stack([time, vin, model_vout]),
+               header="time vin vout_model", comments="")
+    transistors = amplifier.settling_time(time, vin, vout)
+    model = amplifier.settling_time(time, vin, model_vout)
+    if transistors is None or model is None:
+        which = "transistors" if transistors is None else "model"
+        raise fit.FitError(f"{mode} step: the {which} output does not settle within its plateau")
+    result[f"transistor_settle_ns_{mode}"] = transistors * 1e9
+    result[f"model_settle_ns_{mode}"] = model * 1e9
+    result[f"settle_error_pct_{mode}"] = 100 * (model - transistors) / transistors
+    return result
+
+
+def main():
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
+    if missing:
+        print(f"model: {', '.join(missing)} not set", file=sys.stderr)
+        return 1
+    folder = Path(os.environ["SIGNOFF_DIR"])
+
+    try:
+        runner = Runner(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+        results, models = {}, {}
+        for mode, fast in MODES.items():
+            folders = {name: runner.run(deck, fast, f"{name}_{mode}") for name, deck in DECKS.items()}
+            driver, a0_levels, measured = fit_mode(folders)
+            models[mode] = {"opamp": vars(driver.opamp), "divider": vars(driver.divider),
+                            "feedthrough": vars(driver.feedthrough),
+                            "tau_in": driver.tau_in, "noise": vars(driver.noise), **measured}
+            results.update(figures(mode, driver, a0_levels, folders))
+    except (SimulationError, fit.FitError, datafile.DataError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    report = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "source": "model fitted to block runs at this corner",
+              "models": models, "figures": results}
+    (folder / "model.json").write_text(json.dumps(report, indent=1))
+
+    # the row's figure, the fast-mode settling of the model against the transistors
+    print(f"settle_error_pct = {abs(results['settle_error_pct_fast']):.6g}")
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

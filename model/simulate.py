@@ -1,0 +1,149 @@
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+SCHEMATIC = ROOT / "build" / "jiabuf.spice"
+TOP_CELLS = ("jiabuf_core", "jiabuf")
+CORE = "jiabuf_opamp"
+
+# the same start-up lines as the sign-off runs, so both simulate alike
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+setcs sourcepath = ( $sourcepath '{root}' )
+"""
+
+# ngspice reports that void a run
+ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:|doanalyses|simulation\(s\) aborted|no such vector|timestep too small",
+                   re.IGNORECASE)
+OWN_INCLUDE = re.compile(r"^\s*\.include\s+build/", re.IGNORECASE)
+FAST_PARAMETER = re.compile(r"^\s*\.param\s+fast\s*=", re.IGNORECASE)
+
+
+class SimulationError(Exception):
+    pass
+
+
+def subcircuits(text):
+    """Each .subckt of a netlist as name -> (port line, body lines), continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+
+    cells, name = {}, None
+    for line in lines:
+        fields = line.split()
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            name = fields[1]
+            cells[name] = (line, [])
+        elif keyword == ".ends":
+            name = None
+        elif name is not None and not line.lstrip().startswith("*"):
+            cells[name][1].append(line)
+    return cells
+
+
+def top_cells(schematic=SCHEMATIC):
+    """The levels above the leaf cells, which the sign-off netlist leaves out."""
+    try:
+        cells = subcircuits(Path(schematic).read_text())
+    except FileNotFoundError:
+        raise SimulationError(f"{schematic}: no such file, run make netlist") from None
+    text = []
+    for name in TOP_CELLS:
+        if name not in cells:
+            raise SimulationError(f"{schematic}: no subcircuit {name}")
+        ports, body = cells[name]
+        text += [ports, *body, ".ends"]
+    return "\n".join(text) + "\n"
+
+
+def replicas(netlist):
+    """Copies of the core's tail devices and Miller capacitor, as subcircuits tail_copy and miller_copy.
+
+    Tail devices are the pfets with their gate on vbp between tail and vdd. The
+    Miller capacitor is every element between cz and out, MIM units and wiring.
+    """
+    try:
+        cells = subcircuits(Path(netlist).read_text())
+    except FileNotFoundError:
+        raise SimulationError(f"{netlist}: no such file") from None
+    if CORE not in cells:
+        raise SimulationError(f"{netlist}: no subcircuit {CORE}")
+
+    tail, miller = [], []
+    for line in cells[CORE][1]:
+        fields = line.split()
+        element = fields[0][0].lower()
+        if element in "xm" and len(fields) > 5 and fields[2] == "vbp" and {fields[1], fields[3]} == {"tail", "vdd"}:
+            tail.append(line)
+        elif element in "xc" and len(fields) > 3 and {fields[1], fields[2]} == {"cz", "out"}:
+            if element == "c" or "cap_mim" in fields[3]:
+                miller.append(line)
+    if not tail:
+        raise SimulationError(f"{netlist}: {CORE} has no device from tail to vdd with its gate on vbp")
+    if not miller:
+        raise SimulationError(f"{netlist}: {CORE} has no capacitor from cz to out")
+    text = [".subckt tail_copy tail vbp vdd", *tail, ".ends", ".subckt miller_copy cz out", *miller, ".ends"]
+    return "\n".join(text) + "\n", len(tail), len(miller)
+
+
+class Runner:
+    """Runs decks at the corner of the sign-off run, each in its own folder below folder."""
+
+    def __init__(self, folder, header, netlist):
+        self.folder = Path(folder)
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SimulationError(f"{path}: no such file")
+        self.top = top_cells()
+        self.replicas, _, _ = replicas(self.netlist)
+
+    def deck(self, source, fast):
+        """The deck with the corner's header and netlist in place of its own includes of build/."""
+        try:
+            lines = Path(source).read_text().splitlines()
+        except FileNotFoundError:
+            raise SimulationError(f"{source}: no such file") from None
+        body = [line for line in lines[1:] if not OWN_INCLUDE.match(line) and not FAST_PARAMETER.match(line)]
+        return "\n".join([
+            lines[0],
+            f".include {self.header}",
+            f".include {self.netlist}",
+            self.top,
+            *body,
+            f".param fast={fast}",
+            ".end",
+            "",
+        ])
+
+    def run(self, source, fast, tag):
+        """Runs source with fast set, in folder/tag, and returns that folder."""
+        folder = self.folder / tag
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
+        (folder / "replicas.spice").write_text(self.replicas)
+        (folder / "run.sp").write_text(self.deck(source, fast))
+
+        log = folder / "run.log"
+        with log.open("w") as output:
+            completed = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=output,
+                                       stderr=subprocess.STDOUT)
+        text = log.read_text(errors="replace")
+        if completed.returncode != 0:
+            raise SimulationError(f"{log}: ngspice exited with {completed.returncode}")
+        for line in text.splitlines():
+            if ERROR.search(line):
+                raise SimulationError(f"{log}: {line.strip()}")
+        return folder

@@ -1,0 +1,307 @@
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from model import amplifier, fit, simulate
+from model.amplifier import Divider, Driver, Feedthrough, Noise, OpAmp
+
+ROOT = simulate.ROOT
+LN_1000 = math.log(1000)
+FLAT = Divider(beta0=0.5, tz=0.0, tp=0.0)
+NONE = Feedthrough(high=0.0, tau=0.0)
+QUIET = Noise(white=10e-9, flicker=0.0)
+FAST_SLEW = 1e15
+
+
+def driver(unity, p2=math.inf, slew=FAST_SLEW, z=math.inf, a0=1e6, divider=FLAT, feedthrough=NONE):
+    opamp = OpAmp(a0=a0, p1=unity / a0, p2=p2, z=z, slew=slew)
+    return Driver(opamp=opamp, divider=divider, feedthrough=feedthrough, tau_in=0.0, noise=QUIET)
+
+
+def step_input(plateau=2e-6, low=0.30, high=0.55, points=20001):
+    time = np.linspace(0, 2 * plateau, points)
+    vin = np.where(time < plateau, low, high)
+    vin[np.argmax(time >= plateau)] = (low + high) / 2
+    return time, vin
+
+
+# settling
+
+
+def test_single_pole_settles_in_ln1000_tau():
+    tau = 20e-9
+    drive = driver(unity=1 / (0.5 * tau))
+    time, vin = step_input()
+    vout = drive.step(time, vin)
+    settled = amplifier.settling_time(time, vin, vout)
+    assert settled == pytest.approx(tau * LN_1000, rel=0.02)
+
+
+def test_slew_limited_step_takes_its_ramp_and_a_linear_tail():
+    tau, slew = 10e-9, 2e6
+    drive = driver(unity=1 / (0.5 * tau), slew=slew)
+    time, vin = step_input()
+    vout = drive.step(time, vin)
+
+    # the tanh stage leaves the rate limit gradually, so the tail starts near slew * tau from the end
+    swing = 0.5
+    expected = (swing - slew * tau) / slew + tau * math.log(slew * tau / amplifier.BAND)
+    settled = amplifier.settling_time(time, vin, vout)
+    assert settled == pytest.approx(expected, rel=0.05)
+    assert settled > 2 * tau * LN_1000
+
+
+@pytest.mark.parametrize("zeta", [0.42, 0.6])
+def test_two_pole_loop_overshoots_as_its_phase_margin_says(zeta):
+    # loop gain (a0 p1 beta) / (s (1 + s/p2)) closes to a second-order response of this damping
+    p2 = 2 * math.pi * 50e6
+    drive = driver(unity=p2 / (2 * zeta**2), p2=p2)
+
+    frequency = np.logspace(5, 9, 40001)
+    loop = drive.loop_gain(2j * math.pi * frequency)
+    crossing = np.argmin(np.abs(np.abs(loop) - 1))
+    margin = 180 + math.degrees(np.angle(loop[crossing]))
+    textbook = math.degrees(math.atan(2 * zeta / math.sqrt(math.sqrt(1 + 4 * zeta**4) - 2 * zeta**2)))
+    assert margin == pytest.approx(textbook, abs=0.2)
+
+    time, vin = step_input(plateau=1e-6, low=0.40, high=0.41)
+    vout = drive.step(time, vin)
+    final = vout[-1]
+    overshoot = (vout.max() - final) / (final - vout[0])
+    assert overshoot == pytest.approx(math.exp(-math.pi * zeta / math.sqrt(1 - zeta**2)), abs=0.01)
+
+
+def test_later_excursion_sets_the_settling_time_in_both_orders():
+    time = np.linspace(0, 2e-6, 20001)
+    vin = np.where(time < 1e-6, 0.30, 0.55)
+    for early, late in ((3e-3, 1e-3), (1e-3, 3e-3)):
+        vout = np.full_like(time, 1.1)
+        vout[time < 1e-6] = 0.6
+        vout[(time > 1.1e-6) & (time < 1.12e-6)] += early
+        vout[(time > 1.3e-6) & (time < 1.32e-6)] += late
+        assert amplifier.settling_time(time, vin, vout) == pytest.approx(0.32e-6, abs=1e-9)
+
+
+def test_falling_edge_is_not_taken_for_the_rising_one():
+    time = np.linspace(0, 3e-6, 30001)
+    vin = np.interp(time, [0, 1e-6, 1.001e-6, 2e-6, 2.001e-6, 3e-6], [0.30, 0.30, 0.55, 0.55, 0.30, 0.30])
+    vout = np.where(time < 1e-6, 0.6, 1.1)
+    late = time >= 1e-6
+    vout = np.where(late, 1.1 - 0.5 * np.exp(-(time - 1e-6) / 10e-9), vout)
+    falling = time >= 2e-6
+    vout = np.where(falling, 0.6 + 0.5 * np.exp(-(time - 2e-6) / 40e-9), vout)
+    assert amplifier.settling_time(time, vin, vout) == pytest.approx(10e-9 * LN_1000, rel=0.02)
+
+
+def test_unsettled_output_gives_none():
+    time, vin = step_input()
+    vout = np.where(time < 2e-6, 0.6, 1.1) + np.where(time > 3.9e-6, 2e-3, 0.0)
+    assert amplifier.settling_time(time, vin, vout) is None
+
+
+def test_flat_input_is_refused():
+    time = np.linspace(0, 1e-6, 100)
+    with pytest.raises(ValueError):
+        amplifier.settling_time(time, np.full_like(time, 0.3), np.full_like(time, 0.6))
+
+
+# worst of several
+
+
+@pytest.mark.parametrize("values", [[0.01, -0.05, 0.02], [0.02, -0.05, 0.01], [-0.05, 0.02, 0.01]])
+def test_worst_keeps_the_largest_magnitude_with_its_sign(values):
+    assert amplifier.worst(values) == -0.05
+
+
+# closed loop at dc and over frequency
+
+
+def test_gain_error_follows_one_over_a_beta():
+    drive = driver(unity=1e9, a0=1000)
+    assert drive.gain_error(1000) == pytest.approx(-1 / (1 + 1000 * 0.5), rel=1e-6)
+    assert drive.gain_error(1e4) > drive.gain_error(1e3)
+
+
+def test_offset_moves_the_dc_output_by_the_closed_loop_gain():
+    drive = driver(unity=1e9, a0=1e6)
+    drive.opamp.vos = 1e-3
+    assert drive.dc_output(0.4, 1e6) - 0.8 == pytest.approx(2e-3, rel=1e-3)
+
+
+def test_feedthrough_lowers_the_closed_loop_gain_at_high_frequency():
+    plain = driver(unity=2 * math.pi * 40e6, p2=2 * math.pi * 200e6)
+    fed = driver(unity=2 * math.pi * 40e6, p2=2 * math.pi * 200e6, feedthrough=Feedthrough(high=0.2, tau=1e-9))
+    s = 2j * math.pi * 10e6
+    assert abs(fed.closed_loop(s)) < abs(plain.closed_loop(s))
+    assert abs(fed.closed_loop(2j * math.pi * 1e3)) == pytest.approx(abs(plain.closed_loop(2j * math.pi * 1e3)), rel=1e-6)
+
+
+# fits
+
+
+FREQUENCY = np.logspace(0, 9, 361)
+
+
+@pytest.mark.parametrize("zero_hz", [300e6, -80e6])
+def test_open_loop_fit_returns_the_poles_and_zero(zero_hz):
+    known = OpAmp(a0=2e4, p1=2 * math.pi * 2e3, p2=2 * math.pi * 90e6, z=2 * math.pi * zero_hz, slew=3e7)
+    found = fit.open_loop(FREQUENCY, known.gain(2j * math.pi * FREQUENCY), slew=3e7)
+    assert found.a0 == pytest.approx(known.a0, rel=1e-4)
+    assert found.p1 == pytest.approx(known.p1, rel=1e-4)
+    assert found.p2 == pytest.approx(known.p2, rel=1e-4)
+    assert found.z == pytest.approx(known.z, rel=1e-3)
+
+
+def test_open_loop_fit_refuses_a_response_that_starts_inverted():
+    known = OpAmp(a0=2e4, p1=2 * math.pi * 2e3, p2=2 * math.pi * 90e6, z=math.inf, slew=3e7)
+    with pytest.raises(fit.FitError):
+        fit.open_loop(FREQUENCY, -known.gain(2j * math.pi * FREQUENCY), slew=3e7)
+
+
+def test_divider_fit_returns_its_time_constants():
+    known = Divider(beta0=0.5, tz=15e-9, tp=18e-9)
+    frequency = np.logspace(3, 8, 101)
+    found = fit.divider(frequency, known.beta(2j * math.pi * frequency))
+    assert found.beta0 == pytest.approx(0.5, rel=1e-6)
+    assert found.tz == pytest.approx(15e-9, rel=1e-3)
+    assert found.tp == pytest.approx(18e-9, rel=1e-3)
+
+
+def test_balanced_divider_is_flat():
+    frequency = np.logspace(3, 8, 101)
+    found = fit.divider(frequency, np.full(frequency.size, 0.5 + 0j))
+    assert (found.tz, found.tp) == (0.0, 0.0)
+
+
+def test_feedthrough_fit_returns_its_share_and_time_constant():
+    known = Feedthrough(high=0.2, tau=20e-9)
+    frequency = np.logspace(3, 8, 101)
+    found = fit.feedthrough(frequency, known.gamma(2j * math.pi * frequency))
+    assert found.high == pytest.approx(0.2, rel=1e-3)
+    assert found.tau == pytest.approx(20e-9, rel=1e-3)
+
+
+def test_input_pole_fit_returns_its_time_constant():
+    frequency = np.logspace(0, 6, 61)
+    transfer = 1 / (1 + 2j * math.pi * frequency * 0.4e-9)
+    assert fit.input_pole(frequency, transfer, 1e6) == pytest.approx(0.4e-9, rel=1e-6)
+
+
+def test_noise_fit_returns_white_flicker_and_slope():
+    known = Noise(white=20e-9, flicker=4e-12, slope=0.9)
+    frequency = np.logspace(0, 5, 101)
+    found = fit.noise(frequency, known.density(frequency), 1e5)
+    assert found.white == pytest.approx(20e-9, rel=1e-3)
+    assert found.slope == pytest.approx(0.9, abs=0.005)
+    assert float(found.density(1e3)) == pytest.approx(float(known.density(1e3)), rel=1e-3)
+
+
+def test_noise_fit_refuses_a_spectrum_with_a_zero():
+    frequency = np.logspace(0, 5, 101)
+    density = np.full(frequency.size, 20e-9)
+    density[10] = 0.0
+    with pytest.raises(fit.FitError):
+        fit.noise(frequency, density, 1e5)
+
+
+@pytest.mark.parametrize("vos", [1e-3, -2e-3])
+def test_offset_from_two_points_keeps_its_sign(vos):
+    gain = np.array([2e4, 3e4])
+    vin = np.array([0.15, 0.65])
+    # the ideal amplifier sees vin + vos and its finite gain adds vout / A at each point
+    vout = 2 * (vin + vos) / (1 + 2 / gain)
+    assert fit.offset(vin, vout, gain) == pytest.approx(vos, rel=2e-3)
+
+
+# simulation outputs and netlists
+
+
+CORE = """.subckt jiabuf_opamp vdd vss inp inn out vbp vrz rzen rzen_b vcn vbb
+X1 vdd vbp tail vdd sky130_fd_pr__pfet_01v8 w=13 l=1
+X2 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=1
+X3 n0 inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=34 l=2
+X4 cz out sky130_fd_pr__cap_mim_m3_1 l=17 w=17
+C1 out cz 1.2f
+C2 out vss 3f
+.ends
+"""
+
+
+def test_replicas_copy_the_tail_and_the_miller_capacitor(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CORE)
+    text, tails, capacitors = simulate.replicas(netlist)
+    assert (tails, capacitors) == (2, 2)
+    assert "X3" not in text and "C2" not in text
+
+
+def test_replicas_refuse_a_core_without_a_tail(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CORE.replace("vbp tail", "vbp nowhere").replace("tail vbp", "nowhere vbp"))
+    with pytest.raises(simulate.SimulationError, match="tail"):
+        simulate.replicas(netlist)
+
+
+def test_missing_netlist_is_refused(tmp_path):
+    with pytest.raises(simulate.SimulationError, match="no such file"):
+        simulate.replicas(tmp_path / "absent.spice")
+
+
+def run_bench(tmp_path, **environment):
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    env.update(environment)
+    return subprocess.run([sys.executable, "-m", "model.bench"], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=60)
+
+
+def test_bench_without_its_run_folder_fails(tmp_path):
+    completed = run_bench(tmp_path)
+    assert completed.returncode != 0
+    assert "SIGNOFF_DIR" in completed.stderr
+    assert " = " not in completed.stdout
+
+
+def test_bench_with_a_missing_header_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CORE)
+    completed = run_bench(tmp_path, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(tmp_path / "absent.spice"),
+                          SIGNOFF_NETLIST=str(netlist))
+    assert completed.returncode != 0
+    assert "absent.spice" in completed.stderr
+    assert " = " not in completed.stdout
+
+
+def closed_loop_folder(tmp_path, rows):
+    folder = tmp_path / "closedloop_fast"
+    folder.mkdir()
+    names = ["frequency", "out_re", "out_im", "in_re", "in_im", "fb_re", "fb_im", "miller_pf"]
+    lines = ["".join(f" {name:<15}" for name in names)]
+    lines += ["".join(f" {value: .8e}" for value in row) for row in rows]
+    (folder / "closedloop.dat").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def test_garbled_closed_loop_output_fails_with_its_file_name(tmp_path):
+    from model import bench
+
+    rows = [[10.0**k, 2, 0, 1, 0, 1, 0, 2.4] for k in range(10)]
+    folder = closed_loop_folder(tmp_path, rows)
+    text = (folder / "closedloop.dat").read_text().splitlines()
+    text[4] = text[4].replace("e+00", "e+0x", 1)
+    (folder / "closedloop.dat").write_text("\n".join(text) + "\n")
+    (folder / "operating_point.txt").write_text("tail_current = 7.2e-05\n")
+    with pytest.raises(bench.datafile.DataError, match="closedloop.dat: line 5"):
+        bench.fit_mode({"closedloop": folder})
+
+
+def test_missing_operating_point_fails_with_its_file_name(tmp_path):
+    from model import bench
+
+    folder = tmp_path / "closedloop_fast"
+    folder.mkdir()
+    with pytest.raises(fit.FitError, match="operating_point.txt"):
+        bench.printed(folder, "operating_point.txt")

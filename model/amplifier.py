@@ -13,11 +13,13 @@ MAX_STEPS = 2_000_000
 
 @dataclass
 class OpAmp:
-    """Two-stage Miller op-amp: A(s) = a0 (1 - s/z) / ((1 + s/p1) (1 + s/p2)).
+    """Two-stage Miller op-amp: A(s) = a0 (1 - s/z) / ((1 + s/p1) (1 + s/p2)) times a doublet (1 + s/zd) / (1 + s/pd).
 
     Frequencies are in rad/s. z is signed: positive for a right-half-plane zero,
     negative once Rz has moved it into the left half-plane, infinite for none.
-    slew is I5 / Cc in V/s and bounds the rate of the Miller integrator.
+    The doublet is a left-half-plane pole and zero a few percent apart, which
+    settle slowly at pd. slew is I5 / Cc in V/s and bounds the rate of the
+    Miller integrator.
     """
 
     a0: float
@@ -25,14 +27,19 @@ class OpAmp:
     p2: float
     z: float
     slew: float
+    pd: float = math.inf
+    zd: float = math.inf
     vos: float = 0.0
 
     @property
     def unity(self):
         return self.a0 * self.p1
 
+    def doublet(self, s):
+        return (1 + s / self.zd) / (1 + s / self.pd)
+
     def gain(self, s):
-        return self.a0 * (1 - s / self.z) / ((1 + s / self.p1) * (1 + s / self.p2))
+        return self.a0 * (1 - s / self.z) / ((1 + s / self.p1) * (1 + s / self.p2)) * self.doublet(s)
 
 
 @dataclass
@@ -48,17 +55,6 @@ class Divider:
 
     def beta(self, s):
         return self.beta0 * (1 + s * self.tz) / (1 + s * self.tp)
-
-
-@dataclass
-class Feedthrough:
-    """Share of vinp that reaches inn through the input pair's gate capacitance and the tail, gamma(s) = high s tau / (1 + s tau)."""
-
-    high: float
-    tau: float
-
-    def gamma(self, s):
-        return self.high * s * self.tau / (1 + s * self.tau)
 
 
 @dataclass
@@ -83,7 +79,6 @@ class Driver:
 
     opamp: OpAmp
     divider: Divider
-    feedthrough: Feedthrough
     tau_in: float
     noise: Noise
 
@@ -91,10 +86,8 @@ class Driver:
         return self.opamp.gain(s) * self.divider.beta(s)
 
     def closed_loop(self, s):
-        """vout / vdrive, where vinn = beta vout + gamma vinp."""
         source = 1 / (1 + s * self.tau_in)
-        forward = self.opamp.gain(s) * (1 - self.feedthrough.gamma(s))
-        return source * forward / (1 + self.loop_gain(s))
+        return source * self.opamp.gain(s) / (1 + self.loop_gain(s))
 
     def dc_output(self, vin, a0):
         """Output at DC for an input vin with open-loop gain a0 at that level."""
@@ -109,55 +102,54 @@ class Driver:
     def step(self, time, vdrive, vout_start=None):
         """Output for the drive waveform vdrive(time), starting at the DC point of vdrive[0].
 
-        States: vinp (source RC), v1 (Miller integrator), x2 (non-dominant pole),
-        xb (divider pole) and xg (feedthrough). The first stage gives gm1 vd,
-        limited to +-I5, so v1 moves at (a0 p1) vd but never faster than the
-        slew rate.
+        States: v1 (Miller integrator), xd (doublet), x2 (non-dominant pole)
+        and xb (divider pole). The first stage gives gm1 vd, limited to +-I5, so
+        v1 moves at (a0 p1) vd but never faster than the slew rate. The source
+        RC is solved ahead, since its time constant is far below the loop's.
         """
-        amp, div, feed = self.opamp, self.divider, self.feedthrough
+        amp, div = self.opamp, self.divider
         time = np.asarray(time, dtype=float)
-        vdrive = np.asarray(vdrive, dtype=float)
+        vinp_trace = source_filter(time, np.asarray(vdrive, dtype=float), self.tau_in)
 
-        def output(v1, x2):
-            if math.isinf(amp.p2):
+        def doublet(v1, xd):
+            if math.isinf(amp.pd):
                 return v1
-            return x2 - amp.p2 * (v1 - x2) / amp.z
+            return xd + amp.pd * (v1 - xd) / amp.zd
+
+        def output(v1, xd, x2):
+            if math.isinf(amp.p2):
+                return doublet(v1, xd)
+            return x2 - amp.p2 * (doublet(v1, xd) - x2) / amp.z
 
         def derivatives(t, state):
-            vinp, v1, x2, xb, xg = state
-            drive = np.interp(t, time, vdrive)
-            if self.tau_in == 0:
-                vinp = drive
-            vout = output(v1, x2)
+            v1, xd, x2, xb = state
+            vinp = np.interp(t, time, vinp_trace)
+            vout = output(v1, xd, x2)
             if div.tp > 0:
                 xb_rate = (vout - xb) / div.tp
                 vinn = div.beta0 * (xb + div.tz * xb_rate)
             else:
                 xb_rate = 0.0
                 vinn = div.beta0 * vout
-            if feed.tau > 0:
-                xg_rate = (vinp - xg) / feed.tau
-                vinn += feed.high * (vinp - xg)
-            else:
-                xg_rate = 0.0
             vd = vinp - vinn
             integrator = amp.slew * np.tanh(amp.unity * vd / amp.slew) - amp.p1 * v1
-            vinp_rate = (drive - vinp) / self.tau_in if self.tau_in > 0 else 0.0
-            x2_rate = amp.p2 * (v1 - x2) if math.isfinite(amp.p2) else 0.0
-            return np.array([vinp_rate, integrator, x2_rate, xb_rate, xg_rate])
+            xd_rate = amp.pd * (v1 - xd) if math.isfinite(amp.pd) else 0.0
+            x2_rate = amp.p2 * (doublet(v1, xd) - x2) if math.isfinite(amp.p2) else 0.0
+            return np.array([integrator, xd_rate, x2_rate, xb_rate])
 
         # start at the dc point
         if vout_start is None:
-            vout_start = amp.a0 * vdrive[0] / (1 + amp.a0 * div.beta0)
-        state = np.array([vdrive[0], vout_start, vout_start, vout_start, vdrive[0]])
+            vout_start = amp.a0 * vinp_trace[0] / (1 + amp.a0 * div.beta0)
+        state = np.full(4, vout_start)
 
         # fixed-step rk4, finer than the fastest time constant
         fastest = amp.unity
         if math.isfinite(amp.p2):
             fastest = max(fastest, amp.p2, amp.unity * amp.p2 / abs(amp.z))
-        for tau in (self.tau_in, div.tp, feed.tau):
-            if tau > 0:
-                fastest = max(fastest, 1 / tau)
+        if math.isfinite(amp.pd):
+            fastest = max(fastest, amp.pd, amp.unity * amp.pd / amp.zd)
+        if div.tp > 0:
+            fastest = max(fastest, 1 / div.tp)
         dt = 1 / (STEPS_PER_TAU * fastest)
         steps = int((time[-1] - time[0]) / dt) + 2
         if steps > MAX_STEPS:
@@ -165,13 +157,27 @@ class Driver:
         grid = time[0] + dt * np.arange(steps)
         result = np.empty(len(grid))
         for index, t in enumerate(grid):
-            result[index] = output(state[1], state[2])
+            result[index] = output(*state[:3])
             k1 = derivatives(t, state)
             k2 = derivatives(t + dt / 2, state + dt / 2 * k1)
             k3 = derivatives(t + dt / 2, state + dt / 2 * k2)
             k4 = derivatives(t + dt, state + dt * k3)
             state = state + dt / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
         return np.interp(time, grid, result)
+
+
+def source_filter(time, vdrive, tau):
+    """vdrive through a first-order RC of time constant tau, exact for a drive that is linear between samples."""
+    if tau == 0:
+        return vdrive.copy()
+    result = np.empty(len(time))
+    result[0] = vdrive[0]
+    for index in range(1, len(time)):
+        step = time[index] - time[index - 1]
+        slope = (vdrive[index] - vdrive[index - 1]) / step if step > 0 else 0.0
+        lag = result[index - 1] - vdrive[index - 1] + slope * tau
+        result[index] = vdrive[index] - slope * tau + lag * math.exp(-step / tau)
+    return result
 
 
 def settling_time(time, vin, vout, band=BAND, final_share=0.1):

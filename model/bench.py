@@ -71,7 +71,7 @@ def fit_mode(folders):
     if tail <= 0 or miller <= 0:
         raise fit.FitError(f"tail current {tail:.3g} A and Miller capacitance {miller:.3g} F must be positive")
 
-    # the op-amp as the closed loop drives it, common-mode response included
+    # the op-amp as the running loop drives it, common-mode response included
     gain = vout / (vinp - vinn)
     opamp = fit.open_loop(frequency, gain, slew=tail / miller)
 
@@ -84,18 +84,13 @@ def fit_mode(folders):
     beta = datafile.read_scaled("divider.dat", 3, folders["divider"])
     divider = fit.divider(beta[:, 0], complex_columns(beta, 1))
 
-    # what reaches inn beside the divider comes from vinp
-    band = (np.abs(gain) >= 1) & (frequency >= beta[0, 0])
-    gamma = (vinn[band] - divider.beta(2j * np.pi * frequency[band]) * vout[band]) / vinp[band]
-    feedthrough = fit.feedthrough(frequency[band], gamma)
-
     highest = bandwidth(frequency, vout) / 3
     tau_in = fit.input_pole(frequency, vinp, highest)
 
     spectrum = datafile.read_scaled("noise.dat", 3, folders["noise"])
     noise = fit.noise(spectrum[:, 0], spectrum[:, 1], NOISE_BAND)
 
-    driver = Driver(opamp=opamp, divider=divider, feedthrough=feedthrough, tau_in=tau_in, noise=noise)
+    driver = Driver(opamp=opamp, divider=divider, tau_in=tau_in, noise=noise)
     return driver, a0_levels, {"tail_current_ua": tail * 1e6, "miller_pf": miller * 1e12}
 
 
@@ -107,6 +102,8 @@ def figures(mode, driver, a0_levels, folders):
         f"fit_p1_hz_{mode}": amp.p1 / (2 * math.pi),
         f"fit_p2_mhz_{mode}": amp.p2 / (2e6 * math.pi),
         f"fit_zero_mhz_{mode}": amp.z / (2e6 * math.pi),
+        f"fit_doublet_pole_mhz_{mode}": amp.pd / (2e6 * math.pi),
+        f"fit_doublet_zero_mhz_{mode}": amp.zd / (2e6 * math.pi),
         f"fit_unity_mhz_{mode}": amp.unity / (2e6 * math.pi),
         f"fit_slew_v_per_us_{mode}": amp.slew * 1e-6,
         f"fit_vos_mv_{mode}": amp.vos * 1e3,
@@ -114,8 +111,6 @@ def figures(mode, driver, a0_levels, folders):
         f"fit_divider_tz_ns_{mode}": divider.tz * 1e9,
         f"fit_divider_tp_ns_{mode}": divider.tp * 1e9,
         f"fit_tau_in_ns_{mode}": driver.tau_in * 1e9,
-        f"fit_feedthrough_{mode}": driver.feedthrough.high,
-        f"fit_feedthrough_tau_ns_{mode}": driver.feedthrough.tau * 1e9,
         f"fit_white_nv_{mode}": driver.noise.white * 1e9,
         f"fit_flicker_corner_hz_{mode}": driver.noise.corner,
     }
@@ -162,7 +157,6 @@ def main():
             folders = {name: runner.run(deck, fast, f"{name}_{mode}") for name, deck in DECKS.items()}
             driver, a0_levels, measured = fit_mode(folders)
             models[mode] = {"opamp": vars(driver.opamp), "divider": vars(driver.divider),
-                            "feedthrough": vars(driver.feedthrough),
                             "tau_in": driver.tau_in, "noise": vars(driver.noise), **measured}
             results.update(figures(mode, driver, a0_levels, folders))
     except (SimulationError, fit.FitError, datafile.DataError, ValueError) as error:

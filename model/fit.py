@@ -1,6 +1,6 @@
 import numpy as np
 
-from model.amplifier import Divider, Feedthrough, Noise, OpAmp
+from model.amplifier import Divider, Noise, OpAmp
 
 ITERATIONS = 20
 NOISE_SLOPES = np.round(np.arange(0.5, 1.501, 0.01), 2)
@@ -49,24 +49,32 @@ def real_roots(coefficients, scale, what):
 
 
 def open_loop(frequency, gain, slew):
-    """Two poles and one zero of A(s), fitted over the band where |A| is above one."""
+    """Three poles and two zeros of A(s), fitted over the band where |A| is above one.
+
+    The smallest pole is p1 and the largest p2. The middle pole and the zero
+    nearest to it form the doublet, and the other zero is the zero of Rz and Cc.
+    """
     frequency = np.asarray(frequency, dtype=float)
     gain = np.asarray(gain, dtype=complex)
     if frequency.size < 8 or np.any(frequency <= 0):
         raise FitError("the open-loop sweep needs eight or more positive frequencies")
     band = np.abs(gain) >= 1
-    if np.count_nonzero(band) < 8:
-        raise FitError("the open-loop sweep has fewer than eight points above unity gain")
+    if np.count_nonzero(band) < 12:
+        raise FitError("the open-loop sweep has fewer than twelve points above unity gain")
     if abs(np.angle(gain[0], deg=True)) > 30:
         raise FitError(f"the open-loop gain starts at {np.angle(gain[0], deg=True):.0f} deg, not near 0")
 
-    numerator, denominator, scale = rational(frequency[band], gain[band], zeros=1, poles=2)
-    poles = -real_roots(denominator, scale, "pole")
+    numerator, denominator, scale = rational(frequency[band], gain[band], zeros=2, poles=3)
+    poles = np.sort(-real_roots(denominator, scale, "pole"))
     if np.any(poles <= 0):
         raise FitError("the open-loop fit has a pole in the right half-plane")
-    a0 = numerator[0]
-    zero = np.inf if numerator[1] == 0 else -numerator[0] / numerator[1] * scale
-    return OpAmp(a0=float(a0), p1=float(min(poles)), p2=float(max(poles)), z=float(zero), slew=slew)
+    zeros = -real_roots(numerator, scale, "zero")
+    p1, pd, p2 = poles
+    nearest = int(np.argmin(np.abs(np.log(np.abs(zeros) / pd))))
+    zd, z = zeros[nearest], -zeros[1 - nearest]
+    if zd <= 0:
+        raise FitError(f"the doublet's zero at {zd / (2 * np.pi):.4g} Hz is in the right half-plane")
+    return OpAmp(a0=float(numerator[0]), p1=float(p1), p2=float(p2), z=float(z), slew=slew, pd=float(pd), zd=float(zd))
 
 
 def divider(frequency, beta):
@@ -91,19 +99,6 @@ def divider(frequency, beta):
     if tz < 0 or tp < 0:
         raise FitError(f"the divider fit gives negative time constants {tz:.3g} s and {tp:.3g} s")
     return Divider(beta0=float(beta0), tz=float(tz), tp=float(tp))
-
-
-def feedthrough(frequency, gamma):
-    """High-frequency share and time constant of the input feedthrough, gamma = high s tau / (1 + s tau)."""
-    frequency = np.asarray(frequency, dtype=float)
-    gamma = np.asarray(gamma, dtype=complex)
-    if frequency.size < 4:
-        raise FitError("the feedthrough needs four or more frequencies")
-    numerator, denominator, scale = rational(frequency, gamma, zeros=1, poles=1, dc=0.0)
-    tau = denominator[1] / scale
-    if tau <= 0:
-        raise FitError(f"the feedthrough fit gives a time constant of {tau:.3g} s")
-    return Feedthrough(high=float(numerator[1] / denominator[1]), tau=float(tau))
 
 
 def input_pole(frequency, transfer, highest):

@@ -7,19 +7,18 @@ import numpy as np
 import pytest
 
 from model import amplifier, fit, simulate
-from model.amplifier import Divider, Driver, Feedthrough, Noise, OpAmp
+from model.amplifier import Divider, Driver, Noise, OpAmp
 
 ROOT = simulate.ROOT
 LN_1000 = math.log(1000)
 FLAT = Divider(beta0=0.5, tz=0.0, tp=0.0)
-NONE = Feedthrough(high=0.0, tau=0.0)
 QUIET = Noise(white=10e-9, flicker=0.0)
 FAST_SLEW = 1e15
 
 
-def driver(unity, p2=math.inf, slew=FAST_SLEW, z=math.inf, a0=1e6, divider=FLAT, feedthrough=NONE):
-    opamp = OpAmp(a0=a0, p1=unity / a0, p2=p2, z=z, slew=slew)
-    return Driver(opamp=opamp, divider=divider, feedthrough=feedthrough, tau_in=0.0, noise=QUIET)
+def driver(unity, p2=math.inf, slew=FAST_SLEW, z=math.inf, a0=1e6, divider=FLAT, pd=math.inf, zd=math.inf):
+    opamp = OpAmp(a0=a0, p1=unity / a0, p2=p2, z=z, slew=slew, pd=pd, zd=zd)
+    return Driver(opamp=opamp, divider=divider, tau_in=0.0, noise=QUIET)
 
 
 def step_input(plateau=2e-6, low=0.30, high=0.55, points=20001):
@@ -109,6 +108,23 @@ def test_flat_input_is_refused():
         amplifier.settling_time(time, np.full_like(time, 0.3), np.full_like(time, 0.6))
 
 
+def test_source_filter_follows_a_ramp_one_tau_late():
+    tau = 1e-9
+    time = np.linspace(0, 50e-9, 501)
+    vdrive = 1e6 * time
+    filtered = amplifier.source_filter(time, vdrive, tau)
+    assert filtered[-1] == pytest.approx(1e6 * (time[-1] - tau), rel=1e-6)
+
+
+def test_source_filter_settles_a_step_by_its_time_constant():
+    tau = 2e-9
+    time = np.array([0, 1e-9, 1e-9 + 1e-15, 3e-9, 11e-9])
+    vdrive = np.array([0.0, 0.0, 1.0, 1.0, 1.0])
+    filtered = amplifier.source_filter(time, vdrive, tau)
+    assert filtered[3] == pytest.approx(1 - math.exp(-1), rel=1e-3)
+    assert filtered[4] == pytest.approx(1 - math.exp(-5), rel=1e-3)
+
+
 # worst of several
 
 
@@ -132,12 +148,22 @@ def test_offset_moves_the_dc_output_by_the_closed_loop_gain():
     assert drive.dc_output(0.4, 1e6) - 0.8 == pytest.approx(2e-3, rel=1e-3)
 
 
-def test_feedthrough_lowers_the_closed_loop_gain_at_high_frequency():
-    plain = driver(unity=2 * math.pi * 40e6, p2=2 * math.pi * 200e6)
-    fed = driver(unity=2 * math.pi * 40e6, p2=2 * math.pi * 200e6, feedthrough=Feedthrough(high=0.2, tau=1e-9))
-    s = 2j * math.pi * 10e6
-    assert abs(fed.closed_loop(s)) < abs(plain.closed_loop(s))
-    assert abs(fed.closed_loop(2j * math.pi * 1e3)) == pytest.approx(abs(plain.closed_loop(2j * math.pi * 1e3)), rel=1e-6)
+def test_doublet_leaves_a_slow_tail_of_its_size():
+    # closed loop of b/s (1 + s/zd) / (1 + s/pd): the slow pole and its residue give the tail
+    tau, pole, zero = 10e-9, 2 * math.pi * 1e6, 2 * math.pi * 1.2e6
+    loop = 1 / tau
+    plain = driver(unity=2 * loop)
+    slow = driver(unity=2 * loop, pd=pole, zd=zero)
+    time, vin = step_input(plateau=4e-6)
+    fast_settle = amplifier.settling_time(time, vin, plain.step(time, vin))
+    slow_settle = amplifier.settling_time(time, vin, slow.step(time, vin))
+
+    denominator = np.array([1 / pole, 1 + loop / zero, loop])
+    slowest = max(np.roots(denominator), key=lambda root: root.real).real
+    residue = loop * (1 + slowest / zero) / (slowest * np.polyval(np.polyder(denominator), slowest))
+    expected = math.log(abs(residue) * 0.5 / amplifier.BAND) / -slowest
+    assert slow_settle == pytest.approx(expected, rel=0.03)
+    assert slow_settle > 2 * fast_settle
 
 
 # fits
@@ -147,17 +173,18 @@ FREQUENCY = np.logspace(0, 9, 361)
 
 
 @pytest.mark.parametrize("zero_hz", [300e6, -80e6])
-def test_open_loop_fit_returns_the_poles_and_zero(zero_hz):
-    known = OpAmp(a0=2e4, p1=2 * math.pi * 2e3, p2=2 * math.pi * 90e6, z=2 * math.pi * zero_hz, slew=3e7)
+@pytest.mark.parametrize("doublet_hz", [(0.8e6, 0.82e6), (10.5e6, 10.2e6)])
+def test_open_loop_fit_returns_the_poles_zero_and_doublet(zero_hz, doublet_hz):
+    pole, zero = (2 * math.pi * value for value in doublet_hz)
+    known = OpAmp(a0=2e4, p1=2 * math.pi * 2e3, p2=2 * math.pi * 90e6, z=2 * math.pi * zero_hz, slew=3e7, pd=pole, zd=zero)
     found = fit.open_loop(FREQUENCY, known.gain(2j * math.pi * FREQUENCY), slew=3e7)
-    assert found.a0 == pytest.approx(known.a0, rel=1e-4)
-    assert found.p1 == pytest.approx(known.p1, rel=1e-4)
-    assert found.p2 == pytest.approx(known.p2, rel=1e-4)
-    assert found.z == pytest.approx(known.z, rel=1e-3)
+    for name in ("a0", "p1", "p2", "z", "pd", "zd"):
+        assert getattr(found, name) == pytest.approx(getattr(known, name), rel=1e-3), name
 
 
 def test_open_loop_fit_refuses_a_response_that_starts_inverted():
-    known = OpAmp(a0=2e4, p1=2 * math.pi * 2e3, p2=2 * math.pi * 90e6, z=math.inf, slew=3e7)
+    known = OpAmp(a0=2e4, p1=2 * math.pi * 2e3, p2=2 * math.pi * 90e6, z=math.inf, slew=3e7,
+                  pd=2 * math.pi * 1e6, zd=2 * math.pi * 1.02e6)
     with pytest.raises(fit.FitError):
         fit.open_loop(FREQUENCY, -known.gain(2j * math.pi * FREQUENCY), slew=3e7)
 
@@ -175,14 +202,6 @@ def test_balanced_divider_is_flat():
     frequency = np.logspace(3, 8, 101)
     found = fit.divider(frequency, np.full(frequency.size, 0.5 + 0j))
     assert (found.tz, found.tp) == (0.0, 0.0)
-
-
-def test_feedthrough_fit_returns_its_share_and_time_constant():
-    known = Feedthrough(high=0.2, tau=20e-9)
-    frequency = np.logspace(3, 8, 101)
-    found = fit.feedthrough(frequency, known.gamma(2j * math.pi * frequency))
-    assert found.high == pytest.approx(0.2, rel=1e-3)
-    assert found.tau == pytest.approx(20e-9, rel=1e-3)
 
 
 def test_input_pole_fit_returns_its_time_constant():

@@ -1,0 +1,19 @@
+# Model settling against the extracted core
+
+## Failure
+
+The first model took A(s) with two poles and one zero from a broken-loop AC run of jiabuf_core (inn held by a 1 GH inductor, the test source at inn), the divider from the divider bench, and a hard clip at I5/Cc on the Miller integrator. At tt its fast-mode 0.1% settling was 10% short of the transistors' (83.7 ns against 93.0 ns) and its monitoring-mode settling 43% short (346 ns against 611 ns). The runs were the model bench in a scratch configuration that included signoff/jiabuf.toml, core extracted.
+
+## Causes
+
+Three separate errors were found by comparing the model with the same runs.
+
+1. The closed-loop response of the transistors fell below A/(1 + Aβ) above 1 MHz. In the running loop inn also moves with inp through the input pair and its tail, so the broken-loop A is not the gain that the loop sees, and its DC value was 2 dB high (90.5 dB against 88.4 dB at tt in the fast mode).
+2. The transistors' output slope peaked at 18 V/µs in the fast mode at tt against the 29 V/µs of I5/Cc, while the clipped model reached 27 V/µs. A 0.25 V input step leaves the input pair in its transition, where a clip is too sharp.
+3. In the monitoring mode the transistors' step overshot by 1.2 mV and decayed over 0.5 µs. The closed-loop AC response showed a bump of 0.06% near 300 kHz, and a fit of three poles and two zeros to A found a left-half-plane doublet at 0.8 MHz (tt), with its zero 2% above its pole, at every corner. In the fast mode the same doublet sits near 10 MHz, close to the loop's crossover.
+
+## Fix
+
+A is now taken in the driver's closed-loop AC run as vout / (vinp − vinn) and fitted with three poles and two zeros (p1, p2, the zero of Rz and Cc, and the doublet). The first stage is I5·tanh(gm1·vd / I5), with gm1 = a0·p1·Cc and I5/Cc from a copy of the tail devices and the Miller units. The model bench prints, at tt, 6.8% in the fast mode and 8.1% in the monitoring mode (model short of the transistors), and at most 9.4% in either mode at any corner of the sign-off (ss_cold), with the fast mode from 9.1% short at ss_cold to 4.1% long at ff_hot (`signoff sim signoff/jiabuf.toml model` at each corner, core extracted).
+
+A linear feedthrough term, vinn = β·vout + γ(s)·vinp with γ fitted from the same run (0.2 at high frequency in the fast mode, 0.055 in the monitoring mode), made the small-signal closed loop exact but moved the fast-mode agreement at ss_cold from −9% to −14%, so it was left out. The model's closed-loop response therefore peaks a few percent higher than the transistors' between 3 and 10 MHz in the fast mode.

@@ -10,7 +10,7 @@ CROSSING_BENCHES := openloop loop step offset acquire rz startup
 RAMP_CORNERS := ff_hot ss_cold
 RAMP_BENCHES := startup_1us startup_10ms
 
-.PHONY: all setup netlist lvs-netlist layout render test signoff acquire crossings clean
+.PHONY: all setup netlist lvs-netlist layout render plots datasheet test signoff acquire crossings clean
 
 all: netlist lvs-netlist layout
 
@@ -44,6 +44,15 @@ build/layout/jiabuf_opamp.gds: layout/jiabuf_opamp.tcl
 # the picture of the drawn core in doc/
 render: build/layout/jiabuf_opamp.gds
 	sh layout/render.sh build/layout/jiabuf_opamp.gds doc/jiabuf_opamp_layout.png
+
+# the datasheet's curves and its table of electrical characteristics, from the last sign-off run
+SPEC := build/signoff/jiabuf/spec
+
+plots:
+	python3 doc/plots.py $(SPEC) doc
+
+datasheet: plots
+	python3 doc/characteristics.py $(SPEC) doc/datasheet.md
 
 setup:
 	python3 -m pip install -q -r requirements.txt

@@ -11,11 +11,16 @@ xdut vdd 0 in out fast jiabuf
 vtrack trk 0 {vdd}
 xload out cap trk vdd 0 sar_load
 
-.save v(out) v(xdut.xcore.iref) i(vsupply)
+.save v(out) v(fast) v(xdut.xcore.iref) i(vsupply)
 .tran 0.1n 10u 0 1n
 
 .control
+set wr_singlescale
+set wr_vecnames
 run
+let mode_pin = v(fast)
+let vout = v(out)
+wrdata modechange.dat mode_pin vout
 let line = v(xdut.xcore.iref)
 let idd = -i(vsupply)
 

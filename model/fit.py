@@ -80,8 +80,9 @@ def open_loop(frequency, gain, slew):
 def divider(frequency, beta):
     """beta0 at the lowest frequency, then the time constants of the feedback factor loaded by the op-amp input.
 
-    Time constants far shorter than the band, of either sign, are a flat
-    divider whose zero and pole cancel, and are set to zero.
+    A time constant whose corner lies above the top of the sweep, of either
+    sign, is set to zero. Both go to zero for a flat divider whose zero and
+    pole cancel, and the zero alone for a divider with no Cf.
     """
     frequency = np.asarray(frequency, dtype=float)
     beta = np.asarray(beta, dtype=complex)
@@ -93,9 +94,9 @@ def divider(frequency, beta):
     numerator, denominator, scale = rational(frequency, beta, zeros=1, poles=1, dc=beta0)
     tz = numerator[1] / beta0 / scale
     tp = denominator[1] / scale
-    shortest = 1e-3 / (2 * np.pi * frequency.max())
-    if max(abs(tz), abs(tp)) < shortest:
-        tz = tp = 0.0
+    shortest = 1 / (2 * np.pi * frequency.max())
+    tz = tz if abs(tz) >= shortest else 0.0
+    tp = tp if abs(tp) >= shortest else 0.0
     if tz < 0 or tp < 0:
         raise FitError(f"the divider fit gives negative time constants {tz:.3g} s and {tp:.3g} s")
     return Divider(beta0=float(beta0), tz=float(tz), tp=float(tp))

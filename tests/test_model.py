@@ -198,6 +198,14 @@ def test_divider_fit_returns_its_time_constants():
     assert found.tp == pytest.approx(18e-9, rel=1e-3)
 
 
+def test_divider_without_cf_keeps_its_pole_alone():
+    known = Divider(beta0=0.5, tz=0.0, tp=8e-9)
+    frequency = np.logspace(3, 8, 101)
+    found = fit.divider(frequency, known.beta(2j * math.pi * frequency))
+    assert found.tz == 0.0
+    assert found.tp == pytest.approx(8e-9, rel=1e-3)
+
+
 def test_balanced_divider_is_flat():
     frequency = np.logspace(3, 8, 101)
     found = fit.divider(frequency, np.full(frequency.size, 0.5 + 0j))

@@ -4,7 +4,7 @@ jiabuf is a dual-speed, non-inverting gain-of-two driver for the 10-bit SAR conv
 
 The driver is a two-stage Miller op-amp with a PMOS input pair, closed by a resistive divider. The pair's drains sit on the sources of two cascodes held near 0.3 V, which keep the pair saturated at the bottom of the input range at every corner, and the NMOS mirror below them takes its gate from the cascode on the diode side. A constant-gm reference feeds a mirror bank that scales the tail and the second stage by eight between the modes, and in the fast mode a second diode on the tail and second-stage gate line holds it against the output swing. The Miller zero is held near infinity by a nulling resistor of triode nfet_01v8 segments, whose gate bias comes from a replica of the second stage, and the number of segments switched in follows gm6 from one mode to the other.
 
-The op-amp core is drawn in Magic (doc/jiabuf_opamp_layout.png), DRC and LVS clean, and every row of the driver is simulated with the core extracted.
+The op-amp core is drawn in Magic (doc/jiabuf_opamp_layout.png), DRC and LVS clean, and every row of the driver is simulated with the core extracted. A Python model of errors and noise (model/) is fitted at each corner to runs of the same netlists. The datasheet, doc/datasheet.md, gives the pins, operating conditions, electrical characteristics over the corners, curves, modes and application circuit.
 
 ## Block diagram
 
@@ -43,7 +43,7 @@ The op-amp core is drawn in Magic (doc/jiabuf_opamp_layout.png), DRC and LVS cle
 
 ## Results
 
-Every figure below comes from the whole run `signoff run signoff/jiabuf.toml` of 2026-12-25, with jiabuf_opamp extracted from its layout (capacitance only) and the bias, mirror bank and divider simulated from their schematic netlists with junction areas and estimated wire loads. It is the worst over the corners tt, ss_cold, ss_hot, ff_hot and fs_hot_low (fs, 1.62 V, 85 °C, low passives) unless the row names fewer. None comes from a model. The random offset is a sigma of 50 samples, which scatters by about 10% around the design's own sigma of 1.22 mV (fast) and 1.25 mV (monitoring) that a device-by-device sensitivity analysis gives (design note *Random offset with the cascoded mirror*).
+Every figure below comes from the whole run `signoff run signoff/jiabuf.toml` of 2026-12-25, with jiabuf_opamp extracted from its layout (capacitance only) and the bias, mirror bank and divider simulated from their schematic netlists with junction areas and estimated wire loads. It is the worst over the corners tt, ss_cold, ss_hot, ff_hot and fs_hot_low (fs, 1.62 V, 85 °C, low passives) unless the row names fewer. Only the model row compares the model with the transistors, and no other figure comes from the model. The random offset is a sigma of 50 samples, which scatters by about 10% around the design's own sigma of 1.22 mV (fast) and 1.25 mV (monitoring) that a device-by-device sensitivity analysis gives (design note *Random offset with the cascoded mirror*).
 
 | Row | Limit | Fast mode | Monitoring mode | Status |
 |---|---|---|---|---|
@@ -57,7 +57,7 @@ Every figure below comes from the whole run `signoff run signoff/jiabuf.toml` of
 | Sampled error of SAR acquisitions | at most 5.1 mV | 3.47 mV (ff_hot) | 3.95 mV (ff_hot) | met, extracted core |
 | Sampled error over start-up and mode changes, tt | at most 5.1 mV | 3.12 mV | 3.12 mV | met, extracted core |
 | Start-up from a 100 µs supply ramp | at most 150 µs | 97.1 µs (ss_cold) | 97.0 µs (ss_cold) | met, extracted core |
-| Model against transistors, fast-mode settling | at most 15% | | | the model is not built |
+| Model against transistors, fast-mode settling | at most 15% | 9.14% (ss_cold) | | met, model against extracted core |
 | Rz·gm6 (own row) | 0.8 to 1.25 | 0.91 to 1.19 | 0.75 to 1.46 | missed in the monitoring mode |
 | Divider doublet below a tenth of the band (own row) | at most 200 ns | 115 ns (ss_hot) | 67 ns (fs_hot_low) | met, extracted core |
 | Mirror gate line dip at mode edges (own row) | at most 5% | 3.53% (ff_hot) | | met, extracted core |
@@ -65,6 +65,10 @@ Every figure below comes from the whole run `signoff run signoff/jiabuf.toml` of
 | Loop margin against small-step overshoot, tt (own row) | at most 3° | 1.55° | 1.09° | met, extracted core |
 
 The drawn core has its own configuration, signoff/jiabuf_opamp.toml, which holds zero DRC errors (KLayout deck and Magic's full rules), an LVS match and the row core_gain on the extraction: at least 80.8 dB over the four locked corners, and its verdict is SIGNOFF PASS. The extracted wiring on inn is 33.5 fF, which the loop bench prints beside the phase margin, and Cf is tuned on the extracted core to hold the phase margin at fs_hot_low.
+
+The model row compares the 0.1% settling of the rising 0.6 V to 1.1 V step, as the model predicts it from block runs at the corner, with the transistors' (design note *Model settling against the extracted core*). The same bench prints the monitoring-mode comparison, 6.0% to 9.4% short over the corners, which gates nothing.
+
+Four planted faults are [[fault]] entries, each a patch in tests/cases/ that the faults check applies to a copy: iref_held_at_zero (the reference's output held off) fails settle_fast, kick_held_on (the start-up kick never released) fails startup, cf_left_out (the divider's Cf left out, which moves the model's divider time constants and its settling) fails pm_fast, and mirror_dummy_gate_floating in the drawn core fails lvs. The faults check passes in both configurations.
 
 The crossings outside CI (sf and fs at -20 and 85 °C, ff at 1.62 V, passives against transistors, ramps of 1 µs and 10 ms) are tabulated in the design note *Crossings of process, supply and temperature*. The input bottom, which failed at fs and 85 °C with the diode-connected mirror of the first landing, is mended by the cascoded mirror load (design note *Input pair in triode at fs, 1.62 V and 85 °C*) and fs_hot_low is now a corner of the sign-off. Only rz_gm6 still misses, in the monitoring mode, and stands in signoff/pending.
 
@@ -77,20 +81,21 @@ make setup acquire
 make test
 ```
 
-`make signoff` netlists the schematics, draws the core and runs `signoff run` on signoff/jiabuf.toml and signoff/jiabuf_opamp.toml, the whole sign-off over corners and mismatch, in about three minutes on 8 cores. `make crossings` runs the short benches at the crossing corners, outside CI, and `make render` draws doc/jiabuf_opamp_layout.png from the layout.
+`make signoff` netlists the schematics, draws the core and runs `signoff run` on signoff/jiabuf.toml and signoff/jiabuf_opamp.toml, the whole sign-off over corners and mismatch, in about five minutes on 8 cores. `make crossings` runs the short benches at the crossing corners, outside CI, and `make render` draws doc/jiabuf_opamp_layout.png from the layout. After a sign-off run, `make datasheet` redraws the curves of the datasheet (doc/plots.py) and rewrites its table of electrical characteristics (doc/characteristics.py) from the run folders in build/signoff/jiabuf/spec.
 
-The project needs these tools on PATH: `signoff`, the sign-off command of this machine, together with ngspice, xschem, Magic, GNU make and Python 3 with NumPy and pytest (`make setup` installs the two Python packages). `make render` also needs KLayout. The sky130A PDK must lie under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failure is on the list in signoff/pending, which CI prints, and the design is not signed off. The present verdicts are SIGNOFF OPEN for signoff/jiabuf.toml and SIGNOFF PASS for signoff/jiabuf_opamp.toml.
+The project needs these tools on PATH: `signoff`, the sign-off command of this machine, together with ngspice, xschem, Magic, GNU make and Python 3 with NumPy, pytest and matplotlib (`make setup` installs the three Python packages). `make render` also needs KLayout. The sky130A PDK must lie under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failure is on the list in signoff/pending, which CI prints, and the design is not signed off. The present verdicts are SIGNOFF OPEN for signoff/jiabuf.toml and SIGNOFF PASS for signoff/jiabuf_opamp.toml.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| xschem/ | one schematic and symbol for each cell, with the reason for each size beside the device |
+| xschem/ | one schematic and symbol for each cell, with the signal path wired and the reason for each size beside the device |
 | layout/ | the Magic script that draws jiabuf_opamp, and the script that renders it |
 | benches/ | one plain ngspice deck for each bench, the SAR load, and the measurement scripts in benches/post/ |
 | signoff/ | the configurations of the driver and of the drawn core, the copies of the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners and the ramp variants of the start-up bench |
-| tests/ | pytest tests of the measurement scripts, with their inputs and the planted circuit and layout faults in tests/cases/ |
-| doc/ | the design review table and the design notes |
+| model/ | the Python model of the driver (amplifier.py), its fits (fit.py), the runs it makes at a corner (simulate.py, decks/) and its sign-off bench (bench.py) |
+| tests/ | pytest tests of the measurement scripts and the model, with their inputs and the planted circuit and layout faults in tests/cases/ |
+| doc/ | the datasheet with its curves and the scripts that draw them, the design review table and the design notes |
 
 `make` netlists every schematic into build/, once for simulation and once for LVS with the wire-load capacitors left out, and draws the core into build/layout/. Nothing in build/ is committed.

@@ -18,24 +18,24 @@ Every figure in this datasheet comes from the sign-off run `signoff run signoff/
 ## Block diagram
 
 ```
-          vdd                                    fast
-           |                                      |
-   +-------+--------------------------------------+----------------------+
-   |  jiabuf_bias          jiabuf_mirrors                                 |
-   |  beta multiplier ---> iref -> vbp (tail, second stage)               |
-   |  start-up kick        vrz (Rz gate), vcn (cascodes), vbb (folding)   |
-   |                       rzen, rzen_b (Rz segment count)                |
-   |                              |                                       |
-   |                              v                                       |
-vin -[ 1 kΩ source ]---> inp  jiabuf_opamp  out --------+----------------- vout
-   |                     inn  two-stage Miller          |                 |
-   |                      ^   Cc 2.4 pF, Rz segments    |                 |
-   |                      |                             |                 |
-   |                      +------ jiabuf_divider -------+                 |
-   |                              Rf = Rg = 31.75 kΩ, Cf 0.49 pF          |
-   +----------------------------------------------------------------------+
-           |
-          vss
+                      vdd                               fast
+                       |                                  |
+              +--------+----------------------------------+-----------+
+              |  jiabuf_bias         jiabuf_mirrors                   |
+              |  beta multiplier --> iref -> vbp (tail, second stage) |
+              |  start-up kick       vrz (Rz gate), vcn (cascodes),   |
+              |                      vbb (folding), rzen and rzen_b   |
+              |                               |                       |
+              |                               v                       |
+ --[ 1 kΩ ]-- vin ------> inp   jiabuf_opamp        out ---+--------- vout --> SAR switch, 2 pF
+              |           inn   two-stage Miller           |          |
+              |            ^    Cc 2.4 pF, Rz segments     |          |
+              |            |                               |          |
+              |            +------- jiabuf_divider --------+          |
+              |                     Rf = Rg = 31.75 kΩ, Cf 0.49 pF    |
+              +--------+----------------------------------------------+
+                       |
+                      vss
 ```
 
 The input pair is a common-centroid quad of pfet_01v8_lvt units. Its drains sit on two cascodes held near 0.3 V, which keep the pair saturated at the bottom of the input range, and an interdigitated nfet_01v8_lvt mirror below them feeds the second stage M6. The schematics in xschem/ show each block with its signal path wired.
@@ -57,7 +57,7 @@ The input pair is a common-centroid quad of pfet_01v8_lvt units. Its drains sit 
 | Supply voltage vdd | 1.62 | 1.98 | V |
 | Temperature | −20 | 85 | °C |
 | Input voltage vin | 0.15 | 0.65 | V |
-| Source resistance | | 1 | kΩ |
+| Source resistance, as simulated | 1 | 1 | kΩ |
 | Load | SAR transmission gate and 2 pF cap_mim_m3_1 | | |
 
 The sign-off corners are tt (1.8 V, 27 °C), ss_cold (1.62 V, −20 °C, high passives), ss_hot (1.62 V, 85 °C, high passives), ff_hot (1.98 V, 85 °C, low passives) and fs_hot_low (fs, 1.62 V, 85 °C, low passives). Min and max below are the least and greatest over these corners, and typ is tt. Rows run at tt alone show typ only.

@@ -27,23 +27,6 @@ NOISE_BAND = 1e5
 TRANSFER_HALF_POWER = 0.5**0.5
 
 
-def printed(folder, name):
-    """Vectors of an ngspice print to a file, as name -> value."""
-    values = {}
-    path = folder / name
-    if not path.is_file():
-        raise fit.FitError(f"{path}: no such file")
-    for line in path.read_text().splitlines():
-        vector, equals, value = line.partition(" = ")
-        if not equals:
-            continue
-        try:
-            values[vector.strip()] = float(value)
-        except ValueError:
-            raise fit.FitError(f"{path}: '{line.strip()}' holds no number") from None
-    return values
-
-
 def complex_columns(data, first):
     return data[:, first] + 1j * data[:, first + 1]
 
@@ -64,7 +47,7 @@ def fit_mode(folders):
     vout, vinp, vinn = (complex_columns(closed, column) for column in (1, 3, 5))
     at_miller = int(np.argmin(np.abs(frequency - MILLER_FREQUENCY)))
     miller = closed[at_miller, 7] * 1e-12
-    operating = printed(folders["closedloop"], "operating_point.txt")
+    operating = datafile.read_printed("operating_point.txt", folders["closedloop"])
     if "tail_current" not in operating:
         raise fit.FitError(f"{folders['closedloop']}: no tail_current in operating_point.txt")
     tail = operating["tail_current"]

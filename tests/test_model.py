@@ -330,5 +330,5 @@ def test_missing_operating_point_fails_with_its_file_name(tmp_path):
 
     folder = tmp_path / "closedloop_fast"
     folder.mkdir()
-    with pytest.raises(fit.FitError, match="operating_point.txt"):
-        bench.printed(folder, "operating_point.txt")
+    with pytest.raises(bench.datafile.DataError, match="operating_point.txt"):
+        bench.datafile.read_printed("operating_point.txt", folder)

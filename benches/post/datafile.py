@@ -1,9 +1,14 @@
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
+
+
+PRINTED_LINE = re.compile(r"(\S+) = (\S+)")
+PRINTED_NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
 
 class DataError(Exception):
@@ -36,6 +41,31 @@ def read_text(name, folder=None):
         raise DataError(f"{path}: not a text file") from None
     except OSError as error:
         raise DataError(f"{path}: {error.strerror}") from None
+
+
+def read_printed(name, folder=None):
+    """Vectors of an ngspice 'print all' of a one-point plot, as a dict of name to value."""
+    path, text = read_text(name, folder)
+
+    if not text.strip():
+        raise DataError(f"{path}: empty")
+    if not text.endswith("\n"):
+        raise DataError(f"{path}: truncated, the last line has no line end")
+
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        match = PRINTED_LINE.fullmatch(line.strip())
+        if not match:
+            raise DataError(f"{path}: line {number} is not 'name = value'")
+        vector, value = match.groups()
+        if not PRINTED_NUMBER.fullmatch(value):
+            raise DataError(f"{path}: line {number} holds '{value}', not a number")
+        if vector in values:
+            raise DataError(f"{path}: {vector} is printed twice")
+        values[vector] = float(value)
+    return values
 
 
 def read(name, columns, folder=None):

@@ -9,34 +9,7 @@ TOTAL = "onoise_spectrum"
 SHOWN = 8
 SUM_TOLERANCE = 0.01
 
-LINE = re.compile(r"(\S+) = (\S+)")
-NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 INNER_LEVEL = re.compile(r"x\d+")
-
-
-def read_printed(name):
-    """Vectors of an ngspice 'print all' of a one-point plot, as a dict of name to value."""
-    path, text = datafile.read_text(name)
-
-    if not text.strip():
-        raise datafile.DataError(f"{path}: empty")
-    if not text.endswith("\n"):
-        raise datafile.DataError(f"{path}: truncated, the last line has no line end")
-
-    values = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip():
-            continue
-        match = LINE.fullmatch(line.strip())
-        if not match:
-            raise datafile.DataError(f"{path}: line {number} is not 'name = value'")
-        vector, value = match.groups()
-        if not NUMBER.fullmatch(value):
-            raise datafile.DataError(f"{path}: line {number} holds '{value}', not a number")
-        if vector in values:
-            raise datafile.DataError(f"{path}: {vector} is printed twice")
-        values[vector] = float(value)
-    return values
 
 
 def prefixes(vector):
@@ -70,7 +43,7 @@ def short_names(devices):
 
 
 def measure():
-    values = read_printed(FILE)
+    values = datafile.read_printed(FILE)
 
     frequency = values.pop("frequency", None)
     if frequency is None or not math.isclose(frequency, FREQUENCY, rel_tol=1e-6):

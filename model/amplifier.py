@@ -5,7 +5,6 @@ import numpy as np
 
 GAIN = 2.0
 BAND = 0.5e-3
-LEVELS = (0.3, 0.8, 1.3)
 NOISE_FREQUENCY = 1e3
 STEPS_PER_TAU = 8
 MAX_STEPS = 2_000_000
@@ -18,7 +17,7 @@ class OpAmp:
     Frequencies are in rad/s. z is signed: positive for a right-half-plane zero,
     negative once Rz has moved it into the left half-plane, infinite for none.
     The doublet is a left-half-plane pole and zero a few percent apart, which
-    settle slowly at pd. slew is I5 / Cc in V/s and bounds the rate of the
+    leave a slow tail near zd once the loop is closed. slew is I5 / Cc in V/s and bounds the rate of the
     Miller integrator.
     """
 

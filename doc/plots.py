@@ -17,6 +17,8 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches" / "post"))
+import datafile  # noqa: E402
 from model.amplifier import Divider, Driver, Noise, OpAmp  # noqa: E402
 
 MODES = {"fast": "fast mode", "monitor": "monitoring mode"}
@@ -31,12 +33,7 @@ class MissingRun(Exception):
 
 
 def table(path, columns):
-    if not path.is_file():
-        raise MissingRun(f"{path}: no such file")
-    data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[1] != columns:
-        raise MissingRun(f"{path}: expected {columns} columns")
-    return data
+    return datafile.read_scaled(path.name, columns, path.parent)
 
 
 def model_run(spec):
@@ -164,7 +161,7 @@ def main():
     try:
         for draw in (open_loop, step, offset, noise):
             draw(spec, arguments.output)
-    except MissingRun as error:
+    except (MissingRun, datafile.DataError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
     return 0

@@ -83,7 +83,7 @@ Every figure in the table comes from the whole run ``signoff run signoff/jiabuf.
      - serious
      - settle_fast over the corners. With Rf = 100 kΩ and Cf near 1 pF the divider's pole and zero lie near 100 ns, and since Cf does not track the gate capacitance at inn, the residual decays too slowly for 0.1% in 200 ns.
      - Rf = Rg = 31.75 kΩ and I7 = 65 µA in the monitoring mode (design note *Divider doublet longer than the settling time*). Cf is 0.49 pF, raised from 0.37 pF for phase margin at fs_hot_low with the core extracted (DR18).
-     - Own row divider_doublet: the divider bench measures β from the output to the tap with the real input load and gives the time for the doublet's tail to fall below a tenth of the 0.1% band, at most 200 ns. The worst is 115 ns (ss_hot, fast mode). The planted fault cf_left_out (Cf left out of the divider) fails pm_fast in the faults check, and at tt it moves the model's fast-mode settling from 87 ns to 252 ns (260 ns on the transistors). settle_fast is 92 to 139 ns over the corners. With passives against transistors (``make crossings``) it is 98 ns at ff_passive_high and 114 ns at ss_passive_low.
+     - Own row divider_doublet: the divider bench measures β from the output to the tap with the real input load and gives the time for the doublet's tail to fall below a tenth of the 0.1% band, at most 200 ns. The worst is 115 ns (ss_hot, fast mode). The planted fault cf_left_out (Cf left out of the divider) fails pm_fast in the faults check, and at tt it moves the model's fast-mode settling from 87 ns to 252 ns, against 260 ns on the transistors (``signoff sim signoff/jiabuf.toml model --corner tt`` on a copy with the fault's patch, core extracted). settle_fast is 92 to 139 ns over the corners. With passives against transistors (``make crossings``) it is 98 ns at ff_passive_high and 114 ns at ss_passive_low.
    * - DR15
      - fatal
      - Input bottom at fs, 1.62 V, 85 °C with low passives, vin = 0.15 V. With a diode-connected M3, V(n0) = VGS3 = 0.62 V in the fast mode, while the pair needs it below about 0.4 V because its \|VT\| falls to 0.38 V there. The gain was 45.1 dB (fast) and 56.4 dB (monitoring), the acquisition error 12.4 mV (fast) and the systematic offset 2.35 mV (monitoring).

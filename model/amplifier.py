@@ -5,6 +5,8 @@ import numpy as np
 
 GAIN = 2.0
 BAND = 0.5e-3
+# res_high_po unit mismatch, sigma(dR/R) sqrt(W L): 0.076% for a 5.73 um by 139 um unit, 200 samples at tt
+RESISTOR_PELGROM = 0.076e-2 * math.sqrt(5.73 * 139)
 NOISE_FREQUENCY = 1e3
 STEPS_PER_TAU = 8
 MAX_STEPS = 2_000_000
@@ -17,8 +19,9 @@ class OpAmp:
     Frequencies are in rad/s. z is signed: positive for a right-half-plane zero,
     negative once Rz has moved it into the left half-plane, infinite for none.
     The doublet is a left-half-plane pole and zero a few percent apart, which
-    leave a slow tail near zd once the loop is closed. slew is I5 / Cc in V/s and bounds the rate of the
-    Miller integrator.
+    leave a slow tail near zd once the loop is closed. slew bounds the rate of the Miller integrator on a
+    rising output edge and slew_fall on a falling one, each the first stage's current on that edge over Cc,
+    in V/s. A missing slew_fall takes the rising edge's.
     """
 
     a0: float
@@ -29,6 +32,11 @@ class OpAmp:
     pd: float = math.inf
     zd: float = math.inf
     vos: float = 0.0
+    slew_fall: float = None
+
+    def __post_init__(self):
+        if self.slew_fall is None:
+            self.slew_fall = self.slew
 
     @property
     def unity(self):
@@ -102,8 +110,8 @@ class Driver:
         """Output for the drive waveform vdrive(time), starting at the DC point of vdrive[0].
 
         States: v1 (Miller integrator), xd (doublet), x2 (non-dominant pole)
-        and xb (divider pole). The first stage gives gm1 vd, limited to +-I5, so
-        v1 moves at (a0 p1) vd but never faster than the slew rate. The source
+        and xb (divider pole). The first stage gives gm1 vd, limited to the current
+        of the edge, so v1 moves at (a0 p1) vd but never faster than that edge's slew rate. The source
         RC is solved ahead, since its time constant is far below the loop's.
         """
         amp, div = self.opamp, self.divider
@@ -131,7 +139,8 @@ class Driver:
                 xb_rate = 0.0
                 vinn = div.beta0 * vout
             vd = vinp - vinn
-            integrator = amp.slew * np.tanh(amp.unity * vd / amp.slew) - amp.p1 * v1
+            limit = amp.slew if vd >= 0 else amp.slew_fall
+            integrator = limit * np.tanh(amp.unity * vd / limit) - amp.p1 * v1
             xd_rate = amp.pd * (v1 - xd) if math.isfinite(amp.pd) else 0.0
             x2_rate = amp.p2 * (doublet(v1, xd) - x2) if math.isfinite(amp.p2) else 0.0
             return np.array([integrator, xd_rate, x2_rate, xb_rate])
@@ -221,6 +230,27 @@ def settling_time(time, vin, vout, band=BAND, final_share=0.1):
     fraction = excess[last] / (excess[last] - excess[last + 1])
     settled = span_time[last] + fraction * (span_time[last + 1] - span_time[last])
     return float(max(settled - edge, 0.0))
+
+
+def unit_sigma(width, length):
+    """Relative sigma of one poly unit of width by length in um, by Pelgrom's law."""
+    return RESISTOR_PELGROM / math.sqrt(width * length)
+
+
+def gain_sigma(top, bottom):
+    """Relative sigma of the gain 1 + Rt/Rb for independent units, each given as (resistance, relative sigma).
+
+    dG/G = Rt/(Rt + Rb) (dRt/Rt - dRb/Rb), and each leg's relative error is its
+    units' errors weighted by their share of the leg.
+    """
+    if not top or not bottom:
+        raise ValueError("the divider needs units above and below its tap")
+    legs = []
+    for units in (top, bottom):
+        total = sum(resistance for resistance, _ in units)
+        legs.append((total, sum((resistance * sigma) ** 2 for resistance, sigma in units) / total**2))
+    (rt, vt), (rb, vb) = legs
+    return rt / (rt + rb) * math.sqrt(vt + vb)
 
 
 def worst(values):

@@ -8,7 +8,7 @@ import numpy as np
 
 from model import amplifier, fit
 from model.amplifier import Driver
-from model.simulate import ROOT, Runner, SimulationError
+from model.simulate import ROOT, Runner, SimulationError, divider_units
 
 sys.path.insert(0, str(ROOT / "benches" / "post"))
 import datafile  # noqa: E402
@@ -17,6 +17,7 @@ MODES = {"fast": 1, "monitor": 0}
 DECKS = {
     "divider": ROOT / "benches" / "divider.sp",
     "closedloop": ROOT / "model" / "decks" / "closedloop.sp",
+    "edges": ROOT / "model" / "decks" / "edges.sp",
     "offset": ROOT / "benches" / "offset.sp",
     "noise": ROOT / "benches" / "noise.sp",
     "step": ROOT / "benches" / "step.sp",
@@ -47,16 +48,18 @@ def fit_mode(folders):
     vout, vinp, vinn = (complex_columns(closed, column) for column in (1, 3, 5))
     at_miller = int(np.argmin(np.abs(frequency - MILLER_FREQUENCY)))
     miller = closed[at_miller, 7] * 1e-12
-    operating = datafile.read_printed("operating_point.txt", folders["closedloop"])
-    if "tail_current" not in operating:
-        raise fit.FitError(f"{folders['closedloop']}: no tail_current in operating_point.txt")
-    tail = operating["tail_current"]
-    if tail <= 0 or miller <= 0:
-        raise fit.FitError(f"tail current {tail:.3g} A and Miller capacitance {miller:.3g} F must be positive")
+    currents = datafile.read_printed("edge_currents.txt", folders["edges"])
+    missing = [name for name in ("rise_current", "fall_current") if name not in currents]
+    if missing:
+        raise fit.FitError(f"{folders['edges']}: no {' or '.join(missing)} in edge_currents.txt")
+    rise, fall = currents["rise_current"], currents["fall_current"]
+    if rise <= 0 or fall <= 0 or miller <= 0:
+        raise fit.FitError(f"edge currents {rise:.3g} A and {fall:.3g} A and Miller capacitance {miller:.3g} F "
+                           "must be positive")
 
     # the op-amp as the running loop drives it, common-mode response included
     gain = vout / (vinp - vinn)
-    opamp = fit.open_loop(frequency, gain, slew=tail / miller)
+    opamp = fit.open_loop(frequency, gain, slew=rise / miller, slew_fall=fall / miller)
 
     # the offset bench's two points also give the loop's gain at 0.3 and 1.3 V out
     offset = datafile.read("offset.dat", 4, folders["offset"])
@@ -74,7 +77,8 @@ def fit_mode(folders):
     noise = fit.noise(spectrum[:, 0], spectrum[:, 1], NOISE_BAND)
 
     driver = Driver(opamp=opamp, divider=divider, tau_in=tau_in, noise=noise)
-    return driver, a0_levels, {"tail_current_ua": tail * 1e6, "miller_pf": miller * 1e12}
+    return driver, a0_levels, {"rise_current_ua": rise * 1e6, "fall_current_ua": fall * 1e6,
+                               "miller_pf": miller * 1e12}
 
 
 def figures(mode, driver, a0_levels, folders):
@@ -88,7 +92,8 @@ def figures(mode, driver, a0_levels, folders):
         f"fit_doublet_pole_mhz_{mode}": amp.pd / (2e6 * math.pi),
         f"fit_doublet_zero_mhz_{mode}": amp.zd / (2e6 * math.pi),
         f"fit_unity_mhz_{mode}": amp.unity / (2e6 * math.pi),
-        f"fit_slew_v_per_us_{mode}": amp.slew * 1e-6,
+        f"fit_slew_rise_v_per_us_{mode}": amp.slew * 1e-6,
+        f"fit_slew_fall_v_per_us_{mode}": amp.slew_fall * 1e-6,
         f"fit_vos_mv_{mode}": amp.vos * 1e3,
         f"fit_beta0_{mode}": divider.beta0,
         f"fit_divider_tz_ns_{mode}": divider.tz * 1e9,
@@ -115,15 +120,25 @@ def figures(mode, driver, a0_levels, folders):
     model_vout = driver.step(time, vin)
     np.savetxt(folders["step"] / "model_step.dat", np.column_stack([time, vin, model_vout]),
                header="time vin vout_model", comments="")
-    transistors = amplifier.settling_time(time, vin, vout)
-    model = amplifier.settling_time(time, vin, model_vout)
-    if transistors is None or model is None:
-        which = "transistors" if transistors is None else "model"
-        raise fit.FitError(f"{mode} step: the {which} output does not settle within its plateau")
-    result[f"transistor_settle_ns_{mode}"] = transistors * 1e9
-    result[f"model_settle_ns_{mode}"] = model * 1e9
-    result[f"settle_error_pct_{mode}"] = 100 * (model - transistors) / transistors
+    for edge, sign in (("", 1), ("_fall", -1)):
+        # the falling edge is the rising edge of the inverted waveforms
+        transistors = amplifier.settling_time(time, sign * vin, sign * vout)
+        model = amplifier.settling_time(time, sign * vin, sign * model_vout)
+        if transistors is None or model is None:
+            which = "transistors" if transistors is None else "model"
+            raise fit.FitError(f"{mode} step: the {which} output does not settle within its plateau")
+        result[f"transistor_settle{edge}_ns_{mode}"] = transistors * 1e9
+        result[f"model_settle{edge}_ns_{mode}"] = model * 1e9
+        result[f"settle{edge}_error_pct_{mode}"] = 100 * (model - transistors) / transistors
     return result
+
+
+def divider_mismatch(netlist):
+    """Sigma of the closed-loop gain from the mismatch of the divider's units, in percent."""
+    top, bottom = divider_units(netlist)
+    legs = [[(length / width, amplifier.unit_sigma(width, length)) for width, length in leg] for leg in (top, bottom)]
+    return {"model_gain_sigma_pct": 100 * amplifier.gain_sigma(*legs),
+            "model_divider_unit_sigma_pct": 100 * max(sigma for leg in legs for _, sigma in leg)}
 
 
 def main():
@@ -142,6 +157,7 @@ def main():
             models[mode] = {"opamp": vars(driver.opamp), "divider": vars(driver.divider),
                             "tau_in": driver.tau_in, "noise": vars(driver.noise), **measured}
             results.update(figures(mode, driver, a0_levels, folders))
+        results.update(divider_mismatch(os.environ["SIGNOFF_NETLIST"]))
     except (SimulationError, fit.FitError, datafile.DataError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

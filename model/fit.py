@@ -48,7 +48,7 @@ def real_roots(coefficients, scale, what):
     return np.sort_complex(roots).real
 
 
-def open_loop(frequency, gain, slew):
+def open_loop(frequency, gain, slew, slew_fall=None):
     """Three poles and two zeros of A(s), fitted over the band where |A| is above one.
 
     The smallest pole is p1 and the largest p2. The middle pole and the zero
@@ -74,7 +74,8 @@ def open_loop(frequency, gain, slew):
     zd, z = zeros[nearest], -zeros[1 - nearest]
     if zd <= 0:
         raise FitError(f"the doublet's zero at {zd / (2 * np.pi):.4g} Hz is in the right half-plane")
-    return OpAmp(a0=float(numerator[0]), p1=float(p1), p2=float(p2), z=float(z), slew=slew, pd=float(pd), zd=float(zd))
+    return OpAmp(a0=float(numerator[0]), p1=float(p1), p2=float(p2), z=float(z), slew=slew, pd=float(pd), zd=float(zd),
+                 slew_fall=slew_fall)
 
 
 def divider(frequency, beta):

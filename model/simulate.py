@@ -6,6 +6,8 @@ ROOT = Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "build" / "jiabuf.spice"
 TOP_CELLS = ("jiabuf_core", "jiabuf")
 CORE = "jiabuf_opamp"
+DIVIDER = "jiabuf_divider"
+POLY_UNIT = re.compile(r"res_high_po_(\d+)p(\d+)$")
 
 # the same start-up lines as the sign-off runs, so both simulate alike
 SPICEINIT = """set num_threads=1
@@ -68,11 +70,7 @@ def top_cells(schematic=SCHEMATIC):
 
 
 def replicas(netlist):
-    """Copies of the core's tail devices and Miller capacitor, as subcircuits tail_copy and miller_copy.
-
-    Tail devices are the pfets with their gate on vbp between tail and vdd. The
-    Miller capacitor is every element between cz and out, MIM units and wiring.
-    """
+    """A copy of the core's Miller capacitor, every element between cz and out (MIM units and wiring), as miller_copy."""
     try:
         cells = subcircuits(Path(netlist).read_text())
     except FileNotFoundError:
@@ -80,21 +78,62 @@ def replicas(netlist):
     if CORE not in cells:
         raise SimulationError(f"{netlist}: no subcircuit {CORE}")
 
-    tail, miller = [], []
+    miller = []
     for line in cells[CORE][1]:
         fields = line.split()
         element = fields[0][0].lower()
-        if element in "xm" and len(fields) > 5 and fields[2] == "vbp" and {fields[1], fields[3]} == {"tail", "vdd"}:
-            tail.append(line)
-        elif element in "xc" and len(fields) > 3 and {fields[1], fields[2]} == {"cz", "out"}:
+        if element in "xc" and len(fields) > 3 and {fields[1], fields[2]} == {"cz", "out"}:
             if element == "c" or "cap_mim" in fields[3]:
                 miller.append(line)
-    if not tail:
-        raise SimulationError(f"{netlist}: {CORE} has no device from tail to vdd with its gate on vbp")
     if not miller:
         raise SimulationError(f"{netlist}: {CORE} has no capacitor from cz to out")
-    text = [".subckt tail_copy tail vbp vdd", *tail, ".ends", ".subckt miller_copy cz out", *miller, ".ends"]
-    return "\n".join(text) + "\n", len(tail), len(miller)
+    text = [".subckt miller_copy cz out", *miller, ".ends"]
+    return "\n".join(text) + "\n", len(miller)
+
+
+def divider_units(netlist):
+    """The poly units of the divider's two legs, out to mid and mid to vss, each as (width, length) in um.
+
+    Each leg is the one chain of units between its ends. Units with both ends on
+    one net (dummies) belong to neither.
+    """
+    try:
+        cells = subcircuits(Path(netlist).read_text())
+    except FileNotFoundError:
+        raise SimulationError(f"{netlist}: no such file") from None
+    if DIVIDER not in cells:
+        raise SimulationError(f"{netlist}: no subcircuit {DIVIDER}")
+
+    units = []
+    for line in cells[DIVIDER][1]:
+        fields = line.split()
+        model = fields[4] if len(fields) > 4 else ""
+        found = POLY_UNIT.search(model)
+        if not fields[0].lower().startswith("x") or not found:
+            continue
+        parameters = dict(field.lower().split("=", 1) for field in fields[5:] if "=" in field)
+        if parameters.get("mult", "1") != "1" or parameters.get("m", "1") != "1" or "l" not in parameters:
+            raise SimulationError(f"{netlist}: {fields[0]} needs one unit with its length, not {' '.join(fields[5:])}")
+        if fields[1] != fields[2]:
+            width = float(f"{found.group(1)}.{found.group(2)}")
+            units.append((fields[1], fields[2], width, float(parameters["l"])))
+
+    def chain(start, end):
+        path, net, left = [], start, list(units)
+        while net != end:
+            steps = [unit for unit in left if net in unit[:2]]
+            if len(steps) != 1:
+                raise SimulationError(f"{netlist}: {DIVIDER} has {len(steps)} units at {net} on the way to {end}")
+            unit = steps[0]
+            left.remove(unit)
+            path.append(unit[2:])
+            net = unit[1] if unit[0] == net else unit[0]
+        return path
+
+    # walk each leg away from the tap, so the other leg is out of reach
+    bottom = chain("vss", "mid")
+    top = chain("out", "mid")
+    return top, bottom
 
 
 class Runner:
@@ -108,7 +147,7 @@ class Runner:
             if not path.is_file():
                 raise SimulationError(f"{path}: no such file")
         self.top = top_cells()
-        self.replicas, _, _ = replicas(self.netlist)
+        self.replicas, _ = replicas(self.netlist)
 
     def deck(self, source, fast):
         """The deck with the corner's header and netlist in place of its own includes of build/."""

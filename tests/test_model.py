@@ -54,6 +54,34 @@ def test_slew_limited_step_takes_its_ramp_and_a_linear_tail():
     assert settled > 2 * tau * LN_1000
 
 
+def ramp_rate(time, vout, low, high):
+    """Mean rate between the 20% and 80% levels of an edge from low to high."""
+    span = high - low
+    first = time[np.argmax((vout - low) / span >= 0.2)]
+    second = time[np.argmax((vout - low) / span >= 0.8)]
+    return 0.6 * span / (second - first)
+
+
+@pytest.mark.parametrize("rise, fall", [(20e6, 5e6), (5e6, 20e6)])
+def test_each_edge_slews_at_its_own_rate(rise, fall):
+    unity = 1 / (0.5 * 2e-9)
+    opamp = OpAmp(a0=1e6, p1=unity / 1e6, p2=math.inf, z=math.inf, slew=rise, slew_fall=fall)
+    drive = Driver(opamp=opamp, divider=FLAT, tau_in=0.0, noise=QUIET)
+    time = np.linspace(0, 1.2e-6, 24001)
+    vin = np.where((time >= 0.2e-6) & (time < 0.7e-6), 0.55, 0.30)
+    vout = drive.step(time, vin)
+
+    up = (time >= 0.2e-6) & (time < 0.7e-6)
+    down = time >= 0.7e-6
+    assert ramp_rate(time[up], vout[up], 0.6, 1.1) == pytest.approx(rise, rel=0.03)
+    assert ramp_rate(time[down], -vout[down], -1.1, -0.6) == pytest.approx(fall, rel=0.03)
+
+
+def test_a_missing_falling_rate_takes_the_rising_one():
+    opamp = OpAmp(a0=1e4, p1=1e3, p2=math.inf, z=math.inf, slew=7e6)
+    assert opamp.slew_fall == 7e6
+
+
 @pytest.mark.parametrize("zeta", [0.42, 0.6])
 def test_two_pole_loop_overshoots_as_its_phase_margin_says(zeta):
     # loop gain (a0 p1 beta) / (s (1 + s/p2)) closes to a second-order response of this damping
@@ -258,24 +286,76 @@ C2 out vss 3f
 """
 
 
-def test_replicas_copy_the_tail_and_the_miller_capacitor(tmp_path):
+def test_replicas_copy_the_miller_capacitor_alone(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(CORE)
-    text, tails, capacitors = simulate.replicas(netlist)
-    assert (tails, capacitors) == (2, 2)
-    assert "X3" not in text and "C2" not in text
+    text, capacitors = simulate.replicas(netlist)
+    assert capacitors == 2
+    assert "X1" not in text and "X3" not in text and "C2" not in text
 
 
-def test_replicas_refuse_a_core_without_a_tail(tmp_path):
+def test_replicas_refuse_a_core_without_a_miller_capacitor(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(CORE.replace("vbp tail", "vbp nowhere").replace("tail vbp", "nowhere vbp"))
-    with pytest.raises(simulate.SimulationError, match="tail"):
+    netlist.write_text(CORE.replace("cz out", "cz nowhere").replace("out cz", "nowhere cz"))
+    with pytest.raises(simulate.SimulationError, match="cz to out"):
         simulate.replicas(netlist)
 
 
 def test_missing_netlist_is_refused(tmp_path):
     with pytest.raises(simulate.SimulationError, match="no such file"):
         simulate.replicas(tmp_path / "absent.spice")
+
+
+DIVIDER = """.subckt jiabuf_divider out mid vss
+XR1 out t3 vss sky130_fd_pr__res_high_po_5p73 l=139 mult=1 m=1
+XR2 t3 mid vss sky130_fd_pr__res_high_po_5p73 l=139 mult=1 m=1
+XR3 mid t1 vss sky130_fd_pr__res_high_po_5p73 l=139 mult=1 m=1
+XR4 vss t1 vss sky130_fd_pr__res_high_po_5p73 l=139 mult=1 m=1
+XRD vss vss vss sky130_fd_pr__res_high_po_5p73 l=139 mult=1 m=1
+XCF out mid sky130_fd_pr__cap_mim_m3_1 w=15 l=15 mf=1 m=1
+.ends
+"""
+
+
+def test_divider_units_follow_each_leg_from_its_end(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(DIVIDER.replace("XR2 t3 mid", "XR2 t3 t2").replace("XCF", "XR5 t2 mid vss sky130_fd_pr__res_high_po_0p35 l=15\nXCF"))
+    top, bottom = simulate.divider_units(netlist)
+    assert top == [(5.73, 139.0), (5.73, 139.0), (0.35, 15.0)]
+    assert bottom == [(5.73, 139.0), (5.73, 139.0)]
+
+
+def test_divider_with_a_branch_is_refused(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(DIVIDER.replace("XCF", "XR9 t1 vss vss sky130_fd_pr__res_high_po_5p73 l=139\nXCF"))
+    with pytest.raises(simulate.SimulationError, match="2 units at"):
+        simulate.divider_units(netlist)
+
+
+def test_divider_unit_with_copies_is_refused(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(DIVIDER.replace("l=139 mult=1 m=1", "l=139 mult=2 m=1", 1))
+    with pytest.raises(simulate.SimulationError, match="XR1"):
+        simulate.divider_units(netlist)
+
+
+def test_gain_sigma_of_equal_halves():
+    # two units a leg: each leg's error is sigma / sqrt(2), and half of their difference reaches the gain
+    sigma = 1e-3
+    units = [(8e3, sigma)] * 2
+    assert amplifier.gain_sigma(units, units) == pytest.approx(0.5 * sigma, rel=1e-9)
+
+
+@pytest.mark.parametrize("top, bottom, expected", [(3, 1, 0.75 * math.sqrt(1 / 3 + 1)), (1, 3, 0.25 * math.sqrt(1 + 1 / 3))])
+def test_gain_sigma_weights_the_legs_by_their_share(top, bottom, expected):
+    sigma = 1e-3
+    found = amplifier.gain_sigma([(1.0, sigma)] * top, [(1.0, sigma)] * bottom)
+    assert found == pytest.approx(expected * sigma, rel=1e-9)
+
+
+def test_unit_sigma_follows_the_area():
+    assert amplifier.unit_sigma(5.73, 139) == pytest.approx(0.076e-2, rel=1e-9)
+    assert amplifier.unit_sigma(5.73 / 4, 139) == pytest.approx(2 * 0.076e-2, rel=1e-9)
 
 
 def run_bench(tmp_path, **environment):
@@ -320,15 +400,43 @@ def test_garbled_closed_loop_output_fails_with_its_file_name(tmp_path):
     text = (folder / "closedloop.dat").read_text().splitlines()
     text[4] = text[4].replace("e+00", "e+0x", 1)
     (folder / "closedloop.dat").write_text("\n".join(text) + "\n")
-    (folder / "operating_point.txt").write_text("tail_current = 7.2e-05\n")
     with pytest.raises(bench.datafile.DataError, match="closedloop.dat: line 5"):
-        bench.fit_mode({"closedloop": folder})
+        bench.fit_mode({"closedloop": folder, "edges": edges_folder(tmp_path, "rise_current = 6.2e-05\n")})
 
 
-def test_missing_operating_point_fails_with_its_file_name(tmp_path):
+def edges_folder(tmp_path, text):
+    folder = tmp_path / "edges_fast"
+    folder.mkdir()
+    (folder / "edge_currents.txt").write_text(text)
+    return folder
+
+
+def test_missing_edge_currents_fail_with_their_file_name(tmp_path):
     from model import bench
 
-    folder = tmp_path / "closedloop_fast"
-    folder.mkdir()
-    with pytest.raises(bench.datafile.DataError, match="operating_point.txt"):
-        bench.datafile.read_printed("operating_point.txt", folder)
+    rows = [[10.0**k, 2, 0, 1, 0, 1, 0, 2.4] for k in range(10)]
+    folders = {"closedloop": closed_loop_folder(tmp_path, rows), "edges": tmp_path / "edges_fast"}
+    folders["edges"].mkdir()
+    with pytest.raises(bench.datafile.DataError, match="edge_currents.txt"):
+        bench.fit_mode(folders)
+
+
+@pytest.mark.parametrize("text, missing", [("rise_current = 6.2e-05\n", "fall_current"),
+                                           ("fall_current = 4.0e-05\n", "rise_current")])
+def test_an_edge_current_left_out_fails(tmp_path, text, missing):
+    from model import bench
+
+    rows = [[10.0**k, 2, 0, 1, 0, 1, 0, 2.4] for k in range(10)]
+    folders = {"closedloop": closed_loop_folder(tmp_path, rows), "edges": edges_folder(tmp_path, text)}
+    with pytest.raises(bench.fit.FitError, match=missing):
+        bench.fit_mode(folders)
+
+
+def test_a_reversed_edge_current_fails(tmp_path):
+    from model import bench
+
+    rows = [[10.0**k, 2, 0, 1, 0, 1, 0, 2.4] for k in range(10)]
+    text = "rise_current = 6.2e-05\nfall_current = -4.0e-05\n"
+    folders = {"closedloop": closed_loop_folder(tmp_path, rows), "edges": edges_folder(tmp_path, text)}
+    with pytest.raises(bench.fit.FitError, match="positive"):
+        bench.fit_mode(folders)

@@ -1,4 +1,4 @@
-jiabuf closed-loop response, tail current and miller capacitance
+jiabuf closed-loop response and miller capacitance
 .include build/jiabuf.spice
 .include benches/sar_load.spice
 .include replicas.spice
@@ -12,11 +12,6 @@ xdut vdd 0 in out fast jiabuf
 vtrack trk 0 {vdd}
 xload out cap trk vdd 0 sar_load
 
-* copies of the tail devices at the operating point of the real ones
-etail tail_held 0 xdut.xcore.xamp.tail 0 1
-vtail tail_held tail_sense dc 0
-xtail tail_sense xdut.xcore.vbp vdd tail_copy
-
 * the miller capacitor units, alone across a source
 vmiller miller 0 dc 0 ac 1
 xmiller miller 0 miller_copy
@@ -24,11 +19,6 @@ xmiller miller 0 miller_copy
 .control
 set wr_singlescale
 set wr_vecnames
-op
-let tail_current = -i(vtail)
-let out_level = v(out)
-print tail_current out_level > operating_point.txt
-
 ac dec 40 1 1g
 let miller_capacitance = -imag(i(vmiller)) / (2 * pi * frequency)
 let out_re = real(v(out))

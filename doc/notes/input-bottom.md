@@ -26,8 +26,8 @@ Wider cascodes at the same current lost phase margin (W = 30 µm, 55.4° against
 
 | Device | Cell | Type | W (µm) | L (µm) | nf | Drain | Gate | Source | Body |
 |---|---|---|---|---|---|---|---|---|---|
-| M1A to M1D | jiabuf_opamp | pfet_01v8_lvt | 25.5 | 2 | 1 | n0 | inn | tail | vdd |
-| M2A to M2D | jiabuf_opamp | pfet_01v8_lvt | 25.5 | 2 | 1 | n2 | inp | tail | vdd |
+| M1A to M1D | jiabuf_opamp | pfet_01v8_lvt | 34 | 2 | 1 | n0 | inn | tail | vdd |
+| M2A to M2D | jiabuf_opamp | pfet_01v8_lvt | 34 | 2 | 1 | n2 | inp | tail | vdd |
 | M3 | jiabuf_opamp | nfet_01v8_lvt | 50 | 4 | 6 | n0 | ng | vss | vss |
 | M4 | jiabuf_opamp | nfet_01v8_lvt | 50 | 4 | 6 | n2 | ng | vss | vss |
 | MC3 | jiabuf_opamp | nfet_01v8_lvt | 22 | 0.55 | 22 | ng | vcn | n0 | vss |
@@ -51,7 +51,7 @@ At vin = 0.15 V the least margins are 36 mV for M3 (ss_cold, fast mode, where n0
 
 The figures below come from one whole `signoff run` of signoff/jiabuf.toml with the corner fs_hot_low added, on the schematic.
 
-The table below gives the figures of the fix itself, on the schematic before the core was drawn, from `signoff run` with fs_hot_low added. The sizes above are those of the design as it now stands. Later the input units became W = 25.5 µm, L = 2 µm (design note *Random offset with the cascoded mirror*), the cascodes and their diodes moved to L = 0.55 µm and MSWB to L = 0.18 µm (design note *Devices on model bins with parameter-check messages*), Cc became 2.4 pF and Cf 0.43 pF, and a fast-mode diode was added on vbp (design note *Output step disturbs the vbp line*). The figures of the present design, with the core extracted and fs_hot_low a corner of the sign-off, are in the README.
+The table below gives the figures of the fix itself, on the schematic before the core was drawn, from `signoff run` with fs_hot_low added. The sizes above are those of the design as it now stands. Later the input units grew from W = 17 µm, L = 3 µm to W = 25.5 µm and then to W = 34 µm, L = 2 µm (design note *Random offset with the cascoded mirror*), the cascodes and their diodes moved to L = 0.55 µm and MSWB to L = 0.18 µm (design note *Devices on model bins with parameter-check messages*), Cc became 2.4 pF and Cf 0.43 pF, and a fast-mode diode was added on vbp (design note *Output step disturbs the vbp line*). The figures of the present design, with the core extracted and fs_hot_low a corner of the sign-off, are in the README.
 
 | Row | Limit | fs_hot_low | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|

@@ -97,3 +97,56 @@ def test_garbled_file_fails(bench):
     step(bench, 10e-9, 10e-9)
     bench.garble("step.dat")
     assert bench.run("settle").failed
+
+
+def ramps(bench, rise_rate, fall_rate, plateau=1e-6, step_time=0.5e-9, lead=0.0):
+    """Linear output edges of rise_rate and fall_rate in V/us, the rising one started lead seconds early."""
+    time = np.arange(0, 3 * plateau + step_time / 2, step_time)
+    rise, fall = plateau, 2 * plateau
+    corners = [0, rise - 1e-9, rise + 1e-9, fall - 1e-9, fall + 1e-9, time[-1]]
+    vin = np.interp(time, corners, [0.30, 0.30, 0.55, 0.55, 0.30, 0.30])
+
+    up = np.clip(1e6 * rise_rate * (time - rise + lead), 0, 0.5)
+    down = np.clip(1e6 * fall_rate * (time - fall), 0, 0.5)
+    bench.write("step.dat", NAMES, [time, vin, 0.6 + up - down])
+
+
+def test_exponential_slews_between_20_and_80_percent(bench):
+    step(bench, 10e-9, 10e-9)
+    result = bench.run("settle")
+    rate = 0.6 * 0.5 / (10e-3 * math.log(4))
+    assert result.figures["slew_rise_v_us"] == pytest.approx(rate, rel=0.01)
+    assert result.figures["slew_fall_v_us"] == pytest.approx(rate, rel=0.01)
+
+
+def test_ramps_give_their_slopes(bench):
+    ramps(bench, 20.0, 20.0)
+    result = bench.run("settle")
+    assert result.figures["slew_rise_v_us"] == pytest.approx(20.0, rel=0.01)
+    assert result.figures["slew_fall_v_us"] == pytest.approx(20.0, rel=0.01)
+    assert result.figures["slew_ratio"] == pytest.approx(1.0, rel=0.01)
+
+
+@pytest.mark.parametrize("rise_rate, fall_rate", [(20.0, 5.0), (5.0, 20.0)])
+def test_unequal_slews_keep_their_edges(bench, rise_rate, fall_rate):
+    ramps(bench, rise_rate, fall_rate)
+    result = bench.run("settle")
+    assert result.figures["slew_rise_v_us"] == pytest.approx(rise_rate, rel=0.01)
+    assert result.figures["slew_fall_v_us"] == pytest.approx(fall_rate, rel=0.01)
+    assert result.figures["slew_ratio"] == pytest.approx(fall_rate / rise_rate, rel=0.01)
+
+
+def test_monitoring_ramps(bench):
+    ramps(bench, 2.0, 0.4, plateau=10e-6, step_time=5e-9)
+    result = bench.run("settle")
+    assert result.figures["slew_rise_v_us"] == pytest.approx(2.0, rel=0.01)
+    assert result.figures["slew_fall_v_us"] == pytest.approx(0.4, rel=0.01)
+    assert result.figures["slew_ratio"] == pytest.approx(0.2, rel=0.01)
+
+
+def test_output_ahead_of_the_input_prints_no_slew(bench):
+    ramps(bench, 500.0, 500.0, lead=2.5e-9)
+    result = bench.run("settle")
+    assert result.returncode == 0
+    assert not {"slew_rise_v_us", "slew_fall_v_us", "slew_ratio"} & result.figures.keys()
+    assert "rise edge lacks a 20% or 80% crossing" in result.stdout

@@ -4,39 +4,64 @@ K {}
 V {}
 S {}
 E {}
-N -240 -480 0 -480 {lab=out}
-N 0 -480 0 -430 {lab=out}
-N 0 -480 160 -480 {lab=out}
-N 160 -480 160 -370 {lab=out}
-N 0 -370 0 -330 {lab=fa}
-N 0 -270 0 -260 {lab=mid}
-N 0 -260 0 -230 {lab=mid}
-N -240 -260 0 -260 {lab=mid}
-N 160 -310 160 -260 {lab=mid}
-N 160 -260 0 -260 {lab=mid}
-N 0 -170 0 -130 {lab=ga}
+N 0 -130 0 -170 {lab=tap1}
+N 0 -230 0 -270 {lab=tap2}
+N 0 -330 0 -370 {lab=tap3}
+N 0 -430 0 -470 {lab=mid}
+N 0 -530 0 -570 {lab=tap5}
+N 0 -630 0 -670 {lab=tap6}
+N 0 -730 0 -770 {lab=tap7}
+N 0 -830 0 -880 {lab=out}
+N -240 -880 0 -880 {lab=out}
 N 0 -70 0 -20 {lab=vss}
 N -240 -20 0 -20 {lab=vss}
-C {iopin.sym} -240 -480 0 1 {name=p1 lab=out}
-C {iopin.sym} -240 -260 0 1 {name=p2 lab=mid}
+N -240 -450 0 -450 {lab=mid}
+N 0 -880 200 -880 {lab=out}
+N 200 -880 200 -690 {lab=out}
+N 200 -630 200 -450 {lab=mid}
+N 0 -450 200 -450 {lab=mid}
+C {iopin.sym} -240 -880 0 1 {name=p1 lab=out}
+C {iopin.sym} -240 -450 0 1 {name=p2 lab=mid}
 C {iopin.sym} -240 -20 0 1 {name=p3 lab=vss}
-T {rf, two units} -160 -440 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 -400 0 0 {name=RF1 L=15 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} -20 -400 0 0 {name=l1 lab=vss}
-C {lab_wire.sym} 0 -350 0 1 {name=l2 lab=fa}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 -300 0 0 {name=RF2 L=15 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 0 -100 0 0 {name=R1 L=139 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} -20 -100 0 0 {name=l1 lab=vss}
+C {lab_wire.sym} 0 -150 0 1 {name=l11 lab=tap1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 0 -200 0 0 {name=R2 L=139 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=vss}
+C {lab_wire.sym} 0 -250 0 1 {name=l12 lab=tap2}
+C {sky130_fd_pr/res_high_po_5p73.sym} 0 -300 0 0 {name=R3 L=139 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} -20 -300 0 0 {name=l3 lab=vss}
-T {rg, two units} -160 -160 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 -200 0 0 {name=RG1 L=15 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} -20 -200 0 0 {name=l4 lab=vss}
-C {lab_wire.sym} 0 -150 0 1 {name=l5 lab=ga}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 -100 0 0 {name=RG2 L=15 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} -20 -100 0 0 {name=l6 lab=vss}
-T {15.9 kohm units, 31.8 kohm a side keeps the rf cf doublet near 10 ns} -240 30 0 0 0.2 0.2 {}
-T {units laid abba with dummies, so the ratio needs no trim} -240 55 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 160 -340 0 0 {name=CF W=15 L=15 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {0.49 pF, cancels the input pole of rf || rg, tuned on the extracted core for phase margin at fs_hot_low} 180 -295 0 0 0.2 0.2 {}
-T {estimated wire loads, left out of the lvs netlist} 380 -290 0 0 0.3 0.3 {}
-C {capa.sym} 460 -200 0 0 {name=CW1 m=1 value=10f lvs_ignore=open}
-C {lab_pin.sym} 460 -230 0 0 {name=l7 lab=mid}
-C {lab_pin.sym} 460 -170 0 0 {name=l8 lab=vss}
+C {lab_wire.sym} 0 -350 0 1 {name=l13 lab=tap3}
+C {sky130_fd_pr/res_high_po_5p73.sym} 0 -400 0 0 {name=R4 L=139 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} -20 -400 0 0 {name=l4 lab=vss}
+C {sky130_fd_pr/res_high_po_5p73.sym} 0 -500 0 0 {name=R5 L=139 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} -20 -500 0 0 {name=l5 lab=out}
+C {lab_wire.sym} 0 -550 0 1 {name=l15 lab=tap5}
+C {sky130_fd_pr/res_high_po_5p73.sym} 0 -600 0 0 {name=R6 L=139 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} -20 -600 0 0 {name=l6 lab=out}
+C {lab_wire.sym} 0 -650 0 1 {name=l16 lab=tap6}
+C {sky130_fd_pr/res_high_po_5p73.sym} 0 -700 0 0 {name=R7 L=139 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} -20 -700 0 0 {name=l7 lab=out}
+C {lab_wire.sym} 0 -750 0 1 {name=l17 lab=tap7}
+C {sky130_fd_pr/res_high_po_5p73.sym} 0 -800 0 0 {name=R8 L=139 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} -20 -800 0 0 {name=l8 lab=out}
+T {rf, four units in an n-well on out} -440 -800 0 0 0.3 0.3 {}
+T {rg, four units on the substrate} -440 -300 0 0 0.3 0.3 {}
+T {tap1 and tap2 are kept for taps at one and two units} -440 -250 0 0 0.2 0.2 {}
+T {7.95 kohm units of 5.73 by 139 um, 63.6 kohm in all: 0.076% a unit gives a gain sigma near 0.027%,} -440 40 0 0 0.2 0.2 {}
+T {and a string twice as long missed settle_fast} -440 65 0 0 0.2 0.2 {}
+T {the upper units' poly capacitance goes to out and the lower units' to vss, so the string divides by two} -440 100 0 0 0.2 0.2 {}
+T {at every frequency and cf has only the op-amp's input to cancel} -440 125 0 0 0.2 0.2 {}
+T {layout, one row: dummy R3 R1 | R5 R6 R7 R8 in the n-well | R2 R4 dummy} -440 160 0 0 0.2 0.2 {}
+T {both halves centred on the middle of the row, and R1 R2 centred for the tap at two units} -440 185 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -660 0 0 {name=CF W=14.5 L=14.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {0.46 pF, tuned on the extracted core between pm_fast at fs_hot_low} 220 -650 0 0 0.2 0.2 {}
+T {and the doublet of the fast mode at ss_hot} 220 -625 0 0 0.2 0.2 {}
+T {estimated parasitics, left out of the lvs netlist} 480 -410 0 0 0.3 0.3 {}
+C {sky130_fd_pr/diode.sym} 560 -300 0 0 {name=DW model=model__parasitic__diode_pd2nw area=4500 perim=350 spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 560 -330 0 0 {name=l20 lab=out}
+C {lab_pin.sym} 560 -270 0 0 {name=l21 lab=vss}
+T {n-well of rf to substrate, about 31 by 145 um} 590 -310 0 0 0.2 0.2 {}
+C {capa.sym} 560 -160 0 0 {name=CW1 m=1 value=10f lvs_ignore=open}
+C {lab_pin.sym} 560 -190 0 0 {name=l22 lab=mid}
+C {lab_pin.sym} 560 -130 0 0 {name=l23 lab=vss}

@@ -48,16 +48,58 @@ def test_stuck_output_prints_no_offset(bench):
     assert "vos_mv" not in result.figures
 
 
+def line(bench, slope, inputs=(0.15, 0.65), offset=0.3e-3):
+    """DC points on a straight line of the given slope, with an open-loop gain too high to matter."""
+    vin = np.array(inputs)
+    vout = slope * (vin + offset)
+    bench.write("offset.dat", NAMES, [np.arange(len(vin)), vin, vout, np.full(len(vin), 1e9)])
+
+
+@pytest.mark.parametrize("slope, error", [(2.002, 0.1), (1.998, -0.1), (2.0, 0.0)])
+@pytest.mark.parametrize("inputs", [(0.15, 0.65), (0.65, 0.15)])
+def test_gain_error_of_a_line(bench, slope, error, inputs):
+    line(bench, slope, inputs)
+    result = bench.run("offset")
+    assert result.returncode == 0
+    assert result.figures["gain_error_pct"] == pytest.approx(error, abs=1e-6)
+
+
+def test_gain_error_keeps_finite_loop_gain(bench):
+    # a loop gain of 500 at gain 2 takes 0.2% off the end-point gain, which the offset corrects and this figure keeps
+    points(bench, 0.2e-3, (1e3, 1e3))
+    result = bench.run("offset")
+    assert result.figures["slope"] == pytest.approx(2.0, rel=1e-6)
+    assert result.figures["gain_error_pct"] == pytest.approx(100 * (1 / 1.002 - 1), abs=1e-6)
+
+
+def test_equal_inputs_print_no_gain_error(bench):
+    bench.write("offset.dat", NAMES, [[0, 1], [0.4, 0.4], [0.8, 0.8002], [1e4, 1e3]])
+    result = bench.run("offset")
+    assert result.returncode == 0
+    assert "gain_error_pct" not in result.figures
+    assert "vos_mv" not in result.figures
+    assert "one input" in result.stdout.splitlines()[-1]
+
+
+def test_slope_of_one_prints_no_gain_error(bench):
+    points(bench, 0.2e-3, (1e4, 1e4), feedback=1.0)
+    assert "gain_error_pct" not in bench.run("offset").figures
+
+
 def test_single_row_fails(bench):
     bench.write("offset.dat", NAMES, [[0], [0.15], [0.3], [1e3]])
     assert bench.run("offset").failed
 
 
 def test_missing_file_fails(bench):
-    assert bench.run("offset").failed
+    result = bench.run("offset")
+    assert result.failed
+    assert "gain_error_pct" not in result.figures
 
 
 def test_garbled_file_fails(bench):
     points(bench, 0.2e-3, (1e3, 1e4))
     bench.garble("offset.dat")
-    assert bench.run("offset").failed
+    result = bench.run("offset")
+    assert result.failed
+    assert "gain_error_pct" not in result.figures

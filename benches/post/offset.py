@@ -17,6 +17,10 @@ def measure():
         datafile.guard(f"offset: row {row} has no open-loop gain")
         return
 
+    if vin[-1] == vin[0]:
+        datafile.guard("offset: the first and last points share one input")
+        return
+
     # refer each point to the ideal amplifier input
     ideal = vin - vout / gain
     if ideal[-1] == ideal[0]:
@@ -30,6 +34,10 @@ def measure():
         datafile.guard(f"offset: slope {slope:.4g} is outside 2 +-2%")
         return
     datafile.figure("vos_mv", 1e3 * intercept / slope)
+
+    # end-point gain as the converter sees it, finite loop gain included
+    gain_end = (vout[-1] - vout[0]) / (vin[-1] - vin[0])
+    datafile.figure("gain_error_pct", 100 * (gain_end / SLOPE - 1))
 
 
 if __name__ == "__main__":

@@ -55,7 +55,7 @@ T {at every frequency and cf has only the op-amp's input to cancel} -440 125 0 0
 T {layout, one row: dummy R3 R1 | R5 R6 R7 R8 in the n-well | R2 R4 dummy} -440 160 0 0 0.2 0.2 {}
 T {both halves centred on the middle of the row, and R1 R2 centred for the tap at two units} -440 185 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -660 0 0 {name=CF W=14.5 L=14.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {0.46 pF, tuned on the extracted core between pm_fast at fs_hot_low} 220 -650 0 0 0.2 0.2 {}
+T {0.43 pF, tuned on the extracted core between pm_fast at fs_hot_low} 220 -650 0 0 0.2 0.2 {}
 T {and the doublet of the fast mode at ss_hot} 220 -625 0 0 0.2 0.2 {}
 T {estimated parasitics, left out of the lvs netlist} 480 -410 0 0 0.3 0.3 {}
 C {sky130_fd_pr/diode.sym} 560 -300 0 0 {name=DW model=model__parasitic__diode_pd2nw area=4500 perim=350 spiceprefix=X lvs_ignore=open}

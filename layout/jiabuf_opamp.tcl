@@ -23,6 +23,12 @@ set fold_dev  sky130_fd_pr__pfet_01v8
 set fold_w    12
 set fold_l    8
 set fold_nf   4
+# slew boosters MSB3 (n0 to ng) and MSB4 (n2 to n1), gates on rzen, wells on their sources
+set sb_dev    sky130_fd_pr__pfet_01v8
+set sb_w      4
+set sb_l      0.5
+set sb_nf     6
+set sb_h      [expr {$sb_w + 0.32 + 2 * (0.9 + 1.765)}]
 # second stage
 set m6_dev    sky130_fd_pr__nfet_01v8_lvt
 set m6_w      20
@@ -399,6 +405,55 @@ proc cascode_row {} {
 lassign [cascode_row] yk ydk ygk xek rk
 label_at vcn metal3 [expr {$xin + 0.2}] $ygk 10
 
+# slew boosters below the cascodes, MSB3 left and MSB4 right of the axis, each in an n-well on its
+# source net with the well's ring on its inner side over the n0 or n2 line, in one p+ ring on vss
+proc booster_row {ytop} {
+    global sb_dev sb_w sb_l sb_nf sb_h n0x n2x xl
+    set half [expr {($sb_nf * ($sb_l + 0.29) + 0.29) / 2.0}]
+    set nh [expr {$half + 1.2}]
+    set xb [expr {$n2x + $nh}]
+    set yf [expr {$ytop - 1.765 - 0.9 - $sb_w / 2.0}]
+    set yb [pad $yf $sb_w -1 1]
+    set ys [expr {$yf + 1.0}]
+    set yd [expr {$yf - 1.0}]
+    set yt [expr {$yf + $sb_w / 2.0 + 0.9}]
+    set hp [padhw $sb_l]
+    foreach {name side inner drain} [list XMSB3 -1 $n0x 0 XMSB4 1 $n2x $xl] {
+        set x0 [expr {$side * $xb}]
+        place $name $sb_dev $x0 $yf w $sb_w l $sb_l nf $sb_nf guard 0 topc 0
+        set r [list [expr {$x0 - $nh}] [expr {$yb - 0.9}] [expr {$x0 + $nh}] $yt]
+        # sources on the outer columns, joined to the well's ring on both sides
+        hw m2 $ys [lindex $r 0] [lindex $r 2] 0.6
+        for {set j 0} {$j <= $sb_nf} {incr j} {
+            set x [col $x0 $sb_nf $sb_l $j]
+            via 1 $x [expr {$j % 2 == 0 ? $ys : $yd}]
+        }
+        via 1 [expr {$x0 - $side * $nh}] $ys
+        stack $inner $ys 1 3
+        # drain: MSB3 in to ng on the axis, MSB4 out to the n1 riser
+        hw m2 $yd [col $x0 $sb_nf $sb_l 1] $drain 0.4
+        if {$side < 0} { via 2 $drain $yd } else { via 1 $drain $yd }
+        # gates along the bottom contacts, out past the outer column
+        set xv [expr {$x0 + $side * ($half + 0.5)}]
+        hw m1 $yb [expr {[fin $x0 $sb_nf $sb_l 0] - $hp}] [expr {[fin $x0 $sb_nf $sb_l [expr {$sb_nf - 1}]] + $hp}] 0.23
+        hw m1 $yb $x0 $xv 0.23
+        via 1 $xv $yb
+        # n+ ring and n-well on the source net
+        bx {*}$r
+        sky130::nwell_draw
+        ring_box {*}$r
+    }
+    # rzen joins both gate lines under the wells' drain tracks and leaves on metal 4
+    set xv [expr {$xb + $half + 0.5}]
+    hw m2 $yb [expr {-$xv}] $xv 0.3
+    stack $xv $yb 2 4
+    # p+ ring on vss around both wells
+    set r [list [expr {-$xb - $nh - 1.765}] [expr {$ytop - $sb_h}] [expr {$xb + $nh + 1.765}] $ytop]
+    bx {*}$r
+    sky130::subconn_guard_draw
+    ring_box {*}$r
+    return [list $r $xv $yb]
+}
 # mirror load M3/M4 in one interdigitated row below the cascodes
 proc mirror_row {ytop} {
     global mir_dev mir_w mir_l mir_nf vias n0x n2x qy
@@ -435,7 +490,8 @@ proc mirror_row {ytop} {
     stack $n2x [dict get $track n2] 2 3
     return [list $ym $b $r $yg]
 }
-lassign [mirror_row [expr {[lindex $rk 1] - 1.5 - 0.265}]] ym bm rm ygm
+set ysb [expr {[lindex $rk 1] - 1.5 - 2 * 0.265}]
+lassign [mirror_row [expr {$ysb - $sb_h - 1.5 - 0.265}]] ym bm rm ygm
 foreach x {-12 12} { vw m1 $x [lindex $rk 1] [lindex $rm 3] 0.5 0 }
 set ylab [expr {([lindex $rk 1] + [lindex $rm 3]) / 2.0}]
 label_at n0 metal3 $n0x $ylab
@@ -474,6 +530,11 @@ proc m6_group {bm rm ym ygm ydk} {
     return [list $x6 $y6 $yo $yg $r $xl]
 }
 lassign [m6_group $bm $rm $ym $ygm $ydk] x6 y6 yo6 yg6 r6 xl
+lassign [booster_row $ysb] rsb xsbg ysbg
+foreach x {-6 6} {
+    vw m1 $x [lindex $rk 1] [lindex $rsb 3] 0.5 0
+    vw m1 $x [lindex $rsb 1] [lindex $rm 3] 0.5 0
+}
 label_at vss metal1 [expr {([lindex $rm 2] + [lindex $r6 0]) / 2.0}] [expr {$ym - 3.5}] 2
 label_at n1 metal2 $xl $ylab
 
@@ -675,6 +736,12 @@ vw m3 $xg1 [expr {$ymg - 3.0}] [expr {$ymg - 4.0}] 0.4
 hw m3 [expr {$ymg - 3.0}] $xg3 $xg2 0.4
 label_at rzen metal3 $xg1 [expr {$ymg - 3.8}] 8
 label_at rzen_b metal3 [expr {($xg3 + $xg2) / 2.0}] [expr {$ymg - 3.0}] 9
+# rzen on to the slew boosters' gates, on metal 4 over M6 and out
+set yzb [expr {$ymg - 4.0}]
+rect m3 [expr {$xg1 - 0.3}] [expr {$yzb - 0.3}] [expr {$xg1 + 0.3}] [expr {$yzb + 0.3}]
+via 3 $xg1 $yzb
+vw m4 $xg1 $ysbg $yzb 0.4
+hw m4 $ysbg $xsbg $xg1 0.4
 # vss: M6's ring to MG1's and on to MG3's
 # M6's ring moves down with the quad's width, so the link drops onto the ring's side where it ends above
 set yvs [expr {$ymg - 0.6}]

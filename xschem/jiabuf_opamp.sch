@@ -346,3 +346,18 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 1520 -440 0 0 {name=MDM2 L=4 W=8.33 nf=1 mult
 C {lab_pin.sym} 1500 -440 0 0 {name=l73 lab=vss}
 C {lab_pin.sym} 1540 -440 0 1 {name=l74 lab=vss}
 T {mirror end finger dummy, shares a drain with m4 on n2} 1360 -380 0 0 0.2 0.2 {}
+T {slew boosters} 300 -380 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=MSB3 L=0.5 W=24 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -330 0 1 {name=l75 lab=n0}
+C {lab_pin.sym} 320 -270 0 1 {name=l76 lab=ng}
+C {lab_pin.sym} 280 -300 0 0 {name=l77 lab=rzen}
+C {lab_pin.sym} 320 -300 0 1 {name=l78 lab=n0}
+C {sky130_fd_pr/pfet_01v8.sym} 560 -300 0 0 {name=MSB4 L=0.5 W=24 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 -330 0 1 {name=l79 lab=n2}
+C {lab_pin.sym} 580 -270 0 1 {name=l80 lab=n1}
+C {lab_pin.sym} 540 -300 0 0 {name=l81 lab=rzen}
+C {lab_pin.sym} 580 -300 0 1 {name=l82 lab=n2}
+T {gates on rzen, low in the monitoring mode only: off while n2 sits at 0.18 to 0.33 V, on once mc4 cuts off and n2 rises} 660 -330 0 0 0.2 0.2 {}
+T {in the fast mode ng reaches 0.71 V, and a gate on vss would conduct from it and move the offset} 660 -305 0 0 0.2 0.2 {}
+T {w 24 keeps the falling slew above half the rising one at fs_hot_low, 4 um fingers of l 0.5 in a clean model bin} 660 -280 0 0 0.2 0.2 {}
+T {msb3 mirrors msb4 on n0 and ng for a symmetric first stage, wells on their sources} 660 -255 0 0 0.2 0.2 {}

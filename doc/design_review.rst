@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of jiabuf was reviewed before any design work by reviewers who had no part in it. They worked concrete cases through the plan by hand, with the kit's model files, and reported the faults that they could show. A second reading of the plan and the specification later added DR14. A review of the fifth corner and of the layout of the op-amp core, made with short ngspice runs and netgen on the first landing's netlists, added DR15 to DR19, and the same review found the three repairs DR20 to DR22 in the first landing's files. The table gives each finding with the fix that the design carries and the test or run that covers it.
+The plan of jiabuf was reviewed before any design work by reviewers who had no part in it. They worked concrete cases through the plan by hand, with the kit's model files, and reported the faults that they could show. A second reading of the plan and the specification later added DR14. A review of the fifth corner and of the layout of the op-amp core, made with short ngspice runs and netgen on the first landing's netlists, added DR15 to DR19, and the same review found the three repairs L1 to L3 in the first landing's files. A third review of the landed driver and of the steps beyond the specification, made with runs on the extracted core and on copies of the schematic, added DR20 to DR29, numbered as that review numbers them. The table gives each finding with the fix that the design carries and the test or run that covers it.
 
 Every figure in the table comes from the whole run ``signoff run signoff/jiabuf.toml``, in which jiabuf_opamp is extracted from its layout and the other blocks are schematics with junction areas and estimated wire loads, unless another run is named. Its corners are tt, ss_cold, ss_hot, ff_hot and fs_hot_low. ``make crossings`` runs the crossing corners outside CI (design note *Crossings of process, supply and temperature*).
 
@@ -109,17 +109,17 @@ Every figure in the table comes from the whole run ``signoff run signoff/jiabuf.
      - The analog configuration of the core holds only core_gain, so an extracted phase margin, settling or offset miss would not be seen there.
      - The configuration signoff/jiabuf.toml carries the core's layout key, so every row of jiabuf runs on the extracted core.
      - ``signoff run`` on both configurations in CI. core_gain is at least 80.8 dB.
-   * - DR20
+   * - L1
      - minor
      - A BSIM4 parameter-check log (bsim4v5.out) naming the start-up pull-up MS3 with "Pclm is not positive" was committed at the project root.
      - The file is removed and ignored. Every device geometry of the netlists was checked at the five process corners and both temperature ends, and the devices on bins with check messages moved to clean bins (design note *Devices on model bins with parameter-check messages*).
      - The scan of that note, run by hand. The sign-off runs leave no bsim4v5.out.
-   * - DR21
+   * - L2
      - serious
      - Cc was one 31 µm by 31 µm cap_mim_m3_1, above the 30 µm limit of the kit's generator, and the mirror bank's 66 µm and 45 µm capacitors had the same fault.
      - Cc is four 17 µm units in the schematic and the layout. C1 on vrz is five units of 29.5 µm and C2 on iref six units of 26 µm.
      - lvs of signoff/jiabuf_opamp.toml compares the four units.
-   * - DR22
+   * - L3
      - minor
      - Numbers in the documents disagreed with the design: vrz was said to be held by 6 pF against 8.7 pF, and the divider's text gave 15 kΩ units and 30 kΩ a side against 31.75 kΩ.
      - The review table, the README and the schematic texts now give the values of the netlists, and each figure names the run that made it.

@@ -44,7 +44,7 @@ def model_run(spec):
     report = json.loads(path.read_text())
     drivers = {}
     for mode, parts in report["models"].items():
-        drivers[mode] = Driver(opamp=OpAmp(**parts["opamp"]), divider=Divider(**parts["divider"]),
+        drivers[mode] = Driver(opamp=OpAmp.from_record(parts["opamp"]), divider=Divider(**parts["divider"]),
                                tau_in=parts["tau_in"], noise=Noise(**parts["noise"]))
     return folder, drivers
 

@@ -19,7 +19,8 @@ class OpAmp:
     Frequencies are in rad/s. z is signed: positive for a right-half-plane zero,
     negative once Rz has moved it into the left half-plane, infinite for none.
     The doublet is a left-half-plane pole and zero a few percent apart, which
-    leave a slow tail near zd once the loop is closed. slew bounds the rate of the Miller integrator on a
+    leave a slow tail near zd once the loop is closed. Where the doublet's pole
+    meets p2 the two form a complex pair, and p2 and pd are then conjugates. slew bounds the rate of the Miller integrator on a
     rising output edge and slew_fall on a falling one, each the first stage's current on that edge over Cc,
     in V/s. A missing slew_fall takes the rising edge's.
     """
@@ -37,6 +38,33 @@ class OpAmp:
     def __post_init__(self):
         if self.slew_fall is None:
             self.slew_fall = self.slew
+
+    @classmethod
+    def from_record(cls, record):
+        """An op-amp from its stored fields, where a complex pole is a pair [real, imaginary]."""
+        fields = {name: complex(*value) if isinstance(value, list) else value for name, value in record.items()}
+        return cls(**fields)
+
+    def record(self):
+        """Fields for storage as JSON, a complex pole as a pair [real, imaginary]."""
+        return {name: [value.real, value.imag] if isinstance(value, complex) else value
+                for name, value in vars(self).items()}
+
+    def section(self):
+        """Real coefficients (b1, b2, a1, a2) of (1 + b1 s + b2 s^2) / (1 + a1 s + a2 s^2) behind the integrator.
+
+        The section holds p2 with the zero of Rz and Cc and the doublet. A zero
+        is dropped with its pole, so the section stays proper.
+        """
+        pairs = [(self.p2, -self.z), (self.pd, self.zd)]
+        # time constants of the factors (1 + s tau)
+        poles = [1 / pole for pole, _ in pairs if np.isfinite(abs(pole))]
+        zeros = [1 / zero for pole, zero in pairs if np.isfinite(abs(pole)) and np.isfinite(abs(zero))]
+        a, b = (np.zeros(3) for _ in range(2))
+        for coefficients, constants in ((a, poles), (b, zeros)):
+            product = np.polynomial.polynomial.polyfromroots([-1 / constant for constant in constants]) * np.prod(constants)
+            coefficients[: len(product)] = product.real
+        return b[1], b[2], a[1], a[2]
 
     @property
     def unity(self):
@@ -109,29 +137,31 @@ class Driver:
     def step(self, time, vdrive, vout_start=None):
         """Output for the drive waveform vdrive(time), starting at the DC point of vdrive[0].
 
-        States: v1 (Miller integrator), xd (doublet), x2 (non-dominant pole)
-        and xb (divider pole). The first stage gives gm1 vd, limited to the current
+        States: v1 (Miller integrator), w and its rate (the section of p2, the
+        zero and the doublet) and xb (divider pole). The first stage gives gm1 vd, limited to the current
         of the edge, so v1 moves at (a0 p1) vd but never faster than that edge's slew rate. The source
         RC is solved ahead, since its time constant is far below the loop's.
         """
         amp, div = self.opamp, self.divider
         time = np.asarray(time, dtype=float)
         vinp_trace = source_filter(time, np.asarray(vdrive, dtype=float), self.tau_in)
+        b1, b2, a1, a2 = amp.section()
 
-        def doublet(v1, xd):
-            if math.isinf(amp.pd):
-                return v1
-            return xd + amp.pd * (v1 - xd) / amp.zd
-
-        def output(v1, xd, x2):
-            if math.isinf(amp.p2):
-                return doublet(v1, xd)
-            return x2 - amp.p2 * (doublet(v1, xd) - x2) / amp.z
+        def section(state):
+            """Output and the rates of w and its rate."""
+            v1, w, w_rate = state[:3]
+            if a2 > 0:
+                w_acceleration = (v1 - w - a1 * w_rate) / a2
+                return w + b1 * w_rate + b2 * w_acceleration, w_rate, w_acceleration
+            if a1 > 0:
+                rate = (v1 - w) / a1
+                return w + b1 * rate, rate, 0.0
+            return v1, 0.0, 0.0
 
         def derivatives(t, state):
-            v1, xd, x2, xb = state
             vinp = np.interp(t, time, vinp_trace)
-            vout = output(v1, xd, x2)
+            vout, w_rate, w_acceleration = section(state)
+            v1, xb = state[0], state[3]
             if div.tp > 0:
                 xb_rate = (vout - xb) / div.tp
                 vinn = div.beta0 * (xb + div.tz * xb_rate)
@@ -141,21 +171,18 @@ class Driver:
             vd = vinp - vinn
             limit = amp.slew if vd >= 0 else amp.slew_fall
             integrator = limit * np.tanh(amp.unity * vd / limit) - amp.p1 * v1
-            xd_rate = amp.pd * (v1 - xd) if math.isfinite(amp.pd) else 0.0
-            x2_rate = amp.p2 * (doublet(v1, xd) - x2) if math.isfinite(amp.p2) else 0.0
-            return np.array([integrator, xd_rate, x2_rate, xb_rate])
+            return np.array([integrator, w_rate, w_acceleration, xb_rate])
 
-        # start at the dc point
+        # start at the dc point, at rest
         if vout_start is None:
             vout_start = amp.a0 * vinp_trace[0] / (1 + amp.a0 * div.beta0)
-        state = np.full(4, vout_start)
+        state = np.array([vout_start, vout_start, 0.0, vout_start])
 
         # fixed-step rk4, finer than the fastest time constant
         fastest = amp.unity
-        if math.isfinite(amp.p2):
-            fastest = max(fastest, amp.p2, amp.unity * amp.p2 / abs(amp.z))
-        if math.isfinite(amp.pd):
-            fastest = max(fastest, amp.pd, amp.unity * amp.pd / amp.zd)
+        for pole, zero in ((amp.p2, amp.z), (amp.pd, amp.zd)):
+            if np.isfinite(abs(pole)):
+                fastest = max(fastest, abs(pole), amp.unity * abs(pole) / abs(zero))
         if div.tp > 0:
             fastest = max(fastest, 1 / div.tp)
         dt = 1 / (STEPS_PER_TAU * fastest)
@@ -165,7 +192,7 @@ class Driver:
         grid = time[0] + dt * np.arange(steps)
         result = np.empty(len(grid))
         for index, t in enumerate(grid):
-            result[index] = output(*state[:3])
+            result[index] = section(state)[0]
             k1 = derivatives(t, state)
             k2 = derivatives(t + dt / 2, state + dt / 2 * k1)
             k3 = derivatives(t + dt / 2, state + dt / 2 * k2)

@@ -87,9 +87,9 @@ def figures(mode, driver, a0_levels, folders):
     result = {
         f"fit_a0_db_{mode}": 20 * math.log10(amp.a0),
         f"fit_p1_hz_{mode}": amp.p1 / (2 * math.pi),
-        f"fit_p2_mhz_{mode}": amp.p2 / (2e6 * math.pi),
+        f"fit_p2_mhz_{mode}": abs(amp.p2) / (2e6 * math.pi),
         f"fit_zero_mhz_{mode}": amp.z / (2e6 * math.pi),
-        f"fit_doublet_pole_mhz_{mode}": amp.pd / (2e6 * math.pi),
+        f"fit_doublet_pole_mhz_{mode}": abs(amp.pd) / (2e6 * math.pi),
         f"fit_doublet_zero_mhz_{mode}": amp.zd / (2e6 * math.pi),
         f"fit_unity_mhz_{mode}": amp.unity / (2e6 * math.pi),
         f"fit_slew_rise_v_per_us_{mode}": amp.slew * 1e-6,
@@ -154,7 +154,7 @@ def main():
         for mode, fast in MODES.items():
             folders = {name: runner.run(deck, fast, f"{name}_{mode}") for name, deck in DECKS.items()}
             driver, a0_levels, measured = fit_mode(folders)
-            models[mode] = {"opamp": vars(driver.opamp), "divider": vars(driver.divider),
+            models[mode] = {"opamp": driver.opamp.record(), "divider": vars(driver.divider),
                             "tau_in": driver.tau_in, "noise": vars(driver.noise), **measured}
             results.update(figures(mode, driver, a0_levels, folders))
         results.update(divider_mismatch(os.environ["SIGNOFF_NETLIST"]))

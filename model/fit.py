@@ -53,6 +53,8 @@ def open_loop(frequency, gain, slew, slew_fall=None):
 
     The smallest pole is p1 and the largest p2. The middle pole and the zero
     nearest to it form the doublet, and the other zero is the zero of Rz and Cc.
+    Where the two upper poles come out as a complex pair, p2 and the doublet's
+    pole are that pair.
     """
     frequency = np.asarray(frequency, dtype=float)
     gain = np.asarray(gain, dtype=complex)
@@ -65,16 +67,24 @@ def open_loop(frequency, gain, slew, slew_fall=None):
         raise FitError(f"the open-loop gain starts at {np.angle(gain[0], deg=True):.0f} deg, not near 0")
 
     numerator, denominator, scale = rational(frequency[band], gain[band], zeros=2, poles=3)
-    poles = np.sort(-real_roots(denominator, scale, "pole"))
-    if np.any(poles <= 0):
+    poles = -np.roots(denominator[::-1]) * scale
+    if np.any(poles.real <= 0):
         raise FitError("the open-loop fit has a pole in the right half-plane")
+    paired = np.abs(poles.imag) > 1e-6 * np.abs(poles)
+    if np.count_nonzero(paired) not in (0, 2) or (paired.any() and paired[np.argmin(np.abs(poles))]):
+        raise FitError(f"the open-loop fit gives a complex pair below the dominant pole {poles}")
+    if paired.any():
+        p1 = float(poles[~paired][0].real)
+        p2 = complex(poles[paired][np.argmax(poles[paired].imag)])
+        pd = p2.conjugate()
+    else:
+        p1, pd, p2 = (float(pole) for pole in np.sort(poles.real))
     zeros = -real_roots(numerator, scale, "zero")
-    p1, pd, p2 = poles
-    nearest = int(np.argmin(np.abs(np.log(np.abs(zeros) / pd))))
+    nearest = int(np.argmin(np.abs(np.log(np.abs(zeros) / abs(pd)))))
     zd, z = zeros[nearest], -zeros[1 - nearest]
     if zd <= 0:
         raise FitError(f"the doublet's zero at {zd / (2 * np.pi):.4g} Hz is in the right half-plane")
-    return OpAmp(a0=float(numerator[0]), p1=float(p1), p2=float(p2), z=float(z), slew=slew, pd=float(pd), zd=float(zd),
+    return OpAmp(a0=float(numerator[0]), p1=p1, p2=p2, z=float(z), slew=slew, pd=pd, zd=float(zd),
                  slew_fall=slew_fall)
 
 

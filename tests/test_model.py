@@ -210,6 +210,49 @@ def test_open_loop_fit_returns_the_poles_zero_and_doublet(zero_hz, doublet_hz):
         assert getattr(found, name) == pytest.approx(getattr(known, name), rel=1e-3), name
 
 
+PAIR = 2 * math.pi * 28.8e6 * complex(math.cos(0.19), math.sin(0.19))
+
+
+def test_open_loop_fit_returns_a_complex_pair_as_p2_and_the_doublet_pole():
+    known = OpAmp(a0=2e4, p1=2 * math.pi * 1.2e3, p2=PAIR, z=2 * math.pi * 290e6, slew=3e7, pd=PAIR.conjugate(),
+                  zd=2 * math.pi * 23.5e6)
+    found = fit.open_loop(FREQUENCY, known.gain(2j * math.pi * FREQUENCY), slew=3e7)
+    assert found.p2 == pytest.approx(PAIR, rel=1e-3)
+    assert found.pd == pytest.approx(PAIR.conjugate(), rel=1e-3)
+    for name in ("a0", "p1", "z", "zd"):
+        assert getattr(found, name) == pytest.approx(getattr(known, name), rel=1e-3), name
+
+
+def linear_step(opamp, beta, time):
+    """Step response of A / (1 + A beta) to a unit input, from the residues of its poles."""
+    factors = [(opamp.p1, None), (opamp.p2, -opamp.z), (opamp.pd, opamp.zd)]
+    numerator, denominator = np.array([opamp.a0 + 0j]), np.array([1 + 0j])
+    for pole, zero in factors:
+        denominator = np.polymul(denominator, [1 / pole, 1])
+        if zero is not None:
+            numerator = np.polymul(numerator, [1 / zero, 1])
+    closed = np.polyadd(denominator, beta * numerator)
+    poles = np.roots(closed)
+    response = np.full(time.shape, numerator[-1] / closed[-1], dtype=complex)
+    for pole in poles:
+        residue = np.polyval(numerator, pole) / (pole * np.polyval(np.polyder(closed), pole))
+        response += residue * np.exp(pole * time)
+    return response.real
+
+
+@pytest.mark.parametrize("p2, pd", [(2 * math.pi * 40e6, 2 * math.pi * 15e6), (PAIR, PAIR.conjugate())])
+def test_small_step_follows_the_closed_loop_poles(p2, pd):
+    opamp = OpAmp(a0=2e4, p1=2 * math.pi * 1.2e3, p2=p2, z=2 * math.pi * 290e6, slew=1e15, pd=pd,
+                  zd=2 * math.pi * 17e6)
+    drive = Driver(opamp=opamp, divider=FLAT, tau_in=0.0, noise=QUIET)
+    time, vin = step_input(plateau=1e-6, low=0.40, high=0.41, points=40001)
+    vout = drive.step(time, vin)
+
+    after = time >= 1e-6
+    expected = 0.40 * opamp.a0 / (1 + 0.5 * opamp.a0) + 0.01 * linear_step(opamp, 0.5, time[after] - 1e-6)
+    assert np.max(np.abs(vout[after] - expected)) < 0.01 * 0.02
+
+
 def test_open_loop_fit_refuses_a_response_that_starts_inverted():
     known = OpAmp(a0=2e4, p1=2 * math.pi * 2e3, p2=2 * math.pi * 90e6, z=math.inf, slew=3e7,
                   pd=2 * math.pi * 1e6, zd=2 * math.pi * 1.02e6)

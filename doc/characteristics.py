@@ -27,6 +27,11 @@ LINES = [
     ("Open-loop DC gain, least over 0.3 to 1.3 V out", "fast", EXTRACTED, "dB", "≥ 60", ("row", "gain_fast", "fast=1")),
     ("Gain error, worst of 0.3, 0.8 and 1.3 V out", "monitoring", MODEL, "%", "", ("figure", "model", "model_gain_error_pct_worst_monitor")),
     ("Gain error, worst of 0.3, 0.8 and 1.3 V out", "fast", MODEL, "%", "", ("figure", "model", "model_gain_error_pct_worst_fast")),
+    ("Closed-loop gain error, end points 0.15 and 0.65 V", "monitoring", EXTRACTED, "%", "±0.1 (own)", ("row", "gain_error_systematic", "fast=0")),
+    ("Closed-loop gain error, end points 0.15 and 0.65 V", "fast", EXTRACTED, "%", "±0.1 (own)", ("row", "gain_error_systematic", "fast=1")),
+    ("Closed-loop gain error, sigma of 50 seeds at tt", "monitoring", EXTRACTED, "%", "≤ 0.05 (own)", ("row", "gain_error_random", "fast=0")),
+    ("Closed-loop gain error, sigma of 50 seeds at tt", "fast", EXTRACTED, "%", "≤ 0.05 (own)", ("row", "gain_error_random", "fast=1")),
+    ("Gain sigma from the divider's unit mismatch", "either", MODEL, "%", "", ("figure", "model", "model_gain_sigma_pct")),
     ("Loop phase margin at gain 2 with the SAR load", "monitoring", EXTRACTED, "°", "≥ 55", ("row", "pm_monitor", "fast=0")),
     ("Loop phase margin at gain 2 with the SAR load", "fast", EXTRACTED, "°", "≥ 55", ("row", "pm_fast", "fast=1")),
     ("Op-amp unity-gain frequency in the loop", "monitoring", MODEL, "MHz", "", ("figure", "model", "fit_unity_mhz_monitor")),
@@ -35,6 +40,12 @@ LINES = [
     ("Slew rate of the rising edge, first-stage current over Cc", "fast", MODEL, "V/µs", "", ("figure", "model", "fit_slew_rise_v_per_us_fast")),
     ("Slew rate of the falling edge, first-stage current over Cc", "monitoring", MODEL, "V/µs", "", ("figure", "model", "fit_slew_fall_v_per_us_monitor")),
     ("Slew rate of the falling edge, first-stage current over Cc", "fast", MODEL, "V/µs", "", ("figure", "model", "fit_slew_fall_v_per_us_fast")),
+    ("Slew rate of the rising edge, 20% to 80% of the step", "monitoring", EXTRACTED, "V/µs", "", ("figure", "step", "slew_rise_v_us fast=0")),
+    ("Slew rate of the rising edge, 20% to 80% of the step", "fast", EXTRACTED, "V/µs", "", ("figure", "step", "slew_rise_v_us fast=1")),
+    ("Slew rate of the falling edge, 20% to 80% of the step", "monitoring", EXTRACTED, "V/µs", "", ("figure", "step", "slew_fall_v_us fast=0")),
+    ("Slew rate of the falling edge, 20% to 80% of the step", "fast", EXTRACTED, "V/µs", "", ("figure", "step", "slew_fall_v_us fast=1")),
+    ("Falling over rising slew rate", "monitoring", EXTRACTED, "", "≥ 0.5 (own)", ("row", "slew_balance", "fast=0")),
+    ("Falling over rising slew rate", "fast", EXTRACTED, "", "≥ 0.5 (own)", ("row", "slew_balance", "fast=1")),
     ("0.1% settling, 0.6 V to 1.1 V output step and back", "monitoring", EXTRACTED, "ns", "≤ 2000 (stretch)", ("row", "settle_monitor", "fast=0")),
     ("0.1% settling, 0.6 V to 1.1 V output step and back", "fast", EXTRACTED, "ns", "≤ 200", ("row", "settle_fast", "fast=1")),
     ("0.1% settling of the rising step", "monitoring", MODEL, "ns", "", ("figure", "model", "model_settle_ns_monitor")),
@@ -51,6 +62,12 @@ LINES = [
     ("Sampled error over start-up and mode changes", "both", EXTRACTED, "mV", "≤ 5.1", ("row", "function_typical", "")),
     ("Start-up from a 100 µs supply ramp to 1%", "monitoring", EXTRACTED, "µs", "≤ 150", ("row", "startup", "fast=0")),
     ("Start-up from a 100 µs supply ramp to 1%", "fast", EXTRACTED, "µs", "≤ 150", ("row", "startup", "fast=1")),
+    ("Overload recovery to 0.8 mV, from 0.9 V and −0.05 V in", "monitoring", EXTRACTED, "ns", "≤ 2000 (own)", ("row", "recovery_monitor", "fast=0")),
+    ("Overload recovery to 0.8 mV, from 0.9 V and −0.05 V in", "fast", EXTRACTED, "ns", "≤ 300 (own)", ("row", "recovery_fast", "fast=1")),
+    ("Output late in an input overload at 0.9 V, least", "monitoring", EXTRACTED, "V", "", ("figure", "recovery", "overload_high_v fast=0")),
+    ("Output late in an input overload at 0.9 V, least", "fast", EXTRACTED, "V", "", ("figure", "recovery", "overload_high_v fast=1")),
+    ("Output late in an input overload at −0.05 V, greatest", "monitoring", EXTRACTED, "V", "", ("figure", "recovery", "overload_low_v fast=0")),
+    ("Output late in an input overload at −0.05 V, greatest", "fast", EXTRACTED, "V", "", ("figure", "recovery", "overload_low_v fast=1")),
     ("Output within 0.1% after a mode edge, vout 1.3 V", "either edge", EXTRACTED, "ns", "", ("figure", "modechange", "recover_ns")),
     ("Mirror gate line dip at a mode edge", "either edge", EXTRACTED, "%", "≤ 5 (own)", ("row", "mode_change_line", "")),
     ("Rz·gm6", "monitoring", EXTRACTED, "", "0.8 to 1.25 (own)", ("row", "rz_gm6", "fast=0")),
@@ -82,10 +99,17 @@ def row_values(rows, name, mode):
 
 
 def figure_values(spec, bench, name):
-    """A printed figure of a bench by corner, from its run folders' logs."""
+    """A printed figure of a bench by corner, from its run folders' logs.
+
+    A name followed by a setting such as "fast=1" reads that setting's runs alone.
+    """
+    name, _, setting = name.partition(" ")
+    suffix = "_" + setting.replace("=", "_") if setting else ""
     found = {}
     for corner in CORNERS:
         for folder in sorted((spec / bench).glob(f"{corner}*")):
+            if setting and folder.name != f"{corner}{suffix}":
+                continue
             if folder.name != corner and not folder.name.startswith(f"{corner}_fast_"):
                 continue
             for log in ("command.log", "post.log", "run.log"):

@@ -18,17 +18,17 @@ Every figure in the table comes from the whole run ``signoff run signoff/jiabuf.
      - fatal
      - offset_random at tt. The kit's VT mismatch of 10.89 mV·µm for pfet_01v8_lvt gives about 2.0 mV of sigma with 60 µm² input devices, against 1.5 mV.
      - Each input side is four repeated units of 68 µm² (W = 34 µm, L = 2 µm, 272 µm² a side), drawn as separate instances so that each has its own mismatch draw. M3 and M4 are 200 µm² each. The units were first W = 17 µm, L = 3 µm, and the wider units raise gm1 against the mirror and the folding sources of DR15 (design note *Random offset with the cascoded mirror*).
-     - offset_random, 50 fixed seeds at tt, both modes: 1.29 mV in the fast mode and 1.38 mV in the monitoring mode. A sensitivity analysis by hand gives the design's own sigma as 1.22 mV and 1.25 mV.
+     - offset_random, 50 fixed seeds at tt, both modes: 1.14 mV in the fast mode and 1.18 mV in the monitoring mode. A sensitivity analysis by hand gives the design's own sigma as 1.22 mV and 1.25 mV, and the 50-sample figure moves by about 10% with the order of the draws (1.29 mV and 1.38 mV before the string divider and the boosters added devices).
    * - DR2
      - fatal
      - gain_fast and acquire at ff_hot with vin = 0.15 V. M1 and M2 leave saturation when the mirror needs too much VGS, and the kit's fs corner is worse still.
      - M3, M4 and M6 are nfet_01v8_lvt. The n-wells of the input units are tied to vdd rather than to the common source, which adds body effect at the bottom of the range (design note *Input pair in triode at the bottom of the input range*). A diode-connected mirror still put the pair in triode at fs and 85 °C, so the pair's drains now sit on the sources of the cascodes MC3 and MC4, held near 0.3 V in both modes (DR15).
-     - openloop prints VSD1 at vin = 0.15 V from node voltages (vsd1_mv) and the gain of the first stage there (a1_db_0p3, DR16). The least VSD1 is 298 mV (fs_hot_low, monitoring mode), where the diode-connected mirror left the pair 71 mV into triode in the fast mode.
+     - openloop prints VSD1 at vin = 0.15 V from node voltages (vsd1_mv) and the gain of the first stage there (a1_db_0p3, DR16). The least VSD1 is 297 mV (fs_hot_low, monitoring mode), where the diode-connected mirror left the pair 71 mV into triode in the fast mode.
    * - DR3
      - fatal
      - pm_fast at ss_cold and 1.62 V. With body effect a segment needs about 1.79 V on its gate, so Rz rises tenfold.
      - The segments are nfet_01v8 in a deep n-well with their p-well tied to n1, and M6 is nfet_01v8_lvt.
-     - The rz bench prints the segment gate-source voltage vrz − V(n1) as rz_vgs_mv, 652 to 734 mV over the corners. loop at ss_cold gives 68.0° in the fast mode and 70.1° in the monitoring mode.
+     - The rz bench prints the segment gate-source voltage vrz − V(n1) as rz_vgs_mv, 652 to 734 mV over the corners. loop at ss_cold gives 67.1° in the fast mode and 68.7° in the monitoring mode.
    * - DR4
      - serious
      - The replica at M6's density already follows the mode, so switching in segments scales Rz a second time and Rz·gm6 falls near 0.26.
@@ -38,22 +38,22 @@ Every figure in the table comes from the whole run ``signoff run signoff/jiabuf.
      - serious
      - pm_fast at tt. M6 at M4's density puts about 2 pF of gate on n1, and with Cc = 1.6 pF the output pole sits too close to the crossover.
      - Cc is 2.4 pF, four cap_mim_m3_1 units of 17 µm, and M6 is short (L = 1 µm, W = 340 µm).
-     - loop in the fast mode at every corner: 57.7° (fs_hot_low) to 68.0°.
+     - loop in the fast mode at every corner: 57.5° (fs_hot_low) to 67.1°.
    * - DR6
      - serious
      - gain_monitor and pm_monitor at ss_cold with vout = 1.3 V. The divider takes most of I7 and leaves M6 starved.
-     - The divider current is counted inside I7, which is 65 µA in the monitoring mode, with Rf = Rg = 31.75 kΩ (see DR14).
-     - openloop prints the gain of the second stage at each level (a2_db_0p3, a2_db_0p8, a2_db_1p3) from node voltages. At ss_cold in the monitoring mode it is 27.8 dB at 1.3 V, the open-loop gain 84.7 dB and the phase margin 70.1°.
+     - The divider current is counted inside I7, which is 65 µA in the monitoring mode, with Rf = Rg = 31.75 kΩ and later the 63.6 kΩ string (see DR14 and DR27).
+     - openloop prints the gain of the second stage at each level (a2_db_0p3, a2_db_0p8, a2_db_1p3) from node voltages. At ss_cold in the monitoring mode it is 28.1 dB at 1.3 V, the open-loop gain 85.1 dB and the phase margin 68.7°.
    * - DR7
      - serious
      - Mode change at tt and ss_cold. Switching segment gates onto the mirror gate line shares their charge and cuts every bias for tens of nanoseconds.
      - The segment gates stay on the line and series nfet_01v8 switches sit in their drains. vrz is held by 8.7 pF (ten times the switched segment gates) and the gate line iref by 8 pF (design notes *Mirror gate line disturbed at mode changes* and *Output step disturbs the vbp line*).
-     - Own row mode_change_line, a transient toggling fast both ways at vout = 1.3 V, at most 5%: 3.53% at worst (ff_hot). The sequence bench starts the first acquisition 1 µs after each mode edge, and its error is 3.12 mV at tt.
+     - Own row mode_change_line, a transient toggling fast both ways at vout = 1.3 V, at most 5%: 3.49% at worst (ff_hot). The sequence bench starts the first acquisition 1 µs after each mode edge, and its error is 2.94 mV at tt.
    * - DR8
      - serious
      - acquire at ss_cold from 1.3 V to 0.8 V. A transmission gate of nfet_01v8 and pfet_01v8 is off at mid-scale at 1.62 V.
      - The bench's SAR switch is nfet_01v8_lvt (W = 8 µm, L = 0.18 µm) with pfet_01v8_lvt (W = 16 µm, L = 0.35 µm).
-     - Own row sar_switch_ron, a DC sweep from 0.3 to 1.3 V, at most 2 kΩ at every corner: 1.34 kΩ at ss_cold. acquire at ss_cold: 2.22 mV (monitoring) and 2.36 mV (fast).
+     - Own row sar_switch_ron, a DC sweep from 0.3 to 1.3 V, at most 2 kΩ at every corner: 1.34 kΩ at ss_cold. acquire at ss_cold: 2.02 mV (monitoring) and 2.27 mV (fast).
    * - DR9
      - serious
      - step, openloop, loop and offset at a corner where the output is dead. A constant output is always settled, and a failed meas keeps its old value.
@@ -68,7 +68,7 @@ Every figure in the table comes from the whole run ``signoff run signoff/jiabuf.
      - serious
      - loop and openloop had nowhere to break the loop, and rebuilding it from leaf cells would lose the wire load at inn that Cf is sized against.
      - jiabuf_core brings mid and inn out with every wire load, and jiabuf joins them.
-     - Own row pm_from_step at tt: the Tian probe on jiabuf_core against the margin implied by the overshoot of a 10 mV input step on jiabuf, at most 3°. The gap is 1.55° in the fast mode and 1.09° in the monitoring mode.
+     - Own row pm_from_step at tt: the Tian probe on jiabuf_core against the margin implied by the overshoot of a 10 mV input step on jiabuf, at most 3°. The gap is 0.97° in the fast mode and 1.94° in the monitoring mode.
    * - DR12
      - serious
      - noise_monitor at tt. A 35 µm² mirror gives 106 to 140 nV/√Hz at 1 kHz.
@@ -82,18 +82,18 @@ Every figure in the table comes from the whole run ``signoff run signoff/jiabuf.
    * - DR14
      - serious
      - settle_fast over the corners. With Rf = 100 kΩ and Cf near 1 pF the divider's pole and zero lie near 100 ns, and since Cf does not track the gate capacitance at inn, the residual decays too slowly for 0.1% in 200 ns.
-     - Rf = Rg = 31.75 kΩ and I7 = 65 µA in the monitoring mode (design note *Divider doublet longer than the settling time*). Cf is 0.49 pF, raised from 0.37 pF for phase margin at fs_hot_low with the core extracted (DR18).
-     - Own row divider_doublet: the divider bench measures β from the output to the tap with the real input load and gives the time for the doublet's tail to fall below a tenth of the 0.1% band, at most 200 ns. The worst is 115 ns (ss_hot, fast mode). The planted fault cf_left_out (Cf left out of the divider) fails pm_fast in the faults check, and at tt it moves the model's fast-mode settling from 87 ns to 252 ns, against 260 ns on the transistors (``signoff sim signoff/jiabuf.toml model --corner tt`` on a copy with the fault's patch, core extracted). settle_fast is 92 to 139 ns over the corners. With passives against transistors (``make crossings``) it is 98 ns at ff_passive_high and 114 ns at ss_passive_low.
+     - Rf = Rg = 31.75 kΩ and I7 = 65 µA in the monitoring mode (design note *Divider doublet longer than the settling time*). Cf was raised from 0.37 pF to 0.49 pF for phase margin at fs_hot_low with the core extracted (DR18). The divider is now the string of DR22 and DR27, 63.6 kΩ in all, with Cf = 0.43 pF.
+     - Own row divider_doublet: the divider bench measures β from the output to the tap with the real input load and gives the time for the doublet's tail to fall below a tenth of the 0.1% band, at most 200 ns. The worst is 142 ns (ss_hot, fast mode). The planted fault cf_left_out (Cf left out of the divider) fails pm_fast in the faults check (43.9° at tt), and at tt it moves the model's fast-mode settling of the rising edge from 96 ns to 193 ns, against 206 ns on the transistors (``signoff sim signoff/jiabuf.toml model --corner tt`` on a copy with the fault's patch, core extracted). settle_fast is 86 to 144 ns over the corners. With passives against transistors (``make crossings``) it is 114 ns at ff_passive_high and 119 ns at ss_passive_low.
    * - DR15
      - fatal
      - Input bottom at fs, 1.62 V, 85 °C with low passives, vin = 0.15 V. With a diode-connected M3, V(n0) = VGS3 = 0.62 V in the fast mode, while the pair needs it below about 0.4 V because its \|VT\| falls to 0.38 V there. The gain was 45.1 dB (fast) and 56.4 dB (monitoring), the acquisition error 12.4 mV (fast) and the systematic offset 2.35 mV (monitoring).
      - The cascodes MC3 and MC4 hold the pair's drains (n0 and n2) near 0.3 V from the gate line vcn, a copy of MC3 above a res_high_po drop whose width follows the mode. The PMOS sources MB3 and MB4 on their own line vbb feed the mirror gate and n1. Equal VDS on M3 and M4 and equal folding currents replace the rule (W/L)6/(W/L)4 = 2(W/L)7/(W/L)5 for the systematic offset (design note *Input pair in triode at fs, 1.62 V and 85 °C*, with three recorded attempts).
-     - fs_hot_low is a corner of signoff/jiabuf.toml. There the gain is 86.4 dB and 87.8 dB, the phase margin 57.7° and 66.6°, the acquisition error 2.71 mV and 2.67 mV and the systematic offset −0.24 mV and −0.01 mV (fast and monitoring mode).
+     - fs_hot_low is a corner of signoff/jiabuf.toml. There the gain is 86.4 dB and 86.7 dB, the phase margin 57.5° and 64.8°, the acquisition error 2.62 mV and 2.34 mV and the systematic offset −0.24 mV and −0.01 mV (fast and monitoring mode).
    * - DR16
      - serious
      - VSD1 margin at fs_hot_low in the monitoring mode. It read +74 mV while the gain was 56.4 dB, because M2 had a gm/gds near 20 at 85 °C, so the margin alone cannot warn.
      - The openloop bench prints the gain from the inputs to n1 at vin = 0.15 V as a1_db_0p3, from node voltages, so that it also runs on the extracted core. The device-based margin VSD1 − VSD,sat1 does not survive extraction and is replaced by VSD1 from the tail and n0 voltages.
-     - openloop at every corner and crossing. The least first-stage gain is 51.1 dB (ff_hot, fast mode) and 52.9 dB (ff_hot, monitoring mode).
+     - openloop at every corner and crossing. The least first-stage gain is 51.1 dB (ff_hot, fast mode) and 52.8 dB (ff_hot, monitoring mode).
    * - DR17
      - serious
      - LVS of the drawn core. Magic extracts cap_mim_m3_1 with the top plate first, and the kit's netgen setup does not permute it, and dummies that are not shorted are kept by netgen.
@@ -102,13 +102,13 @@ Every figure in the table comes from the whole run ``signoff run signoff/jiabuf.
    * - DR18
      - serious
      - pm_fast on the extracted core at fs_hot_low. About 45 fF at inn takes the phase margin below 55°.
-     - inn is routed on metal 4 over the quad's gate contacts and enters beside inp. The taller input units of DR1 brought its wiring above the budget, so Cf was retuned to 0.49 pF against the extracted core (DR14).
-     - The loop bench prints the extracted wiring capacitance of inn beside the phase margin (inn_wiring_ff): 33.5 fF, against the 30 fF budget. pm_fast at fs_hot_low is 57.7° with the retuned Cf.
+     - inn is routed on metal 4 over the quad's gate contacts and enters beside inp. The taller input units of DR1 brought its wiring above the budget, so Cf was retuned to 0.49 pF against the extracted core (DR14), and to 0.43 pF with the string divider (DR27).
+     - The loop bench prints the extracted wiring capacitance of inn beside the phase margin (inn_wiring_ff): 33.5 fF, against the 30 fF budget. pm_fast at fs_hot_low is 57.5°.
    * - DR19
      - not a fault
      - The analog configuration of the core holds only core_gain, so an extracted phase margin, settling or offset miss would not be seen there.
      - The configuration signoff/jiabuf.toml carries the core's layout key, so every row of jiabuf runs on the extracted core.
-     - ``signoff run`` on both configurations in CI. core_gain is at least 80.8 dB.
+     - ``signoff run`` on both configurations in CI. core_gain is at least 80.5 dB.
    * - L1
      - minor
      - A BSIM4 parameter-check log (bsim4v5.out) naming the start-up pull-up MS3 with "Pclm is not positive" was committed at the project root.
@@ -124,3 +124,53 @@ Every figure in the table comes from the whole run ``signoff run signoff/jiabuf.
      - Numbers in the documents disagreed with the design: vrz was said to be held by 6 pF against 8.7 pF, and the divider's text gave 15 kΩ units and 30 kΩ a side against 31.75 kΩ.
      - The review table, the README and the schematic texts now give the values of the netlists, and each figure names the run that made it.
      - This table and the README, against the run named above.
+   * - DR20
+     - serious
+     - Monitoring mode, falling output edge. After 2 µs at vin = 0.9 V through 1 kΩ the output needed 2292 ns (tt), 2406 ns (ss_hot) and 3898 ns (ss_cold) to come within 0.8 mV of its final value, and the falling edge of settle_monitor took 1806 ns at ss_cold against 916 ns rising. Once I2 − I1 exceeds the folding current, MC4 cuts off and only MB4's 2 µA pulls n1 up.
+     - The slew boosters MSB3 (n0 to ng) and MSB4 (n2 to n1), pfet_01v8 of 24 µm by 0.5 µm with their wells on their sources and their gates on rzen, conduct once n2 or n0 rises and carry the tail current into n1 or ng. With their gates on vss they also conducted in the fast mode and moved its systematic offset at fs_hot_low from −0.24 to −0.43 mV, so they are off in that mode, where the folding current of 44 µA already serves the falling edge (design note *Falling output edge in the monitoring mode*, three recorded attempts).
+     - Own rows recovery_fast and recovery_monitor on the recovery bench (at most 300 ns and 2 µs after the input returns from 0.9 V and from −0.05 V, with no reversal during the overload): 134 to 258 ns and 535 to 1247 ns, worst at ss_cold. Own row slew_balance on the step bench (falling over rising 20% to 80% slew at least 0.5): at least 0.60 (fs_hot_low, monitoring mode). settle_monitor is at most 906 ns (ss_cold).
+   * - DR21
+     - serious
+     - rz_gm6 in the monitoring mode: 0.77 at ss_cold, 1.45 at ff_hot and 1.31 at fs_hot_low.
+     - Not built yet. A servo that holds a replica segment's conductance at gm of a replica at M6's density is the planned fix.
+     - rz_gm6 stands in signoff/pending with its best figures (rz bench, every corner).
+   * - DR22
+     - serious
+     - Closed-loop gain at tt over 300 samples: σ 0.48%, about 5 LSB of the 10-bit converter, from four res_high_po_0p35 units of 5.25 µm² with a unit σ of 1.0%.
+     - The divider is a string of eight res_high_po_5p73 units of L = 139 µm (7.95 kΩ each, unit σ 0.076%), tapped at four units for mid, with the taps at one and two units named for later gains. The model gives 0.027% for the gain's σ from the units alone (design note *Gain error of the divider and the string that replaced it*).
+     - Own row gain_error_random on the offset bench (σ of the end-point gain error over 50 samples at tt, at most 0.05%): 0.0295% (fast) and 0.0276% (monitoring). Own row gain_error_systematic (within ±0.1% at every corner): −0.013% at worst (ff_hot, monitoring mode).
+   * - DR23
+     - minor
+     - PSRR has no bench: 64 to 89 dB at 1 kHz and 27 to 30 dB at 1 MHz over the corners in a deck outside CI.
+     - Not built yet. A PSRR bench and row are planned.
+     - None yet.
+   * - DR24
+     - minor
+     - The input-bottom design note gave the input units as W = 25.5 µm while the netlist has 34 µm.
+     - The note gives the netlist's W = 34 µm and names the earlier sizes as earlier.
+     - The design note *Input pair in triode at fs, 1.62 V and 85 °C* against build/jiabuf_opamp.spice, read by hand.
+   * - DR25
+     - fatal
+     - offset_random at tt with the monitoring folding current raised to the tail current, the plan's first fix for DR20: σ(Vos) rose from 1.25 to 1.62 mV.
+     - The monitoring folding current stays near 2 µA and the boosters of DR20 carry the falling edge.
+     - offset_random at 300 samples on a second seed (``signoff sim signoff/jiabuf.toml offset --corner tt --samples 300 --seed 2``) before and after the boosters: 1.12 to 1.09 mV (fast) and 1.18 to 1.13 mV (monitoring). offset_random in the sign-off (50 samples): 1.14 mV (fast) and 1.18 mV (monitoring).
+   * - DR26
+     - serious
+     - Systematic offset with the folding current raised: the monitoring mode moved from −26 to −294 µV at ff_hot.
+     - Folding current not raised, and V(n1) held at V(ng). The boosters are off in the fast mode, where a gate on vss let them conduct from ng and n1.
+     - offset_systematic in both modes at every corner: the boosters move it by 3.4 µV at most (fs_hot_low, monitoring mode). The sign-off figures are −0.28 to −0.12 mV (fast) and −0.029 to +0.005 mV (monitoring).
+   * - DR27
+     - fatal
+     - settle_fast with a 128 kΩ string of 400 µm² units: 212 to 239 ns against 200 ns, and the divider doublet 190 to 380 ns.
+     - The string stays at 63.6 kΩ. The poly capacitance of the upper four units goes to out through one n-well under them and that of the lower four to vss, so the string divides by two at every frequency and Cf (0.43 pF, 14.5 µm MIM) cancels the op-amp's input alone.
+     - settle_fast 86 to 144 ns, pm_fast 57.5° at fs_hot_low and divider_doublet at most 142 ns (ss_hot, fast mode) at every corner. The planted fault cf_left_out still fails pm_fast (43.9° at tt, fast mode, on a patched copy).
+   * - DR28
+     - serious
+     - gain_error_random at gain 8 of the programmable gain, where σ(G8) is 0.935 of the unit's σ.
+     - The string's 5p73 units give 0.071% at gain 8. Gains 4 and 8 are not built yet.
+     - Not run yet. The model prints the gain σ of the string at gain 2 (model_gain_sigma_pct).
+   * - DR29
+     - minor
+     - Gain change from 8 to 2 with the output at 0.3 V: a Cc unit switched off would float and dump about 1.7 pC into n1 when switched back.
+     - Not built yet. A second switch will park each unit that is off on n1.
+     - None yet.

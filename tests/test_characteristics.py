@@ -40,6 +40,16 @@ def test_printed_figure_is_read_per_corner(tmp_path):
     assert characteristics.figure_values(tmp_path, "modechange", "recover_ns") == {"tt": 1.5, "ss_cold": 2.5}
 
 
+@pytest.mark.parametrize("setting, expected", [("fast=1", 16.6), ("fast=0", 2.5)])
+def test_printed_figure_of_one_setting(tmp_path, setting, expected):
+    for suffix, value in (("fast_0", 2.5), ("fast_1", 16.6)):
+        folder = tmp_path / "step" / f"tt_{suffix}"
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(f"slew_rise_v_us = {value}\n")
+    found = characteristics.figure_values(tmp_path, "step", f"slew_rise_v_us {setting}")
+    assert found == {"tt": expected}
+
+
 def test_missing_values_file_fails(tmp_path):
     datasheet = tmp_path / "datasheet.md"
     datasheet.write_text(f"text\n{characteristics.START}\n{characteristics.END}\n")

@@ -6,14 +6,15 @@ Every figure in this datasheet comes from the sign-off run `signoff run signoff/
 
 ## Features
 
-- Gain of 2 set by a matched res_high_po divider, with no trim
-- Untrimmed random input offset of 1.3 to 1.4 mV sigma
+- Gain of 2 set by a string of eight matched res_high_po_5p73 units, with a gain error sigma of 0.03% and no trim
+- Untrimmed random input offset of 1.1 to 1.2 mV sigma
 - Two modes from one pin: 94 µA and 740 µA at tt, reference and divider included
-- 0.1% settling of a 0.5 V output step in under 140 ns (fast) and under 2 µs (monitoring) with the SAR load
+- 0.1% settling of a 0.5 V output step in under 145 ns (fast) and under 1 µs (monitoring) with the SAR load, with both edges slewing at comparable rates
+- Recovery from a 2 µs input overload to 0.8 mV in under 260 ns (fast) and 1.3 µs (monitoring), with no output reversal
 - Open-loop gain above 80 dB and phase margin above 57° at every corner
 - Miller compensation with a nulling resistor of switched triode segments, whose count follows gm6 between the modes
 - Start-up from a 100 µs supply ramp in under 100 µs
-- Drawn, DRC and LVS clean op-amp core of 15430 µm²
+- Drawn, DRC and LVS clean op-amp core of 16876 µm²
 
 ## Block diagram
 
@@ -32,13 +33,13 @@ Every figure in this datasheet comes from the sign-off run `signoff run signoff/
               |            ^    Cc 2.4 pF, Rz segments     |          |
               |            |                               |          |
               |            +------- jiabuf_divider --------+          |
-              |                     Rf = Rg = 31.75 kΩ, Cf 0.49 pF    |
+              |                 eight 7.95 kΩ units, Cf 0.43 pF       |
               +--------+----------------------------------------------+
                        |
                       vss
 ```
 
-The input pair is a common-centroid quad of pfet_01v8_lvt units. Its drains sit on two cascodes held near 0.3 V, which keep the pair saturated at the bottom of the input range, and an interdigitated nfet_01v8_lvt mirror below them feeds the second stage M6. The schematics in xschem/ show each block with its signal path wired.
+The input pair is a common-centroid quad of pfet_01v8_lvt units. Its drains sit on two cascodes held near 0.3 V, which keep the pair saturated at the bottom of the input range, and an interdigitated nfet_01v8_lvt mirror below them feeds the second stage M6. In the monitoring mode two slew boosters (pfet_01v8, 24 µm by 0.5 µm, gates on rzen) conduct from a drain of the pair past its cascode once a large step cuts that cascode off. The divider is one string of eight res_high_po_5p73 units from vout to vss, tapped at the middle. The upper four sit over an n-well tied to vout, so the poly capacitance of each half returns to its own end and the string divides by two at every frequency, and Cf cancels only the op-amp's input capacitance. The schematics in xschem/ show each block with its signal path wired.
 
 ## Pins
 
@@ -107,9 +108,13 @@ vdd, temperature and load as in the operating conditions, SAR switch tracking, 1
 
 <!-- end of generated table -->
 
-Rz·gm6 misses its own row in the monitoring mode at ss_cold, ff_hot and fs_hot_low. The loop stays stable there, since the phase margin is above 66° in that mode at every corner, and the row stands in signoff/pending with three recorded attempts (design note *Nulling resistor does not track gm6 over corners*).
+Rz·gm6 misses its own row in the monitoring mode at ss_cold, ff_hot and fs_hot_low. The loop stays stable there, since the phase margin is above 64° in that mode at every corner, and the row stands in signoff/pending with three recorded attempts (design note *Nulling resistor does not track gm6 over corners*).
 
-The settling rows take the slower edge of the 0.6 V to 1.1 V step and back. In the monitoring mode the falling edge is the slower one by a factor of 1.4 to 2 at every corner, and in the fast mode the two edges lie within 25% of each other. The model's settling figures and the row model_agreement cover the rising edge.
+The settling rows take the slower edge of the 0.6 V to 1.1 V step and back. A rising output draws the whole tail current from the first-stage output. A falling output draws the folding current of 44 µA in the fast mode, and in the monitoring mode the boosters add the tail current to the 2 µA folding current, so both edges slew at comparable rates in both modes. The slew figures are 20% to 80% of each edge on the transistors, and the model gives each edge's first-stage current over Cc. The model's settling figures and the row model_agreement cover the rising edge.
+
+The gain error is the end-point gain from vin = 0.15 to 0.65 V against 2, with the finite loop gain left in, so it is what the converter sees after its offset is removed. Its sigma comes from the divider's units and from the op-amp's offset, which moves with the input level. The model's figure is the divider's share alone.
+
+An input beyond the range drives the output toward a rail without reversal. The overload rows hold the input at 0.9 V and at −0.05 V through 1 kΩ for 2 µs and give the time until the output is within 0.8 mV of its final value after the input returns to 0.4 V (recovery bench).
 
 ## Typical performance curves
 
@@ -130,7 +135,8 @@ The open-loop gain is taken in the running loop, as vout / (vinp − vinn) in an
 | | Monitoring mode | Fast mode |
 |---|---|---|
 | fast pin | low or open | high |
-| Tail current I5 at tt (model bench, copy of the tail devices) | 9.1 µA | 72 µA |
+| First-stage current of a rising and a falling output at tt (model bench, n1 held) | 8.9 and 6.5 µA | 62 and 40 µA |
+| Slew boosters | on | off |
 | Rz segments on | 1 | 9 |
 | Supply current at tt | 94.3 µA | 740 µA |
 
@@ -153,11 +159,11 @@ The benches load vout with the converter's input as the next stage: a transmissi
 
 ![Layout of jiabuf_opamp](jiabuf_opamp_layout.png)
 
-The core is drawn by the Magic script layout/jiabuf_opamp.tcl with the kit's device generators and measures 123.8 µm by 124.7 µm (15430 µm²). The input quad is laid D A B B A D over D B A A B D with end dummies, the mirror is interdigitated with dummy fingers, and the cascodes and folding sources are matched pairs. The Rz segments sit in a deep n-well with their p-well on n1, and Cc is four 17 µm MIM units. The configuration signoff/jiabuf_opamp.toml holds it to zero DRC errors, an LVS match of 40 devices and 11 ports, and the core's open-loop gain on the extraction, and its verdict is SIGNOFF PASS. The bias, mirror bank and divider are not drawn.
+The core is drawn by the Magic script layout/jiabuf_opamp.tcl with the kit's device generators and measures 123.8 µm by 136.3 µm (16876 µm²). The input quad is laid D A B B A D over D B A A B D with end dummies, the mirror is interdigitated with dummy fingers, and the cascodes, the slew boosters and the folding sources are matched pairs. Each booster sits in an n-well of its own tied to its source. The Rz segments sit in a deep n-well with their p-well on n1, and Cc is four 17 µm MIM units. The configuration signoff/jiabuf_opamp.toml holds it to zero DRC errors, an LVS match of every device and the 11 ports, and the core's open-loop gain on the extraction, and its verdict is SIGNOFF PASS. The bias, mirror bank and divider are not drawn. The divider's schematic gives the order of its units for a common-centroid row, and it carries the junction of the n-well under its upper half as an estimated diode.
 
 ## Model
 
-The Python model in model/ is a two-stage Miller op-amp closed by the divider: A(s) with its DC gain, the dominant and non-dominant poles, the zero of Rz and Cc and a doublet, a first stage limited to I5 by a tanh, the divider's β(s), the input RC of the 1 kΩ source, the offset from the offset bench's two DC points, and a white and flicker noise density fitted to .noise. The sign-off's model bench fits it at each corner to runs of the same netlists and simulates the same step on the transistors. Its fast-mode 0.1% settling agrees with the extracted core within the row model_agreement (at most 15%). The design note *Model settling against the extracted core* gives the steps that brought it there. With the divider's Cf left out (the planted fault cf_left_out), the model's divider time constants move from 12.6 ns and 15.4 ns to 0 and 10.3 ns and its fast-mode settling from 87 ns to 252 ns, against 260 ns on the transistors (`signoff sim signoff/jiabuf.toml model --corner tt` on a copy with the fault's patch).
+The Python model in model/ is a two-stage Miller op-amp closed by the divider: A(s) with its DC gain, the dominant and non-dominant poles, the zero of Rz and Cc and a doublet, a first stage limited by a tanh to the current that each edge draws (from a run with the first-stage output held at its level and the input steered 0.3 V either way), the divider's β(s), the input RC of the 1 kΩ source, the offset from the offset bench's two DC points, and a white and flicker noise density fitted to .noise. The sign-off's model bench fits it at each corner to runs of the same netlists and simulates the same step on the transistors. Where the doublet's pole meets the non-dominant pole, as at fs_hot_low in the fast mode, the fit returns the two as a complex pair and the step is integrated through a second-order section. The model also gives the gain's sigma from the mismatch of the divider's units by Pelgrom's law, with the kit's 0.076% for a 5.73 µm by 139 µm unit (model_gain_sigma_pct, 0.027%). Its fast-mode 0.1% settling agrees with the extracted core within the row model_agreement (at most 15%). The design note *Model settling against the extracted core* gives the steps that brought it there. With the divider's Cf left out (the planted fault cf_left_out), the model's divider time constants move from 14.5 ns and 17.8 ns to 2.7 ns and 11.9 ns and its fast-mode settling of the rising edge from 96 ns to 193 ns, against 206 ns on the transistors (`signoff sim signoff/jiabuf.toml model --corner tt` on a copy with the fault's patch).
 
 ## Not covered
 

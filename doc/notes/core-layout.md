@@ -2,7 +2,7 @@
 
 ## Design
 
-jiabuf_opamp is drawn by layout/jiabuf_opamp.tcl, which places the kit's device generators and draws the wiring between them. `make layout` writes build/layout/jiabuf_opamp.gds in about a second, and signoff/jiabuf_opamp.toml checks it with DRC, LVS and the openloop bench on the extraction. The cell is 123.8 µm by 124.7 µm (15430 µm²).
+jiabuf_opamp is drawn by layout/jiabuf_opamp.tcl, which places the kit's device generators and draws the wiring between them. `make layout` writes build/layout/jiabuf_opamp.gds in about a second, and signoff/jiabuf_opamp.toml checks it with DRC, LVS and the openloop bench on the extraction. The cell is 123.8 µm by 136.3 µm (16876 µm²) with the slew boosters' row, and was 123.8 µm by 124.7 µm (15430 µm²) before it.
 
 | Group | Arrangement |
 |---|---|
@@ -29,6 +29,8 @@ The figures are from build/extracted/jiabuf_opamp.spice, written by `signoff ext
 | ng | 75.0 fF | vss 41.1 fF, n0 10.8 fF, vbb 8.9 fF |
 | n1 | 169.0 fF | vdd 54.4 fF, vss 36.9 fF, cz 28.0 fF |
 | out | 312.5 fF | cz 110.6 fF, vdd 75.6 fF, vbp 53.3 fF |
+
+The table was taken before the slew boosters were drawn. With them n0 carries 74.6 fF, n2 76.5 fF, ng 81.1 fF and n1 177.8 fF, mostly the boosters' wells to the substrate and the longer risers past their row, and inn is unchanged (design note *Falling output edge in the monitoring mode*).
 
 inn was 27.7 fF with input units of W = 25.5 µm and rose to 33.5 fF with the taller units of W = 34 µm, above the 30 fF budget of the design review (DR18). Cf was retuned on the extracted core instead, and the loop bench prints the inn figure beside the phase margin. The 111 fF from cz to out adds about 4.6% to Cc. n2 carries 2 fF more than n0, because M4's end fingers share their drains with the dummies. The 53 fF from out to vbp is the wiring part of the coupling that the design note *Output step disturbs the vbp line* describes.
 

@@ -1,6 +1,6 @@
 # Crossings of process, supply and temperature
 
-The sign-off configuration runs jiabuf at five corners (tt, ss_cold, ss_hot, ff_hot and fs_hot_low). The specification's ranges also allow crossings that those corners do not cover, and the short benches are run once at each crossing outside CI. Every figure below was printed by `make crossings` on 2026-12-25, with jiabuf_opamp extracted from its layout and the other blocks simulated from their schematic netlists with junction areas and estimated wire loads. fs_hot_low, the worst case of the input bottom, was a crossing until the cascoded mirror load met it (design note *Input pair in triode at fs, 1.62 V and 85 °C*) and is now a corner of the sign-off.
+The sign-off configuration runs jiabuf at five corners (tt, ss_cold, ss_hot, ff_hot and fs_hot_low). The specification's ranges also allow crossings that those corners do not cover, and the short benches are run once at each crossing outside CI. Every figure below was printed on 2026-12-25 by the runs of `make crossings` (the same `signoff sim` commands, run seven at a time), after the slew boosters and the string divider were added, with jiabuf_opamp extracted from its layout and the other blocks simulated from their schematic netlists with junction areas and estimated wire loads. fs_hot_low, the worst case of the input bottom, was a crossing until the cascoded mirror load met it (design note *Input pair in triode at fs, 1.62 V and 85 °C*) and is now a corner of the sign-off.
 
 ## Corners
 
@@ -30,28 +30,36 @@ The included offset_random row would otherwise run 50 mismatch samples at every 
 
 ## Results
 
-The limits are the specification's rows, except rz_gm6, which is the project's row from the design review (DR4). settle_monitor is a stretch row. VSD1 at vin = 0.15 V and the first-stage gain from the inputs to n1 at the same point are printed for the headroom budget and have no limit (DR16).
+The limits are the specification's rows, except rz_gm6 (design review DR4), slew_balance, gain_error_systematic, divider_doublet and the recovery rows, which are the project's own. settle_monitor is a stretch row. VSD1 at vin = 0.15 V and the first-stage gain from the inputs to n1 at the same point are printed for the headroom budget and have no limit (DR16).
 
 | Row | Figure | Limit | fs_hot | fs_cold | sf_hot | sf_cold | ff_hot_low | ff_passive_high | ss_passive_low |
 |---|---|---|---|---|---|---|---|---|---|
 | gain_fast | openloop.gain_db | at least 60 dB | 86.0 | 89.0 | 85.7 | 89.7 | 86.4 | 87.3 | 90.2 |
-| gain_monitor | openloop.gain_db | at least 60 dB | 87.9 | 87.0 | 82.0 | 86.4 | 81.4 | 83.4 | 87.1 |
-| pm_fast | loop.pm_deg | at least 55° | 63.3 | 64.5 | 64.0 | 65.6 | 58.7 | 68.6 | 58.6 |
-| pm_monitor | loop.pm_deg | at least 55° | 69.7 | 68.7 | 70.4 | 69.8 | 67.8 | 73.3 | 65.6 |
-| settle_fast | step.settle_ns | at most 200 ns | 94 | 107 | 92 | 106 | 100 | 98 | 114 |
-| settle_monitor | step.settle_ns | at most 2000 ns | 915 | 1263 | 821 | 1183 | 571 | 1067 | 912 |
-| offset_systematic_fast | offset.vos_mv | within ±1 mV | −0.24 | −0.13 | −0.24 | −0.12 | −0.21 | −0.19 | −0.10 |
+| gain_monitor | openloop.gain_db | at least 60 dB | 86.5 | 86.9 | 82.0 | 86.4 | 81.1 | 83.1 | 87.3 |
+| pm_fast | loop.pm_deg | at least 55° | 62.9 | 63.8 | 63.7 | 64.9 | 58.5 | 67.9 | 58.2 |
+| pm_monitor | loop.pm_deg | at least 55° | 68.0 | 67.0 | 69.0 | 68.3 | 66.3 | 71.8 | 63.8 |
+| settle_fast | step.settle_ns | at most 200 ns | 102 | 110 | 102 | 111 | 98 | 114 | 119 |
+| settle_monitor | step.settle_ns | at most 2000 ns | 554 | 749 | 550 | 668 | 408 | 708 | 497 |
+| slew_balance (fast) | step.slew_ratio | at least 0.5 | 1.01 | 0.86 | 0.99 | 0.86 | 0.83 | 0.97 | 0.73 |
+| slew_balance (monitoring) | step.slew_ratio | at least 0.5 | 0.72 | 0.57 | 1.11 | 1.11 | 0.70 | 0.92 | 1.02 |
+| offset_systematic_fast | offset.vos_mv | within ±1 mV | −0.25 | −0.13 | −0.24 | −0.12 | −0.21 | −0.19 | −0.10 |
 | offset_systematic_monitor | offset.vos_mv | within ±1 mV | 0.00 | 0.01 | −0.02 | 0.00 | −0.03 | −0.01 | 0.00 |
-| function_corners (fast) | acquire.err_mv | at most 5.1 mV | 2.87 | 2.78 | 3.10 | 2.87 | 2.82 | 3.03 | 2.70 |
-| function_corners (monitoring) | acquire.err_mv | at most 5.1 mV | 2.80 | 3.16 | 3.23 | 3.21 | 2.87 | 3.28 | 2.66 |
+| gain_error_systematic (fast) | offset.gain_error_pct | within ±0.1% | −0.009 | −0.008 | −0.009 | −0.007 | −0.007 | −0.008 | −0.006 |
+| gain_error_systematic (monitoring) | offset.gain_error_pct | within ±0.1% | −0.008 | −0.008 | −0.011 | −0.008 | −0.012 | −0.011 | −0.007 |
+| function_corners (fast) | acquire.err_mv | at most 5.1 mV | 2.76 | 2.66 | 3.00 | 2.77 | 2.74 | 2.91 | 2.61 |
+| function_corners (monitoring) | acquire.err_mv | at most 5.1 mV | 2.50 | 2.67 | 2.97 | 2.93 | 2.63 | 2.97 | 2.42 |
+| divider_doublet (fast) | divider.doublet_ns | at most 200 ns | 125 | 114 | 123 | 112 | 101 | 138 | 93 |
+| divider_doublet (monitoring) | divider.doublet_ns | at most 200 ns | 91 | 82 | 92 | 83 | 83 | 47 | 77 |
+| recovery_fast | recovery.recovery_ns | at most 300 ns | 160 | 193 | 180 | 212 | 147 | 195 | 184 |
+| recovery_monitor | recovery.recovery_ns | at most 2000 ns | 723 | 919 | 793 | 946 | 555 | 921 | 742 |
 | rz_gm6 (fast) | rz.rz_gm6 | 0.8 to 1.25 | 1.08 | 0.93 | 1.18 | 1.03 | 1.19 | 1.17 | 0.95 |
-| rz_gm6 (monitoring) | rz.rz_gm6 | 0.8 to 1.25 | 1.17 | 0.85 | 1.30 **miss** | 0.97 | 1.42 **miss** | 1.21 | 0.94 |
-| startup (fast) | startup.t_start_us | at most 150 µs | 83.3 | 86.3 | 83.9 | 91.2 | 85.9 | 82.9 | 91.7 |
-| startup (monitoring) | startup.t_start_us | at most 150 µs | 83.3 | 86.3 | 83.9 | 91.0 | 85.9 | 82.9 | 91.5 |
+| rz_gm6 (monitoring) | rz.rz_gm6 | 0.8 to 1.25 | 1.17 | 0.85 | 1.30 **miss** | 0.97 | 1.41 **miss** | 1.20 | 0.95 |
+| startup (fast) | startup.t_start_us | at most 150 µs | 83.3 | 86.3 | 83.9 | 91.3 | 85.9 | 82.9 | 91.7 |
+| startup (monitoring) | startup.t_start_us | at most 150 µs | 83.3 | 86.3 | 83.9 | 91.0 | 85.9 | 82.9 | 91.6 |
 | VSD1 (fast, mV) | openloop.vsd1_mv | none | 468 | 668 | 692 | 896 | 463 | 527 | 827 |
-| VSD1 (monitoring, mV) | openloop.vsd1_mv | none | 334 | 565 | 563 | 794 | 334 | 399 | 731 |
+| VSD1 (monitoring, mV) | openloop.vsd1_mv | none | 333 | 565 | 563 | 794 | 334 | 399 | 731 |
 | first-stage gain (fast, dB) | openloop.a1_db_0p3 | none | 52.0 | 53.6 | 51.6 | 54.3 | 53.1 | 52.7 | 55.4 |
-| first-stage gain (monitoring, dB) | openloop.a1_db_0p3 | none | 57.7 | 58.1 | 55.0 | 57.5 | 54.0 | 55.2 | 58.5 |
+| first-stage gain (monitoring, dB) | openloop.a1_db_0p3 | none | 55.1 | 58.0 | 54.9 | 57.5 | 53.8 | 55.0 | 58.5 |
 
 ## Supply ramps
 
@@ -60,7 +68,7 @@ The start-up bench is repeated with ramps of 1 µs (crossings/startup_1us.sp) an
 | Ramp | Corner | t_start_us (fast) | t_start_us (monitoring) |
 |---|---|---|---|
 | 1 µs | ff_hot | 5.3 | 5.2 |
-| 1 µs | ss_cold | 13.8 | 13.8 |
+| 1 µs | ss_cold | 14.0 | 13.8 |
 | 10 ms | ff_hot | 8332 | 8332 |
 | 10 ms | ss_cold | 8752 | 8752 |
 
@@ -73,6 +81,6 @@ The following crossings miss a row. They are listed here and in the pending list
 | Corner | Mode | Row | Figure | Limit |
 |---|---|---|---|---|
 | sf_hot | monitoring | rz_gm6 | 1.30 | 0.8 to 1.25 |
-| ff_hot_low | monitoring | rz_gm6 | 1.42 | 0.8 to 1.25 |
+| ff_hot_low | monitoring | rz_gm6 | 1.41 | 0.8 to 1.25 |
 
-Both are the tracking fault of the design note *Nulling resistor does not track gm6 over corners*, which also misses at ss_cold, ff_hot and fs_hot_low in the sign-off itself. The input bottom, which failed at fs_hot, ff_hot_low and fs_hot_low with the diode-connected mirror (VSD1 margin down to −71 mV in the fast mode), now keeps VSD1 above 334 mV and the first-stage gain above 51 dB at every crossing. The least phase margin in the fast mode is 58.6° (ss_passive_low).
+Both are the tracking fault of the design note *Nulling resistor does not track gm6 over corners*, which also misses at ss_cold, ff_hot and fs_hot_low in the sign-off itself. The input bottom, which failed at fs_hot, ff_hot_low and fs_hot_low with the diode-connected mirror (VSD1 margin down to −71 mV in the fast mode), now keeps VSD1 above 333 mV and the first-stage gain above 51 dB at every crossing. The least phase margin in the fast mode is 58.2° (ss_passive_low), and the thinnest of the rows added with the slew boosters and the string divider is the monitoring mode's slew balance at fs_cold (0.57).

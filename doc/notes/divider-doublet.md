@@ -17,3 +17,5 @@ Rf = Rg = 31.75 kΩ (two res_high_po_0p35 units of L = 15 each), Cf = 0.37 pF (c
 The divider bench fits one pole and one zero to β up to a top frequency and refuses the fit when it misses the sweep by more than 2%. With the core extracted, the input load at inn also couples to n0 and tail, which move with the signal, and at ff_hot in the fast mode the fit missed by 2.2% up to 30 MHz, so the row printed nothing. The fit now stops at 20 MHz, still above the loop's crossover of 8 to 13 MHz, where it misses by 1.5%.
 
 Cf was later raised to 0.43 pF and then, with the wider input units of the design note *Random offset with the cascoded mirror*, to 0.49 pF (15 µm by 15 µm), tuned on the extracted core for the phase margin at fs_hot_low. The doublet time is at most 115 ns (ss_hot, fast mode) and 67 ns in the monitoring mode (`signoff run signoff/jiabuf.toml`, core extracted). With Cf at 0.65 pF the monitoring mode was overcompensated and reached 213 ns, and where Cf cancels the input pole almost exactly the one-doublet fit returns negative time constants and the bench prints nothing, so Cf is kept clear of both.
+
+The four small units were later replaced by a string of eight res_high_po_5p73 units for the gain's matching, with the upper half's poly capacitance returned to out, and Cf became 0.43 pF (design note *Gain error of the divider and the string that replaced it*). The doublet time is then at most 142 ns (ss_hot, fast mode) and 95 ns in the monitoring mode.

@@ -21,3 +21,13 @@ A linear feedthrough term, vinn = β·vout + γ(s)·vinp with γ fitted from the
 ## What is left
 
 The model still rises faster than the transistors in the fast mode. At ss_cold its output slope peaks at 15 V/µs against 12 V/µs, so the input pair compresses more than the tanh of the model, and at tt the model overshoots the 1.1 V level by 35 mV against 13 mV. The two errors partly cancel in the settling time. With the feedthrough term the overshoot falls to 17 mV at tt, which is the better waveform, but the settling agreement is the one the row judges.
+
+## Each edge at its own current
+
+With the cascoded mirror load the falling output edge drew only the folding current, while the model slewed both edges at the tail current. The tail copy also overstated the rising edge, since the tail runs at less than its balanced current once the pair is steered (62 µA against 72 µA in the fast mode at tt). The model deck model/decks/edges.sp now holds n1 at its balanced level through a 1 Ω source, steers the input 0.3 V either side, and reads the current that the first stage draws from n1 and pushes into it. Each edge's slew is that current over Cc. On the landed design, before the boosters, this gave 62 and 40 µA in the fast mode and 8.9 and 1.6 µA in the monitoring mode at tt, and the model's falling edge in the monitoring mode came within 15% of the transistors' (1530 ns against 1806 ns at ss_cold), where the symmetric model had given about 830 ns.
+
+## A complex pair at fs_hot_low
+
+With the boosters drawn, the fit of three poles and two zeros at fs_hot_low in the fast mode returned the doublet's pole and p2 as a complex pair near 29 MHz (damping 0.98), and the model bench stopped with an error. The extra well and wiring capacitance on n0 and n2 lowers the mirror's pole, which carries the doublet, until it meets p2. The fit now keeps such a pair as p2 and the doublet's pole, and the step is integrated through one second-order section for p2, the zero of Rz and Cc and the doublet, which holds real and complex poles alike. A test compares a small step through that section with the closed loop's own poles and residues.
+
+With the boosters and the string divider the fast-mode agreement is −8.8% (ss_cold) to +11.7% (ff_hot), and the monitoring mode is 8% to 17% short (`signoff sim signoff/jiabuf.toml model` at each corner, core extracted).

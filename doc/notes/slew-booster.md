@@ -43,7 +43,7 @@ The figures are the sum of each net's coupling capacitors in the extraction of `
 
 ## Results
 
-Every figure is from the extracted core with `signoff sim signoff/jiabuf.toml BENCH --corner C`. Recovery is the time for the output to come within 0.8 mV of its final value after vin returns to 0.4 V from 2 µs at 0.9 V (high) or at −0.05 V (low) through 1 kΩ, measured with a deck of the same kind as the step bench.
+Every figure is from the extracted core with `signoff sim signoff/jiabuf.toml BENCH --corner C`. Recovery is the time for the output to come within 0.8 mV of its final value after vin returns to 0.4 V from 2 µs at 0.9 V (high) or at −0.05 V (low) through 1 kΩ, measured with a deck of the same kind as the step bench before the recovery bench was written. The recovery bench of the sign-off, with the string divider in place as well, gives 791 to 1247 ns in the monitoring mode and 134 to 258 ns in the fast mode, worst at ss_cold (README, Results).
 
 | Corner | Recovery from high, monitoring (ns) | Recovery from low, monitoring (ns) | Recovery from high, fast (ns) | Recovery from low, fast (ns) |
 |---|---|---|---|---|

@@ -69,17 +69,21 @@ def top_cells(schematic=SCHEMATIC):
     return "\n".join(text) + "\n"
 
 
-def replicas(netlist):
-    """A copy of the core's Miller capacitor, every element between cz and out (MIM units and wiring), as miller_copy."""
+def cell_lines(netlist, name):
+    """The element lines of one subcircuit of a netlist file."""
     try:
         cells = subcircuits(Path(netlist).read_text())
     except FileNotFoundError:
         raise SimulationError(f"{netlist}: no such file") from None
-    if CORE not in cells:
-        raise SimulationError(f"{netlist}: no subcircuit {CORE}")
+    if name not in cells:
+        raise SimulationError(f"{netlist}: no subcircuit {name}")
+    return cells[name][1]
 
+
+def replicas(netlist):
+    """A copy of the core's Miller capacitor, every element between cz and out (MIM units and wiring), as miller_copy."""
     miller = []
-    for line in cells[CORE][1]:
+    for line in cell_lines(netlist, CORE):
         fields = line.split()
         element = fields[0][0].lower()
         if element in "xc" and len(fields) > 3 and {fields[1], fields[2]} == {"cz", "out"}:
@@ -97,15 +101,8 @@ def divider_units(netlist):
     Each leg is the one chain of units between its ends. Units with both ends on
     one net (dummies) belong to neither.
     """
-    try:
-        cells = subcircuits(Path(netlist).read_text())
-    except FileNotFoundError:
-        raise SimulationError(f"{netlist}: no such file") from None
-    if DIVIDER not in cells:
-        raise SimulationError(f"{netlist}: no subcircuit {DIVIDER}")
-
     units = []
-    for line in cells[DIVIDER][1]:
+    for line in cell_lines(netlist, DIVIDER):
         fields = line.split()
         model = fields[4] if len(fields) > 4 else ""
         found = POLY_UNIT.search(model)

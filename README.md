@@ -88,7 +88,7 @@ make setup acquire
 make test
 ```
 
-`make signoff` netlists the schematics, draws the core and runs `signoff run` on signoff/jiabuf.toml and signoff/jiabuf_opamp.toml, the whole sign-off over corners and mismatch, in about five minutes on 8 cores. `make crossings` runs the short benches at the crossing corners, outside CI, and `make render` draws doc/jiabuf_opamp_layout.png from the layout. After a sign-off run, `make datasheet` redraws the curves of the datasheet (doc/plots.py) and rewrites its table of electrical characteristics (doc/characteristics.py) from the run folders in build/signoff/jiabuf/spec.
+`make signoff` netlists the schematics, draws the core and runs `signoff run` on signoff/jiabuf.toml and signoff/jiabuf_opamp.toml, the whole sign-off over corners and mismatch, in about four minutes on 8 cores. `make crossings` runs the short benches at the crossing corners, outside CI, and `make render` draws doc/jiabuf_opamp_layout.png from the layout. After a sign-off run, `make datasheet` redraws the curves of the datasheet (doc/plots.py) and rewrites its table of electrical characteristics (doc/characteristics.py) from the run folders in build/signoff/jiabuf/spec.
 
 The project needs these tools on PATH: `signoff`, the sign-off command of this machine, together with ngspice, xschem, Magic, GNU make and Python 3 with NumPy, pytest and matplotlib (`make setup` installs the three Python packages). `make render` also needs KLayout. The sky130A PDK must lie under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failure is on the list in signoff/pending, which CI prints, and the design is not signed off. The present verdicts are SIGNOFF OPEN for signoff/jiabuf.toml and SIGNOFF PASS for signoff/jiabuf_opamp.toml.
 

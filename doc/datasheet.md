@@ -73,38 +73,57 @@ vdd, temperature and load as in the operating conditions, SAR switch tracking, 1
 |---|---|---|---|---|---|---|---|
 | Supply current | monitoring |  | 94.3 |  | µA | ≤ 100 | extracted core |
 | Supply current | fast |  | 740 |  | µA | ≤ 900 | extracted core |
-| Open-loop DC gain, least over 0.3 to 1.3 V out | monitoring | 80.8 | 87.6 | 87.8 | dB | ≥ 60 | extracted core |
+| Open-loop DC gain, least over 0.3 to 1.3 V out | monitoring | 80.5 | 87.6 | 87.6 | dB | ≥ 60 | extracted core |
 | Open-loop DC gain, least over 0.3 to 1.3 V out | fast | 84.4 | 88.5 | 88.5 | dB | ≥ 60 | extracted core |
-| Gain error, worst of 0.3, 0.8 and 1.3 V out | monitoring | -0.018 | -0.00857 | -0.00829 | % |  | model |
+| Gain error, worst of 0.3, 0.8 and 1.3 V out | monitoring | -0.0187 | -0.00858 | -0.00858 | % |  | model |
 | Gain error, worst of 0.3, 0.8 and 1.3 V out | fast | -0.0112 | -0.00871 | -0.00871 | % |  | model |
-| Loop phase margin at gain 2 with the SAR load | monitoring | 66.6 | 69.9 | 71.1 | ° | ≥ 55 | extracted core |
-| Loop phase margin at gain 2 with the SAR load | fast | 57.7 | 64.3 | 68.0 | ° | ≥ 55 | extracted core |
-| Op-amp unity-gain frequency in the loop | monitoring | 3.1 | 4.62 | 7.08 | MHz |  | model |
+| Closed-loop gain error, end points 0.15 and 0.65 V | monitoring | -0.0132 | -0.0073 | -0.0073 | % | ±0.1 (own) | extracted core |
+| Closed-loop gain error, end points 0.15 and 0.65 V | fast | -0.00953 | -0.00787 | -0.00673 | % | ±0.1 (own) | extracted core |
+| Closed-loop gain error, sigma of 50 seeds at tt | monitoring |  | 0.0276 |  | % | ≤ 0.05 (own) | extracted core |
+| Closed-loop gain error, sigma of 50 seeds at tt | fast |  | 0.0295 |  | % | ≤ 0.05 (own) | extracted core |
+| Gain sigma from the divider's unit mismatch | either | 0.0269 | 0.0269 | 0.0269 | % |  | model |
+| Loop phase margin at gain 2 with the SAR load | monitoring | 64.8 | 68.3 | 69.6 | ° | ≥ 55 | extracted core |
+| Loop phase margin at gain 2 with the SAR load | fast | 57.5 | 63.8 | 67.1 | ° | ≥ 55 | extracted core |
+| Op-amp unity-gain frequency in the loop | monitoring | 3.1 | 4.62 | 7.07 | MHz |  | model |
 | Op-amp unity-gain frequency in the loop | fast | 19.4 | 25.9 | 35.1 | MHz |  | model |
-| Slew rate, I5 / Cc | monitoring | 2.24 | 3.69 | 6.39 | V/µs |  | model |
-| Slew rate, I5 / Cc | fast | 17.9 | 29.2 | 50.0 | V/µs |  | model |
-| 0.1% settling, 0.6 V to 1.1 V output step and back | monitoring | 529 | 1055 | 1806 | ns | ≤ 2000 (stretch) | extracted core |
-| 0.1% settling, 0.6 V to 1.1 V output step and back | fast | 91.8 | 99.0 | 139 | ns | ≤ 200 | extracted core |
-| 0.1% settling of the rising step | monitoring | 365 | 562 | 829 | ns |  | model |
-| 0.1% settling of the rising step | fast | 86.7 | 86.7 | 110 | ns |  | model |
-| Model against transistors, rising-step settling | fast | 0.227 | 6.82 | 9.14 | % | ≤ 15 | model |
-| Random input offset, sigma of 50 seeds at tt | monitoring |  | 1.38 |  | mV | ≤ 1.5 | extracted core |
-| Random input offset, sigma of 50 seeds at tt | fast |  | 1.29 |  | mV | ≤ 1.5 | extracted core |
-| Systematic input offset | monitoring | -0.0277 | -0.00117 | 0.00473 | mV | ±1 | extracted core |
+| Slew rate of the rising edge, first-stage current over Cc | monitoring | 2.17 | 3.61 | 6.27 | V/µs |  | model |
+| Slew rate of the rising edge, first-stage current over Cc | fast | 15.2 | 25.0 | 42.3 | V/µs |  | model |
+| Slew rate of the falling edge, first-stage current over Cc | monitoring | 1.75 | 2.62 | 4.25 | V/µs |  | model |
+| Slew rate of the falling edge, first-stage current over Cc | fast | 9.96 | 16.4 | 27.9 | V/µs |  | model |
+| Slew rate of the rising edge, 20% to 80% of the step | monitoring | 1.52 | 2.5 | 4.25 | V/µs |  | extracted core |
+| Slew rate of the rising edge, 20% to 80% of the step | fast | 10.8 | 16.6 | 25.2 | V/µs |  | extracted core |
+| Slew rate of the falling edge, 20% to 80% of the step | monitoring | 1.56 | 2.36 | 3.8 | V/µs |  | extracted core |
+| Slew rate of the falling edge, 20% to 80% of the step | fast | 9.33 | 15.2 | 25.7 | V/µs |  | extracted core |
+| Falling over rising slew rate | monitoring | 0.597 | 0.942 | 1.06 |  | ≥ 0.5 (own) | extracted core |
+| Falling over rising slew rate | fast | 0.864 | 0.916 | 1.02 |  | ≥ 0.5 (own) | extracted core |
+| 0.1% settling, 0.6 V to 1.1 V output step and back | monitoring | 386 | 608 | 906 | ns | ≤ 2000 (stretch) | extracted core |
+| 0.1% settling, 0.6 V to 1.1 V output step and back | fast | 85.7 | 102 | 144 | ns | ≤ 200 | extracted core |
+| 0.1% settling of the rising step | monitoring | 328 | 548 | 804 | ns |  | model |
+| 0.1% settling of the rising step | fast | 95.8 | 96.1 | 125 | ns |  | model |
+| Model against transistors, rising-step settling | fast | 4.28 | 5.63 | 11.7 | % | ≤ 15 | model |
+| Random input offset, sigma of 50 seeds at tt | monitoring |  | 1.18 |  | mV | ≤ 1.5 | extracted core |
+| Random input offset, sigma of 50 seeds at tt | fast |  | 1.14 |  | mV | ≤ 1.5 | extracted core |
+| Systematic input offset | monitoring | -0.0288 | -0.00115 | 0.00516 | mV | ±1 | extracted core |
 | Systematic input offset | fast | -0.278 | -0.167 | -0.117 | mV | ±1 | extracted core |
-| Input-referred noise at 1 kHz | monitoring | 62.6 | 64.3 | 69.5 | nV/√Hz | ≤ 100 (stretch) | extracted core |
-| Input-referred noise at 1 kHz | fast | 80.0 | 93.9 | 111 | nV/√Hz |  | model |
-| Sampled output error of SAR acquisitions | monitoring | 2.22 | 3.12 | 3.95 | mV | ≤ 5.1 | extracted core |
-| Sampled output error of SAR acquisitions | fast | 2.36 | 2.91 | 3.47 | mV | ≤ 5.1 | extracted core |
-| Sampled error over start-up and mode changes | both |  | 3.12 |  | mV | ≤ 5.1 | extracted core |
+| Input-referred noise at 1 kHz | monitoring | 62.7 | 64.3 | 69.6 | nV/√Hz | ≤ 100 (stretch) | extracted core |
+| Input-referred noise at 1 kHz | fast | 80.1 | 93.9 | 111 | nV/√Hz |  | model |
+| Sampled output error of SAR acquisitions | monitoring | 2.02 | 2.82 | 3.49 | mV | ≤ 5.1 | extracted core |
+| Sampled output error of SAR acquisitions | fast | 2.27 | 2.79 | 3.35 | mV | ≤ 5.1 | extracted core |
+| Sampled error over start-up and mode changes | both |  | 2.94 |  | mV | ≤ 5.1 | extracted core |
 | Start-up from a 100 µs supply ramp to 1% | monitoring | 83.0 | 85.0 | 97.0 | µs | ≤ 150 | extracted core |
 | Start-up from a 100 µs supply ramp to 1% | fast | 83.0 | 85.0 | 97.1 | µs | ≤ 150 | extracted core |
-| Output within 0.1% after a mode edge, vout 1.3 V | either edge | 214 | 214 | 549 | ns |  | extracted core |
-| Mirror gate line dip at a mode edge | either edge | 1.95 | 2.61 | 3.53 | % | ≤ 5 (own) | extracted core |
-| Rz·gm6 | monitoring | 0.754 | 1.07 | 1.46 |  | 0.8 to 1.25 (own) | extracted core |
-| Rz·gm6 | fast | 0.907 | 1.05 | 1.19 |  | 0.8 to 1.25 (own) | extracted core |
-| Divider doublet below a tenth of the 0.1% band | monitoring | 12.3 | 57.8 | 66.9 | ns | ≤ 200 (own) | extracted core |
-| Divider doublet below a tenth of the 0.1% band | fast | 87.5 | 99.7 | 115 | ns | ≤ 200 (own) | extracted core |
+| Overload recovery to 0.8 mV, from 0.9 V and −0.05 V in | monitoring | 535 | 846 | 1247 | ns | ≤ 2000 (own) | extracted core |
+| Overload recovery to 0.8 mV, from 0.9 V and −0.05 V in | fast | 134 | 184 | 258 | ns | ≤ 300 (own) | extracted core |
+| Output late in an input overload at 0.9 V, least | monitoring | 1.59 | 1.78 | 1.8 | V |  | extracted core |
+| Output late in an input overload at 0.9 V, least | fast | 1.62 | 1.8 | 1.8 | V |  | extracted core |
+| Output late in an input overload at −0.05 V, greatest | monitoring | 0.00541 | 0.0262 | 0.202 | V |  | extracted core |
+| Output late in an input overload at −0.05 V, greatest | fast | 0.00317 | 0.00548 | 0.0139 | V |  | extracted core |
+| Output within 0.1% after a mode edge, vout 1.3 V | either edge | 217 | 217 | 549 | ns |  | extracted core |
+| Mirror gate line dip at a mode edge | either edge | 1.92 | 2.58 | 3.49 | % | ≤ 5 (own) | extracted core |
+| Rz·gm6 | monitoring | 0.766 | 1.07 | 1.45 |  | 0.8 to 1.25 (own) | extracted core |
+| Rz·gm6 | fast | 0.908 | 1.05 | 1.19 |  | 0.8 to 1.25 (own) | extracted core |
+| Divider doublet below a tenth of the 0.1% band | monitoring | 78.3 | 84.0 | 94.8 | ns | ≤ 200 (own) | extracted core |
+| Divider doublet below a tenth of the 0.1% band | fast | 100.0 | 118 | 142 | ns | ≤ 200 (own) | extracted core |
 
 <!-- end of generated table -->
 

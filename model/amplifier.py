@@ -20,9 +20,11 @@ class OpAmp:
     negative once Rz has moved it into the left half-plane, infinite for none.
     The doublet is a left-half-plane pole and zero a few percent apart, which
     leave a slow tail near zd once the loop is closed. Where the doublet's pole
-    meets p2 the two form a complex pair, and p2 and pd are then conjugates. slew bounds the rate of the Miller integrator on a
-    rising output edge and slew_fall on a falling one, each the first stage's current on that edge over Cc,
-    in V/s. A missing slew_fall takes the rising edge's.
+    meets p2 the two form a complex pair, and p2 and pd are then conjugates.
+
+    slew bounds the rate of the Miller integrator on a rising output edge and
+    slew_fall on a falling one, each the first stage's current on that edge
+    over Cc, in V/s. A missing slew_fall takes the rising edge's.
     """
 
     a0: float
@@ -138,9 +140,10 @@ class Driver:
         """Output for the drive waveform vdrive(time), starting at the DC point of vdrive[0].
 
         States: v1 (Miller integrator), w and its rate (the section of p2, the
-        zero and the doublet) and xb (divider pole). The first stage gives gm1 vd, limited to the current
-        of the edge, so v1 moves at (a0 p1) vd but never faster than that edge's slew rate. The source
-        RC is solved ahead, since its time constant is far below the loop's.
+        zero and the doublet) and xb (divider pole). The first stage gives
+        gm1 vd, limited to the current of the edge, so v1 moves at (a0 p1) vd
+        but never faster than that edge's slew rate. The source RC is solved
+        ahead, since its time constant is far below the loop's.
         """
         amp, div = self.opamp, self.divider
         time = np.asarray(time, dtype=float)

@@ -12,6 +12,8 @@ xdut vdd 0 in out fast jiabuf
 vtrack trk 0 {vdd}
 xload out cap trk vdd 0 sar_load
 
+* every device current is saved, since the post script finds the devices on vdd in the netlist
+.options savecurrents
 .save v(out) i(vsupply)
 .tran 1n 10u 0 10n
 
@@ -27,4 +29,14 @@ if abs(vout_mean - 1.3) lt 0.02
 else
   echo "idd_ua withheld: the output sits at $&vout_mean V, not 1.3 V"
 end
+
+* shares for the post script
+* the listing cuts the kit's model cards past 4 kB with a warning each, and only device lines are read
+print idd_mean vout_mean > supply_total.txt
+listing expand > supply_netlist.txt
+let cut-tstart = 7.9u
+cutout
+set wr_singlescale
+set wr_vecnames
+wrdata supply_currents.dat all
 .endc

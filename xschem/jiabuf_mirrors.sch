@@ -106,14 +106,6 @@ N 2260 -920 2260 -900 {lab=vbr}
 N 2260 -900 2260 -630 {lab=vbr}
 N 2220 -970 2220 -920 {lab=vbr}
 N 2220 -920 2260 -920 {lab=vbr}
-N 2260 -900 2360 -900 {lab=vbr}
-N 2360 -900 2360 -970 {lab=vbr}
-N 2360 -970 2380 -970 {lab=vbr}
-N 2420 -940 2420 -880 {lab=vrz}
-N 2420 -880 2420 -850 {lab=vrz}
-N 2420 -850 2420 -830 {lab=vrz}
-N 2380 -800 2380 -850 {lab=vrz}
-N 2380 -850 2420 -850 {lab=vrz}
 N 2700 -830 2700 -880 {lab=vrz}
 N 2870 -830 2870 -880 {lab=vrz}
 N 3040 -830 3040 -880 {lab=vrz}
@@ -125,13 +117,6 @@ N 2870 -880 3040 -880 {lab=vrz}
 N 3040 -880 3210 -880 {lab=vrz}
 N 3210 -880 3380 -880 {lab=vrz}
 N 3380 -880 3460 -880 {lab=vrz}
-N 2420 -770 2420 -740 {lab=n1r}
-N 2420 -740 2420 -710 {lab=n1r}
-N 2420 -710 2420 -690 {lab=n1r}
-N 2380 -660 2380 -710 {lab=n1r}
-N 2380 -710 2420 -710 {lab=n1r}
-N 3580 -940 3580 -740 {lab=n1r}
-N 3580 -740 2420 -740 {lab=n1r}
 N 3740 -940 3740 -860 {lab=vcn}
 N 3740 -860 3740 -830 {lab=vcn}
 N 3700 -800 3700 -860 {lab=vcn}
@@ -271,29 +256,14 @@ T {vbp diode} -20 -1075 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -970 0 0 {name=MP0 L=1 W=26 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -970 0 1 {name=l23 lab=vdd}
 T {m5 and m7 units, 0.15 V overdrive at 16 uA} -20 -1035 0 0 0.2 0.2 {}
-T {rz replica} 2220 -1075 0 0 0.3 0.3 {}
+T {mode-independent bias} 2220 -1075 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2240 -600 0 0 {name=MS8 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2260 -570 0 1 {name=l24 lab=vss}
 C {lab_pin.sym} 2260 -600 0 1 {name=l25 lab=vss}
 T {mode-independent 2 uA} 2220 -505 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2240 -970 0 0 {name=MP1 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_wire.sym} 2310 -900 0 0 {name=l26 lab=vbr}
+C {lab_wire.sym} 2260 -780 3 0 {name=l26 lab=vbr}
 C {lab_pin.sym} 2260 -970 0 1 {name=l27 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -970 0 0 {name=MP2 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 -970 0 1 {name=l28 lab=vdd}
-T {fixed current sets the segment overdrive} 2440 -1035 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 -800 0 0 {name=MTOP L=0.5 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 -800 0 1 {name=l29 lab=n1r}
-T {a segment's length, isolated p-well on its source} 2440 -915 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3560 -970 0 0 {name=MP3 L=1 W=52 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_wire.sym} 2940 -740 0 0 {name=l30 lab=n1r}
-C {lab_pin.sym} 3540 -970 0 0 {name=l31 lab=vbp}
-C {lab_pin.sym} 3580 -970 0 1 {name=l32 lab=vdd}
-T {scales with the mode like i6} 3560 -1035 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 -660 0 0 {name=MBOT L=1 W=21 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2420 -630 0 1 {name=l33 lab=vss}
-C {lab_pin.sym} 2420 -660 0 1 {name=l34 lab=vss}
-T {m6 copy at m6 density, gives v(n1)} 2530 -670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 -800 0 0 {name=C1A W=29.5 L=29.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2700 -770 0 0 {name=l35 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2870 -800 0 0 {name=C1B W=29.5 L=29.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
@@ -445,3 +415,95 @@ C {sky130_fd_pr/nfet_01v8.sym} 1120 -780 0 0 {name=MSWX L=0.18 W=8 nf=1 mult=1 m
 C {lab_pin.sym} 1100 -780 0 0 {name=l116 lab=rzen}
 C {lab_pin.sym} 1140 -780 0 1 {name=l117 lab=vss}
 T {drain switch of the boost segments} 1200 -790 0 0 0.2 0.2 {}
+T {rz servo} 2400 -760 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2460 -600 0 0 {name=MVP3 L=1 W=16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2480 -630 0 1 {name=l201 lab=vdd}
+C {lab_pin.sym} 2480 -600 0 1 {name=l202 lab=vdd}
+C {lab_pin.sym} 2440 -600 0 0 {name=l203 lab=vbp}
+T {m6 replica current, 1.2 uA} 2400 -690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2620 -600 0 0 {name=MVPX L=1 W=2.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2640 -630 0 1 {name=l204 lab=vdd}
+C {lab_pin.sym} 2640 -600 0 1 {name=l205 lab=vdd}
+C {lab_pin.sym} 2600 -600 0 0 {name=l206 lab=vbr}
+T {ix, 1.1 uA in both modes} 2560 -660 0 0 0.2 0.2 {}
+N 2480 -570 2480 -520 {lab=n1r}
+N 2640 -570 2640 -520 {lab=n1r}
+N 2480 -520 2640 -520 {lab=n1r}
+N 2480 -520 2480 -500 {lab=n1r}
+N 2480 -500 2480 -470 {lab=n1r}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2460 -440 0 0 {name=MVA L=1 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+N 2440 -440 2420 -440 {lab=n1r}
+N 2420 -440 2420 -500 {lab=n1r}
+N 2420 -500 2480 -500 {lab=n1r}
+C {lab_pin.sym} 2480 -410 0 1 {name=l207 lab=vss}
+C {lab_pin.sym} 2480 -440 0 1 {name=l208 lab=vss}
+T {m6 at 1/42 of its width and its length, so gm tracks gm6} 2300 -380 0 0 0.2 0.2 {}
+N 2640 -520 2780 -520 {lab=n1r}
+C {sky130_fd_pr/nfet_01v8.sym} 2760 -490 0 0 {name=MVR0 L=0.5 W=7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2740 -490 0 0 {name=l209 lab=vrz}
+C {lab_pin.sym} 2780 -490 0 1 {name=l210 lab=rzp}
+C {sky130_fd_pr/nfet_01v8.sym} 2760 -430 0 0 {name=MVR1 L=0.5 W=7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2740 -430 0 0 {name=l211 lab=vrz}
+C {lab_pin.sym} 2780 -430 0 1 {name=l212 lab=rzp}
+C {sky130_fd_pr/nfet_01v8.sym} 2760 -370 0 0 {name=MVR2 L=0.5 W=7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2740 -370 0 0 {name=l213 lab=vrz}
+C {lab_pin.sym} 2780 -370 0 1 {name=l214 lab=rzp}
+C {sky130_fd_pr/nfet_01v8.sym} 2760 -310 0 0 {name=MVR3 L=0.5 W=7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2740 -310 0 0 {name=l215 lab=vrz}
+C {lab_pin.sym} 2780 -310 0 1 {name=l216 lab=rzp}
+C {sky130_fd_pr/nfet_01v8.sym} 2760 -250 0 0 {name=MVR4 L=0.5 W=7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2740 -250 0 0 {name=l217 lab=vrz}
+C {lab_pin.sym} 2780 -250 0 1 {name=l218 lab=rzp}
+C {sky130_fd_pr/nfet_01v8.sym} 2760 -190 0 0 {name=MVR5 L=0.5 W=7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2740 -190 0 0 {name=l219 lab=vrz}
+C {lab_pin.sym} 2780 -190 0 1 {name=l220 lab=rzp}
+C {sky130_fd_pr/nfet_01v8.sym} 2760 -130 0 0 {name=MVR6 L=0.5 W=7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2740 -130 0 0 {name=l221 lab=vrz}
+C {lab_pin.sym} 2780 -130 0 1 {name=l222 lab=rzp}
+C {sky130_fd_pr/nfet_01v8.sym} 2760 -70 0 0 {name=MVR7 L=0.5 W=7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2740 -70 0 0 {name=l223 lab=vrz}
+C {lab_pin.sym} 2780 -70 0 1 {name=l224 lab=rzp}
+C {sky130_fd_pr/nfet_01v8.sym} 2760 -10 0 0 {name=MVR8 L=0.5 W=7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2740 -10 0 0 {name=l225 lab=vrz}
+C {lab_pin.sym} 2780 -10 0 1 {name=l226 lab=rzp}
+C {sky130_fd_pr/nfet_01v8.sym} 2760 50 0 0 {name=MVR9 L=0.5 W=7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2740 50 0 0 {name=l227 lab=vrz}
+C {lab_pin.sym} 2780 50 0 1 {name=l228 lab=rzp}
+C {sky130_fd_pr/nfet_01v8.sym} 2760 110 0 0 {name=MVR10 L=0.5 W=7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2740 110 0 0 {name=l229 lab=vrz}
+C {lab_pin.sym} 2780 110 0 1 {name=l230 lab=rzp}
+C {sky130_fd_pr/nfet_01v8.sym} 2760 170 0 0 {name=MVR11 L=0.5 W=7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2740 170 0 0 {name=l231 lab=vrz}
+C {lab_pin.sym} 2780 170 0 1 {name=l232 lab=rzp}
+T {twelve units in series, each a segment's length in the segments' model bin} 2820 -500 0 0 0.2 0.2 {}
+T {ix across the chain sets dv = ix/g; one p-well on rzp} 2820 -475 0 0 0.2 0.2 {}
+N 2780 200 2780 220 {lab=rzp}
+N 2780 220 2780 240 {lab=rzp}
+C {sky130_fd_pr/nfet_01v8.sym} 2760 270 0 0 {name=MVNX L=4 W=1.1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2740 270 0 0 {name=l233 lab=iref}
+C {lab_pin.sym} 2780 300 0 1 {name=l234 lab=vss}
+C {lab_pin.sym} 2780 270 0 1 {name=l235 lab=vss}
+T {ix from iref, mode-independent} 2820 290 0 0 0.2 0.2 {}
+N 2780 220 3280 220 {lab=rzp}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3300 220 0 0 {name=MVB L=1 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3320 250 0 1 {name=l236 lab=vss}
+C {lab_pin.sym} 3320 220 0 1 {name=l237 lab=vss}
+T {copy of mva at dv below it, short by gm6 dv} 3360 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3300 130 0 0 {name=MVC L=0.55 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3280 130 0 0 {name=l238 lab=vcn}
+C {lab_pin.sym} 3320 130 0 1 {name=l239 lab=vss}
+N 3320 160 3320 190 {lab=rzd}
+T {cascode, mvb's drain near 0.3 V} 3360 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 -600 0 0 {name=MVPL L=1 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3320 -630 0 1 {name=l240 lab=vdd}
+C {lab_pin.sym} 3320 -600 0 1 {name=l241 lab=vdd}
+C {lab_pin.sym} 3280 -600 0 0 {name=l242 lab=vbp}
+T {half of mvp3, so the balance is gm6 dv = ix g / gm6} 3360 -610 0 0 0.2 0.2 {}
+N 3320 -570 3320 -500 {lab=vrz}
+N 3320 -500 3320 100 {lab=vrz}
+N 3320 -500 3460 -500 {lab=vrz}
+C {lab_pin.sym} 3460 -500 0 1 {name=l243 lab=vrz}
+T {vrz settles where g of one segment is gm6} 3360 -480 0 0 0.2 0.2 {}
+C {lab_wire.sym} 2560 -520 0 0 {name=l260 lab=n1r}
+C {lab_wire.sym} 3000 220 0 0 {name=l261 lab=rzp}
+C {lab_wire.sym} 3320 175 0 1 {name=l262 lab=rzd}

@@ -24,11 +24,12 @@ set wr_vecnames
 set iref_device = @m.xdut.xcore.xbias.xmref.msky130_fd_pr__pfet_01v8_lvt
 set kick_device = @m.xdut.xcore.xbias.xmk.msky130_fd_pr__nfet_01v8
 
-save v(vdd) v(out) {$iref_device}[id] {$kick_device}[id]
+save v(vdd) v(out) v(xdut.xcore.vrz) {$iref_device}[id] {$kick_device}[id]
 run
 let vdd = v(vdd)
 let vout = v(out)
+let vrz = v(xdut.xcore.vrz)
 let iref = {$iref_device}[id]
 let ikick = {$kick_device}[id]
-wrdata startup.dat vdd vout iref ikick
+wrdata startup.dat vdd vout iref ikick vrz
 .endc

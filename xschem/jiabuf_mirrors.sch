@@ -416,11 +416,11 @@ C {lab_pin.sym} 1100 -780 0 0 {name=l116 lab=rzen}
 C {lab_pin.sym} 1140 -780 0 1 {name=l117 lab=vss}
 T {drain switch of the boost segments} 1200 -790 0 0 0.2 0.2 {}
 T {rz servo} 2400 -760 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2460 -600 0 0 {name=MVP3 L=1 W=16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2460 -600 0 0 {name=MVP3 L=1 W=14 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2480 -630 0 1 {name=l201 lab=vdd}
 C {lab_pin.sym} 2480 -600 0 1 {name=l202 lab=vdd}
 C {lab_pin.sym} 2440 -600 0 0 {name=l203 lab=vbp}
-T {m6 replica current, 1.2 uA} 2400 -690 0 0 0.2 0.2 {}
+T {m6 replica current, 1.1 uA} 2400 -690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2620 -600 0 0 {name=MVPX L=1 W=2.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2640 -630 0 1 {name=l204 lab=vdd}
 C {lab_pin.sym} 2640 -600 0 1 {name=l205 lab=vdd}
@@ -431,13 +431,13 @@ N 2640 -570 2640 -520 {lab=n1r}
 N 2480 -520 2640 -520 {lab=n1r}
 N 2480 -520 2480 -500 {lab=n1r}
 N 2480 -500 2480 -470 {lab=n1r}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2460 -440 0 0 {name=MVA L=1 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2460 -440 0 0 {name=MVA L=1 W=7 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N 2440 -440 2420 -440 {lab=n1r}
 N 2420 -440 2420 -500 {lab=n1r}
 N 2420 -500 2480 -500 {lab=n1r}
 C {lab_pin.sym} 2480 -410 0 1 {name=l207 lab=vss}
 C {lab_pin.sym} 2480 -440 0 1 {name=l208 lab=vss}
-T {m6 at 1/42 of its width and its length, so gm tracks gm6} 2300 -380 0 0 0.2 0.2 {}
+T {m6 at 1/49 of its width and its length, so gm tracks gm6} 2300 -380 0 0 0.2 0.2 {}
 N 2640 -520 2780 -520 {lab=n1r}
 C {sky130_fd_pr/nfet_01v8.sym} 2760 -490 0 0 {name=MVR0 L=0.5 W=7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2740 -490 0 0 {name=l209 lab=vrz}
@@ -485,7 +485,7 @@ C {lab_pin.sym} 2780 300 0 1 {name=l234 lab=vss}
 C {lab_pin.sym} 2780 270 0 1 {name=l235 lab=vss}
 T {ix from iref, mode-independent} 2820 290 0 0 0.2 0.2 {}
 N 2780 220 3280 220 {lab=rzp}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3300 220 0 0 {name=MVB L=1 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3300 220 0 0 {name=MVB L=1 W=7 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3320 250 0 1 {name=l236 lab=vss}
 C {lab_pin.sym} 3320 220 0 1 {name=l237 lab=vss}
 T {copy of mva at dv below it, short by gm6 dv} 3360 210 0 0 0.2 0.2 {}
@@ -494,7 +494,7 @@ C {lab_pin.sym} 3280 130 0 0 {name=l238 lab=vcn}
 C {lab_pin.sym} 3320 130 0 1 {name=l239 lab=vss}
 N 3320 160 3320 190 {lab=rzd}
 T {cascode, mvb's drain near 0.3 V} 3360 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3300 -600 0 0 {name=MVPL L=1 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 -600 0 0 {name=MVPL L=1 W=7 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3320 -630 0 1 {name=l240 lab=vdd}
 C {lab_pin.sym} 3320 -600 0 1 {name=l241 lab=vdd}
 C {lab_pin.sym} 3280 -600 0 0 {name=l242 lab=vbp}

@@ -132,8 +132,8 @@ Every figure in the table comes from the whole run ``signoff run signoff/jiabuf.
    * - DR21
      - serious
      - rz_gm6 in the monitoring mode: 0.77 at ss_cold, 1.45 at ff_hot and 1.31 at fs_hot_low.
-     - Not built yet. A servo that holds a replica segment's conductance at gm of a replica at M6's density is the planned fix.
-     - rz_gm6 stands in signoff/pending with its best figures (rz bench, every corner).
+     - A servo in jiabuf_mirrors drives vrz. A mode-independent 1.1 µA flows through a chain of twelve segment units from n1r, the node of an M6 replica at M6's density, and a copy of that replica with its gate at the chain's end pulls vrz against half of the replica's current, so one segment's conductance is held at gm6 whatever the inversion level (design note *Nulling resistor does not track gm6 over corners*). The servo draws 2.81 µA in the monitoring mode at tt, and the planted fault servo_input_on_replica puts the copy's gate on the replica diode.
+     - Own row rz_gm6 at every corner: 0.888 to 1.143 (monitoring) and 0.958 to 1.045 (fast), and 0.891 to 1.152 over the crossings of `make crossings`. The start-up figure now waits for vrz within 2% of its final value (125 µs at ss_cold). The servo bench's own row servo_overshoot gives the servo's step response at every corner, and mode_change_line reads 3.48% at worst.
    * - DR22
      - serious
      - Closed-loop gain at tt over 300 samples: σ 0.48%, about 5 LSB of the 10-bit converter, from four res_high_po_0p35 units of 5.25 µm² with a unit σ of 1.0%.
@@ -142,8 +142,8 @@ Every figure in the table comes from the whole run ``signoff run signoff/jiabuf.
    * - DR23
      - minor
      - PSRR has no bench: 64 to 89 dB at 1 kHz and 27 to 30 dB at 1 MHz over the corners in a deck outside CI.
-     - Not built yet. A PSRR bench and row are planned.
-     - None yet.
+     - The psrr bench takes the closed-loop gain from vin and from vdd to vout at vin = 0.4 V from 1 Hz to 100 MHz.
+     - Own row psrr_1k (at least 60 dB, both modes, every corner): 63.7 dB at worst (fs_hot_low, fast mode), where the supply gain is flat from DC to a few kHz. The bench prints 100 kHz (46.7 dB at worst) and 1 MHz (26.8 dB at worst, ss_hot fast) beside it.
    * - DR24
      - minor
      - The input-bottom design note gave the input units as W = 25.5 µm while the netlist has 34 µm.

@@ -152,6 +152,25 @@ def noise(spec, output):
     figure.savefig(output / "jiabuf_noise.png", dpi=DPI)
 
 
+def supply_rejection(spec, output):
+    figure, axis = plt.subplots(figsize=SIZE)
+    for fast, label in ((1, "fast mode"), (0, "monitoring mode")):
+        folder = spec / "psrr" / f"{CORNER}_fast_{fast}"
+        data = table(folder / "psrr.dat", 6)
+        frequency = data[:, 0]
+        signal = data[:, 1] + 1j * data[:, 2]
+        supply = data[:, 3] + 1j * data[:, 4]
+        axis.semilogx(frequency, 20 * np.log10(np.abs(signal) / np.abs(supply)), label=f"{label}, extracted core")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("supply rejection (dB)")
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=7)
+    axis.set_title(f"Supply rejection, signal gain over supply gain to vout at vin = 0.4 V, {CORNER}", fontsize=9)
+    footer(figure, shown_path(spec / "psrr"))
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(output / "jiabuf_psrr.png", dpi=DPI)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("spec", type=Path, help="the spec folder of a sign-off run")
@@ -159,7 +178,7 @@ def main():
     arguments = parser.parse_args()
     spec = arguments.spec.resolve()
     try:
-        for draw in (open_loop, step, offset, noise):
+        for draw in (open_loop, step, offset, noise, supply_rejection):
             draw(spec, arguments.output)
     except (MissingRun, datafile.DataError) as error:
         print(f"plots: {error}", file=sys.stderr)

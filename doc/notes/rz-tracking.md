@@ -20,6 +20,28 @@ Every figure below is the spread of Rz·gm6 (largest over least, both modes, fou
 
 The design keeps the top diode at W = 1.5 µm, L = 0.5 µm and segments of W = 25 µm, which gives the range 0.75 to 1.44 (spread 1.92) and keeps the segment gate load small. The monitoring mode has phase margin to spare at the ends of that range (68.7° at least over the corners, loop bench), so the miss costs no locked row today.
 
-## Next step
+## Fix
 
-A small servo that forces the conductance of a triode replica segment to equal the gm of a replica of M6 at M6's density, and drives vrz with the result, would make the tracking independent of the inversion level. The row stays pending until that is built or analysis shows the row out of reach.
+A servo in jiabuf_mirrors now drives vrz, so the tracking no longer depends on the inversion level of either device. The fixed-overdrive replica (MP2, MTOP, MBOT, MP3) is gone.
+
+- MVA is M6 at 1/49 of its width and its length (nfet_01v8_lvt, W = 7 µm, L = 1 µm), diode-connected at n1r and fed from vbp by MVP3, so it runs at M6's current density in both modes and V(n1r) follows V(n1).
+- A mode-independent current ix of 1.1 µA (MVPX on vbr into n1r, MVNX on iref out of rzp) flows through a chain of twelve segment units MVR0 to MVR11 (nfet_01v8, W = 7 µm, L = 0.5 µm, gates on vrz, one p-well on rzp). The chain drops dv = ix/G.
+- MVB, a copy of MVA with its gate at rzp, pulls vrz down through the cascode MVC against MVPL, which carries half of MVP3's current. The loop settles where gm·dv equals half of MVA's current, so the chain's conductance is held at a fixed multiple of gm of MVA, and one segment's conductance at gm6.
+- vrz's 8.7 pF is the servo's only slow pole.
+
+The chain's units are 7 µm wide because the kit's nfet_01v8 bins change at W = 7 µm. A scan of G/W at VDS = 2 mV against the 25 µm segment over ten process and temperature points gave 0.95 to 1.00 for W = 7 µm, 0.88 to 0.99 for 4.5 µm and 0.51 to 1.21 for 0.56 µm, so a narrow replica would not track.
+
+ix is mode-independent while MVA's current scales with the mode, so the servo's target ratio steps by k = 8 between the modes and the segment count steps by nine. The two modes are centred together by the chain's length. Twelve units gave the best centring; ten and eleven units put the monitoring mode at 1.06 and 1.09 at tt and 1.19 and 1.24 at fs_hot.
+
+## Result
+
+The rz bench with the op-amp core extracted (`signoff sim signoff/jiabuf.toml rz` at each corner, and `signoff sim crossings/jiabuf.crossings.toml rz --samples 0` at each crossing) gives these figures.
+
+| Mode | Locked corners | Crossings |
+|---|---|---|
+| monitoring | 0.888 (ss_cold) to 1.143 (fs_hot_low) | 0.891 (sf_cold) to 1.152 (fs_hot) |
+| fast | 0.958 (ff_hot) to 1.045 (ss_hot) | 0.912 (sf_cold) to 1.036 (fs_hot) |
+
+Mismatch moves the figure as much as it did before. A 50-sample run on the schematic at tt (`signoff sim signoff/jiabuf.toml rz --corner tt --samples 50`) gives a sigma of 0.113 (monitoring) and 0.101 (fast), against 0.100 for the fixed-overdrive replica in the monitoring mode. The MVA and MVB pair (about 8% of dv) and the ratio of MVP3 to MVPL dominate. The row holds the nominal figure at each corner, and the loop bench's phase margin is what the mismatch finally moves.
+
+The servo draws 2.81 µA in the monitoring mode and 13.5 µA in the fast mode at tt (supply bench shares). Its planted fault servo_input_on_replica puts MVB's gate on n1r and is caught by rz_gm6.

@@ -46,6 +46,8 @@ else
     let ratio = rz * gm6
     echo "rz_gm6 = $&ratio"
     echo "rz_vgs_mv = $&vgs_mv"
+* rz and gm6 apart, for the model
+    print rz gm6 > rz.txt
   end
 end
 .endc

@@ -79,6 +79,18 @@ class OpAmp:
         return self.a0 * (1 - s / self.z) / ((1 + s / self.p1) * (1 + s / self.p2)) * self.doublet(s)
 
 
+def miller_zero(rz, gm6, cc):
+    """Zero of the nulling resistor and Cc, z = 1 / (Cc (1/gm6 - Rz)) in rad/s, signed as OpAmp.z.
+
+    It lies in the right half-plane for Rz below 1/gm6, in the left above it,
+    and at infinity for Rz = 1/gm6.
+    """
+    if rz <= 0 or gm6 <= 0 or cc <= 0:
+        raise ValueError(f"Rz {rz:.4g} ohm, gm6 {gm6:.4g} S and Cc {cc:.4g} F must be positive")
+    lag = cc * (1 / gm6 - rz)
+    return math.inf if lag == 0 else 1 / lag
+
+
 @dataclass
 class Divider:
     """Feedback factor beta(s) = beta0 (1 + s tz) / (1 + s tp), Cf across Rf with the input load on the tap.

@@ -21,11 +21,14 @@ DECKS = {
     "offset": ROOT / "benches" / "offset.sp",
     "noise": ROOT / "benches" / "noise.sp",
     "step": ROOT / "benches" / "step.sp",
+    "rz": ROOT / "benches" / "rz.sp",
 }
 TAGS = {0.3: "0p3", 0.8: "0p8", 1.3: "1p3"}
 MILLER_FREQUENCY = 1e6
 NOISE_BAND = 1e5
 TRANSFER_HALF_POWER = 0.5**0.5
+# an infinite zero, or one beyond 1 THz, prints at this magnitude with its sign
+ZERO_CEILING_MHZ = 1e6
 
 
 def complex_columns(data, first):
@@ -39,6 +42,24 @@ def bandwidth(frequency, transfer):
     if below.size == 0:
         raise fit.FitError("the closed-loop transfer never falls 3 dB")
     return float(frequency[below[0]])
+
+
+def zero_mhz(zero):
+    """A signed zero in rad/s as MHz, held within the printing ceiling."""
+    value = zero / (2e6 * math.pi)
+    return math.copysign(min(abs(value), ZERO_CEILING_MHZ), value)
+
+
+def nulling(folder, miller):
+    """Rz and gm6 of the running driver from the rz bench, and the zero they give with the Miller capacitance."""
+    printed = datafile.read_printed("rz.txt", folder)
+    missing = [name for name in ("rz", "gm6") if name not in printed]
+    if missing:
+        raise fit.FitError(f"{folder}: no {' or '.join(missing)} in rz.txt")
+    rz, gm6 = printed["rz"], printed["gm6"]
+    if rz <= 0 or gm6 <= 0:
+        raise fit.FitError(f"{folder}: Rz {rz:.4g} ohm and gm6 {gm6:.4g} S must be positive")
+    return rz, gm6, amplifier.miller_zero(rz, gm6, miller)
 
 
 def fit_mode(folders):
@@ -61,6 +82,9 @@ def fit_mode(folders):
     gain = vout / (vinp - vinn)
     opamp = fit.open_loop(frequency, gain, slew=rise / miller, slew_fall=fall / miller)
 
+    # the zero of Rz and Cc is a comparison only: held in the fit, it leaves the monitoring mode a right-half-plane pole
+    rz, gm6, zero = nulling(folders["rz"], miller)
+
     # the offset bench's two points also give the loop's gain at 0.3 and 1.3 V out
     offset = datafile.read("offset.dat", 4, folders["offset"])
     _, offset_vin, offset_vout, offset_gain = offset.T
@@ -78,17 +102,20 @@ def fit_mode(folders):
 
     driver = Driver(opamp=opamp, divider=divider, tau_in=tau_in, noise=noise)
     return driver, a0_levels, {"rise_current_ua": rise * 1e6, "fall_current_ua": fall * 1e6,
-                               "miller_pf": miller * 1e12}
+                               "miller_pf": miller * 1e12, "rz_ohm": rz, "gm6_us": gm6 * 1e6, "rz_gm6": rz * gm6,
+                               "rz_zero_mhz": zero_mhz(zero)}
 
 
-def figures(mode, driver, a0_levels, folders):
+def figures(mode, driver, a0_levels, measured, folders):
     """Model figures of one mode, with the transistors' settling of the same step beside them."""
     amp, divider = driver.opamp, driver.divider
     result = {
+        f"model_rz_gm6_{mode}": measured["rz_gm6"],
+        f"model_zero_mhz_{mode}": measured["rz_zero_mhz"],
         f"fit_a0_db_{mode}": 20 * math.log10(amp.a0),
         f"fit_p1_hz_{mode}": amp.p1 / (2 * math.pi),
         f"fit_p2_mhz_{mode}": abs(amp.p2) / (2e6 * math.pi),
-        f"fit_zero_mhz_{mode}": amp.z / (2e6 * math.pi),
+        f"fit_zero_mhz_{mode}": zero_mhz(amp.z),
         f"fit_doublet_pole_mhz_{mode}": abs(amp.pd) / (2e6 * math.pi),
         f"fit_doublet_zero_mhz_{mode}": amp.zd / (2e6 * math.pi),
         f"fit_unity_mhz_{mode}": amp.unity / (2e6 * math.pi),
@@ -156,7 +183,7 @@ def main():
             driver, a0_levels, measured = fit_mode(folders)
             models[mode] = {"opamp": driver.opamp.record(), "divider": vars(driver.divider),
                             "tau_in": driver.tau_in, "noise": vars(driver.noise), **measured}
-            results.update(figures(mode, driver, a0_levels, folders))
+            results.update(figures(mode, driver, a0_levels, measured, folders))
         results.update(divider_mismatch(os.environ["SIGNOFF_NETLIST"]))
     except (SimulationError, fit.FitError, datafile.DataError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)

@@ -48,13 +48,17 @@ def real_roots(coefficients, scale, what):
     return np.sort_complex(roots).real
 
 
-def open_loop(frequency, gain, slew, slew_fall=None):
+def open_loop(frequency, gain, slew, slew_fall=None, zero=None):
     """Three poles and two zeros of A(s), fitted over the band where |A| is above one.
 
     The smallest pole is p1 and the largest p2. The middle pole and the zero
-    nearest to it form the doublet, and the other zero is the zero of Rz and Cc.
-    Where the two upper poles come out as a complex pair, p2 and the doublet's
-    pole are that pair.
+    nearest to it form the doublet, and the other zero takes the place of the
+    zero of Rz and Cc. Where the two upper poles come out as a complex pair, p2
+    and the doublet's pole are that pair.
+
+    A given zero (rad/s, signed as OpAmp.z, infinite for none) is held as the
+    zero of Rz and Cc: A is divided by (1 - s/zero), and the rest is fitted with
+    one zero, the doublet's.
     """
     frequency = np.asarray(frequency, dtype=float)
     gain = np.asarray(gain, dtype=complex)
@@ -66,7 +70,9 @@ def open_loop(frequency, gain, slew, slew_fall=None):
     if abs(np.angle(gain[0], deg=True)) > 30:
         raise FitError(f"the open-loop gain starts at {np.angle(gain[0], deg=True):.0f} deg, not near 0")
 
-    numerator, denominator, scale = rational(frequency[band], gain[band], zeros=2, poles=3)
+    held = 1.0 if zero is None else 1 - 2j * np.pi * frequency[band] / zero
+    free_zeros = 2 if zero is None else 1
+    numerator, denominator, scale = rational(frequency[band], gain[band] / held, zeros=free_zeros, poles=3)
     poles = -np.roots(denominator[::-1]) * scale
     if np.any(poles.real <= 0):
         raise FitError("the open-loop fit has a pole in the right half-plane")
@@ -80,8 +86,11 @@ def open_loop(frequency, gain, slew, slew_fall=None):
     else:
         p1, pd, p2 = (float(pole) for pole in np.sort(poles.real))
     zeros = -real_roots(numerator, scale, "zero")
-    nearest = int(np.argmin(np.abs(np.log(np.abs(zeros) / abs(pd)))))
-    zd, z = zeros[nearest], -zeros[1 - nearest]
+    if zero is None:
+        nearest = int(np.argmin(np.abs(np.log(np.abs(zeros) / abs(pd)))))
+        zd, z = zeros[nearest], -zeros[1 - nearest]
+    else:
+        zd, z = zeros[0], zero
     if zd <= 0:
         raise FitError(f"the doublet's zero at {zd / (2 * np.pi):.4g} Hz is in the right half-plane")
     return OpAmp(a0=float(numerator[0]), p1=p1, p2=p2, z=float(z), slew=slew, pd=pd, zd=float(zd),

@@ -1,4 +1,5 @@
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -23,6 +24,7 @@ ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:|doanalyses|simulation\(s\) abo
                    re.IGNORECASE)
 OWN_INCLUDE = re.compile(r"^\s*\.include\s+build/", re.IGNORECASE)
 FAST_PARAMETER = re.compile(r"^\s*\.param\s+fast\s*=", re.IGNORECASE)
+DECK_END = re.compile(r"^\s*\.end\s*$", re.IGNORECASE)
 
 
 class SimulationError(Exception):
@@ -147,12 +149,17 @@ class Runner:
         self.replicas, _ = replicas(self.netlist)
 
     def deck(self, source, fast):
-        """The deck with the corner's header and netlist in place of its own includes of build/."""
+        """The deck with the corner's header and netlist in place of its own includes of build/.
+
+        A deck's own .end is dropped, since ngspice ignores the fast parameter
+        and everything else placed after it.
+        """
         try:
             lines = Path(source).read_text().splitlines()
         except FileNotFoundError:
             raise SimulationError(f"{source}: no such file") from None
-        body = [line for line in lines[1:] if not OWN_INCLUDE.match(line) and not FAST_PARAMETER.match(line)]
+        own = (OWN_INCLUDE, FAST_PARAMETER, DECK_END)
+        body = [line for line in lines[1:] if not any(pattern.match(line) for pattern in own)]
         return "\n".join([
             lines[0],
             f".include {self.header}",
@@ -165,9 +172,15 @@ class Runner:
         ])
 
     def run(self, source, fast, tag):
-        """Runs source with fast set, in folder/tag, and returns that folder."""
+        """Runs source with fast set, in folder/tag, and returns that folder.
+
+        The folder starts empty, so that no output of an earlier run stands in
+        for one this run failed to write.
+        """
         folder = self.folder / tag
-        folder.mkdir(parents=True, exist_ok=True)
+        if folder.exists():
+            shutil.rmtree(folder)
+        folder.mkdir(parents=True)
         (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
         (folder / "replicas.spice").write_text(self.replicas)
         (folder / "run.sp").write_text(self.deck(source, fast))

@@ -194,6 +194,31 @@ def test_doublet_leaves_a_slow_tail_of_its_size():
     assert slow_settle > 2 * fast_settle
 
 
+# zero of rz and cc
+
+
+@pytest.mark.parametrize("rz, expected", [(500.0, 1e9), (1500.0, -1e9)])
+def test_miller_zero_follows_rz_against_one_over_gm6(rz, expected):
+    # cc (1/gm6 - rz) = 2 pF times +-500 ohm
+    assert amplifier.miller_zero(rz, 1e-3, 2e-12) == pytest.approx(expected, rel=1e-9)
+
+
+def test_miller_zero_is_infinite_at_rz_gm6_of_one():
+    assert amplifier.miller_zero(1000.0, 1e-3, 2e-12) == math.inf
+
+
+def test_miller_zero_below_one_over_gm6_lags_like_a_right_half_plane_zero():
+    zero = amplifier.miller_zero(500.0, 1e-3, 2e-12)
+    opamp = OpAmp(a0=1.0, p1=1e15, p2=math.inf, z=zero, slew=1e15)
+    assert math.degrees(np.angle(opamp.gain(1j * abs(zero)))) == pytest.approx(-45, abs=0.01)
+
+
+@pytest.mark.parametrize("rz, gm6, cc", [(0.0, 1e-3, 2e-12), (500.0, -1e-3, 2e-12), (500.0, 1e-3, 0.0)])
+def test_miller_zero_refuses_a_value_that_is_not_positive(rz, gm6, cc):
+    with pytest.raises(ValueError):
+        amplifier.miller_zero(rz, gm6, cc)
+
+
 # fits
 
 
@@ -221,6 +246,23 @@ def test_open_loop_fit_returns_a_complex_pair_as_p2_and_the_doublet_pole():
     assert found.pd == pytest.approx(PAIR.conjugate(), rel=1e-3)
     for name in ("a0", "p1", "z", "zd"):
         assert getattr(found, name) == pytest.approx(getattr(known, name), rel=1e-3), name
+
+
+@pytest.mark.parametrize("zero_hz", [300e6, -80e6, math.inf])
+def test_open_loop_fit_with_a_held_zero_returns_the_rest(zero_hz):
+    known = OpAmp(a0=2e4, p1=2 * math.pi * 2e3, p2=2 * math.pi * 90e6, z=2 * math.pi * zero_hz, slew=3e7,
+                  pd=2 * math.pi * 10.5e6, zd=2 * math.pi * 10.2e6)
+    found = fit.open_loop(FREQUENCY, known.gain(2j * math.pi * FREQUENCY), slew=3e7, zero=known.z)
+    assert found.z == known.z
+    for name in ("a0", "p1", "p2", "pd", "zd"):
+        assert getattr(found, name) == pytest.approx(getattr(known, name), rel=1e-3), name
+
+
+def test_open_loop_fit_with_a_wrong_held_zero_misses_p2():
+    known = OpAmp(a0=2e4, p1=2 * math.pi * 2e3, p2=2 * math.pi * 90e6, z=2 * math.pi * 300e6, slew=3e7,
+                  pd=2 * math.pi * 10.5e6, zd=2 * math.pi * 10.2e6)
+    found = fit.open_loop(FREQUENCY, known.gain(2j * math.pi * FREQUENCY), slew=3e7, zero=-known.z)
+    assert abs(found.p2) != pytest.approx(known.p2, rel=0.05)
 
 
 def linear_step(opamp, beta, time):
@@ -483,3 +525,98 @@ def test_a_reversed_edge_current_fails(tmp_path):
     folders = {"closedloop": closed_loop_folder(tmp_path, rows), "edges": edges_folder(tmp_path, text)}
     with pytest.raises(bench.fit.FitError, match="positive"):
         bench.fit_mode(folders)
+
+
+def rz_folder(tmp_path, text):
+    folder = tmp_path / "rz_fast"
+    folder.mkdir()
+    if text is not None:
+        (folder / "rz.txt").write_text(text)
+    return folder
+
+
+def test_nulling_gives_rz_gm6_and_their_zero(tmp_path):
+    from model import bench
+
+    folder = rz_folder(tmp_path, "rz = 5.0000000000e+02\ngm6 = 1.0000000000e-03\n")
+    rz, gm6, zero = bench.nulling(folder, 2e-12)
+    assert (rz, gm6) == (500.0, 1e-3)
+    assert zero == pytest.approx(1e9, rel=1e-9)
+
+
+def test_missing_rz_output_fails_with_its_file_name(tmp_path):
+    from model import bench
+
+    with pytest.raises(bench.datafile.DataError, match="rz.txt: no such file"):
+        bench.nulling(rz_folder(tmp_path, None), 2e-12)
+
+
+def test_garbled_rz_output_fails(tmp_path):
+    from model import bench
+
+    folder = rz_folder(tmp_path, "rz = 5.0000000000e+0x\ngm6 = 1.0000000000e-03\n")
+    with pytest.raises(bench.datafile.DataError, match="line 1"):
+        bench.nulling(folder, 2e-12)
+
+
+@pytest.mark.parametrize("text, missing", [("rz = 500\n", "gm6"), ("gm6 = 1e-3\n", "rz")])
+def test_rz_output_with_a_figure_left_out_fails(tmp_path, text, missing):
+    from model import bench
+
+    with pytest.raises(bench.fit.FitError, match=f"no {missing} in rz.txt"):
+        bench.nulling(rz_folder(tmp_path, text), 2e-12)
+
+
+def test_rz_output_with_a_negative_gm6_fails(tmp_path):
+    from model import bench
+
+    with pytest.raises(bench.fit.FitError, match="positive"):
+        bench.nulling(rz_folder(tmp_path, "rz = 500\ngm6 = -1e-3\n"), 2e-12)
+
+
+@pytest.mark.parametrize("zero, expected", [(2 * math.pi * 253e6, 253.0), (-2 * math.pi * 18e9, -18e3),
+                                            (math.inf, 1e6), (-math.inf, -1e6), (-2 * math.pi * 5e12, -1e6)])
+def test_zero_prints_in_mhz_with_its_sign_below_the_ceiling(zero, expected):
+    from model import bench
+
+    assert bench.zero_mhz(zero) == pytest.approx(expected, rel=1e-9)
+
+
+SMALL_DECK = """small deck
+.include build/jiabuf.spice
+v1 a 0 {fast}
+r1 a 0 1k
+.control
+op
+print v(a) > level.txt
+.endc
+.end
+"""
+
+
+def small_runner(tmp_path, monkeypatch):
+    monkeypatch.setattr(simulate, "top_cells", lambda: "")
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* corner\n")
+    netlist.write_text(CORE)
+    deck = tmp_path / "small.sp"
+    deck.write_text(SMALL_DECK)
+    return simulate.Runner(tmp_path / "runs", header, netlist), deck
+
+
+def test_runner_drops_the_deck_end_so_that_fast_is_set(tmp_path, monkeypatch):
+    runner, deck = small_runner(tmp_path, monkeypatch)
+    lines = runner.deck(deck, 1).splitlines()
+    assert [line for line in lines if line.strip().lower() == ".end"] == [".end"] and lines[-1] == ".end"
+    assert lines.index(".param fast=1") < lines.index(".end")
+    assert "build/jiabuf.spice" not in "\n".join(lines)
+
+
+def test_runner_leaves_no_output_of_an_earlier_run(tmp_path, monkeypatch):
+    runner, deck = small_runner(tmp_path, monkeypatch)
+    stale = tmp_path / "runs" / "small_fast"
+    stale.mkdir(parents=True)
+    (stale / "rz.txt").write_text("rz = 500\ngm6 = 1e-3\n")
+    folder = runner.run(deck, 1, "small_fast")
+    assert not (folder / "rz.txt").exists()
+    assert "= 1" in (folder / "level.txt").read_text()

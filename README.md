@@ -2,7 +2,7 @@
 
 jiabuf is a dual-speed, non-inverting gain-of-two driver for the 10-bit SAR converter of a wearable ECG and PPG sensor hub, built from SKY130 transistors at 1.8 V. It takes 0.15 to 0.65 V through a 1 kΩ source and drives 0.3 to 1.3 V into the converter's sampling switch and 2 pF sampling capacitor. A monitoring mode runs continuously at under 100 µA, and a fast mode serves burst acquisition at under 0.9 mA. The fast pin selects the mode.
 
-The driver is a two-stage Miller op-amp with a PMOS input pair, closed by a string of eight matched res_high_po_5p73 units tapped at the middle. The pair's drains sit on the sources of two cascodes held near 0.3 V, which keep the pair saturated at the bottom of the input range at every corner, and the NMOS mirror below them takes its gate from the cascode on the diode side. In the monitoring mode two slew boosters, PMOS devices from each drain of the pair to the far side of its cascode, carry the tail current into the first-stage output once a large step cuts a cascode off, so the output falls as fast as it rises. A constant-gm reference feeds a mirror bank that scales the tail and the second stage by eight between the modes, and in the fast mode a second diode on the tail and second-stage gate line holds it against the output swing. The Miller zero is held near infinity by a nulling resistor of triode nfet_01v8 segments, whose gate bias comes from a replica of the second stage, and the number of segments switched in follows gm6 from one mode to the other.
+The driver is a two-stage Miller op-amp with a PMOS input pair, closed by a string of eight matched res_high_po_5p73 units tapped at the middle. The pair's drains sit on the sources of two cascodes held near 0.3 V, which keep the pair saturated at the bottom of the input range at every corner, and the NMOS mirror below them takes its gate from the cascode on the diode side. In the monitoring mode two slew boosters, PMOS devices from each drain of the pair to the far side of its cascode, carry the tail current into the first-stage output once a large step cuts a cascode off, so the output falls as fast as it rises. A constant-gm reference feeds a mirror bank that scales the tail and the second stage by eight between the modes, and in the fast mode a second diode on the tail and second-stage gate line holds it against the output swing. The Miller zero is held near infinity by a nulling resistor of triode nfet_01v8 segments. A servo sets their gate line so that a chain of segment units carries a fixed current at a drop that an M6 replica at M6's current density turns into the same current, which holds one segment's conductance at gm6 at any inversion level, and the number of segments switched in follows gm6 from one mode to the other.
 
 The op-amp core is drawn in Magic (doc/jiabuf_opamp_layout.png), DRC and LVS clean, and every row of the driver is simulated with the core extracted. A Python model of errors and noise (model/) is fitted at each corner to runs of the same netlists. The datasheet, doc/datasheet.md, gives the pins, operating conditions, electrical characteristics over the corners, curves, modes and application circuit.
 
@@ -13,7 +13,7 @@ The op-amp core is drawn in Magic (doc/jiabuf_opamp_layout.png), DRC and LVS cle
  +--------------------------------------------------------------------------+
  | jiabuf_bias        jiabuf_mirrors                 jiabuf_opamp           |
  | beta multiplier    iref -> vbp (M5, M7)           M1A-D/M2A-D lvt quad   |
- | R_B, kick -- iref> vrz (Rz replica)               M3/M4, M6 lvt          |
+ | R_B, kick -- iref> vrz (Rz servo)                 M3/M4, M6 lvt          |
  |                    vbb, vcn (folding, cascode)    MC3/MC4, MB3/MB4       |
  |                    fast -> rzen, rzen_b  -------> MSB3/MSB4 boosters     |
  |                                                   Cc 2.4 pF, Rz segments |
@@ -30,7 +30,7 @@ The op-amp core is drawn in Magic (doc/jiabuf_opamp_layout.png), DRC and LVS cle
 | jiabuf | vdd vss vin vout fast | jiabuf_core with mid joined to inn |
 | jiabuf_core | vdd vss vin vout fast mid inn | the four blocks and their estimated wire loads |
 | jiabuf_bias | vdd vss iref | beta multiplier, R_B in res_high_po, start-up kick |
-| jiabuf_mirrors | vdd vss iref fast vbp vrz rzen rzen_b vcn vbb | mirror bank with drain-switched segments, fast-mode vbp diode, Rz replica, cascode gate and folding-source bias, mode buffers, pull-down on fast |
+| jiabuf_mirrors | vdd vss iref fast vbp vrz rzen rzen_b vcn vbb | mirror bank with drain-switched segments, fast-mode vbp diode, Rz servo, cascode gate and folding-source bias, mode buffers, pull-down on fast |
 | jiabuf_opamp | vdd vss inp inn out vbp vrz rzen rzen_b vcn vbb | two-stage Miller op-amp with a cascoded mirror load, slew boosters, cap_mim_m3_1 Cc and switched Rz segments, drawn in layout/jiabuf_opamp.tcl |
 | jiabuf_divider | out mid vss | eight res_high_po_5p73 units of 7.95 kΩ from out to vss, tapped at four units, the upper four over an n-well on out, Cf = 0.43 pF |
 
@@ -44,38 +44,53 @@ The op-amp core is drawn in Magic (doc/jiabuf_opamp_layout.png), DRC and LVS cle
 
 ## Results
 
-Every figure below comes from the whole run `signoff run signoff/jiabuf.toml` of 2026-12-25, with jiabuf_opamp extracted from its layout (capacitance only) and the bias, mirror bank and divider simulated from their schematic netlists with junction areas and estimated wire loads. It is the worst over the corners tt, ss_cold, ss_hot, ff_hot and fs_hot_low (fs, 1.62 V, 85 °C, low passives) unless the row names fewer. Only the model rows compare the model with the transistors, and no other figure comes from the model. The random offset is a sigma of 50 samples, which scatters by about 10% around the design's own sigma of 1.22 mV (fast) and 1.25 mV (monitoring) that a device-by-device sensitivity analysis gives (design note *Random offset with the cascoded mirror*). Rows marked own are the project's, beside the specification's.
+Every figure below comes from the whole run `signoff run signoff/jiabuf.toml` of 2026-12-25, with jiabuf_opamp extracted from its layout (capacitance only) and the bias, mirror bank and divider simulated from their schematic netlists with junction areas and estimated wire loads. It is the worst over the corners tt, ss_cold, ss_hot, ff_hot and fs_hot_low (fs, 1.62 V, 85 °C, low passives) unless the row names fewer. Only the model rows compare the model with the transistors, and no other figure comes from the model. The random offset is a sigma of 50 samples, which scatters by about 10% around the design's own sigma of 1.22 mV (fast) and 1.25 mV (monitoring) that a device-by-device sensitivity analysis gives (design note *Random offset with the cascoded mirror*). The servo's devices changed the order of the draws, and the 50-sample figure rose from 1.18 to 1.44 mV in the monitoring mode although no device of the signal path changed. A 300-sample run on another seed (`signoff sim signoff/jiabuf.toml offset --corner tt --samples 300 --seed 2 --at fast=0`) gives 1.14 mV, against 1.13 mV before the servo. Rows marked own are the project's, beside the specification's.
 
 | Row | Limit | Fast mode | Monitoring mode | Status |
 |---|---|---|---|---|
 | Open-loop DC gain, least over 0.3 to 1.3 V | at least 60 dB | 84.4 dB (ff_hot) | 80.5 dB (ff_hot) | met, extracted core |
-| Loop phase margin at gain 2 with the SAR load | at least 55° | 57.5° (fs_hot_low) | 64.8° (fs_hot_low) | met, extracted core |
-| 0.1% settling of the 0.6 V to 1.1 V step | 200 ns fast, 2 µs monitoring (stretch) | 144 ns (ss_cold) | 906 ns (ss_cold) | met, extracted core |
-| Random input offset sigma, 50 seeds at tt | at most 1.5 mV | 1.14 mV | 1.18 mV | met, extracted core |
+| Loop phase margin at gain 2 with the SAR load | at least 55° | 57.4° (fs_hot_low) | 64.6° (fs_hot_low) | met, extracted core |
+| 0.1% settling of the 0.6 V to 1.1 V step | 200 ns fast, 2 µs monitoring (stretch) | 144 ns (ss_cold) | 904 ns (ss_cold) | met, extracted core |
+| Random input offset sigma, 50 seeds at tt | at most 1.5 mV | 1.32 mV | 1.44 mV | met, extracted core |
 | Systematic input offset | within ±1 mV | −0.28 mV (ff_hot) | −0.03 mV (ff_hot) | met, extracted core |
-| Supply current at tt | 900 µA fast, 100 µA monitoring | 740 µA | 94.3 µA | met, extracted core |
+| Supply current at tt | 900 µA fast, 100 µA monitoring | 723 µA | 91.7 µA | met, extracted core |
 | Input-referred noise at 1 kHz | at most 100 nV/√Hz (stretch) | | 69.6 nV/√Hz (ss_hot) | met, extracted core |
-| Sampled error of SAR acquisitions | at most 5.1 mV | 3.35 mV (ff_hot) | 3.49 mV (ff_hot) | met, extracted core |
-| Sampled error over start-up and mode changes, tt | at most 5.1 mV | 2.94 mV | 2.94 mV | met, extracted core |
-| Start-up from a 100 µs supply ramp | at most 150 µs | 97.1 µs (ss_cold) | 97.0 µs (ss_cold) | met, extracted core |
-| Model against transistors, fast-mode settling | at most 15% | 11.7% (ff_hot) | | met, model against extracted core |
-| Closed-loop gain error sigma, 50 seeds at tt (own) | at most 0.05% | 0.0295% | 0.0276% | met, extracted core |
+| Sampled error of SAR acquisitions | at most 5.1 mV | 3.33 mV (ff_hot) | 3.46 mV (ff_hot) | met, extracted core |
+| Sampled error over start-up and mode changes, tt | at most 5.1 mV | 2.91 mV | 2.91 mV | met, extracted core |
+| Start-up from a 100 µs supply ramp, vrz within 2% | at most 150 µs | 93.2 µs (ss_cold) | 125 µs (ss_cold) | met, extracted core |
+| Model against transistors, fast-mode settling | at most 15% | 10.9% (ff_hot) | | met, model against extracted core |
+| Closed-loop gain error sigma, 50 seeds at tt (own) | at most 0.05% | 0.0331% | 0.0315% | met, extracted core |
 | Closed-loop gain error, end points (own) | within ±0.1% | −0.010% (ff_hot) | −0.013% (ff_hot) | met, extracted core |
 | Overload recovery to 0.8 mV (own) | 300 ns fast, 2 µs monitoring | 258 ns (ss_cold) | 1247 ns (ss_cold) | met, extracted core |
 | Falling over rising slew rate (own) | at least 0.5 | 0.86 (ss_cold) | 0.60 (fs_hot_low) | met, extracted core |
-| Rz·gm6 (own) | 0.8 to 1.25 | 0.91 to 1.19 | 0.77 to 1.45 | missed in the monitoring mode |
+| Rz·gm6 (own) | 0.8 to 1.25 | 0.958 to 1.045 | 0.888 to 1.143 | met, extracted core |
+| Supply rejection at 1 kHz, vin 0.4 V (own) | at least 60 dB | 63.7 dB (fs_hot_low) | 86.8 dB (ss_hot) | met, extracted core |
 | Divider doublet below a tenth of the band (own) | at most 200 ns | 142 ns (ss_hot) | 95 ns (ss_hot) | met, extracted core |
-| Mirror gate line dip at mode edges (own) | at most 5% | 3.49% (ff_hot) | | met, extracted core |
+| Mirror gate line dip at mode edges (own) | at most 5% | 3.48% (ff_hot) | | met, extracted core |
 | Bench SAR switch on-resistance (own) | at most 2 kΩ | 1.34 kΩ (ss_cold) | | met |
 | Loop margin against small-step overshoot, tt (own) | at most 3° | 0.97° | 1.94° | met, extracted core |
 
 The gain error is the end-point gain from vin = 0.15 to 0.65 V against 2, with the finite loop gain left in. The model gives a sigma of 0.027% from the divider's unit mismatch alone (res_high_po_5p73 units of 5.73 µm by 139 µm), and the op-amp's offset, which moves with the input level, adds the rest. The recovery row holds the input at 0.9 V and at −0.05 V through 1 kΩ for 2 µs each and returns it to 0.4 V, and the output may not turn back into the output range during either overload.
 
+The supply bench splits the current at tt by branch from the device currents on vdd, with the shares adding up to the row's figure.
+
+| Branch | Monitoring (µA) | Fast (µA) |
+|---|---|---|
+| reference, three legs | 12.0 | 12.0 |
+| mirror bank, vcn and vbb | 6.28 | 82.1 |
+| Rz servo | 2.81 | 13.5 |
+| tail M5 | 9.00 | 71.1 |
+| folding sources MB3 and MB4 | 3.26 | 80.6 |
+| M7, divider included | 58.3 | 464 |
+| total | 91.7 | 723 |
+
+The supply rejection is the closed-loop gain from vin over the gain from vdd to vout at vin = 0.4 V (psrr bench). In the monitoring mode the supply gain rises at 20 dB a decade from a DC floor near 7e-6, so the 1 kHz figure is 86.8 dB or more. In the fast mode the supply gain is flat up to a few kHz, and at the hot and slow corners the 1 kHz figure is that DC sensitivity (63.7 dB at fs_hot_low, 68.4 dB at ss_hot). Over the corners the bench gives 46.7 to 50.8 dB at 100 kHz and 26.8 to 30.8 dB at 1 MHz.
+
 The drawn core has its own configuration, signoff/jiabuf_opamp.toml, which holds zero DRC errors (KLayout deck and Magic's full rules), an LVS match and the row core_gain on the extraction: at least 80.5 dB over the five locked corners, and its verdict is SIGNOFF PASS. The extracted wiring on inn is 33.5 fF, which the loop bench prints beside the phase margin, and Cf is tuned on the extracted core to hold the phase margin at fs_hot_low.
 
 The model row compares the 0.1% settling of the rising 0.6 V to 1.1 V step, as the model predicts it from block runs at the corner, with the transistors' (design note *Model settling against the extracted core*). The same bench prints the comparison for the falling edge and for the monitoring mode, which gate nothing: the monitoring mode's rising edge is 8% to 17% short over the corners.
 
-Four planted faults are [[fault]] entries, each a patch in tests/cases/ that the faults check applies to a copy: iref_held_at_zero (the reference's output held off) fails settle_fast, kick_held_on (the start-up kick never released) fails startup, cf_left_out (the divider's Cf left out, which moves the model's divider time constants and its settling) fails pm_fast, and mirror_dummy_gate_floating in the drawn core fails lvs. The faults check passes in both configurations.
+Five planted faults are [[fault]] entries, each a patch in tests/cases/ that the faults check applies to a copy: iref_held_at_zero (the reference's output held off) fails settle_fast, kick_held_on (the start-up kick never released) fails startup, servo_input_on_replica (the servo's copy of the M6 replica takes its gate from the replica instead of the segment chain) fails rz_gm6, cf_left_out (the divider's Cf left out, which moves the model's divider time constants and its settling) fails pm_fast, and mirror_dummy_gate_floating in the drawn core fails lvs. The faults check passes in both configurations.
 
 The crossings outside CI (sf and fs at -20 and 85 °C, ff at 1.62 V, passives against transistors, ramps of 1 µs and 10 ms) are tabulated in the design note *Crossings of process, supply and temperature*. Only rz_gm6 still misses, in the monitoring mode, and stands in signoff/pending with the programmable gain and the chopped input, which the specification names as later work.
 

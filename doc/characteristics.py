@@ -89,6 +89,10 @@ LINES = [
     ("Mirror gate line dip at a mode edge", "either edge", EXTRACTED, "%", "≤ 5 (own)", ("row", "mode_change_line", "")),
     ("Rz·gm6", "monitoring", EXTRACTED, "", "0.8 to 1.25 (own)", ("row", "rz_gm6", "fast=0")),
     ("Rz·gm6", "fast", EXTRACTED, "", "0.8 to 1.25 (own)", ("row", "rz_gm6", "fast=1")),
+    ("Rz servo step overshoot", "monitoring", EXTRACTED, "%", "≤ 10 (own)", ("row", "servo_overshoot", "fast=0")),
+    ("Rz servo step overshoot", "fast", EXTRACTED, "%", "≤ 10 (own)", ("row", "servo_overshoot", "fast=1")),
+    ("Rz servo settling to 2% of a small step", "monitoring", EXTRACTED, "µs", "", ("figure", "servo", "servo_settle_us fast=0")),
+    ("Rz servo settling to 2% of a small step", "fast", EXTRACTED, "µs", "", ("figure", "servo", "servo_settle_us fast=1")),
     ("Divider doublet below a tenth of the 0.1% band", "monitoring", EXTRACTED, "ns", "≤ 200 (own)", ("row", "divider_doublet", "fast=0")),
     ("Divider doublet below a tenth of the 0.1% band", "fast", EXTRACTED, "ns", "≤ 200 (own)", ("row", "divider_doublet", "fast=1")),
 ]

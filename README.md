@@ -65,6 +65,7 @@ Every figure below comes from the whole run `signoff run signoff/jiabuf.toml` of
 | Falling over rising slew rate (own) | at least 0.5 | 0.86 (ss_cold) | 0.60 (fs_hot_low) | met, extracted core |
 | Rz·gm6 (own) | 0.8 to 1.25 | 0.958 to 1.045 | 0.888 to 1.143 | met, extracted core |
 | Supply rejection at 1 kHz, vin 0.4 V (own) | at least 60 dB | 63.7 dB (fs_hot_low) | 86.8 dB (ss_hot) | met, extracted core |
+| Rz servo overshoot on a small step (own) | at most 10% | 0% | 0% | met, extracted core |
 | Divider doublet below a tenth of the band (own) | at most 200 ns | 142 ns (ss_hot) | 95 ns (ss_hot) | met, extracted core |
 | Mirror gate line dip at mode edges (own) | at most 5% | 3.48% (ff_hot) | | met, extracted core |
 | Bench SAR switch on-resistance (own) | at most 2 kΩ | 1.34 kΩ (ss_cold) | | met |
@@ -84,7 +85,7 @@ The supply bench splits the current at tt by branch from the device currents on 
 | M7, divider included | 58.3 | 464 |
 | total | 91.7 | 723 |
 
-The supply rejection is the closed-loop gain from vin over the gain from vdd to vout at vin = 0.4 V (psrr bench). In the monitoring mode the supply gain rises at 20 dB a decade from a DC floor near 7e-6, so the 1 kHz figure is 86.8 dB or more. In the fast mode the supply gain is flat up to a few kHz, and at the hot and slow corners the 1 kHz figure is that DC sensitivity (63.7 dB at fs_hot_low, 68.4 dB at ss_hot). Over the corners the bench gives 46.7 to 50.8 dB at 100 kHz and 26.8 to 30.8 dB at 1 MHz.
+The supply rejection is the closed-loop gain from vin over the gain from vdd to vout at vin = 0.4 V (psrr bench). In the monitoring mode the supply gain has a DC floor near 7e-6 (about 110 dB of rejection at tt) and rises at 20 dB a decade above about 100 Hz, so the 1 kHz figure is 86.8 dB or more. In the fast mode the DC floor is higher and the supply gain is flat up to a few kHz, and at the hot and slow corners the 1 kHz figure is that DC sensitivity (63.7 dB at fs_hot_low, 68.4 dB at ss_hot). Over the corners the bench gives 46.7 to 50.8 dB at 100 kHz and 26.8 to 30.8 dB at 1 MHz.
 
 The drawn core has its own configuration, signoff/jiabuf_opamp.toml, which holds zero DRC errors (KLayout deck and Magic's full rules), an LVS match and the row core_gain on the extraction: at least 80.5 dB over the five locked corners, and its verdict is SIGNOFF PASS. The extracted wiring on inn is 33.5 fF, which the loop bench prints beside the phase margin, and Cf is tuned on the extracted core to hold the phase margin at fs_hot_low.
 
@@ -103,9 +104,9 @@ make setup acquire
 make test
 ```
 
-`make signoff` netlists the schematics, draws the core and runs `signoff run` on signoff/jiabuf.toml and signoff/jiabuf_opamp.toml, the whole sign-off over corners and mismatch, in about four minutes on 8 cores. `make crossings` runs the short benches at the crossing corners, outside CI, and `make render` draws doc/jiabuf_opamp_layout.png from the layout. After a sign-off run, `make datasheet` redraws the curves of the datasheet (doc/plots.py) and rewrites its table of electrical characteristics (doc/characteristics.py) from the run folders in build/signoff/jiabuf/spec.
+`make signoff` netlists the schematics, draws the core and runs `signoff run` on signoff/jiabuf.toml and signoff/jiabuf_opamp.toml, the whole sign-off over corners and mismatch, in about five minutes on 8 cores. `make crossings` runs the short benches at the crossing corners, outside CI, and `make render` draws doc/jiabuf_opamp_layout.png from the layout. After a sign-off run, `make datasheet` redraws the curves of the datasheet (doc/plots.py) and rewrites its table of electrical characteristics (doc/characteristics.py) from the run folders in build/signoff/jiabuf/spec.
 
-The project needs these tools on PATH: `signoff`, the sign-off command of this machine, together with ngspice, xschem, Magic, GNU make and Python 3 with NumPy, pytest and matplotlib (`make setup` installs the three Python packages). `make render` also needs KLayout. The sky130A PDK must lie under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failure is on the list in signoff/pending, which CI prints, and the design is not signed off. The present verdicts are SIGNOFF OPEN for signoff/jiabuf.toml and SIGNOFF PASS for signoff/jiabuf_opamp.toml.
+The project needs these tools on PATH: `signoff`, the sign-off command of this machine, together with ngspice, xschem, Magic, GNU make and Python 3 with NumPy, pytest and matplotlib (`make setup` installs the three Python packages). `make render` also needs KLayout. The sky130A PDK must lie under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failure is on the list in signoff/pending, which CI prints, and the design is not signed off. The present verdicts are SIGNOFF PASS for both signoff/jiabuf.toml and signoff/jiabuf_opamp.toml. The pending list still names the programmable gain and the chopped input, which the specification leaves as later work and which no row checks yet.
 
 ## Layout of the repository
 

@@ -7,13 +7,13 @@ Every figure in this datasheet comes from the sign-off run `signoff run signoff/
 ## Features
 
 - Gain of 2 set by a string of eight matched res_high_po_5p73 units, with a gain error sigma of 0.03% and no trim
-- Untrimmed random input offset of 1.1 to 1.2 mV sigma
-- Two modes from one pin: 94 µA and 740 µA at tt, reference and divider included
+- Untrimmed random input offset of 1.1 to 1.2 mV sigma (300 samples)
+- Two modes from one pin: 92 µA and 723 µA at tt, reference and divider included
 - 0.1% settling of a 0.5 V output step in under 145 ns (fast) and under 1 µs (monitoring) with the SAR load, with both edges slewing at comparable rates
 - Recovery from a 2 µs input overload to 0.8 mV in under 260 ns (fast) and 1.3 µs (monitoring), with no output reversal
 - Open-loop gain above 80 dB and phase margin above 57° at every corner
-- Miller compensation with a nulling resistor of switched triode segments, whose count follows gm6 between the modes
-- Start-up from a 100 µs supply ramp in under 100 µs
+- Miller compensation with a nulling resistor of switched triode segments, held at 1/gm6 by a servo and with a segment count that follows gm6 between the modes
+- Start-up from a 100 µs supply ramp in under 130 µs, the nulling resistor's gate included
 - Drawn, DRC and LVS clean op-amp core of 16876 µm²
 
 ## Block diagram
@@ -24,7 +24,7 @@ Every figure in this datasheet comes from the sign-off run `signoff run signoff/
               +--------+----------------------------------+-----------+
               |  jiabuf_bias         jiabuf_mirrors                   |
               |  beta multiplier --> iref -> vbp (tail, second stage) |
-              |  start-up kick       vrz (Rz gate), vcn (cascodes),   |
+              |  start-up kick       vrz (Rz servo), vcn (cascodes),  |
               |                      vbb (folding), rzen and rzen_b   |
               |                               |                       |
               |                               v                       |
@@ -71,63 +71,84 @@ vdd, temperature and load as in the operating conditions, SAR switch tracking, 1
 
 | Parameter | Mode | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| Supply current | monitoring |  | 94.3 |  | µA | ≤ 100 | extracted core |
-| Supply current | fast |  | 740 |  | µA | ≤ 900 | extracted core |
+| Supply current | monitoring |  | 91.7 |  | µA | ≤ 100 | extracted core |
+| Supply current | fast |  | 723 |  | µA | ≤ 900 | extracted core |
+| Supply share of the reference | monitoring |  | 12.0 |  | µA |  | extracted core |
+| Supply share of the mirror bank | monitoring |  | 6.28 |  | µA |  | extracted core |
+| Supply share of the mirror bank | fast |  | 82.1 |  | µA |  | extracted core |
+| Supply share of the Rz servo | monitoring |  | 2.81 |  | µA |  | extracted core |
+| Supply share of the Rz servo | fast |  | 13.5 |  | µA |  | extracted core |
+| Supply share of the tail M5 | monitoring |  | 9 |  | µA |  | extracted core |
+| Supply share of the tail M5 | fast |  | 71.1 |  | µA |  | extracted core |
+| Supply share of the folding sources | monitoring |  | 3.26 |  | µA |  | extracted core |
+| Supply share of the folding sources | fast |  | 80.6 |  | µA |  | extracted core |
+| Supply share of M7, divider included | monitoring |  | 58.3 |  | µA |  | extracted core |
+| Supply share of M7, divider included | fast |  | 464 |  | µA |  | extracted core |
 | Open-loop DC gain, least over 0.3 to 1.3 V out | monitoring | 80.5 | 87.6 | 87.6 | dB | ≥ 60 | extracted core |
 | Open-loop DC gain, least over 0.3 to 1.3 V out | fast | 84.4 | 88.5 | 88.5 | dB | ≥ 60 | extracted core |
 | Gain error, worst of 0.3, 0.8 and 1.3 V out | monitoring | -0.0187 | -0.00858 | -0.00858 | % |  | model |
 | Gain error, worst of 0.3, 0.8 and 1.3 V out | fast | -0.0112 | -0.00871 | -0.00871 | % |  | model |
 | Closed-loop gain error, end points 0.15 and 0.65 V | monitoring | -0.0132 | -0.0073 | -0.0073 | % | ±0.1 (own) | extracted core |
 | Closed-loop gain error, end points 0.15 and 0.65 V | fast | -0.00953 | -0.00787 | -0.00673 | % | ±0.1 (own) | extracted core |
-| Closed-loop gain error, sigma of 50 seeds at tt | monitoring |  | 0.0276 |  | % | ≤ 0.05 (own) | extracted core |
-| Closed-loop gain error, sigma of 50 seeds at tt | fast |  | 0.0295 |  | % | ≤ 0.05 (own) | extracted core |
+| Closed-loop gain error, sigma of 50 seeds at tt | monitoring |  | 0.0315 |  | % | ≤ 0.05 (own) | extracted core |
+| Closed-loop gain error, sigma of 50 seeds at tt | fast |  | 0.0331 |  | % | ≤ 0.05 (own) | extracted core |
 | Gain sigma from the divider's unit mismatch | either | 0.0269 | 0.0269 | 0.0269 | % |  | model |
-| Loop phase margin at gain 2 with the SAR load | monitoring | 64.8 | 68.3 | 69.6 | ° | ≥ 55 | extracted core |
-| Loop phase margin at gain 2 with the SAR load | fast | 57.5 | 63.8 | 67.1 | ° | ≥ 55 | extracted core |
+| Loop phase margin at gain 2 with the SAR load | monitoring | 64.6 | 68.3 | 69.7 | ° | ≥ 55 | extracted core |
+| Loop phase margin at gain 2 with the SAR load | fast | 57.4 | 63.7 | 67.2 | ° | ≥ 55 | extracted core |
 | Op-amp unity-gain frequency in the loop | monitoring | 3.1 | 4.62 | 7.07 | MHz |  | model |
 | Op-amp unity-gain frequency in the loop | fast | 19.4 | 25.9 | 35.1 | MHz |  | model |
 | Slew rate of the rising edge, first-stage current over Cc | monitoring | 2.17 | 3.61 | 6.27 | V/µs |  | model |
 | Slew rate of the rising edge, first-stage current over Cc | fast | 15.2 | 25.0 | 42.3 | V/µs |  | model |
 | Slew rate of the falling edge, first-stage current over Cc | monitoring | 1.75 | 2.62 | 4.25 | V/µs |  | model |
 | Slew rate of the falling edge, first-stage current over Cc | fast | 9.96 | 16.4 | 27.9 | V/µs |  | model |
-| Slew rate of the rising edge, 20% to 80% of the step | monitoring | 1.52 | 2.5 | 4.25 | V/µs |  | extracted core |
-| Slew rate of the rising edge, 20% to 80% of the step | fast | 10.8 | 16.6 | 25.2 | V/µs |  | extracted core |
-| Slew rate of the falling edge, 20% to 80% of the step | monitoring | 1.56 | 2.36 | 3.8 | V/µs |  | extracted core |
+| Slew rate of the rising edge, 20% to 80% of the step | monitoring | 1.52 | 2.5 | 4.26 | V/µs |  | extracted core |
+| Slew rate of the rising edge, 20% to 80% of the step | fast | 10.8 | 16.7 | 25.2 | V/µs |  | extracted core |
+| Slew rate of the falling edge, 20% to 80% of the step | monitoring | 1.56 | 2.36 | 3.83 | V/µs |  | extracted core |
 | Slew rate of the falling edge, 20% to 80% of the step | fast | 9.33 | 15.2 | 25.7 | V/µs |  | extracted core |
-| Falling over rising slew rate | monitoring | 0.597 | 0.942 | 1.06 |  | ≥ 0.5 (own) | extracted core |
-| Falling over rising slew rate | fast | 0.864 | 0.916 | 1.02 |  | ≥ 0.5 (own) | extracted core |
-| 0.1% settling, 0.6 V to 1.1 V output step and back | monitoring | 386 | 608 | 906 | ns | ≤ 2000 (stretch) | extracted core |
-| 0.1% settling, 0.6 V to 1.1 V output step and back | fast | 85.7 | 102 | 144 | ns | ≤ 200 | extracted core |
-| 0.1% settling of the rising step | monitoring | 328 | 548 | 804 | ns |  | model |
-| 0.1% settling of the rising step | fast | 95.8 | 96.1 | 125 | ns |  | model |
-| Model against transistors, rising-step settling | fast | 4.28 | 5.63 | 11.7 | % | ≤ 15 | model |
-| Random input offset, sigma of 50 seeds at tt | monitoring |  | 1.18 |  | mV | ≤ 1.5 | extracted core |
-| Random input offset, sigma of 50 seeds at tt | fast |  | 1.14 |  | mV | ≤ 1.5 | extracted core |
+| Falling over rising slew rate | monitoring | 0.598 | 0.945 | 1.06 |  | ≥ 0.5 (own) | extracted core |
+| Falling over rising slew rate | fast | 0.865 | 0.915 | 1.02 |  | ≥ 0.5 (own) | extracted core |
+| 0.1% settling, 0.6 V to 1.1 V output step and back | monitoring | 385 | 607 | 904 | ns | ≤ 2000 (stretch) | extracted core |
+| 0.1% settling, 0.6 V to 1.1 V output step and back | fast | 86.3 | 102 | 144 | ns | ≤ 200 | extracted core |
+| 0.1% settling of the rising step | monitoring | 335 | 548 | 806 | ns |  | model |
+| 0.1% settling of the rising step | fast | 95.7 | 95.7 | 125 | ns |  | model |
+| Model against transistors, rising-step settling | fast | 4.56 | 5.87 | 10.9 | % | ≤ 15 | model |
+| Random input offset, sigma of 50 seeds at tt | monitoring |  | 1.44 |  | mV | ≤ 1.5 | extracted core |
+| Random input offset, sigma of 50 seeds at tt | fast |  | 1.32 |  | mV | ≤ 1.5 | extracted core |
 | Systematic input offset | monitoring | -0.0288 | -0.00115 | 0.00516 | mV | ±1 | extracted core |
 | Systematic input offset | fast | -0.278 | -0.167 | -0.117 | mV | ±1 | extracted core |
 | Input-referred noise at 1 kHz | monitoring | 62.7 | 64.3 | 69.6 | nV/√Hz | ≤ 100 (stretch) | extracted core |
 | Input-referred noise at 1 kHz | fast | 80.1 | 93.9 | 111 | nV/√Hz |  | model |
-| Sampled output error of SAR acquisitions | monitoring | 2.02 | 2.82 | 3.49 | mV | ≤ 5.1 | extracted core |
-| Sampled output error of SAR acquisitions | fast | 2.27 | 2.79 | 3.35 | mV | ≤ 5.1 | extracted core |
-| Sampled error over start-up and mode changes | both |  | 2.94 |  | mV | ≤ 5.1 | extracted core |
-| Start-up from a 100 µs supply ramp to 1% | monitoring | 83.0 | 85.0 | 97.0 | µs | ≤ 150 | extracted core |
-| Start-up from a 100 µs supply ramp to 1% | fast | 83.0 | 85.0 | 97.1 | µs | ≤ 150 | extracted core |
-| Overload recovery to 0.8 mV, from 0.9 V and −0.05 V in | monitoring | 535 | 846 | 1247 | ns | ≤ 2000 (own) | extracted core |
-| Overload recovery to 0.8 mV, from 0.9 V and −0.05 V in | fast | 134 | 184 | 258 | ns | ≤ 300 (own) | extracted core |
+| Supply rejection at 1 kHz, vin 0.4 V | monitoring | 86.8 | 88.4 | 89.8 | dB | ≥ 60 (own) | extracted core |
+| Supply rejection at 1 kHz, vin 0.4 V | fast | 63.7 | 86.3 | 86.9 | dB | ≥ 60 (own) | extracted core |
+| Supply rejection at 100 kHz | monitoring | 46.9 | 48.5 | 50.2 | dB |  | extracted core |
+| Supply rejection at 100 kHz | fast | 46.7 | 49.0 | 50.8 | dB |  | extracted core |
+| Supply rejection at 1 MHz | monitoring | 27.2 | 28.9 | 30.5 | dB |  | extracted core |
+| Supply rejection at 1 MHz | fast | 26.8 | 29.0 | 30.8 | dB |  | extracted core |
+| Sampled output error of SAR acquisitions | monitoring | 2.03 | 2.82 | 3.46 | mV | ≤ 5.1 | extracted core |
+| Sampled output error of SAR acquisitions | fast | 2.27 | 2.79 | 3.33 | mV | ≤ 5.1 | extracted core |
+| Sampled error over start-up and mode changes | both |  | 2.91 |  | mV | ≤ 5.1 | extracted core |
+| Start-up from a 100 µs supply ramp to 1% | monitoring | 83.0 | 94.4 | 125 | µs | ≤ 150 | extracted core |
+| Start-up from a 100 µs supply ramp to 1% | fast | 83.0 | 85.0 | 93.2 | µs | ≤ 150 | extracted core |
+| Overload recovery to 0.8 mV, from 0.9 V and −0.05 V in | monitoring | 535 | 847 | 1247 | ns | ≤ 2000 (own) | extracted core |
+| Overload recovery to 0.8 mV, from 0.9 V and −0.05 V in | fast | 136 | 184 | 257 | ns | ≤ 300 (own) | extracted core |
 | Output late in an input overload at 0.9 V, least | monitoring | 1.59 | 1.78 | 1.8 | V |  | extracted core |
 | Output late in an input overload at 0.9 V, least | fast | 1.62 | 1.8 | 1.8 | V |  | extracted core |
-| Output late in an input overload at −0.05 V, greatest | monitoring | 0.00541 | 0.0262 | 0.202 | V |  | extracted core |
+| Output late in an input overload at −0.05 V, greatest | monitoring | 0.00548 | 0.0262 | 0.202 | V |  | extracted core |
 | Output late in an input overload at −0.05 V, greatest | fast | 0.00317 | 0.00548 | 0.0139 | V |  | extracted core |
-| Output within 0.1% after a mode edge, vout 1.3 V | either edge | 217 | 217 | 549 | ns |  | extracted core |
-| Mirror gate line dip at a mode edge | either edge | 1.92 | 2.58 | 3.49 | % | ≤ 5 (own) | extracted core |
-| Rz·gm6 | monitoring | 0.766 | 1.07 | 1.45 |  | 0.8 to 1.25 (own) | extracted core |
-| Rz·gm6 | fast | 0.908 | 1.05 | 1.19 |  | 0.8 to 1.25 (own) | extracted core |
-| Divider doublet below a tenth of the 0.1% band | monitoring | 78.3 | 84.0 | 94.8 | ns | ≤ 200 (own) | extracted core |
-| Divider doublet below a tenth of the 0.1% band | fast | 100.0 | 118 | 142 | ns | ≤ 200 (own) | extracted core |
+| Output within 0.1% after a mode edge, vout 1.3 V | either edge | 212 | 212 | 551 | ns |  | extracted core |
+| Mirror gate line dip at a mode edge | either edge | 1.92 | 2.57 | 3.48 | % | ≤ 5 (own) | extracted core |
+| Rz·gm6 | monitoring | 0.888 | 1.02 | 1.14 |  | 0.8 to 1.25 (own) | extracted core |
+| Rz·gm6 | fast | 0.958 | 0.979 | 1.05 |  | 0.8 to 1.25 (own) | extracted core |
+| Rz servo step overshoot | monitoring | 0 | 1.04e-06 | 3.1e-05 | % | ≤ 10 (own) | extracted core |
+| Rz servo step overshoot | fast | 0 | 0 | 4.61e-07 | % | ≤ 10 (own) | extracted core |
+| Rz servo settling to 2% of a small step | monitoring | 6.56 | 7.97 | 10.3 | µs |  | extracted core |
+| Rz servo settling to 2% of a small step | fast | 1.14 | 1.48 | 1.89 | µs |  | extracted core |
+| Divider doublet below a tenth of the 0.1% band | monitoring | 78.4 | 84.2 | 95.2 | ns | ≤ 200 (own) | extracted core |
+| Divider doublet below a tenth of the 0.1% band | fast | 99.9 | 117 | 142 | ns | ≤ 200 (own) | extracted core |
 
 <!-- end of generated table -->
 
-Rz·gm6 misses its own row in the monitoring mode at ss_cold, ff_hot and fs_hot_low. The loop stays stable there, since the phase margin is above 64° in that mode at every corner, and the row stands in signoff/pending with three recorded attempts (design note *Nulling resistor does not track gm6 over corners*).
+Rz·gm6 is held by a servo in jiabuf_mirrors, which sets the segments' gate line vrz so that a chain of twelve segment units carrying a fixed 1.1 µA drops what an M6 replica at M6's current density turns into the same current. The servo is a single-pole loop on the 8.7 pF of vrz and settles a small step to 2% in 1.1 to 1.9 µs (fast) and 6.6 to 10.3 µs (monitoring) without overshoot (servo bench). Mismatch moves Rz·gm6 with a sigma of about 0.11 at tt (50 samples), as much as the fixed replica it replaced. The supply shares are those of the supply bench at tt, taken from the device currents on vdd.
 
 The settling rows take the slower edge of the 0.6 V to 1.1 V step and back. A rising output draws the whole tail current from the first-stage output. A falling output draws the folding current of 44 µA in the fast mode, and in the monitoring mode the boosters add the tail current to the 2 µA folding current, so both edges slew at comparable rates in both modes. The slew figures are 20% to 80% of each edge on the transistors, and the model gives each edge's first-stage current over Cc. The model's settling figures and the row model_agreement cover the rising edge.
 
@@ -149,6 +170,10 @@ The open-loop gain is taken in the running loop, as vout / (vinp − vinn) in an
 
 ![Random input offset](jiabuf_offset.png)
 
+![Supply rejection](jiabuf_psrr.png)
+
+Both modes have a flat DC rejection (about 110 dB in the monitoring mode and 90 dB in the fast mode at tt) and fall at 20 dB a decade above it. In the fast mode the DC rejection is least at the hot, low-supply corners, so the figure at 1 kHz is the DC figure there (63.7 dB at fs_hot_low).
+
 ## Modes
 
 | | Monitoring mode | Fast mode |
@@ -157,7 +182,7 @@ The open-loop gain is taken in the running loop, as vout / (vinp − vinn) in an
 | First-stage current of a rising and a falling output at tt (model bench, n1 held) | 8.9 and 6.5 µA | 62 and 40 µA |
 | Slew boosters | on | off |
 | Rz segments on | 1 | 9 |
-| Supply current at tt | 94.3 µA | 740 µA |
+| Supply current at tt | 91.7 µA | 723 µA |
 
 The mode pin is buffered by two inverters into rzen and rzen_b, and it switches drain-side segments of the mirror bank, so every branch current of the op-amp scales by the same factor while the bias line keeps its voltage. Either edge can be applied at any time. With the output at 1.3 V, the output is back within 0.1% of its final value after the recovery time of the table (modechange bench, the slower of the two edges), and a SAR acquisition that starts 1 µs after a mode edge meets the sampled-error row (sequence bench).
 
@@ -190,4 +215,4 @@ The Python model in model/ is a two-stage Miller op-amp closed by the divider: A
 - Only the op-amp core is drawn. The bias, mirror bank and divider are simulated from their schematics, with estimated wire loads.
 - Noise is from .noise at the operating point. ngspice has no periodic noise analysis, so the noise sampled by the SAR is not simulated.
 - The model does not include the input pair's feedthrough from inp to inn, so its closed-loop response peaks a few percent above the transistors' between 3 and 10 MHz in the fast mode, and its step overshoots by 35 mV against 13 mV on the transistors at tt. Its settling times are the figures to use, and the step curve above shows the difference.
-- Supply rejection, output short circuit, ESD and electromigration are not characterised.
+- Output short circuit, ESD and electromigration are not characterised.

@@ -3,6 +3,8 @@ import math
 import numpy as np
 import pytest
 
+from test_smallstep import underdamped as second_order
+
 NAMES = ["time", "istep", "vrz", "vout"]
 START = 1.2
 CHANGE = -5e-3
@@ -11,12 +13,7 @@ NATURAL = 2 * math.pi * 1e6
 
 
 def underdamped(zeta):
-    damped = NATURAL * math.sqrt(1 - zeta**2)
-
-    def response(elapsed):
-        return 1 - np.exp(-zeta * NATURAL * elapsed) * (
-            np.cos(damped * elapsed) + zeta / math.sqrt(1 - zeta**2) * np.sin(damped * elapsed))
-    return response
+    return second_order(zeta, NATURAL)
 
 
 def critical(elapsed):

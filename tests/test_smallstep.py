@@ -17,11 +17,11 @@ SECOND_POLE = 1e6
 KNOWN = {0.4: (25.383, 43.118), 0.6: (9.478, 59.187), 0.8: (1.516, 69.860)}
 
 
-def underdamped(zeta):
-    damped = NATURAL * math.sqrt(1 - zeta**2)
+def underdamped(zeta, natural=NATURAL):
+    damped = natural * math.sqrt(1 - zeta**2)
 
     def response(elapsed):
-        return 1 - np.exp(-zeta * NATURAL * elapsed) * (
+        return 1 - np.exp(-zeta * natural * elapsed) * (
             np.cos(damped * elapsed) + zeta / math.sqrt(1 - zeta**2) * np.sin(damped * elapsed))
     return response
 

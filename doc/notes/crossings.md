@@ -1,6 +1,6 @@
 # Crossings of process, supply and temperature
 
-The sign-off configuration runs jiabuf at five corners (tt, ss_cold, ss_hot, ff_hot and fs_hot_low). The specification's ranges also allow crossings that those corners do not cover, and the short benches are run once at each crossing outside CI. Every figure below was printed on 2026-12-25 by the runs of `make crossings` (the same `signoff sim` commands, run seven at a time), after the slew boosters and the string divider were added, with jiabuf_opamp extracted from its layout and the other blocks simulated from their schematic netlists with junction areas and estimated wire loads. fs_hot_low, the worst case of the input bottom, was a crossing until the cascoded mirror load met it (design note *Input pair in triode at fs, 1.62 V and 85 °C*) and is now a corner of the sign-off.
+The sign-off configuration runs jiabuf at five corners (tt, ss_cold, ss_hot, ff_hot and fs_hot_low). The specification's ranges also allow crossings that those corners do not cover, and the short benches are run once at each crossing outside CI. Every figure below was printed on 2026-12-25 by the runs of `make crossings` (the same `signoff sim` commands, run one after another), after the Rz servo was added, with jiabuf_opamp extracted from its layout and the other blocks simulated from their schematic netlists with junction areas and estimated wire loads. fs_hot_low, the worst case of the input bottom, was a crossing until the cascoded mirror load met it (design note *Input pair in triode at fs, 1.62 V and 85 °C*) and is now a corner of the sign-off.
 
 ## Corners
 
@@ -26,40 +26,48 @@ Each bench is run at one corner at a time with
 signoff sim crossings/jiabuf.crossings.toml BENCH --corner NAME --samples 0
 ```
 
-The included offset_random row would otherwise run 50 mismatch samples at every corner, so `--samples 0` is passed and the offset figures are the systematic offset alone. The ramp benches have no rows and are run with `--at fast=0,1` instead. The target runs on after a miss and exits with an error at the end, as it does now because of the misses below.
+The included offset_random row would otherwise run 50 mismatch samples at every corner, so `--samples 0` is passed and the offset figures are the systematic offset alone. The ramp benches have no rows and are run with `--at fast=0,1` instead. The target runs on after a miss and exits with an error at the end. It now exits without one, since no crossing misses a row.
 
 ## Results
 
-The limits are the specification's rows, except rz_gm6 (design review DR4), slew_balance, gain_error_systematic, divider_doublet and the recovery rows, which are the project's own. settle_monitor is a stretch row. VSD1 at vin = 0.15 V and the first-stage gain from the inputs to n1 at the same point are printed for the headroom budget and have no limit (DR16).
+The limits are the specification's rows, except rz_gm6 (design review DR4 and DR21), slew_balance, gain_error_systematic, divider_doublet, the recovery rows, psrr_1k and servo_overshoot, which are the project's own. settle_monitor is a stretch row. VSD1 at vin = 0.15 V and the first-stage gain from the inputs to n1 at the same point are printed for the headroom budget and have no limit (DR16).
 
 | Row | Figure | Limit | fs_hot | fs_cold | sf_hot | sf_cold | ff_hot_low | ff_passive_high | ss_passive_low |
 |---|---|---|---|---|---|---|---|---|---|
 | gain_fast | openloop.gain_db | at least 60 dB | 86.0 | 89.0 | 85.7 | 89.7 | 86.4 | 87.3 | 90.2 |
 | gain_monitor | openloop.gain_db | at least 60 dB | 86.5 | 86.9 | 82.0 | 86.4 | 81.1 | 83.1 | 87.3 |
-| pm_fast | loop.pm_deg | at least 55° | 62.9 | 63.8 | 63.7 | 64.9 | 58.5 | 67.9 | 58.2 |
-| pm_monitor | loop.pm_deg | at least 55° | 68.0 | 67.0 | 69.0 | 68.3 | 66.3 | 71.8 | 63.8 |
-| settle_fast | step.settle_ns | at most 200 ns | 102 | 110 | 102 | 111 | 98 | 114 | 119 |
-| settle_monitor | step.settle_ns | at most 2000 ns | 554 | 749 | 550 | 668 | 408 | 708 | 497 |
-| slew_balance (fast) | step.slew_ratio | at least 0.5 | 1.01 | 0.86 | 0.99 | 0.86 | 0.83 | 0.97 | 0.73 |
-| slew_balance (monitoring) | step.slew_ratio | at least 0.5 | 0.72 | 0.57 | 1.11 | 1.11 | 0.70 | 0.92 | 1.02 |
+| pm_fast | loop.pm_deg | at least 55° | 62.9 | 63.9 | 63.4 | 64.8 | 58.2 | 67.6 | 58.3 |
+| pm_monitor | loop.pm_deg | at least 55° | 67.9 | 67.1 | 68.7 | 68.2 | 65.8 | 71.6 | 63.8 |
+| settle_fast | step.settle_ns | at most 200 ns | 102 | 111 | 102 | 111 | 98 | 114 | 119 |
+| settle_monitor | step.settle_ns | at most 2000 ns | 553 | 751 | 549 | 666 | 406 | 707 | 496 |
+| slew_balance (fast) | step.slew_ratio | at least 0.5 | 1.01 | 0.86 | 0.99 | 0.86 | 0.82 | 0.97 | 0.73 |
+| slew_balance (monitoring) | step.slew_ratio | at least 0.5 | 0.72 | 0.57 | 1.11 | 1.12 | 0.70 | 0.93 | 1.02 |
 | offset_systematic_fast | offset.vos_mv | within ±1 mV | −0.25 | −0.13 | −0.24 | −0.12 | −0.21 | −0.19 | −0.10 |
 | offset_systematic_monitor | offset.vos_mv | within ±1 mV | 0.00 | 0.01 | −0.02 | 0.00 | −0.03 | −0.01 | 0.00 |
 | gain_error_systematic (fast) | offset.gain_error_pct | within ±0.1% | −0.009 | −0.008 | −0.009 | −0.007 | −0.007 | −0.008 | −0.006 |
 | gain_error_systematic (monitoring) | offset.gain_error_pct | within ±0.1% | −0.008 | −0.008 | −0.011 | −0.008 | −0.012 | −0.011 | −0.007 |
-| function_corners (fast) | acquire.err_mv | at most 5.1 mV | 2.76 | 2.66 | 3.00 | 2.77 | 2.74 | 2.91 | 2.61 |
-| function_corners (monitoring) | acquire.err_mv | at most 5.1 mV | 2.50 | 2.67 | 2.97 | 2.93 | 2.63 | 2.97 | 2.42 |
-| divider_doublet (fast) | divider.doublet_ns | at most 200 ns | 125 | 114 | 123 | 112 | 101 | 138 | 93 |
+| function_corners (fast) | acquire.err_mv | at most 5.1 mV | 2.76 | 2.66 | 2.98 | 2.76 | 2.72 | 2.89 | 2.61 |
+| function_corners (monitoring) | acquire.err_mv | at most 5.1 mV | 2.50 | 2.68 | 2.95 | 2.93 | 2.61 | 2.96 | 2.42 |
+| divider_doublet (fast) | divider.doublet_ns | at most 200 ns | 125 | 113 | 123 | 112 | 100 | 137 | 93 |
 | divider_doublet (monitoring) | divider.doublet_ns | at most 200 ns | 91 | 82 | 92 | 83 | 83 | 47 | 77 |
-| recovery_fast | recovery.recovery_ns | at most 300 ns | 160 | 193 | 180 | 212 | 147 | 195 | 184 |
-| recovery_monitor | recovery.recovery_ns | at most 2000 ns | 723 | 919 | 793 | 946 | 555 | 921 | 742 |
-| rz_gm6 (fast) | rz.rz_gm6 | 0.8 to 1.25 | 1.08 | 0.93 | 1.18 | 1.03 | 1.19 | 1.17 | 0.95 |
-| rz_gm6 (monitoring) | rz.rz_gm6 | 0.8 to 1.25 | 1.17 | 0.85 | 1.30 **miss** | 0.97 | 1.41 **miss** | 1.20 | 0.95 |
-| startup (fast) | startup.t_start_us | at most 150 µs | 83.3 | 86.3 | 83.9 | 91.3 | 85.9 | 82.9 | 91.7 |
-| startup (monitoring) | startup.t_start_us | at most 150 µs | 83.3 | 86.3 | 83.9 | 91.0 | 85.9 | 82.9 | 91.6 |
+| recovery_fast | recovery.recovery_ns | at most 300 ns | 160 | 193 | 179 | 211 | 147 | 195 | 185 |
+| recovery_monitor | recovery.recovery_ns | at most 2000 ns | 723 | 921 | 797 | 946 | 555 | 923 | 742 |
+| rz_gm6 (fast) | rz.rz_gm6 | 0.8 to 1.25 | 1.04 | 0.99 | 0.97 | 0.91 | 0.94 | 0.99 | 0.98 |
+| rz_gm6 (monitoring) | rz.rz_gm6 | 0.8 to 1.25 | 1.15 | 0.96 | 1.08 | 0.89 | 1.07 | 1.09 | 0.96 |
+| servo_overshoot (fast) | servo.servo_overshoot_pct | at most 10% | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| servo_overshoot (monitoring) | servo.servo_overshoot_pct | at most 10% | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| psrr_1k (fast) | psrr.psrr_1k_db | at least 60 dB | 84.2 | 85.1 | 84.0 | 87.3 | 64.0 | 85.4 | 65.6 |
+| psrr_1k (monitoring) | psrr.psrr_1k_db | at least 60 dB | 88.6 | 88.7 | 87.9 | 88.2 | 88.7 | 87.6 | 89.5 |
+| startup (fast) | startup.t_start_us | at most 150 µs | 83.3 | 86.3 | 83.9 | 88.8 | 85.9 | 82.9 | 89.7 |
+| startup (monitoring) | startup.t_start_us | at most 150 µs | 83.3 | 99.8 | 87.3 | 111 | 85.9 | 84.0 | 107 |
+| servo 2% settling (fast, µs) | servo.servo_settle_us | none | 1.47 | 1.43 | 1.56 | 1.54 | 1.22 | 1.88 | 1.14 |
+| servo 2% settling (monitoring, µs) | servo.servo_settle_us | none | 7.95 | 7.26 | 8.81 | 8.12 | 7.10 | 10.1 | 6.15 |
 | VSD1 (fast, mV) | openloop.vsd1_mv | none | 468 | 668 | 692 | 896 | 463 | 527 | 827 |
 | VSD1 (monitoring, mV) | openloop.vsd1_mv | none | 333 | 565 | 563 | 794 | 334 | 399 | 731 |
 | first-stage gain (fast, dB) | openloop.a1_db_0p3 | none | 52.0 | 53.6 | 51.6 | 54.3 | 53.1 | 52.7 | 55.4 |
 | first-stage gain (monitoring, dB) | openloop.a1_db_0p3 | none | 55.1 | 58.0 | 54.9 | 57.5 | 53.8 | 55.0 | 58.5 |
+
+The start-up figure includes vrz within 2% of its final value, and the servo's slow start on 8.7 pF sets it in the monitoring mode at the cold corners. The servo's overshoot prints as zero to within 3e-5%.
 
 ## Supply ramps
 
@@ -67,20 +75,13 @@ The start-up bench is repeated with ramps of 1 µs (crossings/startup_1us.sp) an
 
 | Ramp | Corner | t_start_us (fast) | t_start_us (monitoring) |
 |---|---|---|---|
-| 1 µs | ff_hot | 5.3 | 5.2 |
-| 1 µs | ss_cold | 14.0 | 13.8 |
+| 1 µs | ff_hot | 4.4 | 16.2 |
+| 1 µs | ss_cold | 9.95 | 41.8 |
 | 10 ms | ff_hot | 8332 | 8332 |
 | 10 ms | ss_cold | 8752 | 8752 |
 
-The specification's start-up limit of 150 µs is written for the 100 µs ramp, and the 1 µs ramp meets it at both corners. With the 10 ms ramp the output, iref and the kick current reach their bands before the ramp ends, while vdd is near 1.65 V (ff_hot) and 1.42 V (ss_cold), and hold them to the end of the run. The reference starts at both ramp rates and both corners.
+The specification's start-up limit of 150 µs is written for the 100 µs ramp, and the 1 µs ramp meets it at both corners. With the 10 ms ramp the output, iref, vrz and the kick current reach their bands before the ramp ends, while vdd is near 1.65 V (ff_hot) and 1.42 V (ss_cold), and hold them to the end of the run. The reference starts at both ramp rates and both corners.
 
 ## Misses
 
-The following crossings miss a row. They are listed here and in the pending list that CI prints.
-
-| Corner | Mode | Row | Figure | Limit |
-|---|---|---|---|---|
-| sf_hot | monitoring | rz_gm6 | 1.30 | 0.8 to 1.25 |
-| ff_hot_low | monitoring | rz_gm6 | 1.41 | 0.8 to 1.25 |
-
-Both are the tracking fault of the design note *Nulling resistor does not track gm6 over corners*, which also misses at ss_cold, ff_hot and fs_hot_low in the sign-off itself. The input bottom, which failed at fs_hot, ff_hot_low and fs_hot_low with the diode-connected mirror (VSD1 margin down to −71 mV in the fast mode), now keeps VSD1 above 333 mV and the first-stage gain above 51 dB at every crossing. The least phase margin in the fast mode is 58.2° (ss_passive_low), and the thinnest of the rows added with the slew boosters and the string divider is the monitoring mode's slew balance at fs_cold (0.57).
+No crossing misses a row. The earlier misses of rz_gm6 in the monitoring mode (1.30 at sf_hot and 1.41 at ff_hot_low) are mended by the Rz servo (design note *Nulling resistor does not track gm6 over corners*). The input bottom, which failed at fs_hot, ff_hot_low and fs_hot_low with the diode-connected mirror (VSD1 margin down to −71 mV in the fast mode), keeps VSD1 above 333 mV and the first-stage gain above 51 dB at every crossing. The least phase margin in the fast mode is 58.2° (ff_hot_low), the least supply rejection at 1 kHz is 64.0 dB (ff_hot_low, fast mode), and the thinnest of the project's own rows is the monitoring mode's slew balance at fs_cold (0.57).

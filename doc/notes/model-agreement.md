@@ -36,14 +36,14 @@ With the boosters and the string divider the fast-mode agreement is −8.8% (ss_
 
 With vrz driven by the servo in jiabuf_mirrors, the model bench also runs the rz bench (benches/rz.sp) in each mode, which now writes Rz and gm6 to rz.txt beside its printed rows, and takes the zero z = 1/(Cc (1/gm6 − Rz)) with Cc from the copy of the Miller units. Held in the fit in place of the fitted zero, that zero made the fit fail: in the monitoring mode the fit put a pole in the right half-plane at every corner (near 20 MHz at tt). In the fast mode the fit with the held zero ran and gave settling agreements of −4.5% (tt), −5.7% (ss_cold), −3.2% (ss_hot), +12.5% (ff_hot) and +5.9% (fs_hot_low), but p2 and the doublet's pole came out as one complex pair and the doublet's zero moved from 15.8 MHz to 66 MHz at tt. These figures come from the model bench with the zero held, `signoff sim signoff/jiabuf.toml model` at each corner, and the fast-mode fit was taken from the same run folders after the monitoring mode failed.
 
-The model therefore keeps the fitted zero, which fit_zero_mhz still prints, and prints the zero of Rz and Cc beside it as model_zero_mhz together with the model_rz_gm6 it comes from. A zero beyond 1 THz, and the infinite zero at Rz·gm6 = 1, prints as 10⁶ MHz with its sign. The table gives both per mode from `signoff sim signoff/jiabuf.toml model` at each corner, model fitted to runs with the core extracted.
+The model therefore keeps the fitted zero, which fit_zero_mhz still prints, and prints the zero of Rz and Cc beside it as model_zero_mhz together with the model_rz_gm6 it comes from. A zero beyond 1 THz, and the infinite zero at Rz·gm6 = 1, prints as 10⁶ MHz with its sign. The table gives both per mode from the model bench of the sign-off run `signoff run signoff/jiabuf.toml` with the servo at its final sizes, model fitted to runs with the core extracted.
 
 | Corner | Rz·gm6, fast | From Rz, fast | Fitted, fast | Rz·gm6, monitoring | From Rz, monitoring | Fitted, monitoring |
 |---|---|---|---|---|---|---|
-| tt | 0.976 | +19.5 GHz | +253 MHz | 1.004 | −18.1 GHz | +22.3 MHz |
-| ss_cold | 0.977 | +15.0 GHz | +291 MHz | 0.873 | +359 MHz | +15.6 MHz |
-| ss_hot | 1.042 | −8.6 GHz | +250 MHz | 1.094 | −560 MHz | +18.3 MHz |
-| ff_hot | 0.954 | +13.9 GHz | +288 MHz | 1.094 | −1.16 GHz | +35.3 MHz |
-| fs_hot_low | 1.009 | −68.5 GHz | +283 MHz | 1.122 | −861 MHz | +28.3 MHz |
+| tt | 0.979 | +22.2 GHz | +254 MHz | 1.023 | −3.12 GHz | +22.4 MHz |
+| ss_cold | 0.978 | +15.9 GHz | +291 MHz | 0.888 | +407 MHz | +15.6 MHz |
+| ss_hot | 1.045 | −7.97 GHz | +251 MHz | 1.114 | −461 MHz | +18.3 MHz |
+| ff_hot | 0.958 | +15.3 GHz | +288 MHz | 1.115 | −951 MHz | +35.5 MHz |
+| fs_hot_low | 1.012 | −54.6 GHz | +283 MHz | 1.143 | −738 MHz | +28.4 MHz |
 
-The fitted zero lies in the right half-plane in both modes at every corner, a decade or more below the zero of Rz and Cc, and keeps its sign where Rz·gm6 is above one. It therefore stands for excess phase from elsewhere in the loop, not for Rz, and its source is not yet known. The model's op-amp is unchanged, so the fast-mode agreement is as before: −5.8% (tt), −8.9% (ss_cold), −4.5% (ss_hot), +10.9% (ff_hot) and +4.6% (fs_hot_low), model against the extracted core.
+The fitted zero lies in the right half-plane in both modes at every corner, a decade or more below the zero of Rz and Cc, and keeps its sign where Rz·gm6 is above one. It therefore stands for excess phase from elsewhere in the loop, not for Rz, and its source is not yet known. The model's op-amp is unchanged, so the fast-mode agreement is as before: −5.9% (tt), −9.0% (ss_cold), −4.6% (ss_hot), +10.9% (ff_hot) and +4.6% (fs_hot_low), model against the extracted core, and the monitoring mode, which no row gates, is 8.0% to 15.3% short (15.3% at fs_hot_low).

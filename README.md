@@ -89,7 +89,7 @@ The supply rejection is the closed-loop gain from vin over the gain from vdd to 
 
 The drawn core has its own configuration, signoff/jiabuf_opamp.toml, which holds zero DRC errors (KLayout deck and Magic's full rules), an LVS match and the row core_gain on the extraction: at least 80.5 dB over the five locked corners, and its verdict is SIGNOFF PASS. The extracted wiring on inn is 33.5 fF, which the loop bench prints beside the phase margin, and Cf is tuned on the extracted core to hold the phase margin at fs_hot_low.
 
-The model row compares the 0.1% settling of the rising 0.6 V to 1.1 V step, as the model predicts it from block runs at the corner, with the transistors' (design note *Model settling against the extracted core*). The same bench prints the comparison for the falling edge and for the monitoring mode, which gate nothing: the monitoring mode's rising edge is 8% to 17% short over the corners.
+The model row compares the 0.1% settling of the rising 0.6 V to 1.1 V step, as the model predicts it from block runs at the corner, with the transistors' (design note *Model settling against the extracted core*). The same bench prints the comparison for the falling edge and for the monitoring mode, which gate nothing: the monitoring mode's rising edge is 8.0% to 15.3% short over the corners.
 
 Five planted faults are [[fault]] entries, each a patch in tests/cases/ that the faults check applies to a copy: iref_held_at_zero (the reference's output held off) fails settle_fast, kick_held_on (the start-up kick never released) fails startup, servo_input_on_replica (the servo's copy of the M6 replica takes its gate from the replica instead of the segment chain) fails rz_gm6, cf_left_out (the divider's Cf left out, which moves the model's divider time constants and its settling) fails pm_fast, and mirror_dummy_gate_floating in the drawn core fails lvs. The faults check passes in both configurations.
 

@@ -31,6 +31,8 @@ A servo in jiabuf_mirrors now drives vrz, so the tracking no longer depends on t
 
 The chain's units are 7 µm wide because the kit's nfet_01v8 bins change at W = 7 µm. A scan of G/W at VDS = 2 mV against the 25 µm segment over ten process and temperature points gave 0.95 to 1.00 for W = 7 µm, 0.88 to 0.99 for 4.5 µm and 0.51 to 1.21 for 0.56 µm, so a narrow replica would not track.
 
+The replica pair is at M6's length. A first cut with MVA and MVB at L = 4 µm and the same W/L put V(n1r) 25 mV below V(n1) in the monitoring mode (0.417 against 0.442 V at tt) and gave Rz·gm6 of 2.49, and at L = 2 µm with the chain re-centred the fast mode spread from 0.84 (ff_hot_low) to 1.08 (ss_cold) against 0.91 to 1.05 at L = 1 µm. These cuts were run on a scratch copy of the netlist at every corner and crossing.
+
 ix is mode-independent while MVA's current scales with the mode, so the servo's target ratio steps by k = 8 between the modes and the segment count steps by nine. The two modes are centred together by the chain's length. Twelve units gave the best centring; ten and eleven units put the monitoring mode at 1.06 and 1.09 at tt and 1.19 and 1.24 at fs_hot.
 
 ## Result

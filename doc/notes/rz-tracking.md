@@ -44,7 +44,7 @@ The rz bench with the op-amp core extracted (`signoff sim signoff/jiabuf.toml rz
 | monitoring | 0.888 (ss_cold) to 1.143 (fs_hot_low) | 0.891 (sf_cold) to 1.152 (fs_hot) |
 | fast | 0.958 (ff_hot) to 1.045 (ss_hot) | 0.912 (sf_cold) to 1.036 (fs_hot) |
 
-Mismatch moves the figure as much as it did before. A 50-sample run on the schematic at tt (`signoff sim signoff/jiabuf.toml rz --corner tt --samples 50`) gives a sigma of 0.113 (monitoring) and 0.101 (fast), against 0.100 for the fixed-overdrive replica in the monitoring mode. The MVA and MVB pair (about 8% of dv) and the ratio of MVP3 to MVPL dominate. The row holds the nominal figure at each corner, and the loop bench's phase margin is what the mismatch finally moves.
+Mismatch moves the figure as much as it did before. A 50-sample run at tt with the core extracted (`signoff sim signoff/jiabuf.toml rz --corner tt --samples 50 --at fast=0`, and the same with fast=1) gives a sigma of 0.113 (monitoring) and 0.101 (fast), against 0.100 for the fixed-overdrive replica in the monitoring mode. The MVA and MVB pair (about 8% of dv) and the ratio of MVP3 to MVPL dominate. The row holds the nominal figure at each corner, and the loop bench's phase margin is what the mismatch finally moves.
 
 At a mode edge the servo follows slowly, because vrz moves only by the difference of MVB's and MVPL's currents into 8.7 pF. In the modechange deck with the edges 14 µs apart, the segments' gate drive vrz − V(n1) at tt is 722 mV in the monitoring mode and 691 mV in the fast mode. After the edge into the fast mode it dips to 667 mV and is back within 5 mV in 2 µs. After the edge into the monitoring mode it jumps to 791 mV, because n1 falls with the mode faster than vrz, and it takes about 4 µs to come within 16 mV and 9 µs to settle (ss_cold: 805 mV, the same times). For those microseconds one segment is about a third stronger than gm6, so Rz·gm6 is near 0.75, which the monitoring mode ran at over the whole of ss_cold before the servo with its phase margin above 64°. The sequence bench's acquisitions, which start 1 µs after each edge, hold their row. The servo bench settles a small step to 2% in 1.1 to 1.9 µs (fast) and 6.6 to 10.3 µs (monitoring) with no overshoot at any corner or crossing.
 

@@ -7,7 +7,7 @@ Every figure in this datasheet comes from the sign-off run `signoff run signoff/
 ## Features
 
 - Gain of 2 set by a string of eight matched res_high_po_5p73 units, with a gain error sigma of 0.03% and no trim
-- Untrimmed random input offset of 1.1 to 1.2 mV sigma (300 samples)
+- Untrimmed random input offset sigma of 1.14 mV in the monitoring mode over 300 samples at tt (offset bench, `signoff sim signoff/jiabuf.toml offset --corner tt --samples 300 --seed 2 --at fast=0`, core extracted)
 - Two modes from one pin: 92 µA and 723 µA at tt, reference and divider included
 - 0.1% settling of a 0.5 V output step in under 145 ns (fast) and under 1 µs (monitoring) with the SAR load, with both edges slewing at comparable rates
 - Recovery from a 2 µs input overload to 0.8 mV in under 260 ns (fast) and 1.3 µs (monitoring), with no output reversal

@@ -1,6 +1,6 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC)
-CELLS := jiabuf_bias jiabuf_mirrors jiabuf_opamp jiabuf_divider jiabuf_core jiabuf
+CELLS := jiabuf_bias jiabuf_mirrors jiabuf_control jiabuf_opamp jiabuf_divider jiabuf_core jiabuf
 NETLISTS := $(CELLS:%=build/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 

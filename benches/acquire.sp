@@ -21,7 +21,8 @@ vdrive drive 0 pwl(0 0.40
 rsource drive in 1k
 vmode mode 0 {fast*vdd}
 rmode mode fast 1k
-xdut vdd 0 in out fast jiabuf
+.include benches/gain_code.spice
+xdut vdd 0 in out fast gain0 gain1 jiabuf
 
 * the switch closes once vin has moved and stays closed for the track time
 vtrack trk 0 pwl(0 0

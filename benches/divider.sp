@@ -3,11 +3,12 @@ jiabuf_core feedback factor of the divider loaded by the op-amp input
 .include benches/sar_load.spice
 
 vsupply vdd 0 {vdd}
-vdrive drive 0 dc 0.4
+vdrive drive 0 dc {0.8 / gain}
 rsource drive in 1k
 vmode mode 0 {fast*vdd}
 rmode mode fast 1k
-xdut vdd 0 in out fast fb fb jiabuf_core
+.include benches/gain_code.spice
+xdut vdd 0 in out fast gain0 gain1 fb fb jiabuf_core
 vtrack trk 0 {vdd}
 xload out cap trk vdd 0 sar_load
 

@@ -8,7 +8,8 @@ vdrive drive 0 dc 0.4
 rsource drive in 1k
 vmode mode 0 {fast*vdd}
 rmode mode fast 1k
-xdut vdd 0 in out fast mid inn jiabuf_core
+.include benches/gain_code.spice
+xdut vdd 0 in out fast gain0 gain1 mid inn jiabuf_core
 vtrack trk 0 {vdd}
 xload out cap trk vdd 0 sar_load
 
@@ -16,10 +17,19 @@ xload out cap trk vdd 0 sar_load
 vprobe mid inn dc 0 ac 1
 iprobe 0 inn dc 0 ac 0
 
+* input levels for 0.3, 0.8 and 1.3 V out at the gain code
+.csparam input_scale = {2 / gain}
+
 .control
 set wr_singlescale
 set wr_vecnames
-set levels = ( 0.15 0.40 0.65 )
+let scaled = 0.15 * input_scale
+set bottom = "$&scaled"
+let scaled = 0.40 * input_scale
+set middle = "$&scaled"
+let scaled = 0.65 * input_scale
+set top = "$&scaled"
+set levels = ( $bottom $middle $top )
 set tags = ( "0p3" "0p8" "1p3" )
 
 foreach k 1 2 3

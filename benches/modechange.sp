@@ -7,7 +7,8 @@ vdrive drive 0 dc 0.65
 rsource drive in 1k
 vmode mode 0 pwl(0 0 2u 0 2.002u {vdd} 6u {vdd} 6.002u 0)
 rmode mode fast 1k
-xdut vdd 0 in out fast jiabuf
+.include benches/gain_code.spice
+xdut vdd 0 in out fast gain0 gain1 jiabuf
 vtrack trk 0 {vdd}
 xload out cap trk vdd 0 sar_load
 

@@ -32,7 +32,8 @@ vdrive drive 0 pwl(0 0.40
 rsource drive in 1k
 vmode mode 0 pwl(0 0 {rise} 0 {rise + edge} {vdd} {fall} {vdd} {fall + edge} 0)
 rmode mode fast 1k
-xdut vdd 0 in out fast jiabuf
+.include benches/gain_code.spice
+xdut vdd 0 in out fast gain0 gain1 jiabuf
 
 vtrack trk 0 pwl(0 0
 + {a1 + edge} 0 {a1 + 2 * edge} {vdd} {a1 + edge + track_slow} {vdd} {a1 + 2 * edge + track_slow} 0

@@ -7,11 +7,12 @@ jiabuf settling of a 0.6 V to 1.1 V output step and back
 .param max_step = {fast > 0.5 ? 0.5e-9 : 5e-9}
 
 vsupply vdd 0 {vdd}
-vdrive drive 0 pwl(0 0.30 {plateau} 0.30 {plateau + edge} 0.55 {2 * plateau + edge} 0.55 {2 * plateau + 2 * edge} 0.30)
+vdrive drive 0 pwl(0 {0.6 / gain} {plateau} {0.6 / gain} {plateau + edge} {1.1 / gain} {2 * plateau + edge} {1.1 / gain} {2 * plateau + 2 * edge} {0.6 / gain})
 rsource drive in 1k
 vmode mode 0 {fast*vdd}
 rmode mode fast 1k
-xdut vdd 0 in out fast jiabuf
+.include benches/gain_code.spice
+xdut vdd 0 in out fast gain0 gain1 jiabuf
 vtrack trk 0 {vdd}
 xload out cap trk vdd 0 sar_load
 

@@ -9,7 +9,8 @@ vdrive drive 0 dc 0.40
 rsource drive in 1k
 vmode mode 0 pwl(0 0 {ramp} {fast*vdd})
 rmode mode fast 1k
-xdut vdd 0 in out fast jiabuf
+.include benches/gain_code.spice
+xdut vdd 0 in out fast gain0 gain1 jiabuf
 vtrack trk 0 pwl(0 0 {ramp} {vdd})
 xload out cap trk vdd 0 sar_load
 

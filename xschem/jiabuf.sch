@@ -21,3 +21,7 @@ C {ipin.sym} 240 -80 0 1 {name=p5 lab=fast}
 C {jiabuf_core.sym} 0 -100 0 0 {name=xcore}
 C {lab_pin.sym} 140 -50 0 1 {name=l1 lab=fb}
 T {divider tap closes the loop on the inverting input} -100 20 0 0 0.2 0.2 {}
+C {ipin.sym} -240 -40 0 0 {name=p6 lab=gain0}
+C {ipin.sym} -240 -20 0 0 {name=p7 lab=gain1}
+N -240 -40 -100 -40 {lab=gain0}
+N -240 -20 -100 -20 {lab=gain1}

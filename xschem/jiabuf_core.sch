@@ -5,9 +5,6 @@ V {}
 S {}
 E {}
 N -480 -560 -300 -560 {lab=iref}
-N -700 -480 -340 -480 {lab=fast}
-N -340 -480 -340 -540 {lab=fast}
-N -340 -540 -300 -540 {lab=fast}
 N -100 -600 -60 -600 {lab=vbp}
 N -100 -580 -60 -580 {lab=vrz}
 N -100 -560 -60 -560 {lab=rzen}
@@ -37,6 +34,8 @@ C {ipin.sym} -60 -260 0 0 {name=p3 lab=vin}
 C {opin.sym} 1000 -420 0 0 {name=p4 lab=vout}
 C {ipin.sym} -700 -480 0 0 {name=p5 lab=fast}
 C {iopin.sym} 1000 -160 0 0 {name=p6 lab=mid}
+C {ipin.sym} -700 -450 0 0 {name=p8 lab=gain0}
+C {ipin.sym} -700 -420 0 0 {name=p9 lab=gain1}
 C {iopin.sym} -60 -240 0 1 {name=p7 lab=inn}
 C {jiabuf_bias.sym} -560 -560 0 0 {name=xbias}
 C {lab_wire.sym} -400 -560 0 0 {name=l3 lab=iref}
@@ -96,3 +95,26 @@ C {lab_pin.sym} 760 30 0 0 {name=l42 lab=vss}
 C {capa.sym} 900 0 0 0 {name=CW11 m=1 value=20f lvs_ignore=open}
 C {lab_pin.sym} 900 -30 0 0 {name=l43 lab=vbb}
 C {lab_pin.sym} 900 30 0 0 {name=l44 lab=vdd}
+C {jiabuf_control.sym} -200 -360 0 0 {name=xctl}
+C {lab_pin.sym} -300 -360 0 0 {name=l101 lab=vdd}
+C {lab_pin.sym} -300 -340 0 0 {name=l102 lab=vss}
+C {lab_pin.sym} -300 -320 0 0 {name=l103 lab=fast}
+C {lab_pin.sym} -300 -300 0 0 {name=l104 lab=gain0}
+C {lab_pin.sym} -300 -280 0 0 {name=l105 lab=gain1}
+C {lab_pin.sym} -100 -360 0 1 {name=l106 lab=rzen}
+C {lab_pin.sym} -100 -340 0 1 {name=l107 lab=rzen_b}
+C {lab_pin.sym} -100 -320 0 1 {name=l108 lab=sel2}
+C {lab_pin.sym} -100 -300 0 1 {name=l109 lab=sel2_b}
+C {lab_pin.sym} -100 -280 0 1 {name=l110 lab=sel4}
+C {lab_pin.sym} -100 -260 0 1 {name=l111 lab=sel8}
+C {lab_pin.sym} -100 -240 0 1 {name=l112 lab=sel8_b}
+C {lab_pin.sym} 200 -180 0 0 {name=l113 lab=sel8_b}
+C {lab_pin.sym} 200 -160 0 0 {name=l114 lab=sel8}
+C {lab_pin.sym} 200 -140 0 0 {name=l115 lab=sel2}
+C {lab_pin.sym} 200 -120 0 0 {name=l116 lab=sel2_b}
+C {lab_pin.sym} 900 -280 0 1 {name=l117 lab=sel2}
+C {lab_pin.sym} 900 -260 0 1 {name=l118 lab=sel4}
+C {lab_pin.sym} 900 -240 0 1 {name=l119 lab=sel8}
+C {lab_pin.sym} 900 -220 0 1 {name=l120 lab=sel2_b}
+C {lab_pin.sym} 900 -200 0 1 {name=l121 lab=sel8_b}
+C {lab_pin.sym} -700 -480 0 1 {name=l200 lab=fast}

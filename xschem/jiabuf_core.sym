@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 80 -20 80 80 {}
-L 4 80 80 -80 80 {}
-L 4 -80 80 -80 -20 {}
+L 4 80 -20 80 100 {}
+L 4 80 100 -80 100 {}
+L 4 -80 100 -80 -20 {}
 L 4 -100 0 -80 0 {}
 T {vdd} -75 -6 0 0 0.15 0.15 {}
 L 4 -100 20 -80 20 {}
@@ -30,7 +30,13 @@ B 5 -102.5 17.5 -97.5 22.5 {name=vss dir=inout pinnumber=2}
 B 5 -102.5 37.5 -97.5 42.5 {name=vin dir=in pinnumber=3}
 B 5 97.5 -2.5 102.5 2.5 {name=vout dir=out pinnumber=4}
 B 5 97.5 17.5 102.5 22.5 {name=fast dir=in pinnumber=5}
-B 5 97.5 37.5 102.5 42.5 {name=mid dir=inout pinnumber=6}
-B 5 97.5 57.5 102.5 62.5 {name=inn dir=inout pinnumber=7}
+B 5 -102.5 57.5 -97.5 62.5 {name=gain0 dir=in pinnumber=6}
+B 5 -102.5 77.5 -97.5 82.5 {name=gain1 dir=in pinnumber=7}
+L 4 -100 60 -80 60 {}
+T {gain0} -75 54 0 0 0.15 0.15 {}
+B 5 97.5 37.5 102.5 42.5 {name=mid dir=inout pinnumber=8}
+L 4 -100 80 -80 80 {}
+T {gain1} -75 74 0 0 0.15 0.15 {}
+B 5 97.5 57.5 102.5 62.5 {name=inn dir=inout pinnumber=9}
 T {@symname} -80 -40 0 0 0.2 0.2 {}
-T {@name} -80 85 0 0 0.2 0.2 {}
+T {@name} -80 105 0 0 0.2 0.2 {}

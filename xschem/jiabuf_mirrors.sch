@@ -170,34 +170,6 @@ N 540 10 680 10 {lab=iref}
 N 680 10 820 10 {lab=iref}
 N 820 10 960 10 {lab=iref}
 N 20 -400 -60 -400 {lab=vdd}
-N -560 280 -400 280 {lab=fast}
-N -400 280 -240 280 {lab=fast}
-N -400 280 -400 300 {lab=fast}
-N -220 220 -240 220 {lab=fast}
-N -240 220 -240 280 {lab=fast}
-N -240 280 -240 330 {lab=fast}
-N -240 330 -220 330 {lab=fast}
-N -180 250 -180 275 {lab=rzen_b}
-N -180 275 -180 300 {lab=rzen_b}
-N -180 275 -100 275 {lab=rzen_b}
-N -100 275 -40 275 {lab=rzen_b}
-N -20 220 -40 220 {lab=rzen_b}
-N -40 220 -40 275 {lab=rzen_b}
-N -40 275 -40 330 {lab=rzen_b}
-N -40 330 -20 330 {lab=rzen_b}
-N 20 250 20 275 {lab=rzen}
-N 20 275 20 300 {lab=rzen}
-N 20 275 140 275 {lab=rzen}
-N -100 275 -100 420 {lab=rzen_b}
-N -100 420 140 420 {lab=rzen_b}
-N -180 190 20 190 {lab=vdd}
-N -180 190 -280 190 {lab=vdd}
-N -520 400 -400 400 {lab=vss}
-N -400 400 -180 400 {lab=vss}
-N -180 400 20 400 {lab=vss}
-N -400 360 -400 400 {lab=vss}
-N -180 360 -180 400 {lab=vss}
-N 20 360 20 400 {lab=vss}
 N -100 -1000 20 -1000 {lab=vdd}
 N 20 -1000 320 -1000 {lab=vdd}
 N 320 -1000 2260 -1000 {lab=vdd}
@@ -207,11 +179,10 @@ N 3580 -1000 3740 -1000 {lab=vdd}
 C {iopin.sym} -100 -1000 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -520 400 0 1 {name=p2 lab=vss}
 C {iopin.sym} -1250 -660 0 0 {name=p3 lab=iref}
-C {ipin.sym} -560 280 0 0 {name=p4 lab=fast}
 C {opin.sym} -150 -850 0 1 {name=p5 lab=vbp}
 C {opin.sym} 3460 -880 0 0 {name=p6 lab=vrz}
-C {opin.sym} 140 275 0 0 {name=p7 lab=rzen}
-C {opin.sym} 140 420 0 0 {name=p8 lab=rzen_b}
+C {ipin.sym} 140 275 0 0 {name=p7 lab=rzen}
+C {ipin.sym} 140 420 0 0 {name=p8 lab=rzen_b}
 C {opin.sym} 4020 -860 0 0 {name=p9 lab=vcn}
 C {opin.sym} -150 -250 0 1 {name=p10 lab=vbb}
 T {reference input} -1150 -720 0 0 0.3 0.3 {}
@@ -346,20 +317,6 @@ C {lab_wire.sym} 3780 -630 0 0 {name=l75 lab=vcs}
 C {lab_pin.sym} 3820 -540 0 0 {name=l76 lab=vss}
 C {lab_pin.sym} 3800 -570 0 0 {name=l77 lab=vss}
 T {about 0.3 V at 2 uA, the level of n0 and n2} 3960 -560 0 0 0.2 0.2 {}
-T {mode buffers} -240 140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} -420 330 0 0 {name=MPD L=16 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -440 330 0 0 {name=l78 lab=vdd}
-C {lab_pin.sym} -400 330 0 1 {name=l79 lab=vss}
-T {weak pull-down, a floating pin gives the monitoring mode} -560 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 220 0 0 {name=MI1P L=0.18 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -280 190 0 0 {name=l80 lab=vdd}
-C {lab_pin.sym} -180 220 0 1 {name=l81 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} -200 330 0 0 {name=MI1N L=0.18 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -180 330 0 1 {name=l82 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 220 0 0 {name=MI2P L=0.18 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 220 0 1 {name=l83 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 330 0 0 {name=MI2N L=0.18 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 330 0 1 {name=l84 lab=vss}
 T {estimated wire loads, left out of the lvs netlist} -300 500 0 0 0.3 0.3 {}
 C {capa.sym} -300 580 0 0 {name=CW1 m=1 value=20f lvs_ignore=open}
 C {lab_pin.sym} -300 550 0 0 {name=l85 lab=iref}

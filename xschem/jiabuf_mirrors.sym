@@ -17,8 +17,6 @@ L 4 -100 20 -80 20 {}
 T {vss} -75 14 0 0 0.15 0.15 {}
 L 4 -100 40 -80 40 {}
 T {iref} -75 34 0 0 0.15 0.15 {}
-L 4 -100 60 -80 60 {}
-T {fast} -75 54 0 0 0.15 0.15 {}
 L 4 80 0 100 0 {}
 T {vbp} 75 -6 0 1 0.15 0.15 {}
 L 4 80 20 100 20 {}
@@ -34,12 +32,11 @@ T {vbb} 75 94 0 1 0.15 0.15 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout pinnumber=1}
 B 5 -102.5 17.5 -97.5 22.5 {name=vss dir=inout pinnumber=2}
 B 5 -102.5 37.5 -97.5 42.5 {name=iref dir=inout pinnumber=3}
-B 5 -102.5 57.5 -97.5 62.5 {name=fast dir=in pinnumber=4}
-B 5 97.5 -2.5 102.5 2.5 {name=vbp dir=out pinnumber=5}
-B 5 97.5 17.5 102.5 22.5 {name=vrz dir=out pinnumber=6}
-B 5 97.5 37.5 102.5 42.5 {name=rzen dir=out pinnumber=7}
-B 5 97.5 57.5 102.5 62.5 {name=rzen_b dir=out pinnumber=8}
-B 5 97.5 77.5 102.5 82.5 {name=vcn dir=out pinnumber=9}
-B 5 97.5 97.5 102.5 102.5 {name=vbb dir=out pinnumber=10}
+B 5 97.5 -2.5 102.5 2.5 {name=vbp dir=out pinnumber=4}
+B 5 97.5 17.5 102.5 22.5 {name=vrz dir=out pinnumber=5}
+B 5 97.5 37.5 102.5 42.5 {name=rzen dir=in pinnumber=6}
+B 5 97.5 57.5 102.5 62.5 {name=rzen_b dir=in pinnumber=7}
+B 5 97.5 77.5 102.5 82.5 {name=vcn dir=out pinnumber=8}
+B 5 97.5 97.5 102.5 102.5 {name=vbb dir=out pinnumber=9}
 T {@symname} -80 -40 0 0 0.2 0.2 {}
 T {@name} -80 125 0 0 0.2 0.2 {}

@@ -140,8 +140,6 @@ N 2280 -780 2280 -820 {lab=cz}
 N 2400 -780 2400 -820 {lab=cz}
 N 2580 -780 2580 -820 {lab=cz}
 N 2740 -780 2740 -820 {lab=cz}
-N 2900 -780 2900 -820 {lab=cz}
-N 3060 -780 3060 -820 {lab=cz}
 N 1440 -820 1560 -820 {lab=cz}
 N 1560 -820 1680 -820 {lab=cz}
 N 1680 -820 1800 -820 {lab=cz}
@@ -152,8 +150,6 @@ N 2160 -820 2280 -820 {lab=cz}
 N 2280 -820 2400 -820 {lab=cz}
 N 2400 -820 2580 -820 {lab=cz}
 N 2580 -820 2740 -820 {lab=cz}
-N 2740 -820 2900 -820 {lab=cz}
-N 2900 -820 3060 -820 {lab=cz}
 N 2580 -720 2580 -700 {lab=out}
 N 2740 -720 2740 -700 {lab=out}
 N 2900 -720 2900 -700 {lab=out}
@@ -265,7 +261,7 @@ C {lab_wire.sym} 2480 -820 0 0 {name=l29 lab=cz}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2740 -750 0 0 {name=C2 W=17 L=17 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 -750 0 0 {name=C3 W=17 L=17 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3060 -750 0 0 {name=C4 W=17 L=17 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {cc 2.4 pF, phase margin at fs_hot_low in the fast mode} 2560 -900 0 0 0.2 0.2 {}
+T {cc 2.4 pF at gain 2, 1.8 pF at gain 4, 1.2 pF at gain 8} 2560 -900 0 0 0.2 0.2 {}
 T {four 17 um units, the generator's limit is 30 um; top plate on cz, metal 3 bottom plate on out} 2560 -875 0 0 0.2 0.2 {}
 T {nulling resistor segments, isolated p-well on n1} 1400 -940 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1420 -750 0 0 {name=MZ0 L=0.5 W=25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -361,3 +357,32 @@ T {gates on rzen, low in the monitoring mode only: off while n2 sits at 0.18 to 
 T {in the fast mode ng reaches 0.71 V, and a gate on vss would conduct from it and move the offset} 660 -305 0 0 0.2 0.2 {}
 T {w 24 keeps the falling slew above half the rising one at fs_hot_low, 4 um fingers of l 0.5 in a clean model bin} 660 -280 0 0 0.2 0.2 {}
 T {msb3 mirrors msb4 on n0 and ng for a symmetric first stage, wells on their sources} 660 -255 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2900 -780 0 1 {name=l500 lab=cz3}
+C {lab_pin.sym} 3060 -780 0 1 {name=l501 lab=cz4}
+C {ipin.sym} -1160 -1070 0 0 {name=p12 lab=cc3}
+C {ipin.sym} -1160 -1040 0 0 {name=p13 lab=cc3_b}
+C {ipin.sym} -1160 -1010 0 0 {name=p14 lab=cc4}
+C {ipin.sym} -1160 -980 0 0 {name=p15 lab=cc4_b}
+T {cc unit switches} 2560 -360 0 0 0.3 0.3 {}
+T {series switches on the cz side near v(n1), each a few percent of rz in the fast mode} 2560 -330 0 0 0.2 0.2 {}
+T {an unused unit is parked on vss, so its plate never floats and it stays out of the miller path} 2560 -305 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 -220 0 0 {name=MS3 L=0.15 W=200 nf=20 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 -250 0 1 {name=l502 lab=cz}
+C {lab_pin.sym} 2620 -190 0 1 {name=l503 lab=cz3}
+C {lab_pin.sym} 2580 -220 0 0 {name=l504 lab=cc3}
+C {lab_pin.sym} 2620 -220 0 1 {name=l505 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2760 -220 0 0 {name=MK3 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2780 -250 0 1 {name=l506 lab=cz3}
+C {lab_pin.sym} 2780 -190 0 1 {name=l507 lab=vss}
+C {lab_pin.sym} 2740 -220 0 0 {name=l508 lab=cc3_b}
+C {lab_pin.sym} 2780 -220 0 1 {name=l509 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2920 -220 0 0 {name=MS4 L=0.15 W=200 nf=20 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2940 -250 0 1 {name=l510 lab=cz}
+C {lab_pin.sym} 2940 -190 0 1 {name=l511 lab=cz4}
+C {lab_pin.sym} 2900 -220 0 0 {name=l512 lab=cc4}
+C {lab_pin.sym} 2940 -220 0 1 {name=l513 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3080 -220 0 0 {name=MK4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3100 -250 0 1 {name=l514 lab=cz4}
+C {lab_pin.sym} 3100 -190 0 1 {name=l515 lab=vss}
+C {lab_pin.sym} 3060 -220 0 0 {name=l516 lab=cc4_b}
+C {lab_pin.sym} 3100 -220 0 1 {name=l517 lab=vss}

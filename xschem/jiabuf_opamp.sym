@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 80 -20 80 120 {}
-L 4 80 120 -80 120 {}
-L 4 -80 120 -80 -20 {}
+L 4 80 -20 80 200 {}
+L 4 80 200 -80 200 {}
+L 4 -80 200 -80 -20 {}
 L 4 -100 0 -80 0 {}
 T {vdd} -75 -6 0 0 0.15 0.15 {}
 L 4 -100 20 -80 20 {}
@@ -44,5 +44,17 @@ B 5 97.5 57.5 102.5 62.5 {name=rzen dir=in pinnumber=8}
 B 5 97.5 77.5 102.5 82.5 {name=rzen_b dir=in pinnumber=9}
 B 5 -102.5 77.5 -97.5 82.5 {name=vcn dir=in pinnumber=10}
 B 5 -102.5 97.5 -97.5 102.5 {name=vbb dir=in pinnumber=11}
+L 4 -100 120 -80 120 {}
+T {cc3} -75 114 0 0 0.15 0.15 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=cc3 dir=in pinnumber=12}
+L 4 -100 140 -80 140 {}
+T {cc3_b} -75 134 0 0 0.15 0.15 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=cc3_b dir=in pinnumber=13}
+L 4 -100 160 -80 160 {}
+T {cc4} -75 154 0 0 0.15 0.15 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=cc4 dir=in pinnumber=14}
+L 4 -100 180 -80 180 {}
+T {cc4_b} -75 174 0 0 0.15 0.15 {}
+B 5 -102.5 177.5 -97.5 182.5 {name=cc4_b dir=in pinnumber=15}
 T {@symname} -80 -40 0 0 0.2 0.2 {}
-T {@name} -80 125 0 0 0.2 0.2 {}
+T {@name} -80 205 0 0 0.2 0.2 {}

@@ -22,6 +22,20 @@ def run_folder():
     return Path(folder)
 
 
+GAINS = (2, 4, 8)
+
+
+def closed_loop_gain():
+    """The run's gain code as 2, 4 or 8, from SIGNOFF_GAIN, and 2 where no row sets it, as in the decks."""
+    text = os.environ.get("SIGNOFF_GAIN")
+    if text is None:
+        return 2
+    value = _number(text)
+    if value is None or value not in GAINS:
+        raise DataError(f"SIGNOFF_GAIN is '{text}', not one of 2, 4 or 8")
+    return int(value)
+
+
 def _number(text):
     try:
         value = float(text)

@@ -8,6 +8,7 @@ import datafile
 STEP = 0.5
 BAND = 0.05e-3
 FIT_LIMIT = 0.02
+BETA_TOLERANCE = 0.2
 
 # the doublet matters inside the loop bandwidth (near 12 MHz), and above 20 MHz
 # the extracted input load, coupled to n0 and tail, stops looking like one capacitor
@@ -43,7 +44,8 @@ def measure():
         return
 
     beta0, tau_zero, tau_pole = fit(frequency, beta)
-    if not 0.4 < beta0 < 0.6 or tau_zero <= 0 or tau_pole <= 0:
+    expected = 1 / datafile.closed_loop_gain()
+    if abs(beta0 - expected) > BETA_TOLERANCE * expected or tau_zero <= 0 or tau_pole <= 0:
         datafile.guard(f"divider: fit gives beta0 {beta0:.4g}, zero {tau_zero:.4g} s, pole {tau_pole:.4g} s")
         return
 

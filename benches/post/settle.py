@@ -79,12 +79,13 @@ def measure():
         return
     edges, centres, _, starts, ends = found
 
-    # distance of each final value from 2*vin
+    # distance of each final value from gain*vin
+    gain = datafile.closed_loop_gain()
     final_values = finals(time, vout, starts, ends)
     for number, (final, end) in enumerate(zip(final_values, ends)):
-        miss = final - 2 * vin[end]
+        miss = final - gain * vin[end]
         if abs(miss) > END_LIMIT:
-            datafile.guard(f"settle: plateau {number + 1} ends {1e3 * abs(miss):.1f} mV from 2*vin")
+            datafile.guard(f"settle: plateau {number + 1} ends {1e3 * abs(miss):.1f} mV from {gain}*vin")
             return
 
     # settling of each edge within the plateau it leads into

@@ -1,0 +1,2 @@
+* gain 2 unless a row sets another through its parameter
+.param gain = 2

@@ -14,10 +14,14 @@ jiabuf driving three sar acquisitions
 .param a3 = {a2 + period}
 
 vsupply vdd 0 {vdd}
-vdrive drive 0 pwl(0 0.40
-+ {a1} 0.40 {a1 + edge} 0.15
-+ {a2} 0.15 {a2 + edge} 0.65
-+ {a3} 0.65 {a3 + edge} 0.40)
+* mid-scale, bottom and top of the input range at the gain code
+.param middle = {0.8 / gain}
+.param bottom = {0.3 / gain}
+.param top = {1.3 / gain}
+vdrive drive 0 pwl(0 {middle}
++ {a1} {middle} {a1 + edge} {bottom}
++ {a2} {bottom} {a2 + edge} {top}
++ {a3} {top} {a3 + edge} {middle})
 rsource drive in 1k
 vmode mode 0 {fast*vdd}
 rmode mode fast 1k

@@ -57,4 +57,22 @@ foreach k 1 2 3
   let im_i2 = imag({$current_run}.i(vprobe))
   wrdata tian_$tags[$k].dat re_v1 im_v1 re_i1 im_i1 re_v2 im_v2 re_i2 im_i2
 end
+
+* capacitance that the tap and cf switches hang on mid at mid-scale: an off switch adds
+* its mid-side junction and overlap, an on switch all of itself, since its far side sits
+* one on-resistance away
+alter vdrive dc = $middle
+op
+let switch_f = 0
+set switches = ( @m.xdut.xdiv.xmt4.msky130_fd_pr__nfet_01v8 @m.xdut.xdiv.xmt2.msky130_fd_pr__nfet_01v8 @m.xdut.xdiv.xmt1.msky130_fd_pr__nfet_01v8 @m.xdut.xdiv.xmfa.msky130_fd_pr__nfet_01v8 @m.xdut.xdiv.xmfb.msky130_fd_pr__nfet_01v8 )
+foreach device $switches
+  let vgs = {$device}[vgs]
+  if vgs gt 0.5
+    let switch_f = switch_f + {$device}[capbs] + {$device}[capbd] + {$device}[cgg]
+  else
+    let switch_f = switch_f + {$device}[capbs] + abs({$device}[cgs])
+  end
+end
+let switch_ff = switch_f * 1e15
+echo "inn_switch_ff = $&switch_ff"
 .endc

@@ -14,10 +14,17 @@ xdut vdd 0 in out fast gain0 gain1 jiabuf
 vtrack trk 0 {vdd}
 xload out cap trk vdd 0 sar_load
 
+* the input range's ends at the gain code
+.csparam input_scale = {2 / gain}
+
 .control
 set wr_singlescale
 set wr_vecnames
-set levels = ( 0.15 0.65 )
+let scaled = 0.15 * input_scale
+set bottom = "$&scaled"
+let scaled = 0.65 * input_scale
+set top = "$&scaled"
+set levels = ( $bottom $top )
 
 setplot new
 set results = $curplot

@@ -4,6 +4,10 @@ from dataclasses import dataclass
 import numpy as np
 
 GAIN = 2.0
+# Miller units in force at each gain code, by the net of their cz-side plate
+# string tap that each gain code joins to the op-amp's input
+TAPS = {2: "tap4", 4: "tap2", 8: "tap1"}
+MILLER_PLATES = {2: ("cz", "cz3", "cz4"), 4: ("cz", "cz3"), 8: ("cz",)}
 BAND = 0.5e-3
 # res_high_po unit mismatch, sigma(dR/R) sqrt(W L): 0.076% for a 5.73 um by 139 um unit, 200 samples at tt
 RESISTOR_PELGROM = 0.076e-2 * math.sqrt(5.73 * 139)
@@ -130,6 +134,7 @@ class Driver:
     divider: Divider
     tau_in: float
     noise: Noise
+    gain: float = GAIN
 
     def loop_gain(self, s):
         return self.opamp.gain(s) * self.divider.beta(s)
@@ -144,9 +149,25 @@ class Driver:
         return (vin + self.opamp.vos) * a0 / (1 + a0 * beta0)
 
     def gain_error(self, a0):
-        """Relative error of the closed-loop gain against 2, offset aside."""
+        """Relative error of the closed-loop gain against its code's gain, offset aside."""
         beta0 = self.divider.beta0
-        return a0 / (1 + a0 * beta0) / GAIN - 1
+        return a0 / (1 + a0 * beta0) / self.gain - 1
+
+    def at_gain(self, gain, divider, miller_ratio):
+        """The driver at another gain code, its divider fitted at that code and Cc scaled by miller_ratio.
+
+        The first stage's gm1/Cc sets the integrator, so p1, the slew rates and
+        the zero of Rz and Cc scale by 1/miller_ratio, while a0, p2 and the
+        doublet are held. p2 = gm6 / (C2 + C1 + C1 C2 / Cc) falls a little as Cc
+        shrinks, which the held p2 leaves out.
+        """
+        if miller_ratio <= 0:
+            raise ValueError(f"Miller capacitance ratio {miller_ratio:.4g} must be positive")
+        amp = self.opamp
+        scaled = OpAmp(a0=amp.a0, p1=amp.p1 / miller_ratio, p2=amp.p2, z=amp.z / miller_ratio,
+                       slew=amp.slew / miller_ratio, pd=amp.pd, zd=amp.zd, vos=amp.vos,
+                       slew_fall=amp.slew_fall / miller_ratio)
+        return Driver(opamp=scaled, divider=divider, tau_in=self.tau_in, noise=self.noise, gain=gain)
 
     def step(self, time, vdrive, vout_start=None):
         """Output for the drive waveform vdrive(time), starting at the DC point of vdrive[0].

@@ -22,7 +22,11 @@ DECKS = {
     "noise": ROOT / "benches" / "noise.sp",
     "step": ROOT / "benches" / "step.sp",
     "rz": ROOT / "benches" / "rz.sp",
+    "miller": ROOT / "model" / "decks" / "miller.sp",
 }
+# decks run again at the higher gain codes, where the model is scaled rather than fitted
+GAIN_DECKS = ("divider", "step")
+HIGHER_GAINS = (4, 8)
 TAGS = {0.3: "0p3", 0.8: "0p8", 1.3: "1p3"}
 MILLER_FREQUENCY = 1e6
 NOISE_BAND = 1e5
@@ -106,6 +110,70 @@ def fit_mode(folders):
                                "rz_zero_mhz": zero_mhz(zero)}
 
 
+def miller_ratios(folder):
+    """Cc at each higher gain code over Cc at gain 2, from the copies of the Miller units."""
+    printed = datafile.read_printed("miller.txt", folder)
+    names = [f"cc_{gain}" for gain in (int(amplifier.GAIN), *HIGHER_GAINS)]
+    missing = [name for name in names if name not in printed]
+    if missing:
+        raise fit.FitError(f"{folder}: no {' or '.join(missing)} in miller.txt")
+    if any(printed[name] <= 0 for name in names):
+        raise fit.FitError(f"{folder}: a Miller capacitance in miller.txt is not positive")
+    return {gain: printed[f"cc_{gain}"] / printed[f"cc_{int(amplifier.GAIN)}"] for gain in HIGHER_GAINS}
+
+
+def step_figures(driver, folder, suffix):
+    """Model and transistor 0.1% settling of each edge of the step in folder, with their gap."""
+    result = {}
+    step = datafile.read_scaled("step.dat", 3, folder)
+    time, vin, vout = step.T
+    model_vout = driver.step(time, vin)
+    np.savetxt(folder / "model_step.dat", np.column_stack([time, vin, model_vout]),
+               header="time vin vout_model", comments="")
+    for edge, sign in (("", 1), ("_fall", -1)):
+        # the falling edge is the rising edge of the inverted waveforms
+        transistors = amplifier.settling_time(time, sign * vin, sign * vout)
+        model = amplifier.settling_time(time, sign * vin, sign * model_vout)
+        if transistors is None or model is None:
+            which = "transistors" if transistors is None else "model"
+            raise fit.FitError(f"{folder.name} step: the {which} output does not settle within its plateau")
+        result[f"transistor_settle{edge}_ns_{suffix}"] = transistors * 1e9
+        result[f"model_settle{edge}_ns_{suffix}"] = model * 1e9
+        result[f"settle{edge}_error_pct_{suffix}"] = 100 * (model - transistors) / transistors
+    return result
+
+
+def gain_error_figures(driver, a0_levels, suffix):
+    """Model gain error and DC output error at 0.3, 0.8 and 1.3 V out, with the worst gain error."""
+    result = {}
+    for level, tag in TAGS.items():
+        match = [value for target, value in a0_levels.items() if abs(target - level) < 1e-6]
+        if len(match) != 1:
+            raise fit.FitError(f"the loop's gain at {level} V out is missing from the offset and closed-loop runs")
+        result[f"model_gain_error_pct_{tag}_{suffix}"] = 100 * driver.gain_error(match[0])
+        vin = level / driver.gain
+        result[f"model_output_error_mv_{tag}_{suffix}"] = 1e3 * (driver.dc_output(vin, match[0]) - level)
+    result[f"model_gain_error_pct_worst_{suffix}"] = amplifier.worst(
+        [result[f"model_gain_error_pct_{tag}_{suffix}"] for tag in TAGS.values()])
+    return result
+
+
+def higher_gain_figures(mode, driver, a0_levels, folders):
+    """Model figures at gains 4 and 8: Cc from the units in force, beta from the divider run at that code."""
+    result = {}
+    ratios = miller_ratios(folders["miller"])
+    for gain in HIGHER_GAINS:
+        beta = datafile.read_scaled("divider.dat", 3, folders[f"divider_gain{gain}"])
+        divider = fit.divider(beta[:, 0], complex_columns(beta, 1))
+        scaled = driver.at_gain(gain, divider, ratios[gain])
+        suffix = f"{mode}_gain{gain}"
+        result[f"model_miller_ratio_{suffix}"] = ratios[gain]
+        result[f"fit_beta0_{suffix}"] = divider.beta0
+        result.update(gain_error_figures(scaled, a0_levels, suffix))
+        result.update(step_figures(scaled, folders[f"step_gain{gain}"], suffix))
+    return result
+
+
 def figures(mode, driver, a0_levels, measured, folders):
     """Model figures of one mode, with the transistors' settling of the same step beside them."""
     amp, divider = driver.opamp, driver.divider
@@ -130,42 +198,23 @@ def figures(mode, driver, a0_levels, measured, folders):
         f"fit_flicker_corner_hz_{mode}": driver.noise.corner,
     }
 
-    for level, tag in TAGS.items():
-        match = [value for target, value in a0_levels.items() if abs(target - level) < 1e-6]
-        if len(match) != 1:
-            raise fit.FitError(f"the loop's gain at {level} V out is missing from the offset and closed-loop runs")
-        result[f"model_gain_error_pct_{tag}_{mode}"] = 100 * driver.gain_error(match[0])
-        vin = level / amplifier.GAIN
-        result[f"model_output_error_mv_{tag}_{mode}"] = 1e3 * (driver.dc_output(vin, match[0]) - level)
-    result[f"model_gain_error_pct_worst_{mode}"] = amplifier.worst(
-        [result[f"model_gain_error_pct_{tag}_{mode}"] for tag in TAGS.values()])
-
+    result.update(gain_error_figures(driver, a0_levels, mode))
     result[f"model_noise_nv_{mode}"] = float(driver.noise.density(amplifier.NOISE_FREQUENCY)) * 1e9
-
-    step = datafile.read_scaled("step.dat", 3, folders["step"])
-    time, vin, vout = step.T
-    model_vout = driver.step(time, vin)
-    np.savetxt(folders["step"] / "model_step.dat", np.column_stack([time, vin, model_vout]),
-               header="time vin vout_model", comments="")
-    for edge, sign in (("", 1), ("_fall", -1)):
-        # the falling edge is the rising edge of the inverted waveforms
-        transistors = amplifier.settling_time(time, sign * vin, sign * vout)
-        model = amplifier.settling_time(time, sign * vin, sign * model_vout)
-        if transistors is None or model is None:
-            which = "transistors" if transistors is None else "model"
-            raise fit.FitError(f"{mode} step: the {which} output does not settle within its plateau")
-        result[f"transistor_settle{edge}_ns_{mode}"] = transistors * 1e9
-        result[f"model_settle{edge}_ns_{mode}"] = model * 1e9
-        result[f"settle{edge}_error_pct_{mode}"] = 100 * (model - transistors) / transistors
+    result.update(step_figures(driver, folders["step"], mode))
     return result
 
 
 def divider_mismatch(netlist):
-    """Sigma of the closed-loop gain from the mismatch of the divider's units, in percent."""
-    top, bottom = divider_units(netlist)
-    legs = [[(length / width, amplifier.unit_sigma(width, length)) for width, length in leg] for leg in (top, bottom)]
-    return {"model_gain_sigma_pct": 100 * amplifier.gain_sigma(*legs),
-            "model_divider_unit_sigma_pct": 100 * max(sigma for leg in legs for _, sigma in leg)}
+    """Sigma of the closed-loop gain at each code from the mismatch of the divider's units, in percent."""
+    result = {}
+    for gain, tap in amplifier.TAPS.items():
+        top, bottom = divider_units(netlist, tap)
+        legs = [[(length / width, amplifier.unit_sigma(width, length)) for width, length in leg] for leg in (top, bottom)]
+        suffix = "" if gain == amplifier.GAIN else f"_gain{gain}"
+        result[f"model_gain_sigma_pct{suffix}"] = 100 * amplifier.gain_sigma(*legs)
+        if gain == amplifier.GAIN:
+            result["model_divider_unit_sigma_pct"] = 100 * max(sigma for leg in legs for _, sigma in leg)
+    return result
 
 
 def main():
@@ -180,10 +229,14 @@ def main():
         results, models = {}, {}
         for mode, fast in MODES.items():
             folders = {name: runner.run(deck, fast, f"{name}_{mode}") for name, deck in DECKS.items()}
+            for gain in HIGHER_GAINS:
+                for name in GAIN_DECKS:
+                    folders[f"{name}_gain{gain}"] = runner.run(DECKS[name], fast, f"{name}_{mode}_gain{gain}", gain)
             driver, a0_levels, measured = fit_mode(folders)
             models[mode] = {"opamp": driver.opamp.record(), "divider": vars(driver.divider),
                             "tau_in": driver.tau_in, "noise": vars(driver.noise), **measured}
             results.update(figures(mode, driver, a0_levels, measured, folders))
+            results.update(higher_gain_figures(mode, driver, a0_levels, folders))
         results.update(divider_mismatch(os.environ["SIGNOFF_NETLIST"]))
     except (SimulationError, fit.FitError, datafile.DataError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)

@@ -3,6 +3,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from model import amplifier
+
 ROOT = Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "build" / "jiabuf.spice"
 TOP_CELLS = ("jiabuf_core", "jiabuf")
@@ -83,22 +85,35 @@ def cell_lines(netlist, name):
 
 
 def replicas(netlist):
-    """A copy of the core's Miller capacitor, every element between cz and out (MIM units and wiring), as miller_copy."""
-    miller = []
-    for line in cell_lines(netlist, CORE):
-        fields = line.split()
-        element = fields[0][0].lower()
-        if element in "xc" and len(fields) > 3 and {fields[1], fields[2]} == {"cz", "out"}:
-            if element == "c" or "cap_mim" in fields[3]:
-                miller.append(line)
-    if not miller:
-        raise SimulationError(f"{netlist}: {CORE} has no capacitor from cz to out")
-    text = [".subckt miller_copy cz out", *miller, ".ends"]
-    return "\n".join(text) + "\n", len(miller)
+    """Copies of the core's Miller capacitor at each gain code, every element between a plate in force and out.
+
+    The copy of gain 2 is miller_copy and the others miller_copy_G, each with
+    its plates joined on the port cz. Returns the text and the count of
+    elements in the copy of gain 2.
+    """
+    lines = cell_lines(netlist, CORE)
+    text, counts = [], {}
+    for gain, plates in sorted(amplifier.MILLER_PLATES.items()):
+        copy = []
+        for line in lines:
+            fields = line.split()
+            element = fields[0][0].lower()
+            if element not in "xc" or len(fields) < 4 or "out" not in fields[1:3]:
+                continue
+            plate = fields[2] if fields[1] == "out" else fields[1]
+            if plate in plates and plate != "out" and (element == "c" or "cap_mim" in fields[3]):
+                nets = ["cz" if net == plate else net for net in fields[1:3]]
+                copy.append(" ".join([fields[0], *nets, *fields[3:]]))
+        if not copy:
+            raise SimulationError(f"{netlist}: {CORE} has no capacitor from cz to out")
+        counts[gain] = len(copy)
+        name = "miller_copy" if gain == amplifier.GAIN else f"miller_copy_{gain}"
+        text += [f".subckt {name} cz out", *copy, ".ends"]
+    return "\n".join(text) + "\n", counts[amplifier.GAIN]
 
 
-def divider_units(netlist):
-    """The poly units of the divider's two legs, out to mid and mid to vss, each as (width, length) in um.
+def divider_units(netlist, tap="tap4"):
+    """The poly units of the divider's two legs, out to tap and tap to vss, each as (width, length) in um.
 
     Each leg is the one chain of units between its ends. Units with both ends on
     one net (dummies) belong to neither.
@@ -130,8 +145,8 @@ def divider_units(netlist):
         return path
 
     # walk each leg away from the tap, so the other leg is out of reach
-    bottom = chain("vss", "mid")
-    top = chain("out", "mid")
+    bottom = chain("vss", tap)
+    top = chain("out", tap)
     return top, bottom
 
 
@@ -148,7 +163,7 @@ class Runner:
         self.top = top_cells()
         self.replicas, _ = replicas(self.netlist)
 
-    def deck(self, source, fast):
+    def deck(self, source, fast, gain=amplifier.GAIN):
         """The deck with the corner's header and netlist in place of its own includes of build/.
 
         A deck's own .end is dropped, since ngspice ignores the fast parameter
@@ -167,11 +182,12 @@ class Runner:
             self.top,
             *body,
             f".param fast={fast}",
+            f".param gain={gain}",
             ".end",
             "",
         ])
 
-    def run(self, source, fast, tag):
+    def run(self, source, fast, tag, gain=amplifier.GAIN):
         """Runs source with fast set, in folder/tag, and returns that folder.
 
         The folder starts empty, so that no output of an earlier run stands in
@@ -183,7 +199,7 @@ class Runner:
         folder.mkdir(parents=True)
         (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
         (folder / "replicas.spice").write_text(self.replicas)
-        (folder / "run.sp").write_text(self.deck(source, fast))
+        (folder / "run.sp").write_text(self.deck(source, fast, gain))
 
         log = folder / "run.log"
         with log.open("w") as output:

@@ -170,6 +170,37 @@ def test_gain_error_follows_one_over_a_beta():
     assert drive.gain_error(1e4) > drive.gain_error(1e3)
 
 
+@pytest.mark.parametrize("gain", [4, 8])
+def test_gain_error_at_a_higher_code_follows_its_beta(gain):
+    drive = driver(unity=1e9, a0=1000).at_gain(gain, Divider(beta0=1 / gain, tz=0.0, tp=0.0), 0.5)
+    assert drive.gain_error(1000) == pytest.approx(-1 / (1 + 1000 / gain), rel=1e-6)
+
+
+def test_higher_code_scales_the_integrator_and_slew_by_the_miller_ratio():
+    base = driver(unity=1e8, a0=1e4, p2=5e8, slew=1e7, z=-3e9)
+    scaled = base.at_gain(8, FLAT, 0.5)
+    assert scaled.opamp.unity == pytest.approx(2 * base.opamp.unity, rel=1e-12)
+    assert scaled.opamp.slew == pytest.approx(2e7, rel=1e-12)
+    assert scaled.opamp.slew_fall == pytest.approx(2e7, rel=1e-12)
+    assert scaled.opamp.z == pytest.approx(-6e9, rel=1e-12)
+    assert scaled.opamp.a0 == base.opamp.a0 and scaled.opamp.p2 == base.opamp.p2
+    assert base.opamp.unity == pytest.approx(1e8, rel=1e-12)
+
+
+def test_halved_miller_settles_a_single_pole_loop_twice_as_fast():
+    tau = 20e-9
+    base = driver(unity=1 / (0.5 * tau))
+    time, vin = step_input()
+    slow = amplifier.settling_time(time, vin, base.step(time, vin))
+    fast = amplifier.settling_time(time, vin, base.at_gain(2, FLAT, 0.5).step(time, vin))
+    assert slow == pytest.approx(2 * fast, rel=0.02)
+
+
+def test_miller_ratio_that_is_not_positive_is_refused():
+    with pytest.raises(ValueError):
+        driver(unity=1e9).at_gain(8, FLAT, 0.0)
+
+
 def test_offset_moves_the_dc_output_by_the_closed_loop_gain():
     drive = driver(unity=1e9, a0=1e6)
     drive.opamp.vos = 1e-3
@@ -367,16 +398,35 @@ X3 n0 inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=34 l=2
 X4 cz out sky130_fd_pr__cap_mim_m3_1 l=17 w=17
 C1 out cz 1.2f
 C2 out vss 3f
+X5 cz3 out sky130_fd_pr__cap_mim_m3_1 l=17 w=17
+X6 out cz4 sky130_fd_pr__cap_mim_m3_1 l=17 w=17
+C3 cz4 out 0.7f
+X7 cz cc3 cz3 vss sky130_fd_pr__nfet_01v8 w=200 l=0.15
 .ends
 """
 
 
-def test_replicas_copy_the_miller_capacitor_alone(tmp_path):
+def copies(text):
+    """Element names of each miller copy in a replicas text."""
+    found, name = {}, None
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[0] == ".subckt":
+            name = fields[1]
+            found[name] = []
+        elif fields[0] != ".ends":
+            found[name].append(fields[0])
+    return found
+
+
+def test_replicas_copy_the_miller_units_in_force_at_each_gain(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(CORE)
     text, capacitors = simulate.replicas(netlist)
-    assert capacitors == 2
-    assert "X1" not in text and "X3" not in text and "C2" not in text
+    assert capacitors == 5
+    assert copies(text) == {"miller_copy": ["X4", "C1", "X5", "X6", "C3"], "miller_copy_4": ["X4", "C1", "X5"],
+                            "miller_copy_8": ["X4", "C1"]}
+    assert "cz3" not in text and "cz4" not in text
 
 
 def test_replicas_refuse_a_core_without_a_miller_capacitor(tmp_path):
@@ -393,21 +443,29 @@ def test_missing_netlist_is_refused(tmp_path):
 
 DIVIDER = """.subckt jiabuf_divider out mid vss
 XR1 out t3 vss sky130_fd_pr__res_high_po_5p73 l=139 mult=1 m=1
-XR2 t3 mid vss sky130_fd_pr__res_high_po_5p73 l=139 mult=1 m=1
-XR3 mid t1 vss sky130_fd_pr__res_high_po_5p73 l=139 mult=1 m=1
+XR2 t3 tap4 vss sky130_fd_pr__res_high_po_5p73 l=139 mult=1 m=1
+XR3 tap4 t1 vss sky130_fd_pr__res_high_po_5p73 l=139 mult=1 m=1
 XR4 vss t1 vss sky130_fd_pr__res_high_po_5p73 l=139 mult=1 m=1
 XRD vss vss vss sky130_fd_pr__res_high_po_5p73 l=139 mult=1 m=1
 XCF out mid sky130_fd_pr__cap_mim_m3_1 w=15 l=15 mf=1 m=1
+XMT4 tap4 sel2 mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 .ends
 """
 
 
 def test_divider_units_follow_each_leg_from_its_end(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(DIVIDER.replace("XR2 t3 mid", "XR2 t3 t2").replace("XCF", "XR5 t2 mid vss sky130_fd_pr__res_high_po_0p35 l=15\nXCF"))
+    netlist.write_text(DIVIDER.replace("XR2 t3 tap4", "XR2 t3 t2").replace("XCF", "XR5 t2 tap4 vss sky130_fd_pr__res_high_po_0p35 l=15\nXCF"))
     top, bottom = simulate.divider_units(netlist)
     assert top == [(5.73, 139.0), (5.73, 139.0), (0.35, 15.0)]
     assert bottom == [(5.73, 139.0), (5.73, 139.0)]
+
+
+def test_divider_units_at_a_lower_tap(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(DIVIDER)
+    top, bottom = simulate.divider_units(netlist, "t1")
+    assert len(top) == 3 and len(bottom) == 1
 
 
 def test_divider_with_a_branch_is_refused(tmp_path):
@@ -620,3 +678,23 @@ def test_runner_leaves_no_output_of_an_earlier_run(tmp_path, monkeypatch):
     folder = runner.run(deck, 1, "small_fast")
     assert not (folder / "rz.txt").exists()
     assert "= 1" in (folder / "level.txt").read_text()
+
+
+def test_miller_ratios_take_each_code_against_gain_two(tmp_path):
+    from model import bench
+    (tmp_path / "miller.txt").write_text("cc_2 = 2.4e-12\ncc_4 = 1.8e-12\ncc_8 = 1.2e-12\n")
+    assert bench.miller_ratios(tmp_path) == {4: pytest.approx(0.75), 8: pytest.approx(0.5)}
+
+
+def test_miller_ratios_without_a_code_fail(tmp_path):
+    from model import bench
+    (tmp_path / "miller.txt").write_text("cc_2 = 2.4e-12\ncc_8 = 1.2e-12\n")
+    with pytest.raises(fit.FitError, match="cc_4"):
+        bench.miller_ratios(tmp_path)
+
+
+def test_miller_ratios_refuse_a_capacitance_that_is_not_positive(tmp_path):
+    from model import bench
+    (tmp_path / "miller.txt").write_text("cc_2 = 2.4e-12\ncc_4 = -1.8e-12\ncc_8 = 1.2e-12\n")
+    with pytest.raises(fit.FitError, match="not positive"):
+        bench.miller_ratios(tmp_path)

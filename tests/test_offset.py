@@ -103,3 +103,29 @@ def test_garbled_file_fails(bench):
     result = bench.run("offset")
     assert result.failed
     assert "gain_error_pct" not in result.figures
+
+
+@pytest.mark.parametrize("gain", [4, 8])
+def test_offset_at_higher_gains(bench, monkeypatch, gain):
+    monkeypatch.setenv("SIGNOFF_GAIN", str(gain))
+    inputs = (0.3 / gain, 1.3 / gain)
+    points(bench, 0.2e-3, (1e5, 3e4), inputs, feedback=1 / gain)
+    result = bench.run("offset")
+    assert result.figures["slope"] == pytest.approx(gain, rel=1e-6)
+    assert result.figures["vos_mv"] == pytest.approx(0.2, abs=0.01)
+    assert result.figures["gain_error_pct"] < -0.01
+
+
+def test_gain_two_points_read_at_gain_eight_print_no_offset(bench, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_GAIN", "8")
+    points(bench, 0.2e-3, (1e5, 1e5))
+    result = bench.run("offset")
+    assert result.returncode == 0
+    assert "vos_mv" not in result.figures
+    assert "outside 8" in result.stdout
+
+
+def test_unknown_gain_fails(bench, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_GAIN", "3")
+    points(bench, 0.2e-3, (1e5, 1e5))
+    assert bench.run("offset").failed

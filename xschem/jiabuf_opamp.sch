@@ -364,8 +364,8 @@ C {ipin.sym} -1160 -1040 0 0 {name=p13 lab=cc3_b}
 C {ipin.sym} -1160 -1010 0 0 {name=p14 lab=cc4}
 C {ipin.sym} -1160 -980 0 0 {name=p15 lab=cc4_b}
 T {cc unit switches} 2560 -360 0 0 0.3 0.3 {}
-T {series switches on the cz side near v(n1), each a few percent of rz in the fast mode} 2560 -330 0 0 0.2 0.2 {}
-T {an unused unit is parked on vss, so its plate never floats and it stays out of the miller path} 2560 -305 0 0 0.2 0.2 {}
+T {series switches on the cz side near v(n1), wide enough that ron adds at most 15% to rz in the fast mode} 2560 -330 0 0 0.2 0.2 {}
+T {an unused unit is parked on out by a transmission gate, so its plate never floats, it leaves the miller path} 2560 -305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 -220 0 0 {name=MS3 L=0.15 W=200 nf=20 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 -250 0 1 {name=l502 lab=cz}
 C {lab_pin.sym} 2620 -190 0 1 {name=l503 lab=cz3}
@@ -373,7 +373,7 @@ C {lab_pin.sym} 2580 -220 0 0 {name=l504 lab=cc3}
 C {lab_pin.sym} 2620 -220 0 1 {name=l505 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2760 -220 0 0 {name=MK3 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2780 -250 0 1 {name=l506 lab=cz3}
-C {lab_pin.sym} 2780 -190 0 1 {name=l507 lab=vss}
+C {lab_pin.sym} 2780 -190 0 1 {name=l507 lab=out}
 C {lab_pin.sym} 2740 -220 0 0 {name=l508 lab=cc3_b}
 C {lab_pin.sym} 2780 -220 0 1 {name=l509 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2920 -220 0 0 {name=MS4 L=0.15 W=200 nf=20 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -383,6 +383,28 @@ C {lab_pin.sym} 2900 -220 0 0 {name=l512 lab=cc4}
 C {lab_pin.sym} 2940 -220 0 1 {name=l513 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 3080 -220 0 0 {name=MK4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3100 -250 0 1 {name=l514 lab=cz4}
-C {lab_pin.sym} 3100 -190 0 1 {name=l515 lab=vss}
+C {lab_pin.sym} 3100 -190 0 1 {name=l515 lab=out}
 C {lab_pin.sym} 3060 -220 0 0 {name=l516 lab=cc4_b}
 C {lab_pin.sym} 3100 -220 0 1 {name=l517 lab=vss}
+T {and parking it moves no charge into out; parked on n1 it would stay in the miller path} 2560 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2760 -100 0 0 {name=MKP3 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2780 -130 0 1 {name=l900 lab=out}
+C {lab_pin.sym} 2780 -70 0 1 {name=l901 lab=cz3}
+C {lab_pin.sym} 2740 -100 0 0 {name=l902 lab=cc3}
+C {lab_pin.sym} 2780 -100 0 1 {name=l903 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 3080 -100 0 0 {name=MKP4 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3100 -130 0 1 {name=l904 lab=out}
+C {lab_pin.sym} 3100 -70 0 1 {name=l905 lab=cz4}
+C {lab_pin.sym} 3060 -100 0 0 {name=l906 lab=cc4}
+C {lab_pin.sym} 3100 -100 0 1 {name=l907 lab=vdd}
+T {half-size dummies on cz take back the series switches' channel charge as they open} 2560 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 -100 0 0 {name=MD3 L=0.15 W=100 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 -130 0 1 {name=l908 lab=cz}
+C {lab_pin.sym} 2620 -70 0 1 {name=l909 lab=cz}
+C {lab_pin.sym} 2580 -100 0 0 {name=l910 lab=cc3_b}
+C {lab_pin.sym} 2620 -100 0 1 {name=l911 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2920 -100 0 0 {name=MD4 L=0.15 W=100 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2940 -130 0 1 {name=l912 lab=cz}
+C {lab_pin.sym} 2940 -70 0 1 {name=l913 lab=cz}
+C {lab_pin.sym} 2900 -100 0 0 {name=l914 lab=cc4_b}
+C {lab_pin.sym} 2940 -100 0 1 {name=l915 lab=vss}

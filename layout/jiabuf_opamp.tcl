@@ -49,10 +49,17 @@ set mg2_l     0.18
 set mg1_w     1
 set mg2_w     2
 set mg3_w     1
-# Miller capacitor: nx by ny cap_mim_m3_1 units, side in um
+# Miller capacitor: nx by ny cap_mim_m3_1 units, side in um; top row C1 C2 on cz, bottom row C3 on cz3
+# and C4 on cz4
 set cc_side   17
 set cc_nx     2
 set cc_ny     2
+# Cc switches under the bottom row: MS3/MS4 in series (cz to cz3/cz4), MK3/MK4 clamping cz3/cz4 to vss
+set ms_dev    sky130_fd_pr__nfet_01v8
+set ms_w      10
+set ms_l      0.15
+set ms_nf     20
+set mk_w      1
 
 set out_dir build/layout
 
@@ -591,10 +598,11 @@ via 1 [expr {-$ringx}] $yvd
 vw m2 $xvd $yvd [lindex $rf 3] 0.6
 via 1 $xvd [lindex $rf 3]
 
-# Miller capacitor: MIM units, metal 3 bottom plates on out, top plates on cz
+# Miller capacitor: MIM units, metal 3 bottom plates on out, top plates on cz, cz3 and cz4, so the
+# generator does not join the top plates of a column (tconnect 0)
 proc cc_array {x y} {
     global cc_side cc_nx cc_ny
-    set b [place XCC sky130_fd_pr__cap_mim_m3_1 $x $y w $cc_side l $cc_side nx $cc_nx ny $cc_ny]
+    set b [place XCC sky130_fd_pr__cap_mim_m3_1 $x $y w $cc_side l $cc_side nx $cc_nx ny $cc_ny tconnect 0]
     return $b
 }
 set ccx 0
@@ -664,12 +672,12 @@ proc rz_group {} {
     return [list $xr $yr $yc $yn $yb $xg $d]
 }
 lassign [rz_group] xr yr ycz yn1 ybz xrzg dnw
-# cz: the generator joins the top plates of a column, and its bottom-plate risers run between the
-# columns, so the columns' top plates are joined above the array and led to the segments' drains
+# cz: the bottom-plate risers run between the columns, so the top row's plates are joined above the
+# array and led to the segments' drains
 set ycz_top [expr {[lindex $bcc 3] + 0.55}]
 for {set k 0} {$k < $cc_nx} {incr k} {
     set x [expr {[lindex $bcc 0] + $k * $cc_px + 0.2 + $cc_side / 2.0}]
-    vw m4 $x [expr {[lindex $bcc 3] - 0.2}] $ycz_top 0.52 0
+    vw m4 $x [expr {[lindex $bcc 3] - 1.4}] $ycz_top 0.52 0
     if {$k == 0} { set xcz0 $x }
 }
 hw m4 $ycz_top $xcz0 $xr 0.4
@@ -761,6 +769,79 @@ hw m2 $ydb $xdb $xg2 0.6
 vw m2 $xg2 $ydb [lindex $rg2 3] 0.6
 via 1 $xdb [lindex $dnw 1]
 via 1 $xg2 [lindex $rg2 3]
+
+# Cc switches in a row under the array, MS3 MK3 left and MK4 MS4 right of out's riser (side: towards
+# the riser). MS3 and MS4 have cz on their odd columns (top track, which runs on as the cz line to the
+# segments' drains) and cz3 or cz4 on their even ones (bottom track, reached from the unit above on
+# metal 4). Their gate contacts alternate top and bottom at a pitch of l + 0.33, and the two lines join
+# outside the ring through its open corners.
+set ysw  [expr {[lindex $bcc 1] - 1.5 - [hh $ms_w 0]}]
+set yszt [expr {$ysw + 2.5}]
+set yszb [expr {$ysw - 2.5}]
+set ysvs [expr {$ysw - 6.6}]
+# MS4's gate join keeps 0.3 um off the vss drop on M6's ring side, and MS3 mirrors it about the riser
+set xs4  [expr {[lindex $r6 2] - 6.6}]
+set xs3  [expr {2 * $ccx - $xs4}]
+set xcz  [expr {[lindex $bcc 2] - 1.7}]
+set mp   [expr {$ms_l + 0.33}]
+proc cc_switch {name mk side x y k} {
+    global ms_dev ms_w ms_l ms_nf mk_w mp vias yszt yszb ysvs bcc cc_px cc_side
+    place $name $ms_dev $x $y w $ms_w l $ms_l nf $ms_nf {*}$vias
+    set h [expr {$ms_nf / 2.0}]
+    hw m2 $yszb [expr {$x - $h * $mp}] [expr {$x + $h * $mp}] 0.5
+    for {set j 0} {$j <= $ms_nf} {incr j} {
+        via 1 [expr {$x + ($j - $h) * $mp}] [expr {$j % 2 ? $yszt : $yszb}]
+    }
+    # gates: even fingers contacted below, odd ones above, joined on the outer side
+    set xj [expr {$x - $side * ($h * $mp + 1.1)}]
+    foreach s {-1 1} {
+        hw m1 [pad $y $ms_w $s 0] $xj [expr {$x + ($side * ($h - 1) + $s * 0.5) * $mp}] 0.23
+    }
+    vw m1 $xj [pad $y $ms_w -1 0] [pad $y $ms_w 1 0] 0.23
+    stack $xj [pad $y $ms_w -1 0] 1 3
+    vw m3 $xj [pad $y $ms_w -1 0] [expr {[pad $y $ms_w -1 0] - 1.0}] 0.4
+    # cz3 or cz4: from the unit above on metal 4
+    set xu [expr {[lindex $bcc 0] + $k * $cc_px + 0.2 + $cc_side / 2.0}]
+    vw m4 $xu [expr {[lindex $bcc 1] + 1.4}] $yszb 0.52 0
+    stack $xu $yszb 2 4
+    # the clamp on the inner side, 0.7 um from MS's ring (0.835 um beyond its last column; the clamp's
+    # half width is 1.055 um): its contact towards MS on cz3 or cz4, the other on vss through its ring
+    set xk [expr {$x + $side * ($h * $mp + 0.835 + 0.7 + 1.055)}]
+    set yk [expr {$yszb - $side * 0.2}]
+    set rk [switch_dev $mk $ms_dev $mk_w $ms_l $xk $yk]
+    via 1 [expr {$xk - $side * 0.22}] $yszb
+    via 1 [expr {$xk + $side * 0.22}] [expr {$yk - $side * 0.2}]
+    hw m2 $yszb [expr {$x + $side * $h * $mp}] [expr {$xk - $side * 0.22}] 0.3 0
+    set xkr [lindex $rk [expr {$side > 0 ? 2 : 0}]]
+    hw m2 [expr {$yk - $side * 0.2}] [expr {$xk + $side * 0.22}] $xkr 0.3 0
+    via 1 $xkr $yk
+    set yp [pad $yk $mk_w -1 0]
+    via 1 $xk $yp
+    vw m2 $xk [expr {$yp + 0.1}] [expr {$yk - 3.0}] 0.3
+    stack $xk [expr {$yk - 3.0}] 2 3
+    vw m3 $xk [expr {$yk - 3.0}] [expr {$yk - 4.0}] 0.4
+    # both rings down to the vss line (the clamp's from its contacted side, as its bottom side has none)
+    vw m1 $x [expr {$y - [hh $ms_w 0] + 0.265}] $ysvs 0.4 0
+    vw m1 $xkr $yk $ysvs 0.23 0
+    return [list $xj [expr {[pad $y $ms_w -1 0] - 0.8}] $xk [expr {$yk - 3.8}] $xu]
+}
+lassign [cc_switch XMS3 XMK3 1 $xs3 $ysw 0] xj3 yj3 xk3 yk3 xu3
+lassign [cc_switch XMS4 XMK4 -1 $xs4 $ysw 1] xj4 yj4 xk4 yk4 xu4
+# cz: the switches' top tracks to the first of the segments' drain columns, on metal 4 past n1 and vrz
+set xczr [col $xr $rz_nf $rz_l 0]
+hw m2 $yszt [expr {$xs3 - $ms_nf / 2.0 * $mp - 0.3}] $xcz 0.5
+stack $xcz $yszt 2 4
+hw m4 $yszt $xcz $xczr 0.4
+vw m4 $xczr $yszt $ycz 0.4
+stack $xczr $ycz 2 4
+# vss: the switches' rings to M6's ring side
+hw m1 $ysvs $xs3 [lindex $r6 2] 0.4
+label_at cc3 metal3 $xj3 $yj3 12
+label_at cc3_b metal3 $xk3 $yk3 13
+label_at cc4 metal3 $xj4 $yj4 14
+label_at cc4_b metal3 $xk4 $yk4 15
+label_at cz3 metal4 $xu3 [expr {[lindex $bcc 1] - 1.0}]
+label_at cz4 metal4 $xu4 [expr {[lindex $bcc 1] - 1.0}]
 
 # write
 select top cell

@@ -2,7 +2,7 @@
 
 ## Design
 
-jiabuf_opamp is drawn by layout/jiabuf_opamp.tcl, which places the kit's device generators and draws the wiring between them. `make layout` writes build/layout/jiabuf_opamp.gds in about a second, and signoff/jiabuf_opamp.toml checks it with DRC, LVS and the openloop bench on the extraction. The cell is 123.8 µm by 136.3 µm (16876 µm²) with the slew boosters' row, and was 123.8 µm by 124.7 µm (15430 µm²) before it.
+jiabuf_opamp is drawn by layout/jiabuf_opamp.tcl, which places the kit's device generators and draws the wiring between them. `make layout` writes build/layout/jiabuf_opamp.gds in about a second, and signoff/jiabuf_opamp.toml checks it with DRC, LVS and the openloop bench on the extraction. The cell is 123.8 µm by 136.3 µm (16876 µm²) with the slew boosters' row and the Cc switches, and was 123.8 µm by 124.7 µm (15430 µm²) before the boosters; the switches fit in the free space under the Cc array and leave the size unchanged.
 
 | Group | Arrangement |
 |---|---|
@@ -13,9 +13,10 @@ jiabuf_opamp is drawn by layout/jiabuf_opamp.tcl, which places the kit's device 
 | folding sources | one row B A A B B A A B (A = MB3, B = MB4) in its own n-well below the mirror, MB3 on the inner drain columns so that ng has two and n1 three |
 | second stage | M6 beside the mirror in the same orientation, M7 in its own n-well row above the quad |
 | nulling resistor | the nine segments as one nine-finger device in a deep n-well, its p+ ring on n1 and its n+ ring on vdd, MG1 to MG3 below it |
-| Cc | four cap_mim_m3_1 units of 17 µm, metal 3 bottom plates joined on out |
+| Cc | four cap_mim_m3_1 units of 17 µm, metal 3 bottom plates joined on out; the generator's column join of the top plates is off (tconnect 0), the top row C1 C2 is joined on cz above the array, the bottom row's C3 (left) and C4 (right) each drop on metal 4 to their switch |
+| Cc switches | one row 1.5 µm under the array, MS3 MK3 left and MK4 MS4 right of out's metal 3 riser, each in its own p+ ring on vss; MS3 and MS4 (20 fingers of 10 µm) with cz on the odd columns and cz3 or cz4 on the even ones, their gate contacts alternating top and bottom (the generator forces this at L = 0.15 µm, at a finger pitch of 0.48 µm) and joined outside the ring through its open corners; cz runs along the switches' top tracks on metal 2 and on metal 4 to the segments' first drain column, clear of inn and n0 |
 
-Every group has its own guard ring. Every port is labelled on metal, and n0, n1, n2, ng, tail and cz carry labels too, so that benches can probe them on the extraction. ng runs on one metal 3 line on the axis from MC3's drains through the mirror's gate line to MB3's drains.
+Every group has its own guard ring. Every port is labelled on metal (cc3, cc3_b, cc4 and cc4_b on metal 3 beside their gate contacts), and n0, n1, n2, ng, tail, cz, cz3 and cz4 carry labels too, so that benches can probe them on the extraction. ng runs on one metal 3 line on the axis from MC3's drains through the mirror's gate line to MB3's drains.
 
 ## Extracted wiring
 
@@ -24,15 +25,18 @@ The figures are from build/extracted/jiabuf_opamp.spice, written by `signoff ext
 | Net | Wiring capacitance | Largest parts |
 |---|---|---|
 | inn | 33.5 fF | n0 12.7 fF, tail 10.5 fF, vdd 4.2 fF |
-| n0 | 59.4 fF | vdd 13.8 fF, inn 12.7 fF, ng 10.8 fF |
-| n2 | 61.7 fF | vdd 13.8 fF, inp 12.3 fF, ng 7.8 fF |
-| ng | 75.0 fF | vss 41.1 fF, n0 10.8 fF, vbb 8.9 fF |
-| n1 | 169.0 fF | vdd 54.4 fF, vss 36.9 fF, cz 28.0 fF |
-| out | 312.5 fF | cz 110.6 fF, vdd 75.6 fF, vbp 53.3 fF |
+| n0 | 74.6 fF | ng 14.6 fF, vdd 13.8 fF, vss 13.6 fF |
+| n2 | 76.5 fF | vss 15.8 fF, vdd 13.8 fF, inp 12.3 fF |
+| ng | 81.1 fF | vss 41.6 fF, n0 14.6 fF, vbb 8.9 fF |
+| n1 | 178.3 fF | vdd 54.4 fF, vss 40.7 fF, cz 28.6 fF |
+| out | 314.0 fF | vdd 75.6 fF, cz 55.9 fF, vbp 53.3 fF |
+| cz | 174.0 fF | out 55.9 fF, cz3 33.3 fF, cz4 33.3 fF |
+| cz3 | 68.9 fF | cz 33.3 fF, out 26.8 fF, vss 4.7 fF |
+| cz4 | 69.4 fF | cz 33.3 fF, out 28.0 fF, vss 4.3 fF |
 
-The table was taken before the slew boosters were drawn. With them n0 carries 74.6 fF, n2 76.5 fF, ng 81.1 fF and n1 177.8 fF, mostly the boosters' wells to the substrate and the longer risers past their row, and inn is unchanged (design note *Falling output edge in the monitoring mode*).
+The table is taken with the slew boosters and the Cc switches drawn. Before the boosters n0 carried 59.4 fF, n2 61.7 fF, ng 75.0 fF, n1 169.0 fF and out 312.5 fF, the difference being mostly the boosters' wells to the substrate and the longer risers past their row (design note *Falling output edge in the monitoring mode*). The switches added 0.5 fF to n1 (177.8 fF with the boosters alone), where the cz line crosses n1's riser and the segments' n1 track, and left inn, n0, n2 and ng as they were.
 
-inn was 27.7 fF with input units of W = 25.5 µm and rose to 33.5 fF with the taller units of W = 34 µm, above the 30 fF budget of the design review (DR18). Cf was retuned on the extracted core instead, and the loop bench prints the inn figure beside the phase margin. The 111 fF from cz to out adds about 4.6% to Cc. n2 carries 2 fF more than n0, because M4's end fingers share their drains with the dummies. The 53 fF from out to vbp is the wiring part of the coupling that the design note *Output step disturbs the vbp line* describes.
+inn was 27.7 fF with input units of W = 25.5 µm and rose to 33.5 fF with the taller units of W = 34 µm, above the 30 fF budget of the design review (DR18). Cf was retuned on the extracted core instead, and the loop bench prints the inn figure beside the phase margin. The 111 fF from the top plates to out still adds about 4.6% to Cc, now split as 55.9 fF on cz and 26.8 fF and 28.0 fF on cz3 and cz4, so that each part switches with its unit. Nearly all of the 33.3 fF from cz to cz3 or cz4 lies between the switch's interleaved source and drain columns (about 1.5 fF for each of the 20 column pairs): it is shorted while the switch is on, and while it is off it loads cz towards vss through the clamp. n2 carries 2 fF more than n0, because M4's end fingers share their drains with the dummies. The 53 fF from out to vbp is the wiring part of the coupling that the design note *Output step disturbs the vbp line* describes.
 
 ## Failures met while drawing
 
@@ -47,3 +51,6 @@ inn was 27.7 fF with input units of W = 25.5 µm and rose to 33.5 fF with the ta
 9. Moving the mirror's vss track between n0 and n2 to balance their capacitance made the gap larger (45.2 fF against 47.9 fF), because n2's riser grew and ran beside the gate contacts on ng. The order n0, n2, vss stays.
 10. Wider input units (W = 25.5 µm, L = 2 µm) narrowed the quad's ring while the cascode row grew, so the input and vcn ports' column fell inside the cascode ring and left a metal 3 stub under the area rule. The port column is now placed 1.5 µm left of whichever ring is wider.
 11. The same resize moved M6 8.5 µm lower, and the metal 1 link from MG1's and MG3's rings to M6's ring, drawn at a fixed height, ended in empty space, so MG3's source reached vss only through the substrate. A drop now runs down M6's ring side to meet the link at any height.
+12. The clamps MK3 and MK4 first reached vss only through the substrate. Their generator call, like MG's, asks for no contacts on the ring's bottom side, and the metal 1 of that side does not meet the sides' metal at the corners, so a drop from the bottom side to the vss line joined only metal to metal. The drop now leaves from the contacted outer side, where the source is tied to the ring.
+13. The same drop ran on by half its width past the bottom side's centre line, into the ring, and its end came within 0.14 µm of the side's metal 1 corner to corner (met1.2). The rings' drops now end on the centre line of the side they leave.
+14. Port labels on the centre of a gate's via stack were moved by Magic from metal 3 to via 2. Each gate stack has a 1 µm metal 3 tail, and the port label sits on the tail off the via.

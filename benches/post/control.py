@@ -1,0 +1,123 @@
+import numpy as np
+
+import datafile
+
+# a state of the pins is (fast, gain1, gain0), so that gain1 gain0 reads as the code
+PINS = ("fast", "gain1", "gain0")
+LINES = ("rzen", "rzen_b", "sel2", "sel2_b", "sel4", "sel8", "sel8_b")
+COLUMNS = ["time", "supply", "fast_pin", "gain0_pin", "gain1_pin", *LINES, "vin", "vout"]
+
+# each held state is read over the tenth of it that ends a fiftieth before the next pin edge
+READ_SHARE = 0.1
+READ_MARGIN = 0.02
+WRONG_RAIL = 50
+MODES = {0: "monitoring", 1: "fast"}
+
+
+def expected(fast, gain1, gain0):
+    """Levels of the mode and select lines, 0 or 1, for a state of the pins."""
+    sel2 = int(not gain1 and not gain0)
+    sel4 = int(not gain1 and gain0)
+    sel8 = int(gain1)
+    return {
+        "rzen": fast, "rzen_b": 1 - fast,
+        "sel2": sel2, "sel2_b": 1 - sel2,
+        "sel4": sel4, "sel8": sel8, "sel8_b": 1 - sel8,
+    }
+
+
+def gain(gain1, gain0):
+    return 8 if gain1 else 4 if gain0 else 2
+
+
+def describe(state):
+    fast, gain1, gain0 = state
+    return f"code {gain1}{gain0} in the {MODES[fast]} mode"
+
+
+def measure():
+    data = datafile.read_scaled("control.dat", len(COLUMNS))
+    wave = dict(zip(COLUMNS, data.T))
+    time = wave["time"]
+    vdd = float(np.median(wave["supply"]))
+    if vdd <= 0:
+        datafile.guard(f"control: the supply reads {vdd:.4g} V")
+        return
+    half = vdd / 2
+
+    # pin edges, in time order, and the held states between them
+    edges = sorted(
+        (datafile.at(time, crossing), crossing[0], pin)
+        for pin in PINS
+        for crossing in datafile.crossings(wave[f"{pin}_pin"], half)
+    )
+    bounds = [float(time[0]), *(moment for moment, _, _ in edges), float(time[-1])]
+    states = []
+    for start, end in zip(bounds[:-1], bounds[1:]):
+        span = end - start
+        window = (end - (READ_SHARE + READ_MARGIN) * span, end - READ_MARGIN * span)
+        levels = {name: datafile.time_mean(time, wave[name], *window) for name in (*LINES, "vin", "vout")}
+        pins = tuple(int(datafile.time_mean(time, wave[f"{pin}_pin"], *window) > half) for pin in PINS)
+        states.append({"start": start, "window": window, "pins": pins, "levels": levels})
+
+    seen = {state["pins"] for state in states}
+    missing = [(fast, gain1, gain0) for fast in (0, 1) for gain1 in (0, 1) for gain0 in (0, 1)
+               if (fast, gain1, gain0) not in seen]
+    if missing:
+        datafile.guard("control: never held " + ", ".join(describe(state) for state in missing))
+        return
+
+    # each line against its rail near the end of each held state
+    worst_level = 0.0
+    wrong = []
+    for state in states:
+        for name, level in expected(*state["pins"]).items():
+            distance = 100 * abs(state["levels"][name] - level * vdd) / vdd
+            if distance > WRONG_RAIL:
+                wrong.append(f"{name} at {state['levels'][name]:.3g} V in {describe(state['pins'])}")
+            worst_level = max(worst_level, distance)
+    if wrong:
+        datafile.guard("control: at the wrong rail: " + "; ".join(wrong))
+    else:
+        datafile.figure("control_level_pct", worst_level)
+
+    # from each pin edge to the last crossing of a line that the new state moves, before that state is read;
+    # the search starts at the time step in which the pin crosses, since a line that switches within
+    # that step crosses in it too
+    worst_delay = None
+    unfollowed = []
+    for (moment, index, pin), before, after in zip(edges, states[:-1], states[1:]):
+        old, new = expected(*before["pins"]), expected(*after["pins"])
+        moved = [name for name in LINES if old[name] != new[name]]
+        for name in moved:
+            direction = 1 if new[name] > old[name] else -1
+            inside = (np.arange(len(time)) >= index) & (time <= after["window"][0])
+            found = [datafile.at(time[inside], crossing)
+                     for crossing in datafile.crossings(wave[name][inside], half)
+                     if crossing[2] == direction]
+            if not found:
+                unfollowed.append(f"{name} after the {pin} edge at {1e6 * moment:.4g} us")
+                continue
+            delay = found[-1] - moment
+            worst_delay = delay if worst_delay is None else max(worst_delay, delay)
+    if unfollowed:
+        datafile.guard("control: no line edge follows: " + "; ".join(unfollowed))
+    elif worst_delay is None:
+        datafile.guard("control: no pin edge moves a select or mode line")
+    else:
+        datafile.figure("control_delay_ns", 1e9 * worst_delay)
+
+    # closed-loop gain of each held state against its code's
+    errors = []
+    for state in states:
+        vin, vout = state["levels"]["vin"], state["levels"]["vout"]
+        if abs(vin) < 1e-3:
+            datafile.guard(f"control: vin reads {1e3 * vin:.3g} mV in {describe(state['pins'])}")
+            return
+        target = gain(*state["pins"][1:])
+        errors.append(100 * abs(vout / vin / target - 1))
+    datafile.figure("gain_code_error_pct", max(errors))
+
+
+if __name__ == "__main__":
+    datafile.main(measure, "control")

@@ -1,9 +1,3 @@
-"""Settling of gain code changes, and the output's extremes, from gainchange.dat.
-
-gainchange_ns is the worst of gainchange_1_ns to gainchange_4_ns, each the time from a gain
-pin's 50% crossing until vout stays within 0.1% of its step of the new plateau's final value;
-vout_min_v and vout_max_v span the whole run, and headroom_v is vdd less vout_max_v.
-"""
 import numpy as np
 
 import datafile

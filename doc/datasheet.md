@@ -150,7 +150,7 @@ vdd, temperature and load as in the operating conditions, SAR switch tracking, 1
 
 Rz·gm6 is held by a servo in jiabuf_mirrors, which sets the segments' gate line vrz so that a chain of twelve segment units carrying a fixed 1.1 µA drops what an M6 replica at M6's current density turns into the same current. The servo is a single-pole loop on the 8.7 pF of vrz and settles a small step to 2% in 1.1 to 1.9 µs (fast) and 6.6 to 10.3 µs (monitoring) without overshoot (servo bench). Mismatch moves Rz·gm6 with a sigma of 0.11 (monitoring) and 0.10 (fast) at tt, as much as the fixed replica it replaced (rz bench, `signoff sim signoff/jiabuf.toml rz --corner tt --samples 50`, core extracted). The supply shares are those of the supply bench at tt, taken from the device currents on vdd.
 
-The settling rows take the slower edge of the 0.6 V to 1.1 V step and back. A rising output draws the whole tail current from the first-stage output. A falling output draws the folding current of 44 µA in the fast mode, and in the monitoring mode the boosters add the tail current to the 2 µA folding current, so both edges slew at comparable rates in both modes. The slew figures are 20% to 80% of each edge on the transistors, and the model gives each edge's first-stage current over Cc. The model's settling figures and the row model_agreement cover the rising edge.
+The settling rows take the slower edge of the 0.6 V to 1.1 V step and back. A rising output draws the whole tail current from the first-stage output. A falling output draws the folding current of 38 µA in the fast mode, and in the monitoring mode the boosters add the tail current to the 2 µA folding current, so both edges slew at comparable rates in both modes. The slew figures are 20% to 80% of each edge on the transistors, and the model gives each edge's first-stage current over Cc. The model's settling figures and the row model_agreement cover the rising edge.
 
 The gain error is the end-point gain from vin = 0.15 to 0.65 V against 2, with the finite loop gain left in, so it is what the converter sees after its offset is removed. Its sigma comes from the divider's units and from the op-amp's offset, which moves with the input level. The model's figure is the divider's share alone.
 

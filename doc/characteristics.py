@@ -95,7 +95,39 @@ LINES = [
     ("Rz servo settling to 2% of a small step", "fast", EXTRACTED, "µs", "", ("figure", "servo", "servo_settle_us fast=1")),
     ("Divider doublet below a tenth of the 0.1% band", "monitoring", EXTRACTED, "ns", "≤ 200 (own)", ("row", "divider_doublet", "fast=0")),
     ("Divider doublet below a tenth of the 0.1% band", "fast", EXTRACTED, "ns", "≤ 200 (own)", ("row", "divider_doublet", "fast=1")),
+    ("Rz·gm6 through a Cc unit's series switch", "monitoring", EXTRACTED, "", "0.8 to 1.25 (own)", ("row", "rz_gm6_switched", "fast=0")),
+    ("Rz·gm6 through a Cc unit's series switch", "fast", EXTRACTED, "", "0.8 to 1.25 (own)", ("row", "rz_gm6_switched", "fast=1")),
+    ("Select and mode lines from their rails", "both", EXTRACTED, "%", "≤ 10 (own)", ("row", "control_level", "")),
+    ("Pin edge to the last select line edge", "both", EXTRACTED, "ns", "≤ 20 (own)", ("row", "control_delay", "")),
+    ("Closed-loop DC gain against the code, vin 0.15 V", "both", EXTRACTED, "%", "≤ 1 (own)", ("row", "gain_code", "")),
+    ("Gain change 2 to 8 and back, settling to 0.1%", "monitoring", EXTRACTED, "ns", "≤ 3000 (own)", ("row", "gain_change_monitor", "fast=0")),
+    ("Gain change 2 to 8 and back, settling to 0.1%", "fast", EXTRACTED, "ns", "≤ 300 (own)", ("row", "gain_change_fast", "fast=1")),
+    ("Lowest output over gain changes", "monitoring", EXTRACTED, "V", "≥ 0 (own)", ("row", "gain_change_floor", "fast=0")),
+    ("Lowest output over gain changes", "fast", EXTRACTED, "V", "≥ 0 (own)", ("row", "gain_change_floor", "fast=1")),
+    ("Capacitance of the tap and Cf switches at inn", "fast", EXTRACTED, "fF", "", ("figure", "loop", "inn_switch_ff fast=1")),
 ]
+
+# rows at gains 4 and 8, each gain a line of its own
+for gain in (4, 8):
+    for mode, fast in (("monitoring", 0), ("fast", 1)):
+        at = f"fast={fast} gain={gain}"
+        LINES += [
+            (f"Open-loop DC gain at gain {gain}", mode, EXTRACTED, "dB", "≥ 60 (own)", ("row", "gain_gains_4_8", at)),
+            (f"Loop phase margin at gain {gain}", mode, EXTRACTED, "°", "≥ 55 (own)", ("row", "pm_gains_4_8", at)),
+            (f"0.1% settling of the 0.6 V to 1.1 V step at gain {gain}", mode, EXTRACTED, "ns",
+             "≤ 200 (own)" if fast else "≤ 2000 (own)",
+             ("row", "settle_fast_gains_4_8" if fast else "settle_monitor_gains_4_8", at)),
+            (f"Sampled output error against {gain}·vin", mode, EXTRACTED, "mV", "≤ 5.1 (own)", ("row", "acquire_gains_4_8", at)),
+            (f"Closed-loop gain error at gain {gain}, end points", mode, EXTRACTED, "%", "±0.1 (own)",
+             ("row", "gain_error_systematic_gains_4_8", at)),
+            (f"Closed-loop gain error at gain {gain}, sigma of 50 seeds at tt", mode, EXTRACTED, "%", "≤ 0.1 (own)",
+             ("row", "gain_error_random_gains_4_8", at)),
+            (f"Divider doublet at gain {gain}", mode, EXTRACTED, "ns", "≤ 200 (own)", ("row", "divider_doublet_gains_4_8", at)),
+            (f"VSD1 of the input pair at the input bottom, gain {gain}", mode, EXTRACTED, "mV", "",
+             ("figure", "openloop", f"vsd1_mv {at}")),
+        ]
+        LINES.append((f"0.1% settling of the rising step at gain {gain}", mode, MODEL, "ns", "",
+                      ("figure", "model", f"model_settle_ns_{'fast' if fast else 'monitor'}_gain{gain}")))
 
 
 class MissingValue(Exception):
@@ -112,8 +144,9 @@ def corner_of(where):
 def row_values(rows, name, mode):
     """Values of a row by corner, for one mode where the row has two."""
     found = {}
+    settings = mode.split()
     for row in rows:
-        if row["row"] != name or (mode and mode not in row["where"]):
+        if row["row"] != name or not all(setting in row["where"] for setting in settings):
             continue
         found[corner_of(row["where"])] = float(row["value"])
     return found
@@ -125,7 +158,7 @@ def figure_values(spec, bench, name):
     A name followed by a setting such as "fast=1" reads that setting's runs alone.
     """
     name, _, setting = name.partition(" ")
-    suffix = "_" + setting.replace("=", "_") if setting else ""
+    suffix = "".join("_" + part.replace("=", "_") for part in setting.split())
     found = {}
     for corner in CORNERS:
         for folder in sorted((spec / bench).glob(f"{corner}*")):

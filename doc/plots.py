@@ -171,6 +171,39 @@ def supply_rejection(spec, output):
     figure.savefig(output / "jiabuf_psrr.png", dpi=DPI)
 
 
+SETTLE = re.compile(r"^settle_ns = (\S+)$", re.MULTILINE)
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "fs_hot_low")
+GAINS = (2, 4, 8)
+
+
+def settle_at(folder):
+    path = folder / "post.log"
+    found = SETTLE.findall(path.read_text()) if path.is_file() else []
+    if len(found) != 1:
+        raise MissingRun(f"{path}: no settle_ns")
+    return float(found[0])
+
+
+def settle_gain(spec, output):
+    figure, axes = plt.subplots(1, 2, figsize=SIZE)
+    for axis, (fast, label) in zip(axes, ((1, "fast mode"), (0, "monitoring mode"))):
+        for corner in CORNERS:
+            names = [f"{corner}_fast_{fast}" if gain == 2 else f"{corner}_fast_{fast}_gain_{gain}" for gain in GAINS]
+            times = [settle_at(spec / "step" / name) for name in names]
+            axis.plot(GAINS, times, "o-", label=corner, markersize=3)
+        axis.set_xscale("log", base=2)
+        axis.set_xticks(GAINS, [str(gain) for gain in GAINS])
+        axis.set_title(label, fontsize=9)
+        axis.set_xlabel("gain")
+        axis.grid(True, linewidth=0.3)
+    axes[0].set_ylabel("0.1% settling (ns)")
+    axes[0].legend(fontsize=6)
+    figure.suptitle("Settling of the 0.6 V to 1.1 V output step against the gain code, extracted core", fontsize=9)
+    footer(figure, shown_path(spec / "step"))
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(output / "jiabuf_settle_gain.png", dpi=DPI)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("spec", type=Path, help="the spec folder of a sign-off run")
@@ -178,7 +211,7 @@ def main():
     arguments = parser.parse_args()
     spec = arguments.spec.resolve()
     try:
-        for draw in (open_loop, step, offset, noise, supply_rejection):
+        for draw in (open_loop, step, offset, noise, supply_rejection, settle_gain):
             draw(spec, arguments.output)
     except (MissingRun, datafile.DataError) as error:
         print(f"plots: {error}", file=sys.stderr)

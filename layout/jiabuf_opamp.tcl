@@ -54,12 +54,16 @@ set mg3_w     1
 set cc_side   17
 set cc_nx     2
 set cc_ny     2
-# Cc switches under the bottom row: MS3/MS4 in series (cz to cz3/cz4), MK3/MK4 clamping cz3/cz4 to vss
+# Cc switches under the bottom row: MS3/MS4 in series (cz to cz3/cz4), channel-charge dummies MD3/MD4
+# on cz, park gates MK3/MKP3 and MK4/MKP4 from cz3/cz4 to out
 set ms_dev    sky130_fd_pr__nfet_01v8
 set ms_w      10
 set ms_l      0.15
 set ms_nf     20
+set md_w      10
+set md_nf     10
 set mk_w      1
+set mkp_w     2
 
 set out_dir build/layout
 
@@ -770,63 +774,118 @@ vw m2 $xg2 $ydb [lindex $rg2 3] 0.6
 via 1 $xdb [lindex $dnw 1]
 via 1 $xg2 [lindex $rg2 3]
 
-# Cc switches in a row under the array, MS3 MK3 left and MK4 MS4 right of out's riser (side: towards
-# the riser). MS3 and MS4 have cz on their odd columns (top track, which runs on as the cz line to the
-# segments' drains) and cz3 or cz4 on their even ones (bottom track, reached from the unit above on
-# metal 4). Their gate contacts alternate top and bottom at a pitch of l + 0.33, and the two lines join
-# outside the ring through its open corners.
+# Cc switches in two rows under the array, MS3 left and MS4 right of out's riser (side: towards the
+# riser). MS3 and MS4 have cz on their odd columns (top track, which runs on as the cz line to the
+# segments' drains, and a short bottom track over the inner half for the dummy below) and cz3 or cz4
+# on their even ones (middle track, reached from the unit above on metal 4). Their gate contacts
+# alternate top and bottom at a pitch of l + 0.33, and the two lines join outside the ring through
+# its open corners.
 set ysw  [expr {[lindex $bcc 1] - 1.5 - [hh $ms_w 0]}]
 set yszt [expr {$ysw + 2.5}]
 set yszb [expr {$ysw - 2.5}]
-set ysvs [expr {$ysw - 6.6}]
+set yszl [expr {$ysw - 4.2}]
+# second row: MD3 and MD4 on either side of the riser under the switches' inner halves, the park
+# gates under their outer halves (MK on top, MKP below with its ring's top side level with the
+# quad's ring bottom side, so that a straight line brings vdd)
+set yr2  [expr {$ysw - [hh $ms_w 0] - 0.7}]
+set ymd  [expr {$yr2 - [hh $md_w 0]}]
+set ymk  [expr {$yr2 - [hh $mk_w 0]}]
+set ykp  [expr {-$ringy + 0.265 - [hh $mkp_w 1]}]
+set yo2  [expr {$yr2 + 0.35}]
 # MS4's gate join keeps 0.3 um off the vss drop on M6's ring side, and MS3 mirrors it about the riser
 set xs4  [expr {[lindex $r6 2] - 6.6}]
 set xs3  [expr {2 * $ccx - $xs4}]
 set xcz  [expr {[lindex $bcc 2] - 1.7}]
 set mp   [expr {$ms_l + 0.33}]
-proc cc_switch {name mk side x y k} {
-    global ms_dev ms_w ms_l ms_nf mk_w mp vias yszt yszb ysvs bcc cc_px cc_side
-    place $name $ms_dev $x $y w $ms_w l $ms_l nf $ms_nf {*}$vias
+# alternating gate contacts of a row at x y joined on the side away from the riser, with a metal 3
+# tail under the join; returns the join's x and the tail's end
+proc split_gate {x y w nf side} {
+    global mp
+    set h [expr {$nf / 2.0}]
+    set xj [expr {$x - $side * ($h * $mp + 1.1)}]
+    foreach s {-1 1} {
+        hw m1 [pad $y $w $s 0] $xj [expr {$x + ($side * ($h - 1) + $s * 0.5) * $mp}] 0.23
+    }
+    vw m1 $xj [pad $y $w -1 0] [pad $y $w 1 0] 0.23
+    stack $xj [pad $y $w -1 0] 1 3
+    vw m3 $xj [pad $y $w -1 0] [expr {[pad $y $w -1 0] - 1.0}] 0.4
+    return [list $xj [expr {[pad $y $w -1 0] - 0.8}]]
+}
+proc cc_switch {n side x k} {
+    global ms_dev ms_w ms_l ms_nf md_w md_nf mk_w mkp_w mp vias ccx ringx ringy r6 bcc cc_px cc_side
+    global ysw yszt yszb yszl yr2 ymd ymk ykp yo2
+    place XMS$n $ms_dev $x $ysw w $ms_w l $ms_l nf $ms_nf {*}$vias
     set h [expr {$ms_nf / 2.0}]
     hw m2 $yszb [expr {$x - $h * $mp}] [expr {$x + $h * $mp}] 0.5
     for {set j 0} {$j <= $ms_nf} {incr j} {
         via 1 [expr {$x + ($j - $h) * $mp}] [expr {$j % 2 ? $yszt : $yszb}]
+        if {$j % 2 && $side * ($j - $h) > 0} { via 1 [expr {$x + ($j - $h) * $mp}] $yszl }
     }
-    # gates: even fingers contacted below, odd ones above, joined on the outer side
-    set xj [expr {$x - $side * ($h * $mp + 1.1)}]
-    foreach s {-1 1} {
-        hw m1 [pad $y $ms_w $s 0] $xj [expr {$x + ($side * ($h - 1) + $s * 0.5) * $mp}] 0.23
-    }
-    vw m1 $xj [pad $y $ms_w -1 0] [pad $y $ms_w 1 0] 0.23
-    stack $xj [pad $y $ms_w -1 0] 1 3
-    vw m3 $xj [pad $y $ms_w -1 0] [expr {[pad $y $ms_w -1 0] - 1.0}] 0.4
+    hw m2 $yszl [expr {$x + $side * $mp}] [expr {$x + $side * ($h - 1) * $mp}] 0.5
+    lassign [split_gate $x $ysw $ms_w $ms_nf $side] xj yj
     # cz3 or cz4: from the unit above on metal 4
     set xu [expr {[lindex $bcc 0] + $k * $cc_px + 0.2 + $cc_side / 2.0}]
     vw m4 $xu [expr {[lindex $bcc 1] + 1.4}] $yszb 0.52 0
     stack $xu $yszb 2 4
-    # the clamp on the inner side, 0.7 um from MS's ring (0.835 um beyond its last column; the clamp's
-    # half width is 1.055 um): its contact towards MS on cz3 or cz4, the other on vss through its ring
-    set xk [expr {$x + $side * ($h * $mp + 0.835 + 0.7 + 1.055)}]
-    set yk [expr {$yszb - $side * 0.2}]
-    set rk [switch_dev $mk $ms_dev $mk_w $ms_l $xk $yk]
-    via 1 [expr {$xk - $side * 0.22}] $yszb
-    via 1 [expr {$xk + $side * 0.22}] [expr {$yk - $side * 0.2}]
-    hw m2 $yszb [expr {$x + $side * $h * $mp}] [expr {$xk - $side * 0.22}] 0.3 0
-    set xkr [lindex $rk [expr {$side > 0 ? 2 : 0}]]
-    hw m2 [expr {$yk - $side * 0.2}] [expr {$xk + $side * 0.22}] $xkr 0.3 0
-    via 1 $xkr $yk
-    set yp [pad $yk $mk_w -1 0]
-    via 1 $xk $yp
-    vw m2 $xk [expr {$yp + 0.1}] [expr {$yk - 3.0}] 0.3
-    stack $xk [expr {$yk - 3.0}] 2 3
-    vw m3 $xk [expr {$yk - 3.0}] [expr {$yk - 4.0}] 0.4
-    # both rings down to the vss line (the clamp's from its contacted side, as its bottom side has none)
-    vw m1 $x [expr {$y - [hh $ms_w 0] + 0.265}] $ysvs 0.4 0
-    vw m1 $xkr $yk $ysvs 0.23 0
-    return [list $xj [expr {[pad $y $ms_w -1 0] - 0.8}] $xk [expr {$yk - 3.8}] $xu]
+
+    # channel-charge dummy, all columns on cz, joined to the switch's bottom cz track. Its vias
+    # alternate between two tracks, because side by side their landings break the metal 1 spacing.
+    set hd [expr {$md_nf / 2.0}]
+    set xd [expr {$ccx - $side * (0.35 + $hd * $mp + 0.835)}]
+    place XMD$n $ms_dev $xd $ymd w $md_w l $ms_l nf $md_nf {*}$vias
+    set ydt [expr {$ymd + 4.2}]
+    set ydb [expr {$ymd + 3.0}]
+    foreach y [list $ydt $ydb] { hw m2 $y [expr {$xd - $hd * $mp}] [expr {$xd + $hd * $mp}] 0.4 }
+    for {set j 0} {$j <= $md_nf} {incr j} {
+        via 1 [expr {$xd + ($j - $hd) * $mp}] [expr {$j % 2 ? $ydb : $ydt}]
+    }
+    foreach j {1 3} { vw m2 [expr {$xd - $side * ($hd - $j) * $mp}] $ydb $yszl 0.3 0 }
+    lassign [split_gate $xd $ymd $md_w $md_nf $side] xjd yjd
+
+    # park gate: MK (cc_b) over MKP (cc), cz3 or cz4 on the outer contacts, out on the inner ones
+    set xk [expr {$xjd - $side * 3.7}]
+    set xo [expr {$xk + $side * 1.3}]
+    set xc [expr {$x - $side * ($h - 2) * $mp}]
+    switch_dev XMK$n $ms_dev $mk_w $ms_l $xk $ymk
+    switch_dev XMKP$n sky130_fd_pr__pfet_01v8 $mkp_w $ms_l $xk $ykp
+    vw m2 $xc $yszb [expr {$ykp + $side * 0.2}] 0.3
+    foreach y [list $ymk $ykp] {
+        via 1 [expr {$xk - $side * 0.22}] [expr {$y + $side * 0.2}]
+        via 1 [expr {$xk + $side * 0.22}] [expr {$y - $side * 0.2}]
+        hw m2 [expr {$y + $side * 0.2}] $xc [expr {$xk - $side * 0.22}] 0.3 0
+        hw m2 [expr {$y - $side * 0.2}] [expr {$xk + $side * 0.22}] $xo 0.3 0
+        stack $xo [expr {$y - $side * 0.2}] 2 3
+    }
+    vw m3 $xo $yo2 [expr {$ykp - $side * 0.2}] 0.4
+    hw m3 $yo2 $xo $ccx 0.4
+    # gates: MK's top contact to the dummy's join, MKP's bottom one to the switch's join
+    set yg [pad $ymk $mk_w 1 0]
+    via 1 $xk $yg
+    hw m1 [pad $ymk $mk_w -1 0] [expr {$xk - 0.2}] [expr {$xk + 0.2}] 0.23 0
+    via 1 $xjd $yg
+    hw m2 $yg $xk $xjd 0.3
+    set yg [pad $ykp $mkp_w -1 1]
+    via 1 $xk $yg
+    vw m2 $xj [pad $ysw $ms_w -1 0] $yg 0.3
+    hw m2 $yg $xj $xk 0.3
+
+    # rings: MK and MD up to MS, MD down to M6, MKP to the quad's ring (vdd)
+    set ymsb [expr {$ysw - [hh $ms_w 0] + 0.265}]
+    vw m1 $xk [expr {$yr2 - 0.265}] $ymsb 0.4 0
+    vw m1 $xd [expr {$yr2 - 0.265}] $ymsb 0.4 0
+    vw m1 $xd [expr {$ymd - [hh $md_w 0] + 0.265}] [lindex $r6 3] 0.4 0
+    if {$side > 0} {
+        hw m1 [expr {-$ringy}] $ringx $xk 0.23 0
+    } else {
+        hw m4 [expr {-$ringy}] $ringx $xk 0.4
+        stack $xk [expr {-$ringy}] 1 4
+    }
+    return [list $xj $yj $xjd $yjd $xu]
 }
-lassign [cc_switch XMS3 XMK3 1 $xs3 $ysw 0] xj3 yj3 xk3 yk3 xu3
-lassign [cc_switch XMS4 XMK4 -1 $xs4 $ysw 1] xj4 yj4 xk4 yk4 xu4
+lassign [cc_switch 3 1 $xs3 0] xj3 yj3 xb3 yb3 xu3
+lassign [cc_switch 4 -1 $xs4 1] xj4 yj4 xb4 yb4 xu4
+# vdd for MKP4 leaves the quad's ring on metal 4
+stack $ringx [expr {-$ringy}] 1 4
 # cz: the switches' top tracks to the first of the segments' drain columns, on metal 4 past n1 and vrz
 set xczr [col $xr $rz_nf $rz_l 0]
 hw m2 $yszt [expr {$xs3 - $ms_nf / 2.0 * $mp - 0.3}] $xcz 0.5
@@ -834,12 +893,10 @@ stack $xcz $yszt 2 4
 hw m4 $yszt $xcz $xczr 0.4
 vw m4 $xczr $yszt $ycz 0.4
 stack $xczr $ycz 2 4
-# vss: the switches' rings to M6's ring side
-hw m1 $ysvs $xs3 [lindex $r6 2] 0.4
 label_at cc3 metal3 $xj3 $yj3 12
-label_at cc3_b metal3 $xk3 $yk3 13
+label_at cc3_b metal3 $xb3 $yb3 13
 label_at cc4 metal3 $xj4 $yj4 14
-label_at cc4_b metal3 $xk4 $yk4 15
+label_at cc4_b metal3 $xb4 $yb4 15
 label_at cz3 metal4 $xu3 [expr {[lindex $bcc 1] - 1.0}]
 label_at cz4 metal4 $xu4 [expr {[lindex $bcc 1] - 1.0}]
 

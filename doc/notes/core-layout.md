@@ -2,7 +2,7 @@
 
 ## Design
 
-jiabuf_opamp is drawn by layout/jiabuf_opamp.tcl, which places the kit's device generators and draws the wiring between them. `make layout` writes build/layout/jiabuf_opamp.gds in about a second, and signoff/jiabuf_opamp.toml checks it with DRC, LVS and the openloop bench on the extraction. The cell is 123.8 µm by 136.3 µm (16876 µm²) with the slew boosters' row and the Cc switches, and was 123.8 µm by 124.7 µm (15430 µm²) before the boosters; the switches fit in the free space under the Cc array and leave the size unchanged.
+jiabuf_opamp is drawn by layout/jiabuf_opamp.tcl, which places the kit's device generators and draws the wiring between them. `make layout` writes build/layout/jiabuf_opamp.gds in about a second, and signoff/jiabuf_opamp.toml checks it with DRC, LVS and the openloop bench on the extraction. The cell is 123.8 µm by 136.3 µm (16876 µm²) with the slew boosters' row and the Cc switches, and was 123.8 µm by 124.7 µm (15430 µm²) before the boosters. The switches, their channel-charge dummies and the park gates fit in the free space under the Cc array and leave the size unchanged.
 
 | Group | Arrangement |
 |---|---|
@@ -14,9 +14,9 @@ jiabuf_opamp is drawn by layout/jiabuf_opamp.tcl, which places the kit's device 
 | second stage | M6 beside the mirror in the same orientation, M7 in its own n-well row above the quad |
 | nulling resistor | the nine segments as one nine-finger device in a deep n-well, its p+ ring on n1 and its n+ ring on vdd, MG1 to MG3 below it |
 | Cc | four cap_mim_m3_1 units of 17 µm, metal 3 bottom plates joined on out; the generator's column join of the top plates is off (tconnect 0), the top row C1 C2 is joined on cz above the array, the bottom row's C3 (left) and C4 (right) each drop on metal 4 to their switch |
-| Cc switches | one row 1.5 µm under the array, MS3 MK3 left and MK4 MS4 right of out's metal 3 riser, each in its own p+ ring on vss; MS3 and MS4 (20 fingers of 10 µm) with cz on the odd columns and cz3 or cz4 on the even ones, their gate contacts alternating top and bottom (the generator forces this at L = 0.15 µm, at a finger pitch of 0.48 µm) and joined outside the ring through its open corners; cz runs along the switches' top tracks on metal 2 and on metal 4 to the segments' first drain column, clear of inn and n0 |
+| Cc switches | two rows under the array, every device in its own ring. The first row, 1.5 µm under the array, holds MS3 left and MS4 right of out's metal 3 riser (20 fingers of 10 µm), with cz on the odd columns and cz3 or cz4 on the even ones. Their gate contacts alternate top and bottom (the generator forces this at L = 0.15 µm, at a finger pitch of 0.48 µm) and are joined outside the ring through its open corners. cz runs along their top tracks on metal 2 and on metal 4 to the segments' first drain column, clear of inn and n0. The second row, 0.7 µm lower, holds MD3 and MD4 (10 fingers of 10 µm, every column on cz) on either side of the riser under the inner halves of MS3 and MS4, joined by two metal 2 links to a short cz track over the switch's inner odd columns. Under the outer halves sit the park gates, MK3 over MKP3 and MK4 over MKP4, with cz3 or cz4 on the outer contacts and out on the inner ones, led on metal 3 to the riser. MK takes cc3_b or cc4_b from the dummy's gate join and MKP takes cc3 or cc4 from the switch's. MKP's n+ ring is level with the quad's ring bottom side and reaches it on metal 1 (MKP3) or metal 4 (MKP4). MS's and MK's rings reach vss through MD's ring, which drops onto M6's ring |
 
-Every group has its own guard ring. Every port is labelled on metal (cc3, cc3_b, cc4 and cc4_b on metal 3 beside their gate contacts), and n0, n1, n2, ng, tail, cz, cz3 and cz4 carry labels too, so that benches can probe them on the extraction. ng runs on one metal 3 line on the axis from MC3's drains through the mirror's gate line to MB3's drains.
+Every group has its own guard ring. Every port is labelled on metal (cc3 and cc4 on metal 3 under the switches' gate joins, cc3_b and cc4_b under the dummies'), and n0, n1, n2, ng, tail, cz, cz3 and cz4 carry labels too, so that benches can probe them on the extraction. ng runs on one metal 3 line on the axis from MC3's drains through the mirror's gate line to MB3's drains.
 
 ## Extracted wiring
 
@@ -28,15 +28,15 @@ The figures are from build/extracted/jiabuf_opamp.spice, written by `signoff ext
 | n0 | 74.6 fF | ng 14.6 fF, vdd 13.8 fF, vss 13.6 fF |
 | n2 | 76.5 fF | vss 15.8 fF, vdd 13.8 fF, inp 12.3 fF |
 | ng | 81.1 fF | vss 41.6 fF, n0 14.6 fF, vbb 8.9 fF |
-| n1 | 178.3 fF | vdd 54.4 fF, vss 40.7 fF, cz 28.6 fF |
-| out | 314.0 fF | vdd 75.6 fF, cz 55.9 fF, vbp 53.3 fF |
-| cz | 174.0 fF | out 55.9 fF, cz3 33.3 fF, cz4 33.3 fF |
-| cz3 | 68.9 fF | cz 33.3 fF, out 26.8 fF, vss 4.7 fF |
-| cz4 | 69.4 fF | cz 33.3 fF, out 28.0 fF, vss 4.3 fF |
+| n1 | 178.4 fF | vdd 54.5 fF, vss 40.3 fF, cz 28.6 fF |
+| out | 321.4 fF | vdd 76.9 fF, cz 57.0 fF, vbp 53.3 fF |
+| cz | 190.9 fF | out 57.0 fF, cz3 33.9 fF, cz4 33.9 fF |
+| cz3 | 71.1 fF | cz 33.9 fF, out 27.5 fF, vss 4.7 fF |
+| cz4 | 71.6 fF | cz 33.9 fF, out 28.7 fF, vss 4.3 fF |
 
-The table is taken with the slew boosters and the Cc switches drawn. Before the boosters n0 carried 59.4 fF, n2 61.7 fF, ng 75.0 fF, n1 169.0 fF and out 312.5 fF, the difference being mostly the boosters' wells to the substrate and the longer risers past their row (design note *Falling output edge in the monitoring mode*). The switches added 0.5 fF to n1 (177.8 fF with the boosters alone), where the cz line crosses n1's riser and the segments' n1 track, and left inn, n0, n2 and ng as they were.
+The table is taken with the slew boosters, the Cc switches, their dummies and the park gates drawn. Before the boosters n0 carried 59.4 fF, n2 61.7 fF, ng 75.0 fF, n1 169.0 fF and out 312.5 fF, the difference being mostly the boosters' wells to the substrate and the longer risers past their row (design note *Falling output edge in the monitoring mode*). The switches added 0.5 fF to n1 (177.8 fF with the boosters alone), where the cz line crosses n1's riser and the segments' n1 track, and left inn, n0, n2 and ng as they were. The second row (dummies and park gates) left inn, n0, n2 and ng unchanged again and added 0.1 fF to n1. It added 16.9 fF to cz, nearly all on the dummies themselves: 7.2 fF from their columns to their own gate lines on cc3_b and cc4_b (the switches' columns carry 3.7 fF each to cc3 and cc4 in the same way), 6.5 fF to vss, 1.1 fF to out and 0.6 fF to each of cz3 and cz4. cz's coupling to vdd rose from 0.75 fF to 1.24 fF because MKP4's vdd line crosses the dummies on metal 4 (an extraction with that line left out gave 0.75 fF). out gained 7.4 fF, mostly from the park gates' metal 3 out lines in the second row (2.6 fF more to vss and 1.3 fF more to vdd), and cz3 and cz4 gained 2.2 fF each.
 
-inn was 27.7 fF with input units of W = 25.5 µm and rose to 33.5 fF with the taller units of W = 34 µm, above the 30 fF budget of the design review (DR18). Cf was retuned on the extracted core instead, and the loop bench prints the inn figure beside the phase margin. The 111 fF from the top plates to out still adds about 4.6% to Cc, now split as 55.9 fF on cz and 26.8 fF and 28.0 fF on cz3 and cz4, so that each part switches with its unit. Nearly all of the 33.3 fF from cz to cz3 or cz4 lies between the switch's interleaved source and drain columns (about 1.5 fF for each of the 20 column pairs): it is shorted while the switch is on, and while it is off it loads cz towards vss through the clamp. n2 carries 2 fF more than n0, because M4's end fingers share their drains with the dummies. The 53 fF from out to vbp is the wiring part of the coupling that the design note *Output step disturbs the vbp line* describes.
+inn was 27.7 fF with input units of W = 25.5 µm and rose to 33.5 fF with the taller units of W = 34 µm, above the 30 fF budget of the design review (DR18). Cf was retuned on the extracted core instead, and the loop bench prints the inn figure beside the phase margin. The 113 fF from cz, cz3 and cz4 to out, nearly all of it from the top plates, still adds about 4.7% to Cc, now split as 57.0 fF on cz and 27.5 fF and 28.7 fF on cz3 and cz4, so that each part switches with its unit. Nearly all of the 33.9 fF from cz to cz3 or cz4 lies between the switch's interleaved source and drain columns (about 1.5 fF for each of the 20 column pairs). It is shorted while the switch is on, and while the switch is off the park gate holds the plate on out, so that it lies between cz and out in parallel with C1 and C2. n2 carries 2 fF more than n0, because M4's end fingers share their drains with the dummies. The 53 fF from out to vbp is the wiring part of the coupling that the design note *Output step disturbs the vbp line* describes.
 
 ## Failures met while drawing
 
@@ -54,3 +54,5 @@ inn was 27.7 fF with input units of W = 25.5 µm and rose to 33.5 fF with the ta
 12. The clamps MK3 and MK4 first reached vss only through the substrate. Their generator call, like MG's, asks for no contacts on the ring's bottom side, and the metal 1 of that side does not meet the sides' metal at the corners, so a drop from the bottom side to the vss line joined only metal to metal. The drop now leaves from the contacted outer side, where the source is tied to the ring.
 13. The same drop ran on by half its width past the bottom side's centre line, into the ring, and its end came within 0.14 µm of the side's metal 1 corner to corner (met1.2). The rings' drops now end on the centre line of the side they leave.
 14. Port labels on the centre of a gate's via stack were moved by Magic from metal 3 to via 2. Each gate stack has a 1 µm metal 3 tail, and the port label sits on the tail off the via.
+15. The dummies MD3 and MD4 have every column on cz, and one via on each column along a single track put the via landings 0.48 µm apart, which broke the metal 1 spacing (met1.2). The vias now alternate between two metal 2 tracks 1.2 µm apart, as the switches' do between cz and cz3 or cz4.
+16. MK3 and MK4 now take their gate from the top contact, next to the dummy's top gate line, so the bottom contact was left alone below the metal 1 area rule (met1.6). It gets the same small metal 1 patch as the unused top contacts of the other short switches.

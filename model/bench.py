@@ -12,6 +12,7 @@ from model.simulate import ROOT, Runner, SimulationError, divider_units
 
 sys.path.insert(0, str(ROOT / "benches" / "post"))
 import datafile  # noqa: E402
+import divider as divider_bench  # noqa: E402
 
 MODES = {"fast": 1, "monitor": 0}
 DECKS = {
@@ -66,6 +67,13 @@ def nulling(folder, miller):
     return rz, gm6, amplifier.miller_zero(rz, gm6, miller)
 
 
+def divider_fit(folder):
+    """The divider's feedback factor, fitted below the divider bench's top frequency as that bench fits it."""
+    beta = datafile.read_scaled("divider.dat", 3, folder)
+    inside = beta[:, 0] <= divider_bench.FIT_TOP
+    return fit.divider(beta[inside, 0], complex_columns(beta[inside], 1))
+
+
 def fit_mode(folders):
     """The driver model of one mode from its block runs, and the loop's dc gain at the three levels."""
     closed = datafile.read_scaled("closedloop.dat", 8, folders["closedloop"])
@@ -95,8 +103,7 @@ def fit_mode(folders):
     opamp.vos = fit.offset(offset_vin, offset_vout, offset_gain)
     a0_levels = {0.8: opamp.a0, **{round(float(level), 1): gain for level, gain in zip(offset_vout, offset_gain)}}
 
-    beta = datafile.read_scaled("divider.dat", 3, folders["divider"])
-    divider = fit.divider(beta[:, 0], complex_columns(beta, 1))
+    divider = divider_fit(folders["divider"])
 
     highest = bandwidth(frequency, vout) / 3
     tau_in = fit.input_pole(frequency, vinp, highest)
@@ -163,8 +170,7 @@ def higher_gain_figures(mode, driver, a0_levels, folders):
     result = {}
     ratios = miller_ratios(folders["miller"])
     for gain in HIGHER_GAINS:
-        beta = datafile.read_scaled("divider.dat", 3, folders[f"divider_gain{gain}"])
-        divider = fit.divider(beta[:, 0], complex_columns(beta, 1))
+        divider = divider_fit(folders[f"divider_gain{gain}"])
         scaled = driver.at_gain(gain, divider, ratios[gain])
         suffix = f"{mode}_gain{gain}"
         result[f"model_miller_ratio_{suffix}"] = ratios[gain]

@@ -272,30 +272,30 @@ C {sky130_fd_pr/nfet_01v8.sym} 140 -180 0 0 {name=MSWB L=0.18 W=4 nf=1 mult=1 mo
 C {lab_pin.sym} 120 -180 0 0 {name=l50 lab=rzen}
 C {lab_pin.sym} 160 -180 0 1 {name=l51 lab=vss}
 T {drain switch as for vbp} 260 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 140 -60 0 0 {name=MSB1 L=4 W=2.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 140 -60 0 0 {name=MSB1 L=4 W=2.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 160 -30 0 1 {name=l52 lab=vss}
 C {lab_pin.sym} 160 -60 0 1 {name=l53 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 280 -60 0 0 {name=MSB2 L=4 W=2.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 280 -60 0 0 {name=MSB2 L=4 W=2.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 1 {name=l54 lab=vss}
 C {lab_pin.sym} 300 -60 0 1 {name=l55 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 420 -60 0 0 {name=MSB3 L=4 W=2.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 420 -60 0 0 {name=MSB3 L=4 W=2.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 -30 0 1 {name=l56 lab=vss}
 C {lab_pin.sym} 440 -60 0 1 {name=l57 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 560 -60 0 0 {name=MSB4 L=4 W=2.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 560 -60 0 0 {name=MSB4 L=4 W=2.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_wire.sym} 600 -120 0 0 {name=l58 lab=dswb}
 C {lab_wire.sym} 560 10 0 0 {name=l59 lab=iref}
 C {lab_pin.sym} 580 -30 0 1 {name=l60 lab=vss}
 C {lab_pin.sym} 580 -60 0 1 {name=l61 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -60 0 0 {name=MSB5 L=4 W=2.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -60 0 0 {name=MSB5 L=4 W=2.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 1 {name=l62 lab=vss}
 C {lab_pin.sym} 720 -60 0 1 {name=l63 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 840 -60 0 0 {name=MSB6 L=4 W=2.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 840 -60 0 0 {name=MSB6 L=4 W=2.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 -30 0 1 {name=l64 lab=vss}
 C {lab_pin.sym} 860 -60 0 1 {name=l65 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 980 -60 0 0 {name=MSB7 L=4 W=2.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 980 -60 0 0 {name=MSB7 L=4 W=2.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 1 {name=l66 lab=vss}
 C {lab_pin.sym} 1000 -60 0 1 {name=l67 lab=vss}
-T {seven more in the fast mode, 19.2 uA in all, cut from 22 uA for the fast mode's systematic offset at gain 8} 140 35 0 0 0.2 0.2 {}
+T {seven more in the fast mode, 20.6 uA in all, cut from 22 uA for the fast mode's systematic offset at gain 8} 140 35 0 0 0.2 0.2 {}
 T {cascode gate} 3700 -1075 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3720 -970 0 0 {name=MPC L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3700 -970 0 0 {name=l68 lab=vbr}

@@ -207,7 +207,7 @@ C {lab_pin.sym} -1020 -970 0 0 {name=l7 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 -970 0 0 {name=MB4 L=8 W=48 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -970 0 0 {name=l8 lab=vbb}
 C {lab_pin.sym} 1260 -970 0 1 {name=l9 lab=vdd}
-T {38 uA fast, 2 uA monitoring, equal so that i1 = i2 at balance} 1380 -990 0 0 0.2 0.2 {}
+T {41 uA fast, 2 uA monitoring, equal so that i1 = i2 at balance} 1380 -990 0 0 0.2 0.2 {}
 T {long and near 0.4 V overdrive, which keeps their mismatch and noise small at the input} 1380 -965 0 0 0.2 0.2 {}
 T {tail} 20 -1060 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 40 -970 0 1 {name=M5A L=1 W=65 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}

@@ -1,12 +1,13 @@
 # jiabuf datasheet
 
-jiabuf is a non-inverting gain-of-two driver for a 10-bit SAR converter, built from SKY130 transistors for a 1.8 V supply. It takes 0.15 to 0.65 V from a 1 kΩ source and drives 0.3 to 1.3 V into the converter's sampling switch and 2 pF sampling capacitor. A monitoring mode draws under 100 µA for continuous ECG and PPG acquisition, and a fast mode draws under 0.9 mA for burst acquisition. One CMOS pin selects the mode.
+jiabuf is a non-inverting driver with a gain of 2, 4 or 8 for a 10-bit SAR converter, built from SKY130 transistors for a 1.8 V supply. It drives 0.3 to 1.3 V into the converter's sampling switch and 2 pF sampling capacitor from 0.3/G to 1.3/G V at gain G (0.15 to 0.65 V at gain 2), through a 1 kΩ source. A monitoring mode draws under 100 µA for continuous ECG and PPG acquisition, and a fast mode draws under 0.9 mA for burst acquisition. One CMOS pin selects the mode and two select the gain.
 
-Every figure in this datasheet comes from the sign-off run `signoff run signoff/jiabuf.toml` of 2026-12-25, in which the op-amp core jiabuf_opamp is extracted from its layout (capacitance only) and the bias, mirror bank and divider are simulated from their schematics with junction areas and estimated wire loads. Figures marked "model" are printed by the project's Python model, fitted at each corner to block runs of the same netlists. No figure is measured on silicon.
+Every figure in this datasheet comes from the sign-off run `signoff run signoff/jiabuf.toml` of 2026-12-25, in which the op-amp core jiabuf_opamp is extracted from its layout (capacitance only) and the bias, mirror bank, control cell and divider are simulated from their schematics with junction areas and estimated wire loads. Figures marked "model" are printed by the project's Python model, fitted at each corner to block runs of the same netlists. No figure is measured on silicon.
 
 ## Features
 
-- Gain of 2 set by a string of eight matched res_high_po_5p73 units, with a gain error sigma of 0.03% and no trim
+- Gain of 2, 4 or 8 from two pins, set by taps of one string of eight matched res_high_po_5p73 units, with no trim
+- Cc and Cf switched with the gain, so the loop keeps its phase margin and settling time at every gain
 - Untrimmed random input offset sigma of 1.14 mV in the monitoring mode over 300 samples at tt (offset bench, `signoff sim signoff/jiabuf.toml offset --corner tt --samples 300 --seed 2 --at fast=0`, core extracted)
 - Two modes from one pin: 92 µA and 723 µA at tt, reference and divider included
 - 0.1% settling of a 0.5 V output step in under 145 ns (fast) and under 1 µs (monitoring) with the SAR load, with both edges slewing at comparable rates
@@ -19,22 +20,22 @@ Every figure in this datasheet comes from the sign-off run `signoff run signoff/
 ## Block diagram
 
 ```
-                      vdd                               fast
-                       |                                  |
-              +--------+----------------------------------+-----------+
-              |  jiabuf_bias         jiabuf_mirrors                   |
-              |  beta multiplier --> iref -> vbp (tail, second stage) |
-              |  start-up kick       vrz (Rz servo), vcn (cascodes),  |
-              |                      vbb (folding), rzen and rzen_b   |
-              |                               |                       |
-              |                               v                       |
+                      vdd                          fast  gain1 gain0
+                       |                             |     |     |
+              +--------+-----------------------------+-----+-----+-----+
+              |  jiabuf_bias         jiabuf_mirrors     jiabuf_control |
+              |  beta multiplier --> iref -> vbp        static CMOS    |
+              |  start-up kick       vrz (Rz servo)     rzen, rzen_b,  |
+              |                      vcn, vbb           sel2/4/8       |
+              |                               |            |           |
+              |                               v            v           |
  --[ 1 kΩ ]-- vin ------> inp   jiabuf_opamp        out ---+--------- vout --> SAR switch, 2 pF
-              |           inn   two-stage Miller           |          |
-              |            ^    Cc 2.4 pF, Rz segments     |          |
-              |            |                               |          |
-              |            +------- jiabuf_divider --------+          |
-              |                 eight 7.95 kΩ units, Cf 0.43 pF       |
-              +--------+----------------------------------------------+
+              |           inn   two-stage Miller           |           |
+              |            ^    Cc 2.4/1.8/1.2 pF, Rz      |           |
+              |            |                               |           |
+              |            +------- jiabuf_divider --------+           |
+              |              eight 7.95 kΩ units, tap 4/2/1, Cf units  |
+              +--------+-----------------------------------------------+
                        |
                       vss
 ```
@@ -50,6 +51,19 @@ The input pair is a common-centroid quad of pfet_01v8_lvt units. Its drains sit 
 | vin | input | 0.15 to 0.65 V, driven through 1 kΩ |
 | vout | output | 0.3 to 1.3 V into the SAR switch and 2 pF |
 | fast | input | CMOS level at vdd; high selects the fast mode. A weak pull-down holds a floating pin in the monitoring mode |
+| gain1, gain0 | input | CMOS levels at vdd; the gain code of the table below. Weak pull-downs give gain 2 on floating pins |
+
+Each pull-down is an nfet_01v8 of 0.42 µm by 16 µm with its gate on vdd, so a pin held high sinks a few µA from its driver, which the supply rows do not count.
+
+## Gain codes
+
+| gain1 gain0 | Gain | Input range (V) | Tap of the string | Cc (pF) | Cf units |
+|---|---|---|---|---|---|
+| 0 0 | 2 | 0.15 to 0.65 | four units from vss | 2.4 | CF, CFA, CFB |
+| 0 1 | 4 | 0.075 to 0.325 | two units | 1.8 | CF, CFA |
+| 1 0 or 1 1 | 8 | 0.0375 to 0.1625 | one unit | 1.2 | CF |
+
+jiabuf_control decodes the pins in static CMOS, with no clock and no state, and drives one tap switch (nfet_01v8, 2 µm by 0.15 µm) that joins the tap to the op-amp's inverting input. No DC current flows through it, so its on-resistance sets no gain error. Two of the four 0.6 pF Cc units are switched on their cz side by 200 µm nfet_01v8 switches, and a unit that is out is parked on vout by a transmission gate, so its plate never floats and parking it moves no charge into vout. Cf is split in the same way (0.08 pF always, 0.08 pF added at gains 2 and 4 and 0.3 pF at gain 2), so the divider's doublet stays short at every gain. The code may change at any time. The output settles within 0.1% of its step after a change between gains 2 and 8 in the time of the row *Gain change* of the table (gain-change bench, at vin = 0.1 V and 0.0375 V), and it stays between 0 V and vdd. The input-referred offset and noise do not depend on the gain, so the output error grows with it.
 
 ## Operating conditions
 
@@ -57,7 +71,7 @@ The input pair is a common-centroid quad of pfet_01v8_lvt units. Its drains sit 
 |---|---|---|---|
 | Supply voltage vdd | 1.62 | 1.98 | V |
 | Temperature | −20 | 85 | °C |
-| Input voltage vin | 0.15 | 0.65 | V |
+| Input voltage vin, gain G | 0.3/G | 1.3/G | V |
 | Source resistance, as simulated | 1 | 1 | kΩ |
 | Load | SAR transmission gate and 2 pF cap_mim_m3_1 | | |
 
@@ -150,7 +164,7 @@ vdd, temperature and load as in the operating conditions, SAR switch tracking, 1
 
 Rz·gm6 is held by a servo in jiabuf_mirrors, which sets the segments' gate line vrz so that a chain of twelve segment units carrying a fixed 1.1 µA drops what an M6 replica at M6's current density turns into the same current. The servo is a single-pole loop on the 8.7 pF of vrz and settles a small step to 2% in 1.1 to 1.9 µs (fast) and 6.6 to 10.3 µs (monitoring) without overshoot (servo bench). Mismatch moves Rz·gm6 with a sigma of 0.11 (monitoring) and 0.10 (fast) at tt, as much as the fixed replica it replaced (rz bench, `signoff sim signoff/jiabuf.toml rz --corner tt --samples 50`, core extracted). The supply shares are those of the supply bench at tt, taken from the device currents on vdd.
 
-The settling rows take the slower edge of the 0.6 V to 1.1 V step and back. A rising output draws the whole tail current from the first-stage output. A falling output draws the folding current of 38 µA in the fast mode, and in the monitoring mode the boosters add the tail current to the 2 µA folding current, so both edges slew at comparable rates in both modes. The slew figures are 20% to 80% of each edge on the transistors, and the model gives each edge's first-stage current over Cc. The model's settling figures and the row model_agreement cover the rising edge.
+The settling rows take the slower edge of the 0.6 V to 1.1 V step and back. A rising output draws the whole tail current from the first-stage output. A falling output draws the folding current of 41 µA in the fast mode, and in the monitoring mode the boosters add the tail current to the 2 µA folding current, so both edges slew at comparable rates in both modes. The slew figures are 20% to 80% of each edge on the transistors, and the model gives each edge's first-stage current over Cc. The model's settling figures and the row model_agreement cover the rising edge.
 
 The gain error is the end-point gain from vin = 0.15 to 0.65 V against 2, with the finite loop gain left in, so it is what the converter sees after its offset is removed. Its sigma comes from the divider's units and from the op-amp's offset, which moves with the input level. The model's figure is the divider's share alone.
 
@@ -171,6 +185,10 @@ The open-loop gain is taken in the running loop, as vout / (vinp − vinn) in an
 ![Random input offset](jiabuf_offset.png)
 
 ![Supply rejection](jiabuf_psrr.png)
+
+![Settling against the gain](jiabuf_settle_gain.png)
+
+Cc falls from 2.4 pF to 1.8 and 1.2 pF as the gain rises, so the crossover falls by less than β and the settling time stays near that of gain 2. The curve is drawn at all five corners from the step bench.
 
 Both modes have a flat DC rejection (about 110 dB in the monitoring mode and 90 dB in the fast mode at tt) and fall at 20 dB a decade above it. In the fast mode the DC rejection is least at the hot, low-supply corners, so the figure at 1 kHz is the DC figure there (63.7 dB at fs_hot_low).
 
@@ -203,7 +221,7 @@ The benches load vout with the converter's input as the next stage: a transmissi
 
 ![Layout of jiabuf_opamp](jiabuf_opamp_layout.png)
 
-The core is drawn by the Magic script layout/jiabuf_opamp.tcl with the kit's device generators and measures 123.8 µm by 136.3 µm (16876 µm²). The input quad is laid D A B B A D over D B A A B D with end dummies, the mirror is interdigitated with dummy fingers, and the cascodes, the slew boosters and the folding sources are matched pairs. Each booster sits in an n-well of its own tied to its source. The Rz segments sit in a deep n-well with their p-well on n1, and Cc is four 17 µm MIM units. The configuration signoff/jiabuf_opamp.toml holds it to zero DRC errors, an LVS match of every device and the 11 ports, and the core's open-loop gain on the extraction, and its verdict is SIGNOFF PASS. The bias, mirror bank and divider are not drawn. The divider's schematic gives the order of its units for a common-centroid row, and it carries the junction of the n-well under its upper half as an estimated diode.
+The core is drawn by the Magic script layout/jiabuf_opamp.tcl with the kit's device generators and measures 123.8 µm by 136.3 µm (16876 µm²). The input quad is laid D A B B A D over D B A A B D with end dummies, the mirror is interdigitated with dummy fingers, and the cascodes, the slew boosters and the folding sources are matched pairs. Each booster sits in an n-well of its own tied to its source. The Rz segments sit in a deep n-well with their p-well on n1, and Cc is four 17 µm MIM units, with the series switches, the park gates and the channel-charge dummies of the two switched units in two rows below them. The configuration signoff/jiabuf_opamp.toml holds it to zero DRC errors, an LVS match of every device and the 15 ports, and the core's open-loop gain on the extraction, and its verdict is SIGNOFF PASS. The bias, mirror bank and divider are not drawn. The divider's schematic gives the order of its units for a common-centroid row, and it carries the junction of the n-well under its upper half as an estimated diode.
 
 ## Model
 
@@ -211,8 +229,9 @@ The Python model in model/ is a two-stage Miller op-amp closed by the divider: A
 
 ## Not covered
 
-- jiabuf has no clocked logic. The mode pin acts through transistor-level inverters, so there is no RTL and no OpenROAD flow.
-- Only the op-amp core is drawn. The bias, mirror bank and divider are simulated from their schematics, with estimated wire loads.
+- jiabuf has no clocked logic. The mode and gain pins act through transistor-level static CMOS, so there is no RTL and no OpenROAD flow.
+- Only the op-amp core is drawn. The bias, mirror bank, control cell and divider are simulated from their schematics, with estimated wire loads.
+- The control bench changes one pin at a time. A code change that moves both pins at once (01 to 10, 00 to 11) can select another tap for the skew between the pins, and it is not simulated.
 - Noise is from .noise at the operating point. ngspice has no periodic noise analysis, so the noise sampled by the SAR is not simulated.
 - The model does not include the input pair's feedthrough from inp to inn, so its closed-loop response peaks a few percent above the transistors' between 3 and 10 MHz in the fast mode, and its step overshoots by 35 mV against 13 mV on the transistors at tt. Its settling times are the figures to use, and the step curve above shows the difference.
 - Output short circuit, ESD and electromigration are not characterised.

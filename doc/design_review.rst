@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of jiabuf was reviewed before any design work by reviewers who had no part in it. They worked concrete cases through the plan by hand, with the kit's model files, and reported the faults that they could show. A second reading of the plan and the specification later added DR14. A review of the fifth corner and of the layout of the op-amp core, made with short ngspice runs and netgen on the first landing's netlists, added DR15 to DR19, and the same review found the three repairs L1 to L3 in the first landing's files. A third review of the landed driver and of the steps beyond the specification, made with runs on the extracted core and on copies of the schematic, added DR20 to DR29, numbered as that review numbers them. The table gives each finding with the fix that the design carries and the test or run that covers it.
+The plan of jiabuf was reviewed before any design work by reviewers who had no part in it. They worked concrete cases through the plan by hand, with the kit's model files, and reported the faults that they could show. A second reading of the plan and the specification later added DR14. A review of the fifth corner and of the layout of the op-amp core, made with short ngspice runs and netgen on the first landing's netlists, added DR15 to DR19, and the same review found the three repairs L1 to L3 in the first landing's files. A third review of the landed driver and of the steps beyond the specification, made with runs on the extracted core and on copies of the schematic, added DR20 to DR29, numbered as that review numbers them, and DR30 came from a review of the landing with the string divider. Runs made while the programmable gain was built added DR31 to DR34. The table gives each finding with the fix that the design carries and the test or run that covers it.
 
 Every figure in the table comes from the whole run ``signoff run signoff/jiabuf.toml``, in which jiabuf_opamp is extracted from its layout and the other blocks are schematics with junction areas and estimated wire loads, unless another run is named. Its corners are tt, ss_cold, ss_hot, ff_hot and fs_hot_low. ``make crossings`` runs the crossing corners outside CI (design note *Crossings of process, supply and temperature*).
 
@@ -82,7 +82,7 @@ Every figure in the table comes from the whole run ``signoff run signoff/jiabuf.
    * - DR14
      - serious
      - settle_fast over the corners. With Rf = 100 kΩ and Cf near 1 pF the divider's pole and zero lie near 100 ns, and since Cf does not track the gate capacitance at inn, the residual decays too slowly for 0.1% in 200 ns.
-     - Rf = Rg = 31.75 kΩ and I7 = 65 µA in the monitoring mode (design note *Divider doublet longer than the settling time*). Cf was raised from 0.37 pF to 0.49 pF for phase margin at fs_hot_low with the core extracted (DR18). The divider is now the string of DR22 and DR27, 63.6 kΩ in all, with Cf = 0.43 pF.
+     - Rf = Rg = 31.75 kΩ and I7 = 65 µA in the monitoring mode (design note *Divider doublet longer than the settling time*). Cf was raised from 0.37 pF to 0.49 pF for phase margin at fs_hot_low with the core extracted (DR18). The divider is now the string of DR22 and DR27, 63.6 kΩ in all, with Cf switched per gain (DR30).
      - Own row divider_doublet: the divider bench measures β from the output to the tap with the real input load and gives the time for the doublet's tail to fall below a tenth of the 0.1% band, at most 200 ns. The worst is 142 ns (ss_hot, fast mode). The planted fault cf_left_out (Cf left out of the divider) fails pm_fast in the faults check (43.9° at tt), and at tt it moves the model's fast-mode settling of the rising edge from 96 ns to 193 ns, against 206 ns on the transistors (``signoff sim signoff/jiabuf.toml model --corner tt`` on a copy with the fault's patch, core extracted). settle_fast is 86 to 144 ns over the corners. With passives against transistors (``make crossings``) it is 114 ns at ff_passive_high and 119 ns at ss_passive_low.
    * - DR15
      - fatal
@@ -158,19 +158,44 @@ Every figure in the table comes from the whole run ``signoff run signoff/jiabuf.
      - serious
      - Systematic offset with the folding current raised: the monitoring mode moved from −26 to −294 µV at ff_hot.
      - Folding current not raised, and V(n1) held at V(ng). The boosters are off in the fast mode, where a gate on vss let them conduct from ng and n1.
-     - offset_systematic in both modes at every corner: the boosters move it by 3.4 µV at most (fs_hot_low, monitoring mode). The sign-off figures are −0.28 to −0.12 mV (fast) and −0.029 to +0.005 mV (monitoring).
+     - offset_systematic in both modes at every corner: the boosters move it by 3.4 µV at most (fs_hot_low, monitoring mode). The sign-off figures are −0.24 to −0.10 mV (fast) and −0.023 to +0.006 mV (monitoring).
    * - DR27
      - fatal
      - settle_fast with a 128 kΩ string of 400 µm² units: 212 to 239 ns against 200 ns, and the divider doublet 190 to 380 ns.
      - The string stays at 63.6 kΩ. The poly capacitance of the upper four units goes to out through one n-well under them and that of the lower four to vss, so the string divides by two at every frequency and Cf (0.43 pF, 14.5 µm MIM) cancels the op-amp's input alone.
-     - settle_fast 86 to 144 ns, pm_fast 57.5° at fs_hot_low and divider_doublet at most 142 ns (ss_hot, fast mode) at every corner. The planted fault cf_left_out still fails pm_fast (43.9° at tt, fast mode, on a patched copy).
+     - settle_fast 88 to 148 ns, pm_fast 56.0° at fs_hot_low and divider_doublet at most 129 ns (ss_hot, fast mode) at every corner, with Cf split per gain since (DR30). The planted fault cf_left_out still fails pm_fast (43.9° at tt, fast mode, on a patched copy).
    * - DR28
      - serious
      - gain_error_random at gain 8 of the programmable gain, where σ(G8) is 0.935 of the unit's σ.
-     - The string's 5p73 units give 0.071% at gain 8. Gains 4 and 8 are not built yet.
-     - Not run yet. The model prints the gain σ of the string at gain 2 (model_gain_sigma_pct).
+     - The string's 5p73 units, tapped at one and two units for gains 8 and 4.
+     - gain_error_random_gains_4_8 (σ at most 0.1%, 50 samples at tt): 0.072% at gain 8 and 0.052% at gain 4. The model prints the divider's share at each code (model_gain_sigma_pct_gain4 and _gain8).
    * - DR29
      - minor
      - Gain change from 8 to 2 with the output at 0.3 V: a Cc unit switched off would float and dump about 1.7 pC into n1 when switched back.
-     - Not built yet. A second switch will park each unit that is off on n1.
-     - None yet.
+     - A transmission gate parks each unit that is off on out, with half-size dummies on cz against the series switches' channel charge. Parked on n1, as first planned, a unit stays in the Miller path through its park switch (gain 8 crossover 3.47 MHz against 6.47 MHz at tt, settle_fast at gain 8 379 ns at ss_cold, schematic). Parked on vss, the plate's drop pulled the output to −73 mV (ff_hot, monitoring, schematic).
+     - The gain-change bench at every corner in both modes, gains 2 to 8 and back at vin = 0.1 V and 0.0375 V: gain_change_floor (least output 62 mV), gain_change_ceiling, gain_change_fast (at most 277 ns) and gain_change_monitor (at most 1229 ns). The design note *Programmable gain* gives the three parks.
+   * - DR30
+     - note
+     - Taps at one and two units: the n-well under the upper four units balances the poly's capacitance about the middle tap only.
+     - Cf is three units switched with the gain (CF always, CFA at gains 2 and 4, CFB at gain 2), each parked on vss when out.
+     - divider_doublet_gains_4_8 at every corner and gain: at most 66 ns (ss_hot, gain 4, fast mode). divider_doublet at gain 2: at most 129 ns.
+   * - DR31
+     - serious
+     - Series switches of the Cc units: a 40 µm switch adds its on-resistance to Rz and took Rz·gm6 through the switch to 1.71 at fs_hot_low in the fast mode (schematic).
+     - MS3 and MS4 are 200 µm wide.
+     - rz_gm6_switched (0.8 to 1.25, both modes, every corner): 0.896 to 1.157.
+   * - DR32
+     - serious
+     - Acquisition error at gain 8: eight times the fast mode's systematic offset (−0.286 mV at ff_hot) with the SAR switch's part at 0.3 V out gave 5.36 mV against 5.1 mV (schematic).
+     - The fast-mode folding current is cut from 44 to 41 µA, which lowers the offset's share. Lower currents missed recovery_fast (304 ns at 38 µA, core extracted).
+     - acquire_gains_4_8 at every corner: 4.90 mV (ff_hot, gain 8, fast mode), and recovery_fast 291.6 ns (ss_cold). Both have little room, as the design note *Programmable gain* records.
+   * - DR33
+     - note
+     - The model fitted one divider doublet over 1 kHz to 100 MHz, which the tap switches pulled to 10.9 ns and 13.0 ns at ss_hot against 17.5 ns and 20.3 ns below 20 MHz, and model_agreement read 25.1%.
+     - The model fits the divider over the divider bench's band.
+     - model_agreement at every corner: 0.8% to 10.5%.
+   * - DR34
+     - note
+     - The pin pull-downs sink a few µA from a pin held high, and a code change that moves both pins at once is not simulated.
+     - Both are stated in the datasheet. The control bench walks every one-pin change in both directions.
+     - control_level, control_delay (at most 3.3 ns) and gain_code (at most 0.19%) at every corner. The planted fault tap_gate_on_wrong_select fails gain_code.

@@ -67,10 +67,10 @@ def nulling(folder, miller):
     return rz, gm6, amplifier.miller_zero(rz, gm6, miller)
 
 
-def divider_fit(folder):
-    """The divider's feedback factor, fitted below the divider bench's top frequency as that bench fits it."""
+def divider_fit(folder, top=divider_bench.FIT_TOP):
+    """The divider's feedback factor, fitted at and below top, by default the divider bench's top frequency."""
     beta = datafile.read_scaled("divider.dat", 3, folder)
-    inside = beta[:, 0] <= divider_bench.FIT_TOP
+    inside = beta[:, 0] <= top
     return fit.divider(beta[inside, 0], complex_columns(beta[inside], 1))
 
 
@@ -170,7 +170,8 @@ def higher_gain_figures(mode, driver, a0_levels, folders):
     result = {}
     ratios = miller_ratios(folders["miller"])
     for gain in HIGHER_GAINS:
-        divider = divider_fit(folders[f"divider_gain{gain}"])
+        # the doublet's corners lie above 20 MHz at these codes, so the whole sweep is fitted
+        divider = divider_fit(folders[f"divider_gain{gain}"], top=math.inf)
         scaled = driver.at_gain(gain, divider, ratios[gain])
         suffix = f"{mode}_gain{gain}"
         result[f"model_miller_ratio_{suffix}"] = ratios[gain]

@@ -86,79 +86,125 @@ vdd, temperature and load as in the operating conditions, SAR switch tracking, 1
 | Parameter | Mode | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|---|
 | Supply current | monitoring |  | 91.7 |  | µA | ≤ 100 | extracted core |
-| Supply current | fast |  | 723 |  | µA | ≤ 900 | extracted core |
+| Supply current | fast |  | 716 |  | µA | ≤ 900 | extracted core |
 | Supply share of the reference | monitoring |  | 12.0 |  | µA |  | extracted core |
 | Supply share of the mirror bank | monitoring |  | 6.28 |  | µA |  | extracted core |
-| Supply share of the mirror bank | fast |  | 82.1 |  | µA |  | extracted core |
+| Supply share of the mirror bank | fast |  | 80.7 |  | µA |  | extracted core |
 | Supply share of the Rz servo | monitoring |  | 2.81 |  | µA |  | extracted core |
 | Supply share of the Rz servo | fast |  | 13.5 |  | µA |  | extracted core |
 | Supply share of the tail M5 | monitoring |  | 9 |  | µA |  | extracted core |
 | Supply share of the tail M5 | fast |  | 71.1 |  | µA |  | extracted core |
 | Supply share of the folding sources | monitoring |  | 3.26 |  | µA |  | extracted core |
-| Supply share of the folding sources | fast |  | 80.6 |  | µA |  | extracted core |
+| Supply share of the folding sources | fast |  | 75.2 |  | µA |  | extracted core |
 | Supply share of M7, divider included | monitoring |  | 58.3 |  | µA |  | extracted core |
 | Supply share of M7, divider included | fast |  | 464 |  | µA |  | extracted core |
 | Open-loop DC gain, least over 0.3 to 1.3 V out | monitoring | 80.5 | 87.6 | 87.6 | dB | ≥ 60 | extracted core |
-| Open-loop DC gain, least over 0.3 to 1.3 V out | fast | 84.4 | 88.5 | 88.5 | dB | ≥ 60 | extracted core |
-| Gain error, worst of 0.3, 0.8 and 1.3 V out | monitoring | -0.0187 | -0.00858 | -0.00858 | % |  | model |
-| Gain error, worst of 0.3, 0.8 and 1.3 V out | fast | -0.0112 | -0.00871 | -0.00871 | % |  | model |
-| Closed-loop gain error, end points 0.15 and 0.65 V | monitoring | -0.0132 | -0.0073 | -0.0073 | % | ±0.1 (own) | extracted core |
-| Closed-loop gain error, end points 0.15 and 0.65 V | fast | -0.00953 | -0.00787 | -0.00673 | % | ±0.1 (own) | extracted core |
-| Closed-loop gain error, sigma of 50 seeds at tt | monitoring |  | 0.0315 |  | % | ≤ 0.05 (own) | extracted core |
-| Closed-loop gain error, sigma of 50 seeds at tt | fast |  | 0.0331 |  | % | ≤ 0.05 (own) | extracted core |
+| Open-loop DC gain, least over 0.3 to 1.3 V out | fast | 85.3 | 89.3 | 89.3 | dB | ≥ 60 | extracted core |
+| Gain error, worst of 0.3, 0.8 and 1.3 V out | monitoring | -0.0187 | -0.0086 | -0.0086 | % |  | model |
+| Gain error, worst of 0.3, 0.8 and 1.3 V out | fast | -0.0102 | -0.00783 | -0.00783 | % |  | model |
+| Closed-loop gain error, end points 0.15 and 0.65 V | monitoring | -0.0132 | -0.00729 | -0.00729 | % | ±0.1 (own) | extracted core |
+| Closed-loop gain error, end points 0.15 and 0.65 V | fast | -0.00834 | -0.00706 | -0.00622 | % | ±0.1 (own) | extracted core |
+| Closed-loop gain error, sigma of 50 seeds at tt | monitoring |  | 0.03 |  | % | ≤ 0.05 (own) | extracted core |
+| Closed-loop gain error, sigma of 50 seeds at tt | fast |  | 0.0299 |  | % | ≤ 0.05 (own) | extracted core |
 | Gain sigma from the divider's unit mismatch | either | 0.0269 | 0.0269 | 0.0269 | % |  | model |
-| Loop phase margin at gain 2 with the SAR load | monitoring | 64.6 | 68.3 | 69.7 | ° | ≥ 55 | extracted core |
-| Loop phase margin at gain 2 with the SAR load | fast | 57.4 | 63.7 | 67.2 | ° | ≥ 55 | extracted core |
-| Op-amp unity-gain frequency in the loop | monitoring | 3.1 | 4.62 | 7.07 | MHz |  | model |
-| Op-amp unity-gain frequency in the loop | fast | 19.4 | 25.9 | 35.1 | MHz |  | model |
-| Slew rate of the rising edge, first-stage current over Cc | monitoring | 2.17 | 3.61 | 6.27 | V/µs |  | model |
-| Slew rate of the rising edge, first-stage current over Cc | fast | 15.2 | 25.0 | 42.3 | V/µs |  | model |
+| Loop phase margin at gain 2 with the SAR load | monitoring | 63.1 | 67.1 | 68.6 | ° | ≥ 55 | extracted core |
+| Loop phase margin at gain 2 with the SAR load | fast | 56.0 | 62.6 | 65.5 | ° | ≥ 55 | extracted core |
+| Op-amp unity-gain frequency in the loop | monitoring | 3.05 | 4.55 | 6.97 | MHz |  | model |
+| Op-amp unity-gain frequency in the loop | fast | 19.4 | 25.8 | 34.9 | MHz |  | model |
+| Slew rate of the rising edge, first-stage current over Cc | monitoring | 2.17 | 3.61 | 6.26 | V/µs |  | model |
+| Slew rate of the rising edge, first-stage current over Cc | fast | 15.3 | 25.2 | 42.6 | V/µs |  | model |
 | Slew rate of the falling edge, first-stage current over Cc | monitoring | 1.75 | 2.62 | 4.25 | V/µs |  | model |
-| Slew rate of the falling edge, first-stage current over Cc | fast | 9.96 | 16.4 | 27.9 | V/µs |  | model |
-| Slew rate of the rising edge, 20% to 80% of the step | monitoring | 1.52 | 2.5 | 4.26 | V/µs |  | extracted core |
-| Slew rate of the rising edge, 20% to 80% of the step | fast | 10.8 | 16.7 | 25.2 | V/µs |  | extracted core |
-| Slew rate of the falling edge, 20% to 80% of the step | monitoring | 1.56 | 2.36 | 3.83 | V/µs |  | extracted core |
-| Slew rate of the falling edge, 20% to 80% of the step | fast | 9.33 | 15.2 | 25.7 | V/µs |  | extracted core |
-| Falling over rising slew rate | monitoring | 0.598 | 0.945 | 1.06 |  | ≥ 0.5 (own) | extracted core |
-| Falling over rising slew rate | fast | 0.865 | 0.915 | 1.02 |  | ≥ 0.5 (own) | extracted core |
-| 0.1% settling, 0.6 V to 1.1 V output step and back | monitoring | 385 | 607 | 904 | ns | ≤ 2000 (stretch) | extracted core |
-| 0.1% settling, 0.6 V to 1.1 V output step and back | fast | 86.3 | 102 | 144 | ns | ≤ 200 | extracted core |
-| 0.1% settling of the rising step | monitoring | 335 | 548 | 806 | ns |  | model |
-| 0.1% settling of the rising step | fast | 95.7 | 95.7 | 125 | ns |  | model |
-| Model against transistors, rising-step settling | fast | 4.56 | 5.87 | 10.9 | % | ≤ 15 | model |
-| Random input offset, sigma of 50 seeds at tt | monitoring |  | 1.44 |  | mV | ≤ 1.5 | extracted core |
-| Random input offset, sigma of 50 seeds at tt | fast |  | 1.32 |  | mV | ≤ 1.5 | extracted core |
-| Systematic input offset | monitoring | -0.0288 | -0.00115 | 0.00516 | mV | ±1 | extracted core |
-| Systematic input offset | fast | -0.278 | -0.167 | -0.117 | mV | ±1 | extracted core |
-| Input-referred noise at 1 kHz | monitoring | 62.7 | 64.3 | 69.6 | nV/√Hz | ≤ 100 (stretch) | extracted core |
-| Input-referred noise at 1 kHz | fast | 80.1 | 93.9 | 111 | nV/√Hz |  | model |
-| Supply rejection at 1 kHz, vin 0.4 V | monitoring | 86.8 | 88.4 | 89.8 | dB | ≥ 60 (own) | extracted core |
-| Supply rejection at 1 kHz, vin 0.4 V | fast | 63.7 | 86.3 | 86.9 | dB | ≥ 60 (own) | extracted core |
-| Supply rejection at 100 kHz | monitoring | 46.9 | 48.5 | 50.2 | dB |  | extracted core |
-| Supply rejection at 100 kHz | fast | 46.7 | 49.0 | 50.8 | dB |  | extracted core |
-| Supply rejection at 1 MHz | monitoring | 27.2 | 28.9 | 30.5 | dB |  | extracted core |
-| Supply rejection at 1 MHz | fast | 26.8 | 29.0 | 30.8 | dB |  | extracted core |
-| Sampled output error of SAR acquisitions | monitoring | 2.03 | 2.82 | 3.46 | mV | ≤ 5.1 | extracted core |
-| Sampled output error of SAR acquisitions | fast | 2.27 | 2.79 | 3.33 | mV | ≤ 5.1 | extracted core |
-| Sampled error over start-up and mode changes | both |  | 2.91 |  | mV | ≤ 5.1 | extracted core |
+| Slew rate of the falling edge, first-stage current over Cc | fast | 9.34 | 15.3 | 26.0 | V/µs |  | model |
+| Slew rate of the rising edge, 20% to 80% of the step | monitoring | 1.48 | 2.44 | 4.16 | V/µs |  | extracted core |
+| Slew rate of the rising edge, 20% to 80% of the step | fast | 10.8 | 16.7 | 25.3 | V/µs |  | extracted core |
+| Slew rate of the falling edge, 20% to 80% of the step | monitoring | 1.54 | 2.33 | 3.77 | V/µs |  | extracted core |
+| Slew rate of the falling edge, 20% to 80% of the step | fast | 8.67 | 14.1 | 23.9 | V/µs |  | extracted core |
+| Falling over rising slew rate | monitoring | 0.608 | 0.953 | 1.06 |  | ≥ 0.5 (own) | extracted core |
+| Falling over rising slew rate | fast | 0.802 | 0.841 | 0.944 |  | ≥ 0.5 (own) | extracted core |
+| 0.1% settling, 0.6 V to 1.1 V output step and back | monitoring | 437 | 664 | 971 | ns | ≤ 2000 (stretch) | extracted core |
+| 0.1% settling, 0.6 V to 1.1 V output step and back | fast | 87.6 | 105 | 148 | ns | ≤ 200 | extracted core |
+| 0.1% settling of the rising step | monitoring | 418 | 621 | 894 | ns |  | model |
+| 0.1% settling of the rising step | fast | 96.8 | 101 | 129 | ns |  | model |
+| Model against transistors, rising-step settling | fast | 0.816 | 1.57 | 10.5 | % | ≤ 15 | model |
+| Random input offset, sigma of 50 seeds at tt | monitoring |  | 1.24 |  | mV | ≤ 1.5 | extracted core |
+| Random input offset, sigma of 50 seeds at tt | fast |  | 1.21 |  | mV | ≤ 1.5 | extracted core |
+| Systematic input offset | monitoring | -0.0234 | -0.000468 | 0.00612 | mV | ±1 | extracted core |
+| Systematic input offset | fast | -0.242 | -0.144 | -0.102 | mV | ±1 | extracted core |
+| Input-referred noise at 1 kHz | monitoring | 62.8 | 64.3 | 69.7 | nV/√Hz | ≤ 100 (stretch) | extracted core |
+| Input-referred noise at 1 kHz | fast | 78.8 | 90.9 | 108 | nV/√Hz |  | model |
+| Supply rejection at 1 kHz, vin 0.4 V | monitoring | 79.1 | 81.0 | 82.8 | dB | ≥ 60 (own) | extracted core |
+| Supply rejection at 1 kHz, vin 0.4 V | fast | 65.4 | 85.1 | 86.4 | dB | ≥ 60 (own) | extracted core |
+| Supply rejection at 100 kHz | monitoring | 39.1 | 41.1 | 43.2 | dB |  | extracted core |
+| Supply rejection at 100 kHz | fast | 44.6 | 46.6 | 48.4 | dB |  | extracted core |
+| Supply rejection at 1 MHz | monitoring | 19.6 | 21.4 | 23.4 | dB |  | extracted core |
+| Supply rejection at 1 MHz | fast | 24.7 | 26.7 | 28.4 | dB |  | extracted core |
+| Sampled output error of SAR acquisitions | monitoring | 1.9 | 2.61 | 3.2 | mV | ≤ 5.1 | extracted core |
+| Sampled output error of SAR acquisitions | fast | 2.2 | 2.71 | 3.25 | mV | ≤ 5.1 | extracted core |
+| Sampled error over start-up and mode changes | both |  | 3.66 |  | mV | ≤ 5.1 | extracted core |
 | Start-up from a 100 µs supply ramp to 1% | monitoring | 83.0 | 94.4 | 125 | µs | ≤ 150 | extracted core |
 | Start-up from a 100 µs supply ramp to 1% | fast | 83.0 | 85.0 | 93.2 | µs | ≤ 150 | extracted core |
-| Overload recovery to 0.8 mV, from 0.9 V and −0.05 V in | monitoring | 535 | 847 | 1247 | ns | ≤ 2000 (own) | extracted core |
-| Overload recovery to 0.8 mV, from 0.9 V and −0.05 V in | fast | 136 | 184 | 257 | ns | ≤ 300 (own) | extracted core |
+| Overload recovery to 0.8 mV, from 0.9 V and −0.05 V in | monitoring | 611 | 912 | 1415 | ns | ≤ 2000 (own) | extracted core |
+| Overload recovery to 0.8 mV, from 0.9 V and −0.05 V in | fast | 141 | 197 | 292 | ns | ≤ 300 (own) | extracted core |
 | Output late in an input overload at 0.9 V, least | monitoring | 1.59 | 1.78 | 1.8 | V |  | extracted core |
 | Output late in an input overload at 0.9 V, least | fast | 1.62 | 1.8 | 1.8 | V |  | extracted core |
-| Output late in an input overload at −0.05 V, greatest | monitoring | 0.00548 | 0.0262 | 0.202 | V |  | extracted core |
-| Output late in an input overload at −0.05 V, greatest | fast | 0.00317 | 0.00548 | 0.0139 | V |  | extracted core |
-| Output within 0.1% after a mode edge, vout 1.3 V | either edge | 212 | 212 | 551 | ns |  | extracted core |
-| Mirror gate line dip at a mode edge | either edge | 1.92 | 2.57 | 3.48 | % | ≤ 5 (own) | extracted core |
+| Output late in an input overload at −0.05 V, greatest | monitoring | 0.00663 | 0.0306 | 0.207 | V |  | extracted core |
+| Output late in an input overload at −0.05 V, greatest | fast | 0.00316 | 0.00548 | 0.0139 | V |  | extracted core |
+| Output within 0.1% after a mode edge, vout 1.3 V | either edge | 268 | 403 | 598 | ns |  | extracted core |
+| Mirror gate line dip at a mode edge | either edge | 1.89 | 2.54 | 3.43 | % | ≤ 5 (own) | extracted core |
 | Rz·gm6 | monitoring | 0.888 | 1.02 | 1.14 |  | 0.8 to 1.25 (own) | extracted core |
 | Rz·gm6 | fast | 0.958 | 0.979 | 1.05 |  | 0.8 to 1.25 (own) | extracted core |
-| Rz servo step overshoot | monitoring | 0 | 1.04e-06 | 3.1e-05 | % | ≤ 10 (own) | extracted core |
-| Rz servo step overshoot | fast | 0 | 0 | 4.61e-07 | % | ≤ 10 (own) | extracted core |
+| Rz servo step overshoot | monitoring | 0 | 1.09e-06 | 3.06e-05 | % | ≤ 10 (own) | extracted core |
+| Rz servo step overshoot | fast | 0 | 0 | 2.87e-07 | % | ≤ 10 (own) | extracted core |
 | Rz servo settling to 2% of a small step | monitoring | 6.56 | 7.97 | 10.3 | µs |  | extracted core |
 | Rz servo settling to 2% of a small step | fast | 1.14 | 1.48 | 1.89 | µs |  | extracted core |
-| Divider doublet below a tenth of the 0.1% band | monitoring | 78.4 | 84.2 | 95.2 | ns | ≤ 200 (own) | extracted core |
-| Divider doublet below a tenth of the 0.1% band | fast | 99.9 | 117 | 142 | ns | ≤ 200 (own) | extracted core |
+| Divider doublet below a tenth of the 0.1% band | monitoring | 65.6 | 82.2 | 82.9 | ns | ≤ 200 (own) | extracted core |
+| Divider doublet below a tenth of the 0.1% band | fast | 103 | 118 | 129 | ns | ≤ 200 (own) | extracted core |
+| Rz·gm6 through a Cc unit's series switch | monitoring | 0.896 | 1.03 | 1.16 |  | 0.8 to 1.25 (own) | extracted core |
+| Rz·gm6 through a Cc unit's series switch | fast | 1.01 | 1.03 | 1.15 |  | 0.8 to 1.25 (own) | extracted core |
+| Select and mode lines from their rails | both | 7.08e-06 | 7.08e-06 | 0.000556 | % | ≤ 10 (own) | extracted core |
+| Pin edge to the last select line edge | both | 1.96 | 2.44 | 3.31 | ns | ≤ 20 (own) | extracted core |
+| Closed-loop DC gain against the code, vin 0.15 V | both | 0.0929 | 0.12 | 0.191 | % | ≤ 1 (own) | extracted core |
+| Gain change 2 to 8 and back, settling to 0.1% | monitoring | 562 | 754 | 1229 | ns | ≤ 3000 (own) | extracted core |
+| Gain change 2 to 8 and back, settling to 0.1% | fast | 174 | 174 | 277 | ns | ≤ 300 (own) | extracted core |
+| Lowest output over gain changes | monitoring | 0.062 | 0.0637 | 0.0714 | V | ≥ 0 (own) | extracted core |
+| Lowest output over gain changes | fast | 0.0628 | 0.0706 | 0.0747 | V | ≥ 0 (own) | extracted core |
+| Capacitance of the tap and Cf switches at inn | fast | 13.6 | 14.8 | 16.7 | fF |  | extracted core |
+| Open-loop DC gain at gain 4 | monitoring | 80.3 | 87.7 | 87.7 | dB | ≥ 60 (own) | extracted core |
+| Loop phase margin at gain 4 | monitoring | 70.5 | 73.0 | 73.9 | ° | ≥ 55 (own) | extracted core |
+| 0.1% settling of the 0.6 V to 1.1 V step at gain 4 | monitoring | 574 | 938 | 1465 | ns | ≤ 2000 (own) | extracted core |
+| Sampled output error against 4·vin | monitoring | 1.9 | 2.64 | 3.28 | mV | ≤ 5.1 (own) | extracted core |
+| Closed-loop gain error at gain 4, end points | monitoring | -0.0264 | -0.0144 | -0.0142 | % | ±0.1 (own) | extracted core |
+| Closed-loop gain error at gain 4, sigma of 50 seeds at tt | monitoring |  | 0.0532 |  | % | ≤ 0.1 (own) | extracted core |
+| Divider doublet at gain 4 | monitoring | 42.4 | 50.4 | 63.1 | ns | ≤ 200 (own) | extracted core |
+| VSD1 of the input pair at the input bottom, gain 4 | monitoring | 234 | 513 | 679 | mV |  | extracted core |
+| 0.1% settling of the rising step at gain 4 | monitoring | 527 | 749 | 1062 | ns |  | model |
+| Open-loop DC gain at gain 4 | fast | 85.1 | 89.4 | 89.4 | dB | ≥ 60 (own) | extracted core |
+| Loop phase margin at gain 4 | fast | 59.1 | 65.5 | 69.4 | ° | ≥ 55 (own) | extracted core |
+| 0.1% settling of the 0.6 V to 1.1 V step at gain 4 | fast | 115 | 126 | 143 | ns | ≤ 200 (own) | extracted core |
+| Sampled output error against 4·vin | fast | 2.42 | 3.03 | 3.8 | mV | ≤ 5.1 (own) | extracted core |
+| Closed-loop gain error at gain 4, end points | fast | -0.0143 | -0.0123 | -0.00728 | % | ±0.1 (own) | extracted core |
+| Closed-loop gain error at gain 4, sigma of 50 seeds at tt | fast |  | 0.0523 |  | % | ≤ 0.1 (own) | extracted core |
+| Divider doublet at gain 4 | fast | 47.4 | 55.5 | 66.1 | ns | ≤ 200 (own) | extracted core |
+| VSD1 of the input pair at the input bottom, gain 4 | fast | 364 | 626 | 773 | mV |  | extracted core |
+| 0.1% settling of the rising step at gain 4 | fast | 128 | 216 | 228 | ns |  | model |
+| Open-loop DC gain at gain 8 | monitoring | 79.8 | 87.8 | 87.8 | dB | ≥ 60 (own) | extracted core |
+| Loop phase margin at gain 8 | monitoring | 75.3 | 76.7 | 77.3 | ° | ≥ 55 (own) | extracted core |
+| 0.1% settling of the 0.6 V to 1.1 V step at gain 8 | monitoring | 649 | 738 | 1144 | ns | ≤ 2000 (own) | extracted core |
+| Sampled output error against 8·vin | monitoring | 1.92 | 2.69 | 3.44 | mV | ≤ 5.1 (own) | extracted core |
+| Closed-loop gain error at gain 8, end points | monitoring | -0.0553 | -0.0288 | -0.0288 | % | ±0.1 (own) | extracted core |
+| Closed-loop gain error at gain 8, sigma of 50 seeds at tt | monitoring |  | 0.0718 |  | % | ≤ 0.1 (own) | extracted core |
+| Divider doublet at gain 8 | monitoring | 22.3 | 30.3 | 43.8 | ns | ≤ 200 (own) | extracted core |
+| VSD1 of the input pair at the input bottom, gain 8 | monitoring | 202 | 481 | 647 | mV |  | extracted core |
+| 0.1% settling of the rising step at gain 8 | monitoring | 424 | 678 | 1046 | ns |  | model |
+| Open-loop DC gain at gain 8 | fast | 85.0 | 89.4 | 89.4 | dB | ≥ 60 (own) | extracted core |
+| Loop phase margin at gain 8 | fast | 68.2 | 72.2 | 74.8 | ° | ≥ 55 (own) | extracted core |
+| 0.1% settling of the 0.6 V to 1.1 V step at gain 8 | fast | 91.4 | 103 | 177 | ns | ≤ 200 (own) | extracted core |
+| Sampled output error against 8·vin | fast | 2.85 | 3.67 | 4.9 | mV | ≤ 5.1 (own) | extracted core |
+| Closed-loop gain error at gain 8, end points | fast | -0.0273 | -0.023 | -0.0102 | % | ±0.1 (own) | extracted core |
+| Closed-loop gain error at gain 8, sigma of 50 seeds at tt | fast |  | 0.0723 |  | % | ≤ 0.1 (own) | extracted core |
+| Divider doublet at gain 8 | fast | 18.6 | 24.7 | 32.8 | ns | ≤ 200 (own) | extracted core |
+| VSD1 of the input pair at the input bottom, gain 8 | fast | 332 | 594 | 742 | mV |  | extracted core |
+| 0.1% settling of the rising step at gain 8 | fast | 95.9 | 138 | 190 | ns |  | model |
 
 <!-- end of generated table -->
 
@@ -188,7 +234,7 @@ The open-loop gain is taken in the running loop, as vout / (vinp − vinn) in an
 
 ![Settling against the gain](jiabuf_settle_gain.png)
 
-Cc falls from 2.4 pF to 1.8 and 1.2 pF as the gain rises, so the crossover falls by less than β and the settling time stays near that of gain 2. The curve is drawn at all five corners from the step bench.
+Cc falls from 2.4 pF to 1.8 and 1.2 pF as the gain rises, so the crossover falls by less than β. In the fast mode the step settles in 88 to 177 ns at every gain and corner. In the monitoring mode gain 4 is the slowest code (1465 ns at ss_cold), because its Cc is three quarters of that of gain 2 for half the β. The curve is drawn at all five corners from the step bench.
 
 Both modes have a flat DC rejection (about 110 dB in the monitoring mode and 90 dB in the fast mode at tt) and fall at 20 dB a decade above it. In the fast mode the DC rejection is least at the hot, low-supply corners, so the figure at 1 kHz is the DC figure there (63.7 dB at fs_hot_low).
 

@@ -36,10 +36,23 @@ A unit that is switched off must not float, because its plate would follow out b
 |---|---|
 | on n1, nfet W = 1 µm | the parked unit stays in the Miller path through the park switch: at gain 8 the fast-mode crossover at tt is 3.47 MHz against 6.47 MHz, and settle_fast at gain 8 and ss_cold is 379 ns against 148 ns |
 | on vss, nfet W = 1 µm | the plate drops from near V(n1) to 0 V and pulls out with it: the output dips to −73 mV (ff_hot, monitoring) when the gain goes from 2 to 8 with the output at 0.075 V |
-| on out, transmission gate, with half-size dummies on cz | least output 54 mV at the same change (ss_cold, monitoring) and 62 mV in the fast mode |
+| on out, transmission gate, with half-size dummies on cz | least output 54 mV at the same change (ss_cold, monitoring) and 62 mV in the fast mode on the schematic, and 62 mV (ss_cold, monitoring) with the core extracted |
 
 Parked on out, a unit has both plates on one net, so parking it moves no charge into out and the unit leaves the loop. About half of the remaining dip came from the channel charge of the two 200 µm series switches, which the dummies MD3 and MD4 (100 µm, drain and source on cz, gates on the complement) take back as the switches open. The park gate must pass 0.3 to 1.3 V, so it is a transmission gate (MK3 and MKP3, MK4 and MKP4). The dummies and the park gates cost 0.2° of phase margin at gain 2 and fs_hot_low in the fast mode (56.97° against 57.14°, schematic).
 
 ## Cf per gain
 
 Cf is split in the same way as Cc. CF (6 µm, about 0.08 pF) is always in, CFA (6 µm) joins at gains 2 and 4 and CFB (12 µm, about 0.3 pF) at gain 2, each through a 2 µm nfet to mid and parked on vss by a 0.5 µm nfet when out. On the schematic the divider bench gives doublets of 23 to 70 ns at gains 4 and 8, so these starting values were kept, and the string is slightly undercompensated at every gain (tau_pole above tau_zero).
+
+## Fast-mode folding current
+
+The output error of an acquisition at gain 8 is eight times the input offset plus the part that the SAR switch leaves on its capacitor. At ff_hot in the fast mode on the schematic, with the folding current at 44 µA, the three acquisitions of the acquire bench missed G·vin by −1.30 mV (1.3 V out), −2.75 mV (0.8 V) and −5.36 mV (0.3 V). Eight times the systematic offset of −0.286 mV accounts for −2.29 mV of each, and the rest follows the output level as the SAR switch's charge does, about −3 mV at 0.3 V out at every gain. The offset comes from V(ng) − V(n1), 140 mV in the fast mode at ff_hot against 28 mV in the monitoring mode, across the folding sources' output conductance, which scales with their current. A lower fast-mode folding current slows the falling edge, which recovery_fast holds.
+
+| Fast-mode folding current (MSB1 to MSB7) | Offset, ff_hot, fast | Acquisition error at gain 8, ff_hot, fast | recovery_fast at ss_cold |
+|---|---|---|---|
+| 44 µA (W = 3 µm) | −0.286 mV, schematic | 5.36 mV, schematic | 281.4 ns, extracted core |
+| 41 µA (W = 2.8 µm) | −0.242 mV, extracted core | 4.90 mV, extracted core | 291.6 ns, extracted core |
+| 38 µA (W = 2.6 µm) | −0.220 mV, schematic | 4.79 mV, schematic | 304.3 ns, extracted core |
+| 30 µA (W = 2 µm) | −0.145 mV, schematic | 4.19 mV, schematic | 333.9 ns, schematic |
+
+41 µA is kept. Both rows hold with little room (4.90 mV against 5.1 mV, 291.6 ns against 300 ns), and the figures of the 41 µA line come from the sign-off run `signoff run signoff/jiabuf.toml`. More room at gain 8 would need the folding sources' output conductance lowered in the core (longer MB3 and MB4, or a cascode), which moves the random offset and is not done here.

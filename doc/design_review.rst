@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of jiabuf was reviewed before any design work by reviewers who had no part in it. They worked concrete cases through the plan by hand, with the kit's model files, and reported the faults that they could show. A second reading of the plan and the specification later added DR14. A review of the fifth corner and of the layout of the op-amp core, made with short ngspice runs and netgen on the first landing's netlists, added DR15 to DR19, and the same review found the three repairs L1 to L3 in the first landing's files. A third review of the landed driver and of the steps beyond the specification, made with runs on the extracted core and on copies of the schematic, added DR20 to DR29, numbered as that review numbers them, and DR30 came from a review of the landing with the string divider. Runs made while the programmable gain was built added DR31 to DR34. The table gives each finding with the fix that the design carries and the test or run that covers it.
+The plan of jiabuf was reviewed before any design work by reviewers who had no part in it. They worked concrete cases through the plan by hand, with the kit's model files, and reported the faults that they could show. A second reading of the plan and the specification later added DR14. A review of the fifth corner and of the layout of the op-amp core, made with short ngspice runs and netgen on the first landing's netlists, added DR15 to DR19, and the same review found the three repairs L1 to L3 in the first landing's files. A third review of the landed driver and of the steps beyond the specification, made with runs on the extracted core and on copies of the schematic, added DR20 to DR29, numbered as that review numbers them, and DR30 came from a review of the landing with the string divider. Runs made while the programmable gain was built added DR31 to DR35. The table gives each finding with the fix that the design carries and the test or run that covers it.
 
 Every figure in the table comes from the whole run ``signoff run signoff/jiabuf.toml``, in which jiabuf_opamp is extracted from its layout and the other blocks are schematics with junction areas and estimated wire loads, unless another run is named. Its corners are tt, ss_cold, ss_hot, ff_hot and fs_hot_low. ``make crossings`` runs the crossing corners outside CI (design note *Crossings of process, supply and temperature*).
 
@@ -199,3 +199,8 @@ Every figure in the table comes from the whole run ``signoff run signoff/jiabuf.
      - The pin pull-downs sink a few µA from a pin held high, and a code change that moves both pins at once is not simulated.
      - Both are stated in the datasheet. The control bench walks every one-pin change in both directions.
      - control_level, control_delay (at most 3.3 ns) and gain_code (at most 0.19%) at every corner. The planted fault tap_gate_on_wrong_select fails gain_code.
+   * - DR35
+     - note
+     - Supply rejection above a few hundred hertz in the monitoring mode: the 200 µm Cc series switches have their gates at vdd, and their channels couple the supply into cz.
+     - None. psrr_1k holds with 14 dB of room in the monitoring mode, and the loss is given in the datasheet.
+     - psrr bench at tt on the schematic: 81.7 dB at 1 kHz and 41.7 dB at 100 kHz, against 86.9 dB and 47.0 dB on a copy with 40 µm switches. psrr_1k in the sign-off run: 65.4 dB (fs_hot_low, fast) and 79.1 dB (ss_cold, monitoring).

@@ -8,11 +8,11 @@ Every figure in this datasheet comes from the sign-off run `signoff run signoff/
 
 - Gain of 2, 4 or 8 from two pins, set by taps of one string of eight matched res_high_po_5p73 units, with no trim
 - Cc and Cf switched with the gain, so the loop keeps its phase margin and settling time at every gain
-- Untrimmed random input offset sigma of 1.14 mV in the monitoring mode over 300 samples at tt (offset bench, `signoff sim signoff/jiabuf.toml offset --corner tt --samples 300 --seed 2 --at fast=0`, core extracted)
-- Two modes from one pin: 92 µA and 723 µA at tt, reference and divider included
-- 0.1% settling of a 0.5 V output step in under 145 ns (fast) and under 1 µs (monitoring) with the SAR load, with both edges slewing at comparable rates
-- Recovery from a 2 µs input overload to 0.8 mV in under 260 ns (fast) and 1.3 µs (monitoring), with no output reversal
-- Open-loop gain above 80 dB and phase margin above 57° at every corner
+- Untrimmed random input offset sigma of 1.25 mV in the monitoring mode over 300 samples at tt (offset bench, `signoff sim signoff/jiabuf.toml offset --corner tt --samples 300 --seed 2 --at fast=0`, core extracted)
+- Two modes from one pin: 92 µA and 716 µA at tt, reference and divider included
+- 0.1% settling of a 0.5 V output step in under 150 ns (fast) and under 1 µs (monitoring) with the SAR load at gain 2, with both edges slewing at comparable rates
+- Recovery from a 2 µs input overload to 0.8 mV in under 300 ns (fast) and 1.5 µs (monitoring), with no output reversal
+- Open-loop gain of 79.8 dB or more and phase margin above 55° at every corner and gain
 - Miller compensation with a nulling resistor of switched triode segments, held at 1/gm6 by a servo and with a segment count that follows gm6 between the modes
 - Start-up from a 100 µs supply ramp in under 130 µs, the nulling resistor's gate included
 - Drawn, DRC and LVS clean op-amp core of 16876 µm²
@@ -177,7 +177,7 @@ vdd, temperature and load as in the operating conditions, SAR switch tracking, 1
 | Closed-loop gain error at gain 4, sigma of 50 seeds at tt | monitoring |  | 0.0532 |  | % | ≤ 0.1 (own) | extracted core |
 | Divider doublet at gain 4 | monitoring | 42.4 | 50.4 | 63.1 | ns | ≤ 200 (own) | extracted core |
 | VSD1 of the input pair at the input bottom, gain 4 | monitoring | 234 | 513 | 679 | mV |  | extracted core |
-| 0.1% settling of the rising step at gain 4 | monitoring | 527 | 749 | 1062 | ns |  | model |
+| 0.1% settling of the rising step at gain 4 | monitoring | 522 | 760 | 1057 | ns |  | model |
 | Open-loop DC gain at gain 4 | fast | 85.1 | 89.4 | 89.4 | dB | ≥ 60 (own) | extracted core |
 | Loop phase margin at gain 4 | fast | 59.1 | 65.5 | 69.4 | ° | ≥ 55 (own) | extracted core |
 | 0.1% settling of the 0.6 V to 1.1 V step at gain 4 | fast | 115 | 126 | 143 | ns | ≤ 200 (own) | extracted core |
@@ -186,7 +186,7 @@ vdd, temperature and load as in the operating conditions, SAR switch tracking, 1
 | Closed-loop gain error at gain 4, sigma of 50 seeds at tt | fast |  | 0.0523 |  | % | ≤ 0.1 (own) | extracted core |
 | Divider doublet at gain 4 | fast | 47.4 | 55.5 | 66.1 | ns | ≤ 200 (own) | extracted core |
 | VSD1 of the input pair at the input bottom, gain 4 | fast | 364 | 626 | 773 | mV |  | extracted core |
-| 0.1% settling of the rising step at gain 4 | fast | 128 | 216 | 228 | ns |  | model |
+| 0.1% settling of the rising step at gain 4 | fast | 105 | 113 | 122 | ns |  | model |
 | Open-loop DC gain at gain 8 | monitoring | 79.8 | 87.8 | 87.8 | dB | ≥ 60 (own) | extracted core |
 | Loop phase margin at gain 8 | monitoring | 75.3 | 76.7 | 77.3 | ° | ≥ 55 (own) | extracted core |
 | 0.1% settling of the 0.6 V to 1.1 V step at gain 8 | monitoring | 649 | 738 | 1144 | ns | ≤ 2000 (own) | extracted core |
@@ -195,7 +195,7 @@ vdd, temperature and load as in the operating conditions, SAR switch tracking, 1
 | Closed-loop gain error at gain 8, sigma of 50 seeds at tt | monitoring |  | 0.0718 |  | % | ≤ 0.1 (own) | extracted core |
 | Divider doublet at gain 8 | monitoring | 22.3 | 30.3 | 43.8 | ns | ≤ 200 (own) | extracted core |
 | VSD1 of the input pair at the input bottom, gain 8 | monitoring | 202 | 481 | 647 | mV |  | extracted core |
-| 0.1% settling of the rising step at gain 8 | monitoring | 424 | 678 | 1046 | ns |  | model |
+| 0.1% settling of the rising step at gain 8 | monitoring | 575 | 660 | 1031 | ns |  | model |
 | Open-loop DC gain at gain 8 | fast | 85.0 | 89.4 | 89.4 | dB | ≥ 60 (own) | extracted core |
 | Loop phase margin at gain 8 | fast | 68.2 | 72.2 | 74.8 | ° | ≥ 55 (own) | extracted core |
 | 0.1% settling of the 0.6 V to 1.1 V step at gain 8 | fast | 91.4 | 103 | 177 | ns | ≤ 200 (own) | extracted core |
@@ -204,7 +204,7 @@ vdd, temperature and load as in the operating conditions, SAR switch tracking, 1
 | Closed-loop gain error at gain 8, sigma of 50 seeds at tt | fast |  | 0.0723 |  | % | ≤ 0.1 (own) | extracted core |
 | Divider doublet at gain 8 | fast | 18.6 | 24.7 | 32.8 | ns | ≤ 200 (own) | extracted core |
 | VSD1 of the input pair at the input bottom, gain 8 | fast | 332 | 594 | 742 | mV |  | extracted core |
-| 0.1% settling of the rising step at gain 8 | fast | 95.9 | 138 | 190 | ns |  | model |
+| 0.1% settling of the rising step at gain 8 | fast | 84.5 | 86.9 | 161 | ns |  | model |
 
 <!-- end of generated table -->
 
@@ -236,17 +236,17 @@ The open-loop gain is taken in the running loop, as vout / (vinp − vinn) in an
 
 Cc falls from 2.4 pF to 1.8 and 1.2 pF as the gain rises, so the crossover falls by less than β. In the fast mode the step settles in 88 to 177 ns at every gain and corner. In the monitoring mode gain 4 is the slowest code (1465 ns at ss_cold), because its Cc is three quarters of that of gain 2 for half the β. The curve is drawn at all five corners from the step bench.
 
-Both modes have a flat DC rejection (about 110 dB in the monitoring mode and 90 dB in the fast mode at tt) and fall at 20 dB a decade above it. In the fast mode the DC rejection is least at the hot, low-supply corners, so the figure at 1 kHz is the DC figure there (63.7 dB at fs_hot_low).
+Both modes have a flat DC rejection (about 110 dB in the monitoring mode and 90 dB in the fast mode at tt) and fall at 20 dB a decade above it. In the fast mode the DC rejection is least at the hot, low-supply corners, so the figure at 1 kHz is the DC figure there (65.4 dB at fs_hot_low). The gates of the two 200 µm Cc series switches sit at vdd, and their channels couple the supply into cz. That costs about 5 dB above a few hundred hertz in the monitoring mode: at tt on the schematic the psrr bench gives 81.7 dB at 1 kHz and 41.7 dB at 100 kHz, against 86.9 dB and 47.0 dB on a copy with 40 µm switches.
 
 ## Modes
 
 | | Monitoring mode | Fast mode |
 |---|---|---|
 | fast pin | low or open | high |
-| First-stage current of a rising and a falling output at tt (model bench, n1 held) | 8.9 and 6.5 µA | 62 and 40 µA |
+| First-stage current of a rising and a falling output at tt (model bench, n1 held) | 8.9 and 6.5 µA | 62 and 38 µA |
 | Slew boosters | on | off |
 | Rz segments on | 1 | 9 |
-| Supply current at tt | 91.7 µA | 723 µA |
+| Supply current at tt | 91.7 µA | 716 µA |
 
 The mode pin is buffered by two inverters into rzen and rzen_b, and it switches drain-side segments of the mirror bank, so every branch current of the op-amp scales by the same factor while the bias line keeps its voltage. Either edge can be applied at any time. With the output at 1.3 V, the output is back within 0.1% of its final value after the recovery time of the table (modechange bench, the slower of the two edges), and a SAR acquisition that starts 1 µs after a mode edge meets the sampled-error row (sequence bench).
 

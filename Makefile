@@ -6,7 +6,7 @@ LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 
 CROSSINGS := crossings/jiabuf.crossings.toml
 CROSSING_CORNERS := fs_hot fs_cold sf_hot sf_cold ff_hot_low ff_passive_high ss_passive_low
-CROSSING_BENCHES := openloop loop step offset acquire rz startup divider recovery psrr servo control
+CROSSING_BENCHES := openloop loop step offset acquire rz startup divider recovery psrr servo control gainchange
 RAMP_CORNERS := ff_hot ss_cold
 RAMP_BENCHES := startup_1us startup_10ms
 

@@ -163,7 +163,7 @@ Every figure in the table comes from the whole run ``signoff run signoff/jiabuf.
      - fatal
      - settle_fast with a 128 kΩ string of 400 µm² units: 212 to 239 ns against 200 ns, and the divider doublet 190 to 380 ns.
      - The string stays at 63.6 kΩ. The poly capacitance of the upper four units goes to out through one n-well under them and that of the lower four to vss, so the string divides by two at every frequency and Cf (0.43 pF, 14.5 µm MIM) cancels the op-amp's input alone.
-     - settle_fast 88 to 148 ns, pm_fast 56.0° at fs_hot_low and divider_doublet at most 129 ns (ss_hot, fast mode) at every corner, with Cf split per gain since (DR30). The planted fault cf_left_out still fails pm_fast (43.9° at tt, fast mode, on a patched copy).
+     - settle_fast 88 to 148 ns, pm_fast 56.0° at fs_hot_low and divider_doublet at most 129 ns (ss_hot, fast mode) at every corner, with Cf split per gain since (DR30). The planted fault cf_left_out, now the three Cf units left out, still fails pm_fast (41.3° at tt, fast mode, on a patched copy).
    * - DR28
      - serious
      - gain_error_random at gain 8 of the programmable gain, where σ(G8) is 0.935 of the unit's σ.

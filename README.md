@@ -49,7 +49,7 @@ The op-amp core is drawn in Magic (doc/jiabuf_opamp_layout.png), DRC and LVS cle
 
 ## Results
 
-Every figure below comes from the whole run `signoff run signoff/jiabuf.toml` of 2026-12-25, with jiabuf_opamp extracted from its layout (capacitance only) and the bias, mirror bank and divider simulated from their schematic netlists with junction areas and estimated wire loads. It is the worst over the corners tt, ss_cold, ss_hot, ff_hot and fs_hot_low (fs, 1.62 V, 85 °C, low passives) unless the row names fewer. Only the model rows compare the model with the transistors, and no other figure comes from the model. The random offset is a sigma of 50 samples, which scatters by about 10% around the design's own sigma of 1.22 mV (fast) and 1.25 mV (monitoring) that a device-by-device sensitivity analysis gives (design note *Random offset with the cascoded mirror*). The 50-sample figure moves with the order of the draws whenever devices are added: the servo's devices took it from 1.18 to 1.44 mV in the monitoring mode, and the gain code's devices and the lower fast-mode folding current bring it to 1.24 mV, although no device of the input pair changed. A 300-sample run on another seed (`signoff sim signoff/jiabuf.toml offset --corner tt --samples 300 --seed 2 --at fast=0`) gave 1.14 mV with the servo and gives 1.25 mV with the gain code, the design's own figure. Rows marked own are the project's, beside the specification's.
+Every figure below comes from the whole run `signoff run signoff/jiabuf.toml` of 2026-12-25, with jiabuf_opamp extracted from its layout (capacitance only) and the bias, mirror bank, control cell and divider simulated from their schematic netlists with junction areas and estimated wire loads. It is the worst over the corners tt, ss_cold, ss_hot, ff_hot and fs_hot_low (fs, 1.62 V, 85 °C, low passives) unless the row names fewer. Only the model rows compare the model with the transistors, and no other figure comes from the model. The random offset is a sigma of 50 samples, which scatters by about 10% around the design's own sigma of 1.22 mV (fast) and 1.25 mV (monitoring) that a device-by-device sensitivity analysis gives (design note *Random offset with the cascoded mirror*). The 50-sample figure moves with the order of the draws whenever devices are added: the servo's devices took it from 1.18 to 1.44 mV in the monitoring mode, and the gain code's devices and the lower fast-mode folding current bring it to 1.24 mV, although no device of the input pair changed. A 300-sample run on another seed (`signoff sim signoff/jiabuf.toml offset --corner tt --samples 300 --seed 2 --at fast=0`) gave 1.14 mV with the servo and gives 1.25 mV with the gain code, the design's own figure. Rows marked own are the project's, beside the specification's.
 
 | Row | Limit | Fast mode | Monitoring mode | Status |
 |---|---|---|---|---|

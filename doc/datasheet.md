@@ -267,11 +267,11 @@ The benches load vout with the converter's input as the next stage: a transmissi
 
 ![Layout of jiabuf_opamp](jiabuf_opamp_layout.png)
 
-The core is drawn by the Magic script layout/jiabuf_opamp.tcl with the kit's device generators and measures 123.8 µm by 136.3 µm (16876 µm²). The input quad is laid D A B B A D over D B A A B D with end dummies, the mirror is interdigitated with dummy fingers, and the cascodes, the slew boosters and the folding sources are matched pairs. Each booster sits in an n-well of its own tied to its source. The Rz segments sit in a deep n-well with their p-well on n1, and Cc is four 17 µm MIM units, with the series switches, the park gates and the channel-charge dummies of the two switched units in two rows below them. The configuration signoff/jiabuf_opamp.toml holds it to zero DRC errors, an LVS match of every device and the 15 ports, and the core's open-loop gain on the extraction, and its verdict is SIGNOFF PASS. The bias, mirror bank and divider are not drawn. The divider's schematic gives the order of its units for a common-centroid row, and it carries the junction of the n-well under its upper half as an estimated diode.
+The core is drawn by the Magic script layout/jiabuf_opamp.tcl with the kit's device generators and measures 123.8 µm by 136.3 µm (16876 µm²). The input quad is laid D A B B A D over D B A A B D with end dummies, the mirror is interdigitated with dummy fingers, and the cascodes, the slew boosters and the folding sources are matched pairs. Each booster sits in an n-well of its own tied to its source. The Rz segments sit in a deep n-well with their p-well on n1, and Cc is four 17 µm MIM units, with the series switches, the park gates and the channel-charge dummies of the two switched units in two rows below them. The configuration signoff/jiabuf_opamp.toml holds it to zero DRC errors, an LVS match of every device and the 15 ports, and the core's open-loop gain on the extraction, and its verdict is SIGNOFF PASS. The bias, mirror bank, control cell and divider are not drawn. The divider's schematic gives the order of its units for a common-centroid row, and it carries the junction of the n-well under its upper half as an estimated diode.
 
 ## Model
 
-The Python model in model/ is a two-stage Miller op-amp closed by the divider: A(s) with its DC gain, the dominant and non-dominant poles, the zero of Rz and Cc and a doublet, a first stage limited by a tanh to the current that each edge draws (from a run with the first-stage output held at its level and the input steered 0.3 V either way), the divider's β(s), the input RC of the 1 kΩ source, the offset from the offset bench's two DC points, and a white and flicker noise density fitted to .noise. The sign-off's model bench fits it at each corner to runs of the same netlists and simulates the same step on the transistors. Where the doublet's pole meets the non-dominant pole, as at fs_hot_low in the fast mode, the fit returns the two as a complex pair and the step is integrated through a second-order section. The model also gives the gain's sigma from the mismatch of the divider's units by Pelgrom's law, with the kit's 0.076% for a 5.73 µm by 139 µm unit (model_gain_sigma_pct, 0.027%). Its fast-mode 0.1% settling agrees with the extracted core within the row model_agreement (at most 15%). The design note *Model settling against the extracted core* gives the steps that brought it there. With the divider's Cf left out (the planted fault cf_left_out), the model's divider time constants move from 14.5 ns and 17.8 ns to 2.7 ns and 11.9 ns and its fast-mode settling of the rising edge from 96 ns to 193 ns, against 206 ns on the transistors (`signoff sim signoff/jiabuf.toml model --corner tt` on a copy with the fault's patch).
+The Python model in model/ is a two-stage Miller op-amp closed by the divider: A(s) with its DC gain, the dominant and non-dominant poles, the zero of Rz and Cc and a doublet, a first stage limited by a tanh to the current that each edge draws (from a run with the first-stage output held at its level and the input steered 0.3 V either way), the divider's β(s), the input RC of the 1 kΩ source, the offset from the offset bench's two DC points, and a white and flicker noise density fitted to .noise. The sign-off's model bench fits it at each corner to runs of the same netlists and simulates the same step on the transistors. Where the doublet's pole meets the non-dominant pole, as at fs_hot_low in the fast mode, the fit returns the two as a complex pair and the step is integrated through a second-order section. The model also gives the gain's sigma from the mismatch of the divider's units by Pelgrom's law, with the kit's 0.076% for a 5.73 µm by 139 µm unit (model_gain_sigma_pct, 0.027%). Its fast-mode 0.1% settling agrees with the extracted core within the row model_agreement (at most 15%). The design note *Model settling against the extracted core* gives the steps that brought it there. With the divider's three Cf units left out (the planted fault cf_left_out), the model's divider time constants move from 16.0 ns and 19.4 ns to 0 and 13.9 ns and its fast-mode settling of the rising edge from 101 ns to 340 ns, against 248 ns on the transistors, and pm_fast falls to 41.3° (`signoff sim signoff/jiabuf.toml model loop --corner tt` on a copy with the fault's patch, core extracted). At gains 4 and 8 the model is scaled from its fit at gain 2 by the Cc of each code, from copies of the Miller units in force, and takes β from the divider run at that code. It prints its settling there beside the transistors' step and gates nothing. In the fast mode it is 6.2% (gain 4) and −15.8% (gain 8) from the extracted core at tt.
 
 ## Not covered
 

@@ -69,6 +69,47 @@ The limits are the specification's rows, except rz_gm6 (design review DR4 and DR
 
 The start-up figure includes vrz within 2% of its final value, and the servo's slow start on 8.7 pF sets it in the monitoring mode at the cold corners. The servo's overshoot prints as zero to within 3e-5%.
 
+## With the programmable gain
+
+The table above comes from the runs before the gain code was built. After it, every bench of `make crossings` (control and gainchange added) was run again at the seven crossings, each bench at all of them at once (`signoff sim crossings/jiabuf.crossings.toml BENCH --corner fs_hot,fs_cold,sf_hot,sf_cold,ff_hot_low,ff_passive_high,ss_passive_low --samples 0 -j 8`), with the core extracted, and no row misses. The table gives the worst over the crossings of each row, gains 4 and 8 and both modes included where the row has them.
+
+| Row | Limit | Worst over the crossings | Where |
+|---|---|---|---|
+| gain_fast, gain_monitor | at least 60 dB | 80.7 dB | ff_hot_low, monitoring |
+| gain_gains_4_8 | at least 60 dB | 80.3 dB | ff_hot_low, monitoring, gain 8 |
+| pm_fast | at least 55° | 56.6° | ss_passive_low |
+| pm_monitor | at least 55° | 62.2° | ss_passive_low |
+| pm_gains_4_8 | at least 55° | 59.9° | ff_hot_low, fast, gain 4 |
+| settle_fast | at most 200 ns | 123 ns | ss_passive_low |
+| settle_monitor (stretch) | at most 2000 ns | 780 ns | fs_cold |
+| settle_fast_gains_4_8 | at most 200 ns | 157 ns | ff_passive_high, gain 8 |
+| settle_monitor_gains_4_8 | at most 2000 ns | 1196 ns | fs_cold, gain 4 |
+| slew_balance | at least 0.5 | 0.58 | fs_cold, monitoring |
+| offset_systematic_fast | within ±1 mV | −0.21 mV | fs_hot |
+| offset_systematic_monitor | within ±1 mV | −0.025 mV | ff_hot_low |
+| gain_error_systematic | within ±0.1% | −0.012% | ff_hot_low, monitoring |
+| gain_error_systematic_gains_4_8 | within ±0.1% | −0.048% | ff_hot_low, monitoring, gain 8 |
+| function_corners | at most 5.1 mV | 2.89 mV | sf_hot, fast |
+| acquire_gains_4_8 | at most 5.1 mV | 4.31 mV | sf_hot, fast, gain 8 |
+| divider_doublet | at most 200 ns | 131 ns | ff_passive_high, fast |
+| divider_doublet_gains_4_8 | at most 200 ns | 63 ns | ff_passive_high, fast, gain 4 |
+| recovery_fast | at most 300 ns | 225 ns | sf_cold |
+| recovery_monitor | at most 2000 ns | 1012 ns | ff_passive_high |
+| rz_gm6 | 0.8 to 1.25 | 0.891 to 1.152 | sf_cold and fs_hot, monitoring |
+| rz_gm6_switched | 0.8 to 1.25 | 0.895 to 1.160 | fs_hot, monitoring |
+| psrr_1k | at least 60 dB | 65.4 dB | ff_hot_low, fast |
+| servo_overshoot | at most 10% | 2.5e-5% | ff_passive_high, monitoring |
+| startup | at most 150 µs | 111 µs | sf_cold, monitoring |
+| gain_change_fast | at most 300 ns | 272 ns | ff_passive_high |
+| gain_change_monitor | at most 3000 ns | 1005 ns | ff_passive_high |
+| gain_change_floor | at least 0 V | 55 mV | sf_hot, monitoring |
+| gain_change_ceiling | at least 0 V | 0.71 V | ff_hot_low, fast |
+| control_level | at most 10% | 0.0006% | ff_passive_high |
+| control_delay | at most 20 ns | 3.3 ns | ss_passive_low |
+| gain_code | at most 1% | 0.17% | sf_hot |
+
+The supply ramps below were run again with the gain code and gave the same figures to the digits shown.
+
 ## Supply ramps
 
 The start-up bench is repeated with ramps of 1 µs (crossings/startup_1us.sp) and 10 ms (crossings/startup_10ms.sp). Both decks are copies of the start-up bench with the ramp and run length changed. The 10 ms deck runs for 12 ms with a largest step of 2 µs, and a run at ss_cold with a 0.25 µs step gave the same figure.
@@ -84,4 +125,4 @@ The specification's start-up limit of 150 µs is written for the 100 µs ramp, a
 
 ## Misses
 
-No crossing misses a row. The earlier misses of rz_gm6 in the monitoring mode (1.30 at sf_hot and 1.41 at ff_hot_low) are mended by the Rz servo (design note *Nulling resistor does not track gm6 over corners*). The input bottom, which failed at fs_hot, ff_hot_low and fs_hot_low with the diode-connected mirror (VSD1 margin down to −71 mV in the fast mode), keeps VSD1 above 333 mV and the first-stage gain above 51 dB at every crossing. The least phase margin in the fast mode is 58.2° (ff_hot_low), the least supply rejection at 1 kHz is 64.0 dB (ff_hot_low, fast mode), and the thinnest of the project's own rows is the monitoring mode's slew balance at fs_cold (0.57).
+No crossing misses a row. The earlier misses of rz_gm6 in the monitoring mode (1.30 at sf_hot and 1.41 at ff_hot_low) are mended by the Rz servo (design note *Nulling resistor does not track gm6 over corners*). The input bottom, which failed at fs_hot, ff_hot_low and fs_hot_low with the diode-connected mirror (VSD1 margin down to −71 mV in the fast mode), keeps VSD1 above 333 mV and the first-stage gain above 51 dB at every crossing. Before the gain code the least phase margin in the fast mode was 58.2° (ff_hot_low) and the least supply rejection at 1 kHz 64.0 dB (ff_hot_low, fast mode). With it they are 56.6° (ss_passive_low) and 65.4 dB (ff_hot_low), and the project's own rows with the least room are the gain change in the fast mode (272 ns at ff_passive_high) and the acquisition at gain 8 (4.31 mV at sf_hot).

@@ -102,7 +102,7 @@ Every figure in the table comes from the whole run ``signoff run signoff/jiabuf.
    * - DR18
      - serious
      - pm_fast on the extracted core at fs_hot_low. About 45 fF at inn takes the phase margin below 55°.
-     - inn is routed on metal 4 over the quad's gate contacts and enters beside inp. The taller input units of DR1 brought its wiring above the budget, so Cf was retuned to 0.49 pF against the extracted core (DR14), and to 0.43 pF with the string divider (DR27).
+     - inn is routed on metal 4 over the quad's gate contacts and enters beside inp. The taller input units of DR1 brought its wiring above the budget, so Cf was retuned to 0.49 pF against the extracted core (DR14), and to 0.43 pF with the string divider (DR27), and it is now split into units switched with the gain (DR30).
      - The loop bench prints the extracted wiring capacitance of inn beside the phase margin (inn_wiring_ff): 33.5 fF, against the 30 fF budget. pm_fast at fs_hot_low is 57.5°.
    * - DR19
      - not a fault
@@ -127,7 +127,7 @@ Every figure in the table comes from the whole run ``signoff run signoff/jiabuf.
    * - DR20
      - serious
      - Monitoring mode, falling output edge. After 2 µs at vin = 0.9 V through 1 kΩ the output needed 2292 ns (tt), 2406 ns (ss_hot) and 3898 ns (ss_cold) to come within 0.8 mV of its final value, and the falling edge of settle_monitor took 1806 ns at ss_cold against 916 ns rising. Once I2 − I1 exceeds the folding current, MC4 cuts off and only MB4's 2 µA pulls n1 up.
-     - The slew boosters MSB3 (n0 to ng) and MSB4 (n2 to n1), pfet_01v8 of 24 µm by 0.5 µm with their wells on their sources and their gates on rzen, conduct once n2 or n0 rises and carry the tail current into n1 or ng. With their gates on vss they also conducted in the fast mode and moved its systematic offset at fs_hot_low from −0.24 to −0.43 mV, so they are off in that mode, where the folding current of 44 µA already serves the falling edge (design note *Falling output edge in the monitoring mode*, three recorded attempts).
+     - The slew boosters MSB3 (n0 to ng) and MSB4 (n2 to n1), pfet_01v8 of 24 µm by 0.5 µm with their wells on their sources and their gates on rzen, conduct once n2 or n0 rises and carry the tail current into n1 or ng. With their gates on vss they also conducted in the fast mode and moved its systematic offset at fs_hot_low from −0.24 to −0.43 mV, so they are off in that mode, where the folding current, 44 µA then and 41 µA since DR32, already serves the falling edge (design note *Falling output edge in the monitoring mode*, three recorded attempts).
      - Own rows recovery_fast and recovery_monitor on the recovery bench (at most 300 ns and 2 µs after the input returns from 0.9 V and from −0.05 V, with no reversal during the overload): 134 to 258 ns and 535 to 1247 ns, worst at ss_cold. Own row slew_balance on the step bench (falling over rising 20% to 80% slew at least 0.5): at least 0.60 (fs_hot_low, monitoring mode). settle_monitor is at most 906 ns (ss_cold).
    * - DR21
      - serious

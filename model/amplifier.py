@@ -4,9 +4,9 @@ from dataclasses import dataclass
 import numpy as np
 
 GAIN = 2.0
-# Miller units in force at each gain code, by the net of their cz-side plate
 # string tap that each gain code joins to the op-amp's input
 TAPS = {2: "tap4", 4: "tap2", 8: "tap1"}
+# Miller units in force at each gain code, by the net of their cz-side plate
 MILLER_PLATES = {2: ("cz", "cz3", "cz4"), 4: ("cz", "cz3"), 8: ("cz",)}
 BAND = 0.5e-3
 # res_high_po unit mismatch, sigma(dR/R) sqrt(W L): 0.076% for a 5.73 um by 139 um unit, 200 samples at tt

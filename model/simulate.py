@@ -101,7 +101,7 @@ def replicas(netlist):
             if element not in "xc" or len(fields) < 4 or "out" not in fields[1:3]:
                 continue
             plate = fields[2] if fields[1] == "out" else fields[1]
-            if plate in plates and plate != "out" and (element == "c" or "cap_mim" in fields[3]):
+            if plate in plates and (element == "c" or "cap_mim" in fields[3]):
                 nets = ["cz" if net == plate else net for net in fields[1:3]]
                 copy.append(" ".join([fields[0], *nets, *fields[3:]]))
         if not copy:

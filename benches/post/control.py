@@ -1,6 +1,7 @@
 import numpy as np
 
 import datafile
+import gainchange
 
 # a state of the pins is (fast, gain1, gain0), so that gain1 gain0 reads as the code
 PINS = ("fast", "gain1", "gain0")
@@ -24,10 +25,6 @@ def expected(fast, gain1, gain0):
         "sel2": sel2, "sel2_b": 1 - sel2,
         "sel4": sel4, "sel8": sel8, "sel8_b": 1 - sel8,
     }
-
-
-def gain(gain1, gain0):
-    return 8 if gain1 else 4 if gain0 else 2
 
 
 def describe(state):
@@ -114,7 +111,8 @@ def measure():
         if abs(vin) < 1e-3:
             datafile.guard(f"control: vin reads {1e3 * vin:.3g} mV in {describe(state['pins'])}")
             return
-        target = gain(*state["pins"][1:])
+        _, gain1, gain0 = state["pins"]
+        target = gainchange.gain_of(gain0, gain1)
         errors.append(100 * abs(vout / vin / target - 1))
     datafile.figure("gain_code_error_pct", max(errors))
 

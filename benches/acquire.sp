@@ -26,7 +26,8 @@ rsource drive in 1k
 vmode mode 0 {fast*vdd}
 rmode mode fast 1k
 .include benches/gain_code.spice
-xdut vdd 0 in out fast gain0 gain1 jiabuf
+.include benches/chop_code.spice
+xdut vdd 0 in out fast gain0 gain1 chop jiabuf
 
 * the switch closes once vin has moved and stays closed for the track time
 vtrack trk 0 pwl(0 0

@@ -33,7 +33,8 @@ vcode1 code1 0 pwl(0 0
 + {14 * hold} 0 {14 * hold + edge} {vdd} {16 * hold} {vdd} {16 * hold + edge} 0)
 rcode1 code1 gain1 1k
 
-xdut vdd 0 in out fast gain0 gain1 jiabuf
+.include benches/chop_code.spice
+xdut vdd 0 in out fast gain0 gain1 chop jiabuf
 vtrack trk 0 {vdd}
 xload out cap trk vdd 0 sar_load
 

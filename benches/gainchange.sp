@@ -32,7 +32,8 @@ vgain1 code1 0 pwl(0 0
 + {up2} 0 {up2 + edge} {vdd} {down2} {vdd} {down2 + edge} 0)
 rgain1 code1 gain1 1k
 
-xdut vdd 0 in out fast gain0 gain1 jiabuf
+.include benches/chop_code.spice
+xdut vdd 0 in out fast gain0 gain1 chop jiabuf
 vtrack trk 0 {vdd}
 xload out cap trk vdd 0 sar_load
 

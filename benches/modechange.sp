@@ -8,7 +8,8 @@ rsource drive in 1k
 vmode mode 0 pwl(0 0 2u 0 2.002u {vdd} 6u {vdd} 6.002u 0)
 rmode mode fast 1k
 .include benches/gain_code.spice
-xdut vdd 0 in out fast gain0 gain1 jiabuf
+.include benches/chop_code.spice
+xdut vdd 0 in out fast gain0 gain1 chop jiabuf
 vtrack trk 0 {vdd}
 xload out cap trk vdd 0 sar_load
 

@@ -9,7 +9,8 @@ rsource drive in 1k
 vmode mode 0 {fast*vdd}
 rmode mode fast 1k
 .include benches/gain_code.spice
-xdut vdd 0 in out fast gain0 gain1 mid inn jiabuf_core
+.include benches/chop_code.spice
+xdut vdd 0 in out fast gain0 gain1 chop mid inn jiabuf_core
 vtrack trk 0 {vdd}
 xload out cap trk vdd 0 sar_load
 

@@ -76,7 +76,8 @@ vgain1 code1 0 pwl(0 0
 + {g6} 0 {g6 + edge} {vdd} {g7} {vdd} {g7 + edge} 0
 + {g9} 0 {g9 + edge} {vdd})
 rgain1 code1 gain1 1k
-xdut vdd 0 in out fast gain0 gain1 jiabuf
+.include benches/chop_code.spice
+xdut vdd 0 in out fast gain0 gain1 chop jiabuf
 
 vtrack trk 0 pwl(0 0
 + {a1 + edge} 0 {a1 + 2 * edge} {vdd} {a1 + edge + track_slow} {vdd} {a1 + 2 * edge + track_slow} 0

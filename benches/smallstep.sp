@@ -17,13 +17,14 @@ vdrive drive 0 pwl(0 0.40 {plateau} 0.40 {plateau + edge} 0.41 {2 * plateau + ed
 rsource drive in 1k
 rmode mode fast 1k
 .include benches/gain_code.spice
-xdut vdd 0 in out fast gain0 gain1 jiabuf
+.include benches/chop_code.spice
+xdut vdd 0 in out fast gain0 gain1 chop jiabuf
 xload out cap trk vdd 0 sar_load
 
 * core with the loop broken by the tian probe
 rsource_loop drive in_loop 1k
 rmode_loop mode fast_loop 1k
-xloop vdd 0 in_loop out_loop fast_loop gain0 gain1 mid inn jiabuf_core
+xloop vdd 0 in_loop out_loop fast_loop gain0 gain1 chop mid inn jiabuf_core
 xload_loop out_loop cap_loop trk vdd 0 sar_load
 vprobe mid inn dc 0 ac 1
 iprobe 0 inn dc 0 ac 0

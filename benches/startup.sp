@@ -10,7 +10,8 @@ rsource drive in 1k
 vmode mode 0 pwl(0 0 {ramp} {fast*vdd})
 rmode mode fast 1k
 .include benches/gain_code.spice
-xdut vdd 0 in out fast gain0 gain1 jiabuf
+.include benches/chop_code.spice
+xdut vdd 0 in out fast gain0 gain1 chop jiabuf
 vtrack trk 0 pwl(0 0 {ramp} {vdd})
 xload out cap trk vdd 0 sar_load
 

@@ -25,3 +25,5 @@ C {ipin.sym} -240 -40 0 0 {name=p6 lab=gain0}
 C {ipin.sym} -240 -20 0 0 {name=p7 lab=gain1}
 N -240 -40 -100 -40 {lab=gain0}
 N -240 -20 -100 -20 {lab=gain1}
+C {ipin.sym} -240 0 0 0 {name=p8 lab=chop}
+N -240 0 -100 0 {lab=chop}

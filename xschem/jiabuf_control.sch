@@ -152,3 +152,178 @@ C {lab_pin.sym} 420 1050 0 1 {name=l98 lab=vss}
 C {lab_pin.sym} 380 1020 0 0 {name=l99 lab=gain0_b}
 C {lab_pin.sym} 420 1020 0 1 {name=l100 lab=vss}
 T {nor, series pfets twice as wide} 40 1080 0 0 0.2 0.2 {}
+C {ipin.sym} -700 -50 0 0 {name=p13 lab=chop}
+C {opin.sym} 900 10 0 0 {name=p14 lab=cha}
+C {opin.sym} 900 40 0 0 {name=p15 lab=chb}
+T {chop pull-down, as on the other pins} -520 520 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} -400 600 0 0 {name=MPDC L=16 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -380 570 0 1 {name=l701 lab=chop}
+C {lab_pin.sym} -380 630 0 1 {name=l702 lab=vss}
+C {lab_pin.sym} -420 600 0 0 {name=l703 lab=vdd}
+C {lab_pin.sym} -380 600 0 1 {name=l704 lab=vss}
+T {chopper phases, break before make} 1200 -300 0 0 0.3 0.3 {}
+T {c = chop and not fast, so the fast mode holds state a (cha high) whatever the pin does} 1200 -270 0 0 0.2 0.2 {}
+T {qa = nor(c, chb delayed), qb = nor(c_b, cha delayed): a phase rises only once the other has fallen} 1200 -250 0 0 0.2 0.2 {}
+T {through its buffer and a two-inverter delay, so inp never meets inn and the gate line never meets n1} 1200 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=MH1P L=0.18 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -230 0 1 {name=l705 lab=vdd}
+C {lab_pin.sym} 1220 -170 0 1 {name=l706 lab=chop_b}
+C {lab_pin.sym} 1180 -200 0 0 {name=l707 lab=chop}
+C {lab_pin.sym} 1220 -200 0 1 {name=l708 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -80 0 0 {name=MH1N L=0.18 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -110 0 1 {name=l709 lab=chop_b}
+C {lab_pin.sym} 1220 -50 0 1 {name=l710 lab=vss}
+C {lab_pin.sym} 1180 -80 0 0 {name=l711 lab=chop}
+C {lab_pin.sym} 1220 -80 0 1 {name=l712 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=MHEP1 L=0.18 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 -230 0 1 {name=l713 lab=vdd}
+C {lab_pin.sym} 1420 -170 0 1 {name=l714 lab=mhe_mid}
+C {lab_pin.sym} 1380 -200 0 0 {name=l715 lab=chop_b}
+C {lab_pin.sym} 1420 -200 0 1 {name=l716 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -80 0 0 {name=MHEP2 L=0.18 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 -110 0 1 {name=l717 lab=mhe_mid}
+C {lab_pin.sym} 1420 -50 0 1 {name=l718 lab=c}
+C {lab_pin.sym} 1380 -80 0 0 {name=l719 lab=rzen}
+C {lab_pin.sym} 1420 -80 0 1 {name=l720 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -80 0 0 {name=MHEN1 L=0.18 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 -110 0 1 {name=l721 lab=c}
+C {lab_pin.sym} 1620 -50 0 1 {name=l722 lab=vss}
+C {lab_pin.sym} 1580 -80 0 0 {name=l723 lab=chop_b}
+C {lab_pin.sym} 1620 -80 0 1 {name=l724 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -80 0 0 {name=MHEN2 L=0.18 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 -110 0 1 {name=l725 lab=c}
+C {lab_pin.sym} 1820 -50 0 1 {name=l726 lab=vss}
+C {lab_pin.sym} 1780 -80 0 0 {name=l727 lab=rzen}
+C {lab_pin.sym} 1820 -80 0 1 {name=l728 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -200 0 0 {name=MH2P L=0.18 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 -230 0 1 {name=l729 lab=vdd}
+C {lab_pin.sym} 2020 -170 0 1 {name=l730 lab=c_b}
+C {lab_pin.sym} 1980 -200 0 0 {name=l731 lab=c}
+C {lab_pin.sym} 2020 -200 0 1 {name=l732 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -80 0 0 {name=MH2N L=0.18 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 -110 0 1 {name=l733 lab=c_b}
+C {lab_pin.sym} 2020 -50 0 1 {name=l734 lab=vss}
+C {lab_pin.sym} 1980 -80 0 0 {name=l735 lab=c}
+C {lab_pin.sym} 2020 -80 0 1 {name=l736 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=MHAP1 L=0.18 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 170 0 1 {name=l737 lab=vdd}
+C {lab_pin.sym} 1220 230 0 1 {name=l738 lab=mha_mid}
+C {lab_pin.sym} 1180 200 0 0 {name=l739 lab=c}
+C {lab_pin.sym} 1220 200 0 1 {name=l740 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 320 0 0 {name=MHAP2 L=0.18 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 290 0 1 {name=l741 lab=mha_mid}
+C {lab_pin.sym} 1220 350 0 1 {name=l742 lab=qa}
+C {lab_pin.sym} 1180 320 0 0 {name=l743 lab=chb_d}
+C {lab_pin.sym} 1220 320 0 1 {name=l744 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 320 0 0 {name=MHAN1 L=0.18 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 290 0 1 {name=l745 lab=qa}
+C {lab_pin.sym} 1420 350 0 1 {name=l746 lab=vss}
+C {lab_pin.sym} 1380 320 0 0 {name=l747 lab=c}
+C {lab_pin.sym} 1420 320 0 1 {name=l748 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 320 0 0 {name=MHAN2 L=0.18 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 290 0 1 {name=l749 lab=qa}
+C {lab_pin.sym} 1620 350 0 1 {name=l750 lab=vss}
+C {lab_pin.sym} 1580 320 0 0 {name=l751 lab=chb_d}
+C {lab_pin.sym} 1620 320 0 1 {name=l752 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 200 0 0 {name=MHA1P L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 170 0 1 {name=l753 lab=vdd}
+C {lab_pin.sym} 1820 230 0 1 {name=l754 lab=qa_b}
+C {lab_pin.sym} 1780 200 0 0 {name=l755 lab=qa}
+C {lab_pin.sym} 1820 200 0 1 {name=l756 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 320 0 0 {name=MHA1N L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 290 0 1 {name=l757 lab=qa_b}
+C {lab_pin.sym} 1820 350 0 1 {name=l758 lab=vss}
+C {lab_pin.sym} 1780 320 0 0 {name=l759 lab=qa}
+C {lab_pin.sym} 1820 320 0 1 {name=l760 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 200 0 0 {name=MHA2P L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 170 0 1 {name=l761 lab=vdd}
+C {lab_pin.sym} 2020 230 0 1 {name=l762 lab=cha}
+C {lab_pin.sym} 1980 200 0 0 {name=l763 lab=qa_b}
+C {lab_pin.sym} 2020 200 0 1 {name=l764 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 320 0 0 {name=MHA2N L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 290 0 1 {name=l765 lab=cha}
+C {lab_pin.sym} 2020 350 0 1 {name=l766 lab=vss}
+C {lab_pin.sym} 1980 320 0 0 {name=l767 lab=qa_b}
+C {lab_pin.sym} 2020 320 0 1 {name=l768 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 200 0 0 {name=MHA3P L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 170 0 1 {name=l769 lab=vdd}
+C {lab_pin.sym} 2220 230 0 1 {name=l770 lab=cha_i}
+C {lab_pin.sym} 2180 200 0 0 {name=l771 lab=cha}
+C {lab_pin.sym} 2220 200 0 1 {name=l772 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 320 0 0 {name=MHA3N L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 290 0 1 {name=l773 lab=cha_i}
+C {lab_pin.sym} 2220 350 0 1 {name=l774 lab=vss}
+C {lab_pin.sym} 2180 320 0 0 {name=l775 lab=cha}
+C {lab_pin.sym} 2220 320 0 1 {name=l776 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 200 0 0 {name=MHA4P L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 170 0 1 {name=l777 lab=vdd}
+C {lab_pin.sym} 2420 230 0 1 {name=l778 lab=cha_d}
+C {lab_pin.sym} 2380 200 0 0 {name=l779 lab=cha_i}
+C {lab_pin.sym} 2420 200 0 1 {name=l780 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 320 0 0 {name=MHA4N L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 290 0 1 {name=l781 lab=cha_d}
+C {lab_pin.sym} 2420 350 0 1 {name=l782 lab=vss}
+C {lab_pin.sym} 2380 320 0 0 {name=l783 lab=cha_i}
+C {lab_pin.sym} 2420 320 0 1 {name=l784 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=MHBP1 L=0.18 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 570 0 1 {name=l785 lab=vdd}
+C {lab_pin.sym} 1220 630 0 1 {name=l786 lab=mhb_mid}
+C {lab_pin.sym} 1180 600 0 0 {name=l787 lab=c_b}
+C {lab_pin.sym} 1220 600 0 1 {name=l788 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 720 0 0 {name=MHBP2 L=0.18 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 690 0 1 {name=l789 lab=mhb_mid}
+C {lab_pin.sym} 1220 750 0 1 {name=l790 lab=qb}
+C {lab_pin.sym} 1180 720 0 0 {name=l791 lab=cha_d}
+C {lab_pin.sym} 1220 720 0 1 {name=l792 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 720 0 0 {name=MHBN1 L=0.18 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 690 0 1 {name=l793 lab=qb}
+C {lab_pin.sym} 1420 750 0 1 {name=l794 lab=vss}
+C {lab_pin.sym} 1380 720 0 0 {name=l795 lab=c_b}
+C {lab_pin.sym} 1420 720 0 1 {name=l796 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 720 0 0 {name=MHBN2 L=0.18 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 690 0 1 {name=l797 lab=qb}
+C {lab_pin.sym} 1620 750 0 1 {name=l798 lab=vss}
+C {lab_pin.sym} 1580 720 0 0 {name=l799 lab=cha_d}
+C {lab_pin.sym} 1620 720 0 1 {name=l800 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 600 0 0 {name=MHB1P L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 570 0 1 {name=l801 lab=vdd}
+C {lab_pin.sym} 1820 630 0 1 {name=l802 lab=qb_b}
+C {lab_pin.sym} 1780 600 0 0 {name=l803 lab=qb}
+C {lab_pin.sym} 1820 600 0 1 {name=l804 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 720 0 0 {name=MHB1N L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 690 0 1 {name=l805 lab=qb_b}
+C {lab_pin.sym} 1820 750 0 1 {name=l806 lab=vss}
+C {lab_pin.sym} 1780 720 0 0 {name=l807 lab=qb}
+C {lab_pin.sym} 1820 720 0 1 {name=l808 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 600 0 0 {name=MHB2P L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 570 0 1 {name=l809 lab=vdd}
+C {lab_pin.sym} 2020 630 0 1 {name=l810 lab=chb}
+C {lab_pin.sym} 1980 600 0 0 {name=l811 lab=qb_b}
+C {lab_pin.sym} 2020 600 0 1 {name=l812 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 720 0 0 {name=MHB2N L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 690 0 1 {name=l813 lab=chb}
+C {lab_pin.sym} 2020 750 0 1 {name=l814 lab=vss}
+C {lab_pin.sym} 1980 720 0 0 {name=l815 lab=qb_b}
+C {lab_pin.sym} 2020 720 0 1 {name=l816 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 600 0 0 {name=MHB3P L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 570 0 1 {name=l817 lab=vdd}
+C {lab_pin.sym} 2220 630 0 1 {name=l818 lab=chb_i}
+C {lab_pin.sym} 2180 600 0 0 {name=l819 lab=chb}
+C {lab_pin.sym} 2220 600 0 1 {name=l820 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 720 0 0 {name=MHB3N L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 690 0 1 {name=l821 lab=chb_i}
+C {lab_pin.sym} 2220 750 0 1 {name=l822 lab=vss}
+C {lab_pin.sym} 2180 720 0 0 {name=l823 lab=chb}
+C {lab_pin.sym} 2220 720 0 1 {name=l824 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 600 0 0 {name=MHB4P L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 570 0 1 {name=l825 lab=vdd}
+C {lab_pin.sym} 2420 630 0 1 {name=l826 lab=chb_d}
+C {lab_pin.sym} 2380 600 0 0 {name=l827 lab=chb_i}
+C {lab_pin.sym} 2420 600 0 1 {name=l828 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 720 0 0 {name=MHB4N L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 690 0 1 {name=l829 lab=chb_d}
+C {lab_pin.sym} 2420 750 0 1 {name=l830 lab=vss}
+C {lab_pin.sym} 2380 720 0 0 {name=l831 lab=chb_i}
+C {lab_pin.sym} 2420 720 0 1 {name=l832 lab=vss}
+T {buffers: w 4/2 drive the eight chopper gates, about 0.1 pF a phase, in a fraction of a nanosecond} 1200 950 0 0 0.2 0.2 {}
+T {delay inverters: minimum width at l 0.5, slow on purpose, so the dead time outlasts the phases' edges} 1200 970 0 0 0.2 0.2 {}

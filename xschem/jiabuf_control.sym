@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 80 -20 80 140 {}
-L 4 80 140 -80 140 {}
-L 4 -80 140 -80 -20 {}
+L 4 80 -20 80 180 {}
+L 4 80 180 -80 180 {}
+L 4 -80 180 -80 -20 {}
 L 4 -100 0 -80 0 {}
 T {vdd} -75 -6 0 0 0.15 0.15 {}
 L 4 -100 20 -80 20 {}
@@ -40,12 +40,21 @@ B 5 -102.5 17.5 -97.5 22.5 {name=vss dir=inout pinnumber=2}
 B 5 -102.5 37.5 -97.5 42.5 {name=fast dir=in pinnumber=3}
 B 5 -102.5 57.5 -97.5 62.5 {name=gain0 dir=in pinnumber=4}
 B 5 -102.5 77.5 -97.5 82.5 {name=gain1 dir=in pinnumber=5}
-B 5 97.5 -2.5 102.5 2.5 {name=rzen dir=out pinnumber=6}
-B 5 97.5 17.5 102.5 22.5 {name=rzen_b dir=out pinnumber=7}
-B 5 97.5 37.5 102.5 42.5 {name=sel2 dir=out pinnumber=8}
-B 5 97.5 57.5 102.5 62.5 {name=sel2_b dir=out pinnumber=9}
-B 5 97.5 77.5 102.5 82.5 {name=sel4 dir=out pinnumber=10}
-B 5 97.5 97.5 102.5 102.5 {name=sel8 dir=out pinnumber=11}
-B 5 97.5 117.5 102.5 122.5 {name=sel8_b dir=out pinnumber=12}
+L 4 -100 100 -80 100 {}
+T {chop} -75 94 0 0 0.15 0.15 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=chop dir=in pinnumber=6}
+B 5 97.5 -2.5 102.5 2.5 {name=rzen dir=out pinnumber=7}
+B 5 97.5 17.5 102.5 22.5 {name=rzen_b dir=out pinnumber=8}
+B 5 97.5 37.5 102.5 42.5 {name=sel2 dir=out pinnumber=9}
+B 5 97.5 57.5 102.5 62.5 {name=sel2_b dir=out pinnumber=10}
+B 5 97.5 77.5 102.5 82.5 {name=sel4 dir=out pinnumber=11}
+B 5 97.5 97.5 102.5 102.5 {name=sel8 dir=out pinnumber=12}
+B 5 97.5 117.5 102.5 122.5 {name=sel8_b dir=out pinnumber=13}
+L 4 80 140 100 140 {}
+T {cha} 75 134 0 1 0.15 0.15 {}
+B 5 97.5 137.5 102.5 142.5 {name=cha dir=out pinnumber=14}
+L 4 80 160 100 160 {}
+T {chb} 75 154 0 1 0.15 0.15 {}
+B 5 97.5 157.5 102.5 162.5 {name=chb dir=out pinnumber=15}
 T {@symname} -80 -40 0 0 0.2 0.2 {}
-T {@name} -80 145 0 0 0.2 0.2 {}
+T {@name} -80 185 0 0 0.2 0.2 {}

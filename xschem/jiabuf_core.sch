@@ -118,3 +118,15 @@ C {lab_pin.sym} 900 -240 0 1 {name=l119 lab=sel8}
 C {lab_pin.sym} 900 -220 0 1 {name=l120 lab=sel2_b}
 C {lab_pin.sym} 900 -200 0 1 {name=l121 lab=sel8_b}
 C {lab_pin.sym} -700 -480 0 1 {name=l200 lab=fast}
+C {ipin.sym} -700 -390 0 0 {name=p10 lab=chop}
+C {lab_pin.sym} -300 -260 0 0 {name=l121 lab=chop}
+C {lab_pin.sym} -100 -220 0 1 {name=l122 lab=cha}
+C {lab_pin.sym} -100 -200 0 1 {name=l123 lab=chb}
+C {lab_pin.sym} 200 -100 0 0 {name=l124 lab=cha}
+C {lab_pin.sym} 200 -80 0 0 {name=l125 lab=chb}
+C {capa.sym} 1040 0 0 0 {name=CW12 m=1 value=10f lvs_ignore=open}
+C {lab_pin.sym} 1040 -30 0 0 {name=l126 lab=cha}
+C {lab_pin.sym} 1040 30 0 0 {name=l127 lab=vss}
+C {capa.sym} 1180 0 0 0 {name=CW13 m=1 value=10f lvs_ignore=open}
+C {lab_pin.sym} 1180 -30 0 0 {name=l128 lab=chb}
+C {lab_pin.sym} 1180 30 0 0 {name=l129 lab=vss}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 80 -20 80 100 {}
-L 4 80 100 -80 100 {}
-L 4 -80 100 -80 -20 {}
+L 4 80 -20 80 120 {}
+L 4 80 120 -80 120 {}
+L 4 -80 120 -80 -20 {}
 L 4 -100 0 -80 0 {}
 T {vdd} -75 -6 0 0 0.15 0.15 {}
 L 4 -100 20 -80 20 {}
@@ -32,11 +32,14 @@ B 5 97.5 -2.5 102.5 2.5 {name=vout dir=out pinnumber=4}
 B 5 97.5 17.5 102.5 22.5 {name=fast dir=in pinnumber=5}
 B 5 -102.5 57.5 -97.5 62.5 {name=gain0 dir=in pinnumber=6}
 B 5 -102.5 77.5 -97.5 82.5 {name=gain1 dir=in pinnumber=7}
+L 4 -100 100 -80 100 {}
+T {chop} -75 94 0 0 0.15 0.15 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=chop dir=in pinnumber=8}
 L 4 -100 60 -80 60 {}
 T {gain0} -75 54 0 0 0.15 0.15 {}
-B 5 97.5 37.5 102.5 42.5 {name=mid dir=inout pinnumber=8}
+B 5 97.5 37.5 102.5 42.5 {name=mid dir=inout pinnumber=9}
 L 4 -100 80 -80 80 {}
 T {gain1} -75 74 0 0 0.15 0.15 {}
-B 5 97.5 57.5 102.5 62.5 {name=inn dir=inout pinnumber=9}
+B 5 97.5 57.5 102.5 62.5 {name=inn dir=inout pinnumber=10}
 T {@symname} -80 -40 0 0 0.2 0.2 {}
-T {@name} -80 105 0 0 0.2 0.2 {}
+T {@name} -80 125 0 0 0.2 0.2 {}

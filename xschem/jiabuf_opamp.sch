@@ -92,7 +92,6 @@ N -1020 -940 -1020 -860 {lab=ng}
 N -1020 -860 -1020 -630 {lab=ng}
 N -1020 -570 -1020 -520 {lab=n0}
 N -1020 -520 -1020 -470 {lab=n0}
-N -1020 -860 -880 -860 {lab=ng}
 N -880 -860 -880 -440 {lab=ng}
 N -980 -440 -880 -440 {lab=ng}
 N -880 -440 1220 -440 {lab=ng}
@@ -117,7 +116,6 @@ N 2040 -720 2040 -680 {lab=n1}
 N 2160 -720 2160 -680 {lab=n1}
 N 2280 -720 2280 -680 {lab=n1}
 N 2400 -720 2400 -680 {lab=n1}
-N 1260 -680 1440 -680 {lab=n1}
 N 1440 -680 1560 -680 {lab=n1}
 N 1560 -680 1680 -680 {lab=n1}
 N 1680 -680 1800 -680 {lab=n1}
@@ -182,8 +180,8 @@ N 1640 -590 1760 -590 {lab=vrz}
 N 1760 -590 1860 -590 {lab=vrz}
 C {iopin.sym} -1120 -1000 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -1120 -410 0 1 {name=p2 lab=vss}
-C {ipin.sym} 1060 -780 0 1 {name=p3 lab=inp}
-C {ipin.sym} -800 -780 0 0 {name=p4 lab=inn}
+C {lab_pin.sym} 1060 -780 0 1 {name=l600 lab=g2}
+C {lab_pin.sym} -800 -780 0 0 {name=l601 lab=g1}
 C {opin.sym} 3420 -640 0 0 {name=p5 lab=out}
 C {ipin.sym} -1160 -1250 0 0 {name=p6 lab=vbp}
 C {ipin.sym} -1160 -1220 0 0 {name=p7 lab=vrz}
@@ -201,7 +199,6 @@ C {lab_pin.sym} 1260 -600 0 1 {name=l4 lab=vss}
 T {vcn holds n0 and n2 at 0.18 to 0.33 V, below vgs3, for the input bottom at fs} -1110 -615 0 1 0.2 0.2 {}
 T {1 um fingers, the unit of the vcn diodes, at 2 uA a finger in the fast mode, l 0.55 for a clean model bin} -1110 -590 0 1 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1000 -970 0 1 {name=MB3 L=8 W=48 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_wire.sym} -960 -860 0 0 {name=l5 lab=ng}
 C {lab_pin.sym} -980 -970 0 1 {name=l6 lab=vbb}
 C {lab_pin.sym} -1020 -970 0 0 {name=l7 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 -970 0 0 {name=MB4 L=8 W=48 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -265,7 +262,6 @@ T {cc 2.4 pF at gain 2, 1.8 pF at gain 4, 1.2 pF at gain 8} 2560 -900 0 0 0.2 0.
 T {four 17 um units, the generator's limit is 30 um; top plate on cz, metal 3 bottom plate on out} 2560 -875 0 0 0.2 0.2 {}
 T {nulling resistor segments, isolated p-well on n1} 1400 -940 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1420 -750 0 0 {name=MZ0 L=0.5 W=25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_wire.sym} 1340 -680 0 0 {name=l30 lab=n1}
 C {lab_pin.sym} 1400 -750 0 0 {name=l31 lab=vrz}
 C {lab_pin.sym} 1440 -750 0 1 {name=l32 lab=n1}
 T {always on, 1/gm6 in the monitoring mode} 1400 -900 0 0 0.2 0.2 {}
@@ -345,18 +341,18 @@ T {mirror end finger dummy, shares a drain with m4 on n2} 1360 -380 0 0 0.2 0.2 
 T {slew boosters} 300 -380 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=MSB3 L=0.5 W=24 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -330 0 1 {name=l75 lab=n0}
-C {lab_pin.sym} 320 -270 0 1 {name=l76 lab=ng}
+C {lab_pin.sym} 320 -270 0 1 {name=l76 lab=d3}
 C {lab_pin.sym} 280 -300 0 0 {name=l77 lab=rzen}
 C {lab_pin.sym} 320 -300 0 1 {name=l78 lab=n0}
 C {sky130_fd_pr/pfet_01v8.sym} 560 -300 0 0 {name=MSB4 L=0.5 W=24 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 -330 0 1 {name=l79 lab=n2}
-C {lab_pin.sym} 580 -270 0 1 {name=l80 lab=n1}
+C {lab_pin.sym} 580 -270 0 1 {name=l80 lab=d4}
 C {lab_pin.sym} 540 -300 0 0 {name=l81 lab=rzen}
 C {lab_pin.sym} 580 -300 0 1 {name=l82 lab=n2}
 T {gates on rzen, low in the monitoring mode only: off while n2 sits at 0.18 to 0.33 V, on once mc4 cuts off and n2 rises} 660 -330 0 0 0.2 0.2 {}
 T {in the fast mode ng reaches 0.71 V, and a gate on vss would conduct from it and move the offset} 660 -305 0 0 0.2 0.2 {}
 T {w 24 keeps the falling slew above half the rising one at fs_hot_low, 4 um fingers of l 0.5 in a clean model bin} 660 -280 0 0 0.2 0.2 {}
-T {msb3 mirrors msb4 on n0 and ng for a symmetric first stage, wells on their sources} 660 -255 0 0 0.2 0.2 {}
+T {msb3 mirrors msb4 on n0 and d3 for a symmetric first stage, wells on their sources, each on its own cascode} 660 -255 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2900 -780 0 1 {name=l500 lab=cz3}
 C {lab_pin.sym} 3060 -780 0 1 {name=l501 lab=cz4}
 C {ipin.sym} -1160 -1070 0 0 {name=p12 lab=cc3}
@@ -408,3 +404,62 @@ C {lab_pin.sym} 2940 -130 0 1 {name=l912 lab=cz}
 C {lab_pin.sym} 2940 -70 0 1 {name=l913 lab=cz}
 C {lab_pin.sym} 2900 -100 0 0 {name=l914 lab=cc4_b}
 C {lab_pin.sym} 2940 -100 0 1 {name=l915 lab=vss}
+C {ipin.sym} -1160 -950 0 0 {name=p3 lab=inp}
+C {ipin.sym} -1160 -920 0 0 {name=p4 lab=inn}
+C {ipin.sym} -1160 -890 0 0 {name=p16 lab=cha}
+C {ipin.sym} -1160 -860 0 0 {name=p17 lab=chb}
+C {lab_pin.sym} -1020 -860 0 0 {name=l602 lab=d3}
+C {lab_pin.sym} -880 -860 0 1 {name=l603 lab=ng}
+C {lab_pin.sym} 1260 -680 0 0 {name=l604 lab=d4}
+C {lab_pin.sym} 1440 -680 0 1 {name=l605 lab=n1}
+T {choppers} -1000 60 0 0 0.3 0.3 {}
+T {cha on: inn to g1 (m1), inp to g2 (m2), d3 to ng, d4 to n1; chb on: the reverse} -1000 90 0 0 0.2 0.2 {}
+T {the pair, mirror, cascodes, boosters and folding sources lie between them; m6, rz and cc keep their polarity} -1000 110 0 0 0.2 0.2 {}
+T {input: nf 2 with inn or inp on the shared drain, the least junction on inn; ron under 1% of the 1 kohm source} -1000 320 0 0 0.2 0.2 {}
+T {output: ron with the gate lines' 2 to 3 pF puts the pole above ten times the fast crossover; no dc current flows} -400 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1000 200 0 0 {name=MIA1 L=0.15 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -980 170 0 1 {name=lc1 lab=inn}
+C {lab_pin.sym} -980 230 0 1 {name=lc2 lab=g1}
+C {lab_pin.sym} -1020 200 0 0 {name=lc3 lab=cha}
+C {lab_pin.sym} -980 200 0 1 {name=lc4 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -860 200 0 0 {name=MIB2 L=0.15 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -840 170 0 1 {name=lc5 lab=inn}
+C {lab_pin.sym} -840 230 0 1 {name=lc6 lab=g2}
+C {lab_pin.sym} -880 200 0 0 {name=lc7 lab=chb}
+C {lab_pin.sym} -840 200 0 1 {name=lc8 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -720 200 0 0 {name=MIA2 L=0.15 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -700 170 0 1 {name=lc9 lab=inp}
+C {lab_pin.sym} -700 230 0 1 {name=lc10 lab=g2}
+C {lab_pin.sym} -740 200 0 0 {name=lc11 lab=cha}
+C {lab_pin.sym} -700 200 0 1 {name=lc12 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -580 200 0 0 {name=MIB1 L=0.15 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -560 170 0 1 {name=lc13 lab=inp}
+C {lab_pin.sym} -560 230 0 1 {name=lc14 lab=g1}
+C {lab_pin.sym} -600 200 0 0 {name=lc15 lab=chb}
+C {lab_pin.sym} -560 200 0 1 {name=lc16 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -400 200 0 0 {name=MOA3 L=0.15 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -380 170 0 1 {name=lc17 lab=d3}
+C {lab_pin.sym} -380 230 0 1 {name=lc18 lab=ng}
+C {lab_pin.sym} -420 200 0 0 {name=lc19 lab=cha}
+C {lab_pin.sym} -380 200 0 1 {name=lc20 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -260 200 0 0 {name=MOB4 L=0.15 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -240 170 0 1 {name=lc21 lab=d4}
+C {lab_pin.sym} -240 230 0 1 {name=lc22 lab=ng}
+C {lab_pin.sym} -280 200 0 0 {name=lc23 lab=chb}
+C {lab_pin.sym} -240 200 0 1 {name=lc24 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -120 200 0 0 {name=MOA4 L=0.15 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -100 170 0 1 {name=lc25 lab=d4}
+C {lab_pin.sym} -100 230 0 1 {name=lc26 lab=n1}
+C {lab_pin.sym} -140 200 0 0 {name=lc27 lab=cha}
+C {lab_pin.sym} -100 200 0 1 {name=lc28 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 20 200 0 0 {name=MOB3 L=0.15 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 40 170 0 1 {name=lc29 lab=d3}
+C {lab_pin.sym} 40 230 0 1 {name=lc30 lab=n1}
+C {lab_pin.sym} 0 200 0 0 {name=lc31 lab=chb}
+C {lab_pin.sym} 40 200 0 1 {name=lc32 lab=vss}
+C {capa.sym} 50 -160 0 0 {name=CW8 m=1 value=10f lvs_ignore=open}
+C {lab_pin.sym} 50 -190 0 0 {name=l606 lab=d3}
+C {lab_pin.sym} 50 -130 0 0 {name=l607 lab=vss}
+C {capa.sym} 200 -160 0 0 {name=CW9 m=1 value=10f lvs_ignore=open}
+C {lab_pin.sym} 200 -190 0 0 {name=l608 lab=d4}
+C {lab_pin.sym} 200 -130 0 0 {name=l609 lab=vss}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 80 -20 80 200 {}
-L 4 80 200 -80 200 {}
-L 4 -80 200 -80 -20 {}
+L 4 80 -20 80 240 {}
+L 4 80 240 -80 240 {}
+L 4 -80 240 -80 -20 {}
 L 4 -100 0 -80 0 {}
 T {vdd} -75 -6 0 0 0.15 0.15 {}
 L 4 -100 20 -80 20 {}
@@ -56,5 +56,11 @@ B 5 -102.5 157.5 -97.5 162.5 {name=cc4 dir=in pinnumber=14}
 L 4 -100 180 -80 180 {}
 T {cc4_b} -75 174 0 0 0.15 0.15 {}
 B 5 -102.5 177.5 -97.5 182.5 {name=cc4_b dir=in pinnumber=15}
+L 4 -100 200 -80 200 {}
+T {cha} -75 194 0 0 0.15 0.15 {}
+B 5 -102.5 197.5 -97.5 202.5 {name=cha dir=in pinnumber=16}
+L 4 -100 220 -80 220 {}
+T {chb} -75 214 0 0 0.15 0.15 {}
+B 5 -102.5 217.5 -97.5 222.5 {name=chb dir=in pinnumber=17}
 T {@symname} -80 -40 0 0 0.2 0.2 {}
-T {@name} -80 205 0 0 0.2 0.2 {}
+T {@name} -80 245 0 0 0.2 0.2 {}

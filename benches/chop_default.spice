@@ -1,0 +1,2 @@
+* chopper state a unless a row sets chop through its parameter
+.param chop = 0

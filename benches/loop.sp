@@ -14,6 +14,28 @@ xdut vdd 0 in out fast gain0 gain1 chop mid inn jiabuf_core
 vtrack trk 0 {vdd}
 xload out cap trk vdd 0 sar_load
 
+* test currents across the output chopper's switches: d3 to ng and d4 to n1 are on in state a,
+* d4 to ng and d3 to n1 in state b, which only chop in the monitoring mode selects
+.csparam state_b = {chop > 0.5 && fast < 0.5}
+ichopa3 xdut.xamp.ng xdut.xamp.d3 dc 0 ac 0
+ichopa4 xdut.xamp.n1 xdut.xamp.d4 dc 0 ac 0
+ichopb4 xdut.xamp.ng xdut.xamp.d4 dc 0 ac 0
+ichopb3 xdut.xamp.n1 xdut.xamp.d3 dc 0 ac 0
+
+* copies of m6 and of m3 with m4 at their operating points, for the gate lines' capacitance
+ecopy6 gate6 0 xdut.xamp.n1 0 1
+edrain6 drain6 0 out 0 1
+xcopy6 drain6 gate6 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=340 nf=17
+ecopy3 gate3 0 xdut.xamp.ng 0 1
+edrain3 drain3 0 xdut.xamp.n0 0 1
+xcopy3 drain3 gate3 0 0 sky130_fd_pr__nfet_01v8_lvt L=4 W=100 nf=12
+
+* copies of the input chopper's two switches on inn in state a, mia1 on and mib2 off
+ecopyinn copyinn 0 inn 0 1
+ecopyg2 copyg2 0 xdut.xamp.g2 0 1
+xcopyon copyinn vdd copyinn 0 sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xcopyoff copyinn 0 copyg2 0 sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+
 * tian probe between the divider tap and the inverting input
 vprobe mid inn dc 0 ac 1
 iprobe 0 inn dc 0 ac 0
@@ -76,4 +98,44 @@ foreach device $switches
 end
 let switch_ff = switch_f * 1e15
 echo "inn_switch_ff = $&switch_ff"
+* the on switch's junctions and gate sit on inn as the divider's do, the off switch's inn junction and overlap
+let junction_f = @m.xcopyon.msky130_fd_pr__nfet_01v8[capbd] + @m.xcopyon.msky130_fd_pr__nfet_01v8[capbs] + @m.xcopyoff.msky130_fd_pr__nfet_01v8[capbd]
+let chopper_f = junction_f + @m.xcopyon.msky130_fd_pr__nfet_01v8[cgg] + abs(@m.xcopyoff.msky130_fd_pr__nfet_01v8[cgd])
+let junction_ff = junction_f * 1e15
+let chopper_ff = chopper_f * 1e15
+echo "inn_chopper_junction_ff = $&junction_ff"
+echo "inn_chopper_ff = $&chopper_ff"
+
+* output chopper on-resistance at 1 hz, where d3 and d4 leave the switch as the only path
+let c_line = @m.xcopy3.msky130_fd_pr__nfet_01v8_lvt[cgg]
+set c_ng = $&c_line
+let c_line = @m.xcopy6.msky130_fd_pr__nfet_01v8_lvt[cgg]
+set c_n1 = $&c_line
+alter vprobe acmag = 0
+alter iprobe acmag = 0
+if state_b
+  set sides = ( ichopb4 ichopb3 )
+  set drains = ( d4 d3 )
+else
+  set sides = ( ichopa3 ichopa4 )
+  set drains = ( d3 d4 )
+end
+alter $sides[1] acmag = 1
+ac lin 1 1 1
+let ron = real(v(xdut.xamp.$drains[1]) - v(xdut.xamp.ng))
+set ron_ng = $&ron
+alter $sides[1] acmag = 0
+alter $sides[2] acmag = 1
+ac lin 1 1 1
+let ron = real(v(xdut.xamp.$drains[2]) - v(xdut.xamp.n1))
+set ron_n1 = $&ron
+alter $sides[2] acmag = 0
+
+setplot new
+let index = vector(1)
+let ron_ng = $ron_ng
+let ron_n1 = $ron_n1
+let c_ng = $c_ng
+let c_n1 = $c_n1
+wrdata chop_pole.dat ron_ng ron_n1 c_ng c_n1
 .endc

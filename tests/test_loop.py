@@ -15,6 +15,7 @@ FIRST_POLE = 1e3
 FEEDBACK = 0.5
 DIVIDER = 5e3
 LOAD = 20e3
+CHOPPER = ["index", "ron_ng", "ron_n1", "c_ng", "c_n1"]
 
 
 def analytic_margin(gain, first, second):
@@ -54,9 +55,14 @@ def probe_runs(second, gain=LOOP_GAIN, stop=1e9):
     return columns
 
 
+def write_chopper(bench, ron_ng=100.0, ron_n1=50.0, c_ng=2e-12, c_n1=2e-12):
+    bench.write("chop_pole.dat", CHOPPER, [[0.0], [ron_ng], [ron_n1], [c_ng], [c_n1]])
+
+
 def write_loops(bench, seconds, **options):
     for level, second in zip(LEVELS, seconds):
         bench.write(f"tian_{level}.dat", NAMES, probe_runs(second, **options))
+    write_chopper(bench)
 
 
 @pytest.mark.parametrize("second", [1e6, 2e6, 4e6])
@@ -84,6 +90,7 @@ def simulate(bench):
     completed = subprocess.run(["ngspice", "-b", deck.name], cwd=bench.folder,
                                capture_output=True, text=True, timeout=120)
     assert completed.returncode == 0, completed.stderr
+    write_chopper(bench)
 
 
 def test_simulated_probe_gives_the_same_margin(bench):
@@ -150,3 +157,42 @@ def test_wiring_without_cells_fails(bench):
     result = bench.run("loop", "--wiring", "inn")
     assert result.returncode != 0
     assert "cells.spice" in result.stderr
+
+
+def pole(ron, capacitance):
+    return 1 / (2 * math.pi * ron * capacitance)
+
+
+@pytest.mark.parametrize("ron_ng, ron_n1", [(100.0, 50.0), (50.0, 100.0)])
+def test_chopper_pole_of_the_slower_side(bench, ron_ng, ron_n1):
+    write_loops(bench, [1e6, 2e6, 4e6])
+    write_chopper(bench, ron_ng=ron_ng, ron_n1=ron_n1, c_ng=2e-12, c_n1=3e-12)
+    slower = min(pole(ron_ng, 2e-12), pole(ron_n1, 3e-12))
+    crossover = max(analytic_margin(LOOP_GAIN, FIRST_POLE, second)[0] for second in (1e6, 2e6, 4e6))
+    result = bench.run("loop")
+    assert result.figures["chop_ron_ng_ohm"] == pytest.approx(ron_ng)
+    assert result.figures["chop_ron_n1_ohm"] == pytest.approx(ron_n1)
+    assert result.figures["chop_pole_mhz"] == pytest.approx(1e-6 * slower, rel=1e-6)
+    assert result.figures["chop_pole_ratio"] == pytest.approx(slower / crossover, rel=0.01)
+
+
+def test_chopper_without_resistance_prints_no_pole(bench):
+    write_loops(bench, [1e6] * 3)
+    write_chopper(bench, ron_n1=0.0)
+    result = bench.run("loop")
+    assert result.returncode == 0
+    assert "pm_deg" in result.figures
+    assert "chop_pole_ratio" not in result.figures
+    assert "not positive" in result.stdout
+
+
+def test_missing_chopper_file_fails(bench):
+    write_loops(bench, [1e6] * 3)
+    (bench.folder / "chop_pole.dat").unlink()
+    assert bench.run("loop").failed
+
+
+def test_garbled_chopper_file_fails(bench):
+    write_loops(bench, [1e6] * 3)
+    bench.garble("chop_pole.dat")
+    assert bench.run("loop").failed

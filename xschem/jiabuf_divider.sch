@@ -99,7 +99,7 @@ C {lab_pin.sym} 1060 -490 0 1 {name=l119 lab=cfa}
 C {lab_pin.sym} 1060 -430 0 1 {name=l120 lab=vss}
 C {lab_pin.sym} 1020 -460 0 0 {name=l121 lab=sel8}
 C {lab_pin.sym} 1060 -460 0 1 {name=l122 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -560 0 0 {name=CFB W=12 L=12 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -560 0 0 {name=CFB W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1200 -590 0 1 {name=l123 lab=out}
 C {lab_pin.sym} 1200 -530 0 1 {name=l124 lab=cfb}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 -460 0 0 {name=MFB L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}

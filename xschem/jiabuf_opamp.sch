@@ -417,22 +417,22 @@ T {cha on: inn to g1 (m1), inp to g2 (m2), d3 to ng, d4 to n1; chb on: the rever
 T {the pair, mirror, cascodes, boosters and folding sources lie between them; m6, rz and cc keep their polarity} -1000 110 0 0 0.2 0.2 {}
 T {input: nf 2 with inn or inp on the shared drain, the least junction on inn; ron under 1% of the 1 kohm source} -1000 320 0 0 0.2 0.2 {}
 T {output: ron with the gate lines' 2 to 3 pF puts the pole above ten times the fast crossover; no dc current flows} -400 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -1000 200 0 0 {name=MIA1 L=0.15 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -1000 200 0 0 {name=MIA1 L=0.15 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -980 170 0 1 {name=lc1 lab=inn}
 C {lab_pin.sym} -980 230 0 1 {name=lc2 lab=g1}
 C {lab_pin.sym} -1020 200 0 0 {name=lc3 lab=cha}
 C {lab_pin.sym} -980 200 0 1 {name=lc4 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -860 200 0 0 {name=MIB2 L=0.15 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -860 200 0 0 {name=MIB2 L=0.15 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -840 170 0 1 {name=lc5 lab=inn}
 C {lab_pin.sym} -840 230 0 1 {name=lc6 lab=g2}
 C {lab_pin.sym} -880 200 0 0 {name=lc7 lab=chb}
 C {lab_pin.sym} -840 200 0 1 {name=lc8 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -720 200 0 0 {name=MIA2 L=0.15 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -720 200 0 0 {name=MIA2 L=0.15 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -700 170 0 1 {name=lc9 lab=inp}
 C {lab_pin.sym} -700 230 0 1 {name=lc10 lab=g2}
 C {lab_pin.sym} -740 200 0 0 {name=lc11 lab=cha}
 C {lab_pin.sym} -700 200 0 1 {name=lc12 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -580 200 0 0 {name=MIB1 L=0.15 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -580 200 0 0 {name=MIB1 L=0.15 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -560 170 0 1 {name=lc13 lab=inp}
 C {lab_pin.sym} -560 230 0 1 {name=lc14 lab=g1}
 C {lab_pin.sym} -600 200 0 0 {name=lc15 lab=chb}

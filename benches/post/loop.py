@@ -53,6 +53,7 @@ def margin(name):
 
 def measure():
     results = {level: margin(f"tian_{level}.dat") for level in LEVELS}
+    chopper = datafile.read("chop_pole.dat", 5)[0]
     messages = [result for result in results.values() if isinstance(result, str)]
     for message in messages:
         datafile.guard(message)
@@ -63,6 +64,20 @@ def measure():
     phase_margin, crossover = results[worst]
     datafile.figure("pm_deg", phase_margin)
     datafile.figure("fc_mhz", 1e-6 * crossover)
+    chopper_pole(chopper, max(result[1] for result in results.values()))
+
+
+def chopper_pole(chopper, crossover):
+    """Pole of each on switch of the output chopper with its gate line, against the highest crossover."""
+    _, ron_ng, ron_n1, c_ng, c_n1 = chopper
+    if min(ron_ng, ron_n1) <= 0 or min(c_ng, c_n1) <= 0:
+        datafile.guard("loop: a chopper on-resistance or gate-line capacitance is not positive")
+        return
+    pole = min(1 / (2 * np.pi * ron_ng * c_ng), 1 / (2 * np.pi * ron_n1 * c_n1))
+    datafile.figure("chop_ron_ng_ohm", ron_ng)
+    datafile.figure("chop_ron_n1_ohm", ron_n1)
+    datafile.figure("chop_pole_mhz", 1e-6 * pole)
+    datafile.figure("chop_pole_ratio", pole / crossover)
 
 
 def main():

@@ -237,6 +237,48 @@ class Driver:
         return np.interp(time, grid, result)
 
 
+@dataclass
+class Chopper:
+    """What the mean of a conversion in each chopper state leaves at the input, in volts.
+
+    Everything between the two choppers changes sign with chop and cancels in
+    the mean. Each half of the first stage stays on its own cascode, but the
+    diode side's cascode drain sits at V(ng) in both states and the output
+    side's at V(n1), so the difference of the current that a half gives out at
+    those two drain levels, over gm1, does not change sign. Of that, vout / a0
+    is the part that holds the output where it is, which the loop's finite
+    gain already counts, and the rest stays in the mean.
+
+    The input switches' channel charge lands on the pair's gates at each edge
+    and decays with the closed loop's time constant. What is left of it at the
+    sample is bounded by the whole charge of one switch, without the
+    cancellation between the switch that opens and the one that closes.
+    """
+
+    half_ng: float
+    half_n1: float
+    gm1: float
+    vout: float
+    a0: float
+    charge: float
+    gate_capacitance: float
+    tau: float
+
+    def outside(self):
+        return (self.half_ng - self.half_n1) / self.gm1 + self.vout / self.a0
+
+    def injection(self, delay):
+        return self.charge / self.gate_capacitance * math.exp(-delay / self.tau)
+
+    def residual(self, delay):
+        return self.outside() + self.injection(delay)
+
+
+def chopper_tau(opamp, beta0):
+    """Closed-loop time constant 1 / (beta0 a0 p1) that clears a chop edge's charge."""
+    return 1 / (beta0 * opamp.unity)
+
+
 def source_filter(time, vdrive, tau):
     """vdrive through a first-order RC of time constant tau, exact for a drive that is linear between samples."""
     if tau == 0:

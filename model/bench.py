@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from model import amplifier, fit
-from model.amplifier import Driver
+from model.amplifier import Chopper, Driver
 from model.simulate import ROOT, Runner, SimulationError, divider_units
 
 sys.path.insert(0, str(ROOT / "benches" / "post"))
@@ -25,6 +25,10 @@ DECKS = {
     "rz": ROOT / "benches" / "rz.sp",
     "miller": ROOT / "model" / "decks" / "miller.sp",
 }
+# the chopped residual, monitoring mode only, with the offset run again in chopper state b
+CHOP_DECKS = {"folding": ROOT / "model" / "decks" / "folding.sp", "offset_chopped": ROOT / "benches" / "offset.sp"}
+# a conversion is sampled no sooner after a chop edge than the settling bar of the chop edge
+CHOP_DELAY = 2e-6
 # decks run again at the higher gain codes, where the model is scaled rather than fitted
 GAIN_DECKS = ("divider", "step")
 HIGHER_GAINS = (4, 8)
@@ -211,6 +215,32 @@ def figures(mode, driver, a0_levels, measured, folders):
     return result
 
 
+def chopper_figures(driver, a0_levels, folders):
+    """The model's chopped residual and its parts, beside the mean of the transistors' two offsets."""
+    folding = datafile.read("folding.dat", 8, folders["folding"])[0]
+    _, half_ng, half_n1, gm1, gate, switch, overdrive, vout = folding
+    if gm1 <= 0 or gate <= 0 or switch <= 0:
+        raise fit.FitError(f"gm1 {gm1:.3g} S, gate {gate:.3g} F and switch {switch:.3g} F must be positive")
+    tau = amplifier.chopper_tau(driver.opamp, driver.divider.beta0)
+    chopper = Chopper(half_ng, half_n1, gm1, vout, a0_levels[0.8], switch * max(overdrive, 0.0), gate, tau)
+
+    states = []
+    for name in ("offset", "offset_chopped"):
+        _, vin, vout, gain = datafile.read("offset.dat", 4, folders[name]).T
+        states.append(fit.offset(vin, vout, gain))
+    measured = sum(states) / 2
+    model = chopper.residual(CHOP_DELAY)
+    return {
+        "model_chop_outside_uv": 1e6 * chopper.outside(),
+        "model_chop_injection_uv": 1e6 * chopper.injection(CHOP_DELAY),
+        "model_chop_residual_uv": 1e6 * model,
+        "chop_vos_a_uv": 1e6 * states[0],
+        "chop_vos_b_uv": 1e6 * states[1],
+        "chop_residual_uv": 1e6 * measured,
+        "chop_residual_gap_uv": 1e6 * (model - measured),
+    }
+
+
 def divider_mismatch(netlist):
     """Sigma of the closed-loop gain at each code from the mismatch of the divider's units, in percent."""
     result = {}
@@ -236,6 +266,10 @@ def main():
         results, models = {}, {}
         for mode, fast in MODES.items():
             folders = {name: runner.run(deck, fast, f"{name}_{mode}") for name, deck in DECKS.items()}
+            if not fast:
+                folders["folding"] = runner.run(CHOP_DECKS["folding"], fast, f"folding_{mode}")
+                folders["offset_chopped"] = runner.run(CHOP_DECKS["offset_chopped"], fast, f"offset_{mode}_chopped",
+                                                       chop=1)
             for gain in HIGHER_GAINS:
                 for name in GAIN_DECKS:
                     folders[f"{name}_gain{gain}"] = runner.run(DECKS[name], fast, f"{name}_{mode}_gain{gain}", gain)
@@ -244,6 +278,8 @@ def main():
                             "tau_in": driver.tau_in, "noise": vars(driver.noise), **measured}
             results.update(figures(mode, driver, a0_levels, measured, folders))
             results.update(higher_gain_figures(mode, driver, a0_levels, folders))
+            if not fast:
+                results.update(chopper_figures(driver, a0_levels, folders))
         results.update(divider_mismatch(os.environ["SIGNOFF_NETLIST"]))
     except (SimulationError, fit.FitError, datafile.DataError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)

@@ -163,7 +163,7 @@ class Runner:
         self.top = top_cells()
         self.replicas, _ = replicas(self.netlist)
 
-    def deck(self, source, fast, gain=amplifier.GAIN):
+    def deck(self, source, fast, gain=amplifier.GAIN, chop=0):
         """The deck with the corner's header and netlist in place of its own includes of build/.
 
         A deck's own .end is dropped, since ngspice ignores the fast parameter
@@ -183,12 +183,13 @@ class Runner:
             *body,
             f".param fast={fast}",
             f".param gain={gain}",
+            f".param chop={chop}",
             ".end",
             "",
         ])
 
-    def run(self, source, fast, tag, gain=amplifier.GAIN):
-        """Runs source with fast set, in folder/tag, and returns that folder.
+    def run(self, source, fast, tag, gain=amplifier.GAIN, chop=0):
+        """Runs source with fast, gain and chop set, in folder/tag, and returns that folder.
 
         The folder starts empty, so that no output of an earlier run stands in
         for one this run failed to write.
@@ -199,7 +200,7 @@ class Runner:
         folder.mkdir(parents=True)
         (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
         (folder / "replicas.spice").write_text(self.replicas)
-        (folder / "run.sp").write_text(self.deck(source, fast, gain))
+        (folder / "run.sp").write_text(self.deck(source, fast, gain, chop))
 
         log = folder / "run.log"
         with log.open("w") as output:

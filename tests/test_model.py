@@ -698,3 +698,94 @@ def test_miller_ratios_refuse_a_capacitance_that_is_not_positive(tmp_path):
     (tmp_path / "miller.txt").write_text("cc_2 = 2.4e-12\ncc_4 = -1.8e-12\ncc_8 = 1.2e-12\n")
     with pytest.raises(fit.FitError, match="not positive"):
         bench.miller_ratios(tmp_path)
+
+
+def chopper(**changes):
+    values = dict(half_ng=1.0e-9, half_n1=3.0e-9, gm1=100e-6, vout=0.8, a0=40_000.0,
+                  charge=20e-15, gate_capacitance=2e-12, tau=100e-9)
+    values.update(changes)
+    return amplifier.Chopper(**values)
+
+
+def test_chopper_keeps_the_halves_difference_less_the_finite_gain_part():
+    # -2 nA over 100 uS is -20 uV, and 0.8 V over 40000 gives back 20 uV
+    assert chopper().outside() == pytest.approx(0.0, abs=1e-12)
+    assert chopper(a0=80_000.0).outside() == pytest.approx(-10e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("ng, n1, expected", [(3.0e-9, 1.0e-9, 40e-6), (1.0e-9, 3.0e-9, 0.0)])
+def test_chopper_outside_part_follows_the_sign_of_the_halves(ng, n1, expected):
+    assert chopper(half_ng=ng, half_n1=n1).outside() == pytest.approx(expected, abs=1e-12)
+
+
+def test_chopper_charge_decays_with_the_closed_loop():
+    # 20 fC on 2 pF is 10 mV, and ten time constants later exp(-10) of it is left
+    part = chopper().injection(1e-6)
+    assert part == pytest.approx(10e-3 * math.exp(-10), rel=1e-9)
+    assert chopper().injection(0.0) == pytest.approx(10e-3, rel=1e-9)
+    assert chopper().residual(1e-6) == pytest.approx(part, abs=1e-12)
+
+
+def test_chopper_time_constant_is_one_over_beta_a0_p1():
+    opamp = OpAmp(a0=1e4, p1=2 * math.pi * 1e3, p2=math.inf, z=math.inf, slew=1e7)
+    assert amplifier.chopper_tau(opamp, 0.5) == pytest.approx(1 / (0.5 * 2 * math.pi * 1e7), rel=1e-12)
+
+
+def folding_folder(tmp_path, row):
+    folder = tmp_path / "folding_monitor"
+    folder.mkdir()
+    names = ["index", "half_ng", "half_n1", "gm1", "gate_f", "switch_f", "overdrive", "vout"]
+    lines = ["".join(f" {name:<15}" for name in names)]
+    if row is not None:
+        lines.append("".join(f" {value: .8e}" for value in row))
+    (folder / "folding.dat").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def offset_folder(tmp_path, name, vos):
+    folder = tmp_path / name
+    folder.mkdir()
+    gain = 1e9
+    rows = [[0, vin, 2 * (vin + vos), gain] for vin in (0.15, 0.65)]
+    lines = ["".join(f" {item:<15}" for item in ("index", "vin", "vout", "gain"))]
+    lines += ["".join(f" {value: .10e}" for value in row) for row in rows]
+    (folder / "offset.dat").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def chopper_driver():
+    opamp = OpAmp(a0=1e4, p1=2 * math.pi * 1e3, p2=math.inf, z=math.inf, slew=1e7)
+    return Driver(opamp=opamp, divider=Divider(beta0=0.5, tz=0.0, tp=0.0), tau_in=0.0, noise=Noise(1e-8, 0.0))
+
+
+@pytest.mark.parametrize("state_a, state_b", [(1.2e-3, -1.1e-3), (-1.1e-3, 1.2e-3)])
+def test_chopper_figures_take_the_mean_of_the_two_states(tmp_path, state_a, state_b):
+    from model import bench
+
+    folders = {
+        "folding": folding_folder(tmp_path, [0, 1e-9, 3e-9, 100e-6, 2e-12, 20e-15, 1.0, 0.8]),
+        "offset": offset_folder(tmp_path, "offset_monitor", state_a),
+        "offset_chopped": offset_folder(tmp_path, "offset_monitor_chopped", state_b),
+    }
+    figures = bench.chopper_figures(chopper_driver(), {0.8: 40_000.0}, folders)
+    assert figures["chop_vos_a_uv"] == pytest.approx(1e6 * state_a, rel=1e-6)
+    assert figures["chop_vos_b_uv"] == pytest.approx(1e6 * state_b, rel=1e-6)
+    assert figures["chop_residual_uv"] == pytest.approx(50.0, rel=1e-6)
+    assert figures["model_chop_outside_uv"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["chop_residual_gap_uv"] == pytest.approx(figures["model_chop_residual_uv"] - 50.0, rel=1e-9)
+
+
+def test_chopper_figures_refuse_a_gm1_that_is_not_positive(tmp_path):
+    from model import bench
+
+    folders = {"folding": folding_folder(tmp_path, [0, 1e-9, 3e-9, 0.0, 2e-12, 20e-15, 1.0, 0.8])}
+    with pytest.raises(bench.fit.FitError, match="gm1"):
+        bench.chopper_figures(chopper_driver(), {0.8: 40_000.0}, folders)
+
+
+def test_chopper_figures_fail_without_a_row(tmp_path):
+    from model import bench
+
+    folders = {"folding": folding_folder(tmp_path, None)}
+    with pytest.raises(bench.datafile.DataError, match="folding.dat"):
+        bench.chopper_figures(chopper_driver(), {0.8: 40_000.0}, folders)

@@ -113,3 +113,4 @@ C {lab_pin.sym} 1440 -430 0 1 {name=l130 lab=vss}
 C {lab_pin.sym} 1400 -460 0 0 {name=l131 lab=sel2_b}
 C {lab_pin.sym} 1440 -460 0 1 {name=l132 lab=vss}
 T {added at gains 2 and 4 (cfa) and at gain 2 (cfb)} 1180 -620 0 0 0.2 0.2 {}
+T {cfb 14 um also cancels the input chopper on inn, about 45 fF} 1180 -600 0 0 0.2 0.2 {}

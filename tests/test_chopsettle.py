@@ -153,8 +153,17 @@ def test_slow_tail_counts(bench):
     assert result.figures["chop_settle_ns"] > 2000
 
 
-def test_output_still_moving_at_the_end_prints_nothing(bench):
-    edges(bench, taus=(5e-6, 100e-9), depths=(100e-3, 4e-3))
+SLOW_TAIL_MISS = ("a tail that moves less than the band over the last 1 us of its plateau is taken as settled, "
+                  "and the settling time printed is then short by the tail left at the end")
+
+
+@pytest.mark.parametrize("tau, depth", [
+    (5e-6, 100e-3),
+    pytest.param(5e-6, 50e-3, marks=pytest.mark.xfail(reason=SLOW_TAIL_MISS, strict=True)),
+    pytest.param(20e-6, 4e-3, marks=pytest.mark.xfail(reason=SLOW_TAIL_MISS, strict=True)),
+])
+def test_output_still_moving_at_the_end_prints_nothing(bench, tau, depth):
+    edges(bench, taus=(tau, 100e-9), depths=(depth, 4e-3))
     result = bench.run("chopsettle")
     assert result.returncode == 0
     assert not result.figures
@@ -186,7 +195,8 @@ def test_truncated_file_fails(bench):
 
 def test_file_of_the_step_bench_fails(bench):
     time = np.linspace(0, 1e-6, 201)
-    bench.write("chopsettle.dat", ["time", "v(vin)", "v(vout)"], [time, np.full_like(time, 0.4), np.full_like(time, 0.8)])
+    columns = [time, np.full_like(time, 0.4), np.full_like(time, 0.8)]
+    bench.write("chopsettle.dat", ["time", "v(vin)", "v(vout)"], columns)
     result = bench.run("chopsettle")
     assert result.failed
     assert "header names 3 columns, expected 7" in result.stderr

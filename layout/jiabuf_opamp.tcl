@@ -1,5 +1,5 @@
 # device groups: type, finger width (um), length (um), fingers
-# input quad: one unit a finger, two rows D A B B A D over D B A A B D (A = M1 on inn, B = M2 on inp)
+# input quad: one unit a finger, two rows D A B B A D over D B A A B D (A = M1 on g1, B = M2 on g2)
 set quad_dev  sky130_fd_pr__pfet_01v8_lvt
 set quad_w    34
 set quad_l    2
@@ -64,6 +64,15 @@ set md_w      10
 set md_nf     10
 set mk_w      1
 set mkp_w     2
+# choppers: input MIA1/MIA2 (cha) and MIB1/MIB2 (chb) with inn or inp on the drains, output MOA3/MOA4
+# (cha) and MOB3/MOB4 (chb) with d3 or d4 on the drains; even finger counts only. At this length the
+# generator alternates the gate contacts top and bottom.
+set ch_dev    sky130_fd_pr__nfet_01v8
+set ch_l      0.15
+set ich_w     5
+set ich_nf    2
+set och_w     5
+set och_nf    4
 
 set out_dir build/layout
 
@@ -89,10 +98,11 @@ proc vw {layer x y1 y2 w {ext -1}} {
     set b [expr {max($y1, $y2) + $ext}]
     rect $layer [expr {$x - $w/2.0}] $a [expr {$x + $w/2.0}] $b
 }
-# one via centred at x y: 0 li-m1, 1 m1-m2, 2 m2-m3, 3 m3-m4
+# one via centred at x y: 0 li-m1, 1 m1-m2, 2 m2-m3, 3 m3-m4. The size is laid off from the rounded
+# centre, because a centre off the grid could round the via below its minimum size.
 proc via {n x y} {
-    set s [lindex {0.17 0.26 0.28 0.32} $n]
-    bx [expr {$x - $s/2}] [expr {$y - $s/2}] [expr {$x + $s/2}] [expr {$y + $s/2}]
+    set h [lindex {17 26 28 32} $n]
+    box values [expr {[g $x] - $h}] [expr {[g $y] - $h}] [expr {[g $x] + $h}] [expr {[g $y] + $h}]
     switch $n {
         0 { sky130::mcon_draw }
         1 { sky130::via1_draw }
@@ -208,7 +218,7 @@ set qnf   6
 set qp    [expr {$quad_l + 0.29}]
 set rows  [list [list 1 {D A B B A D}] [list -1 {D B A A B D}]]
 set qdrn  [dict create A n0 B n2]
-set qgate [dict create A inn B inp]
+set qgate [dict create A g1 B g2]
 set t5x   [expr {[col 0 $qnf $quad_l $qnf] + 2.0 + ($tail_nf / 2.0 + 0.5) * ($tail_l + 0.29)}]
 set ringx [expr {$t5x + ($tail_nf / 2.0 + 0.5) * ($tail_l + 0.29) + 2.5}]
 set ringy [expr {$qy + $quad_w / 2.0 + 1.5}]
@@ -243,7 +253,7 @@ proc quad_row {name sign pattern} {
             set xs [expr {$i == 0 ? $xc - 0.115 : $xc + 0.115}]
             rect m1 $xs [expr {$outer - $sign * 0.5}] $xe [expr {$outer + $sign * 0.115}]
             vw m1 $x $outer [expr {$sign * $ringy}] 0.5
-        } elseif {[dict get $qgate $d] eq "inn"} {
+        } elseif {[dict get $qgate $d] eq "g1"} {
             stack $x $inner 1 4
         } else {
             vw m1 $x $inner 0 0.3
@@ -254,20 +264,22 @@ proc quad_row {name sign pattern} {
 quad_row XQ1 1  {D A B B A D}
 quad_row XQ2 -1 {D B A A B D}
 
-# inp on metal 2 along the channel's centre, inn on metal 4 over both rows' gate contacts
+# g2 on metal 2 along the channel's centre, g1 on metal 4 over both rows' gate contacts, both entering
+# from the input chopper on the left
 set qx0 [col 0 $qnf $quad_l 0]
-# the input ports enter left of both the quad's ring and the cascode row's ring
+# the vcn port enters left of both the quad's ring and the cascode row's ring
 set cas_half [expr {($cas_nf * ($cas_l + 0.29) + 0.29) / 2.0}]
 set cas_ringx [expr {2 * $cas_half + 2.4}]
 set xin [expr {-max($ringx, $cas_ringx) - 1.5}]
+set xge [expr {-$ringx - 0.265 - 1.5}]
 set gi  [pad $qy $quad_w -1 1]
-hw m2 0 $xin [expr {[fin 0 $qnf $quad_l 4] + 0.3}] 0.4
+hw m2 0 $xge [expr {[fin 0 $qnf $quad_l 4] + 0.3}] 0.4
 hw m4 $gi  [expr {$qx0 - 1.2}] [expr {[fin 0 $qnf $quad_l 4] + 0.3}] 0.4
 hw m4 [expr {-$gi}] [expr {$qx0 - 1.2}] [expr {[fin 0 $qnf $quad_l 3] + 0.3}] 0.4
 vw m4 [expr {$qx0 - 1.0}] [expr {-$gi - 0.2}] [expr {$gi + 0.2}] 0.4
-hw m4 0 $xin [expr {$qx0 - 0.8}] 0.4
-label_at inp metal2 [expr {$xin + 0.2}] 0 3
-label_at inn metal4 [expr {$xin + 0.2}] 0 4
+hw m4 0 $xge [expr {$qx0 - 0.8}] 0.4
+label_at g1 metal4 [expr {$xge + 1.0}] 0
+label_at g2 metal2 [expr {$xge + 1.6}] 0
 
 # n0 and n2 leave on metal 3 at equal distance from the axis, with equal length
 set n0x [expr {-$qp}]
@@ -337,6 +349,92 @@ proc moveinst {name dx dy} {
 }
 set vias [list guard 1 viagl 80 viagr 80 viagt 100 viagb 100]
 
+# alternating gate contacts of a chopper switch at x y joined on metal 1 outside its ring, on the
+# side given by out (-1 left, 1 right); returns the join's x
+proc chop_gate {x y w nf out} {
+    global ch_l
+    set p [expr {$ch_l + 0.33}]
+    set h [expr {$nf / 2.0}]
+    set xj [expr {$x + $out * ($h * $p + 1.1)}]
+    foreach s {-1 1} {
+        hw m1 [pad $y $w $s 0] $xj [expr {$x + (-$out * ($h - 1) + $s * 0.5) * $p}] 0.23
+    }
+    vw m1 $xj [pad $y $w -1 0] [pad $y $w 1 0] 0.23
+    return $xj
+}
+# a chopper switch at x y with its even columns (sources) on a metal 2 track at ys and its odd ones
+# (drains) on a track at yd. The ring's sides keep their metal 1 to the middle half, clear of the gate
+# lines that leave through the corners.
+proc chop_switch {name x y w nf ys yd} {
+    global ch_dev ch_l
+    place $name $ch_dev $x $y w $w l $ch_l nf $nf guard 1 viagl 50 viagr 50 viagt 100 viagb 100
+    set p [expr {$ch_l + 0.33}]
+    for {set j 0} {$j <= $nf} {incr j} {
+        via 1 [expr {$x + ($j - $nf / 2.0) * $p}] [expr {$j % 2 ? $yd : $ys}]
+    }
+    hw m2 $ys [expr {$x - $nf / 2.0 * $p}] [expr {$x + $nf / 2.0 * $p}] 0.5
+    hw m2 $yd [expr {$x - ($nf / 2.0 - 1) * $p}] [expr {$x + ($nf / 2.0 - 1) * $p}] 0.5
+}
+
+# input chopper left of the quad's ring, g1 on the top row and g2 on the bottom one, inn on the left
+# column and inp on the right one: MIA1 MIB1 over MIB2 MIA2. A half turn about the group's centre
+# swaps inn with inp and g1 with g2 and keeps cha and chb, so the two inputs see the same wiring in
+# either state. The drains face the gap between the rows, where inn and inp join their two switches.
+proc input_chopper {xe} {
+    global ich_w ich_nf ch_l
+    set p  [expr {$ch_l + 0.33}]
+    set hx [expr {$ich_nf / 2.0 * $p + 0.835}]
+    set hy [hh $ich_w 0]
+    set jo [expr {$ich_nf / 2.0 * $p + 1.1}]
+    set t  [expr {$ich_w / 4.0}]
+    set dx [expr {$hx + 0.5}]
+    set dy [expr {$hy + 0.35}]
+    set xr [expr {$xe - 1.0}]
+    set xc [expr {$xr - $dx - $jo}]
+    set xl [expr {$xc - $dx - $jo}]
+    foreach {name sx sy} {XMIA1 -1 1 XMIB1 1 1 XMIB2 -1 -1 XMIA2 1 -1} {
+        set x [expr {$xc + $sx * $dx}]
+        set y [expr {$sy * $dy}]
+        chop_switch $name $x $y $ich_w $ich_nf [expr {$y + $sy * $t}] [expr {$y - $sy * $t}]
+        chop_gate $x $y $ich_w $ich_nf $sx
+    }
+    # gate joins: cha (MIA1, MIA2) up to metal 3, chb (MIB1, MIB2) up to metal 4
+    stack $xl $dy 1 3
+    stack $xr [expr {-$dy}] 1 3
+    stack $xl [expr {-$dy}] 1 4
+    stack $xr $dy 1 4
+    # cha and chb cross the gap through the centre, each a half-turn image of itself
+    set e 0.5
+    foreach {m s} {m3 1 m4 -1} {
+        vw $m $xl [expr {$s * $dy}] [expr {$s * $e}] 0.4
+        hw $m [expr {$s * $e}] $xl $xc 0.4
+        vw $m $xc [expr {$s * $e}] [expr {-$s * $e}] 0.4
+        hw $m [expr {-$s * $e}] $xc $xr 0.4
+        vw $m $xr [expr {-$s * $e}] [expr {-$s * $dy}] 0.4
+    }
+    # inn and inp across the gap
+    foreach sx {-1 1} {
+        vw m2 [expr {$xc + $sx * $dx}] [expr {$dy - $t}] [expr {-$dy + $t}] 0.3
+    }
+    label_at inn metal2 [expr {$xc - $dx}] 0 4
+    label_at inp metal2 [expr {$xc + $dx}] 0 3
+    # g1 and g2: the rows' source tracks out to the quad's lines at the exit column
+    hw m2 [expr {$dy + $t}] [expr {$xc - $dx}] $xe 0.5
+    hw m2 [expr {-$dy - $t}] [expr {$xc - $dx}] $xe 0.5
+    stack $xe [expr {$dy + $t}] 2 4
+    vw m4 $xe [expr {$dy + $t}] 0 0.4
+    vw m2 $xe [expr {-$dy - $t}] 0 0.5
+    # rings joined across both gaps
+    foreach sy {-1 1} {
+        hw m1 [expr {$sy * $dy}] [expr {$xc - $dx + $hx - 0.265}] [expr {$xc + $dx - $hx + 0.265}] 0.4 0
+    }
+    foreach sx {-1 1} {
+        vw m1 [expr {$xc + $sx * ($dx - $hx + 0.5)}] [expr {$dy - $hy + 0.265}] [expr {-$dy + $hy - 0.265}] 0.4 0
+    }
+    return [list $xc $dx $dy $hy $xl]
+}
+lassign [input_chopper $xge] xic dxic dyic hyic xjic
+
 # second stage source M7, its own n-well row above
 proc m7_row {} {
     global m7_dev m7_w m7_l m7_nf ringy vias vbpx
@@ -393,11 +491,10 @@ proc cascode_row {} {
             }
         }
     }
-    # drains: MC3 on ng to the axis, MC4 on n1 out to the right
-    hw m1 $yd [col [expr {-$xk}] $cas_nf $cas_l 1] 0 0.3
-    hw m1 $yd [col $xk $cas_nf $cas_l 1] [expr {$xe + 0.4}] 0.3
-    stack 0 $yd 1 3
-    via 1 [expr {$xe + 0.4}] $yd
+    # drains: MC3 on d3 and MC4 on d4, each track over its own drain columns
+    foreach x0 [list [expr {-$xk}] $xk] {
+        hw m1 $yd [col $x0 $cas_nf $cas_l 1] [col $x0 $cas_nf $cas_l [expr {$cas_nf - 1}]] 0.3
+    }
     # gates on vcn, out to the left on metal 3
     set xv [expr {-$xe - 0.5}]
     hw m1 $yg $xv [expr {[fin $xk $cas_nf $cas_l [expr {$cas_nf - 1}]] + $hp}] 0.23 0
@@ -411,25 +508,26 @@ proc cascode_row {} {
     bx {*}$r
     sky130::subconn_guard_draw
     ring_box {*}$r
-    return [list $yk $yd $yg $xe $r]
+    return [list $yk $yd $yg $r]
 }
-lassign [cascode_row] yk ydk ygk xek rk
+lassign [cascode_row] yk ydk ygk rk
 label_at vcn metal3 [expr {$xin + 0.2}] $ygk 10
 
 # slew boosters below the cascodes, MSB3 left and MSB4 right of the axis, each in an n-well on its
 # source net with the well's ring on its inner side over the n0 or n2 line, in one p+ ring on vss
 proc booster_row {ytop} {
-    global sb_dev sb_w sb_l sb_nf sb_h n0x n2x xl
+    global sb_dev sb_w sb_l sb_nf sb_h n0x n2x
     set half [expr {($sb_nf * ($sb_l + 0.29) + 0.29) / 2.0}]
     set nh [expr {$half + 1.2}]
     set xb [expr {$n2x + $nh}]
+    set xdr [expr {$xb + $nh + 1.765 + 1.4}]
     set yf [expr {$ytop - 1.765 - 0.9 - $sb_w / 2.0}]
     set yb [pad $yf $sb_w -1 1]
     set ys [expr {$yf + 1.0}]
     set yd [expr {$yf - 1.0}]
     set yt [expr {$yf + $sb_w / 2.0 + 0.9}]
     set hp [padhw $sb_l]
-    foreach {name side inner drain} [list XMSB3 -1 $n0x 0 XMSB4 1 $n2x $xl] {
+    foreach {name side inner} [list XMSB3 -1 $n0x XMSB4 1 $n2x] {
         set x0 [expr {$side * $xb}]
         place $name $sb_dev $x0 $yf w $sb_w l $sb_l nf $sb_nf guard 0 topc 0
         set r [list [expr {$x0 - $nh}] [expr {$yb - 0.9}] [expr {$x0 + $nh}] $yt]
@@ -441,9 +539,10 @@ proc booster_row {ytop} {
         }
         via 1 [expr {$x0 - $side * $nh}] $ys
         stack $inner $ys 1 3
-        # drain: MSB3 in to ng on the axis, MSB4 out to the n1 riser
-        hw m2 $yd [col $x0 $sb_nf $sb_l 1] $drain 0.4
-        if {$side < 0} { via 2 $drain $yd } else { via 1 $drain $yd }
+        # drain: out to the d3 or d4 riser beside the ring
+        set jd [expr {$side > 0 ? 1 : $sb_nf - 1}]
+        hw m2 $yd [col $x0 $sb_nf $sb_l $jd] [expr {$side * $xdr}] 0.4
+        via 2 [expr {$side * $xdr}] $yd
         # gates along the bottom contacts, out past the outer column
         set xv [expr {$x0 + $side * ($half + 0.5)}]
         hw m1 $yb [expr {[fin $x0 $sb_nf $sb_l 0] - $hp}] [expr {[fin $x0 $sb_nf $sb_l [expr {$sb_nf - 1}]] + $hp}] 0.23
@@ -463,7 +562,7 @@ proc booster_row {ytop} {
     bx {*}$r
     sky130::subconn_guard_draw
     ring_box {*}$r
-    return [list $r $xv $yb]
+    return [list $r $xv $yb $xdr]
 }
 # mirror load M3/M4 in one interdigitated row below the cascodes
 proc mirror_row {ytop} {
@@ -490,7 +589,6 @@ proc mirror_row {ytop} {
     set yg [pad $ym $mir_w 1 0]
     set hp [padhw $mir_l]
     hw m1 $yg [expr {[fin 0 $nf $mir_l 1] - $hp}] [expr {[fin 0 $nf $mir_l [expr {$nf - 2}]] + $hp}] 0.23
-    stack 0 $yg 1 3
     foreach i [list 0 [expr {$nf - 1}]] {
         vw m1 [fin 0 $nf $mir_l $i] $yg [lindex $r 3] 0.4
     }
@@ -509,8 +607,8 @@ label_at n0 metal3 $n0x $ylab
 label_at n2 metal3 $n2x $ylab
 
 # M6 beside the mirror, same orientation, tops aligned
-proc m6_group {bm rm ym ygm ydk} {
-    global m6_dev m6_w m6_l m6_nf mir_w vias xek
+proc m6_group {bm rm ym ygm} {
+    global m6_dev m6_w m6_l m6_nf mir_w vias
     set y6 [expr {$ym + [hh $mir_w 0] - [hh $m6_w 0]}]
     set b [place XM6 $m6_dev 0 $y6 w $m6_w l $m6_l nf $m6_nf {*}$vias]
     set half [expr {([lindex $b 2] - [lindex $b 0]) / 2.0}]
@@ -528,29 +626,26 @@ proc m6_group {bm rm ym ygm ydk} {
     via 1 [lindex $r 2] $ys
     # vss rings joined
     hw m1 [expr {$ym - 3.5}] [lindex $rm 2] [lindex $r 0] 0.5
-    # gate on n1: MC4's drain track comes over the mirror's corner and runs along the gate contacts
+    # gate on n1, which arrives from the output chopper at xl beside the mirror's corner
     set yg [pad $y6 $m6_w 1 0]
     set hp [padhw $m6_l]
     hw m1 $yg [expr {[fin $x6 $m6_nf $m6_l 0] - $hp}] [expr {[fin $x6 $m6_nf $m6_l [expr {$m6_nf - 1}]] + $hp}] 0.23
     set xl [expr {[lindex $rm 2] + 0.8}]
-    hw m2 $ydk [expr {$xek + 0.4}] $xl 0.4
-    vw m2 $xl $ydk [expr {$yg + 0.15}] 0.6
     foreach i [list 0 [expr {$m6_nf / 2}] [expr {$m6_nf - 1}]] {
         via 1 [fin $x6 $m6_nf $m6_l $i] $yg
     }
     return [list $x6 $y6 $yo $yg $r $xl]
 }
-lassign [m6_group $bm $rm $ym $ygm $ydk] x6 y6 yo6 yg6 r6 xl
-lassign [booster_row $ysb] rsb xsbg ysbg
+lassign [m6_group $bm $rm $ym $ygm] x6 y6 yo6 yg6 r6 xl
+lassign [booster_row $ysb] rsb xsbg ysbg xdr
 foreach x {-6 6} {
     vw m1 $x [lindex $rk 1] [lindex $rsb 3] 0.5 0
     vw m1 $x [lindex $rsb 1] [lindex $rm 3] 0.5 0
 }
 label_at vss metal1 [expr {([lindex $rm 2] + [lindex $r6 0]) / 2.0}] [expr {$ym - 3.5}] 2
-label_at n1 metal2 $xl $ylab
 
 # folding sources MB3/MB4 in an n-well of their own below the mirror, clear of M6
-proc fold_row {bm r6 xl} {
+proc fold_row {bm r6} {
     global fold_dev fold_w fold_l fold_nf
     set nf [expr {2 * $fold_nf}]
     set half [expr {($nf * ($fold_l + 0.29) + 0.29) / 2.0}]
@@ -559,14 +654,15 @@ proc fold_row {bm r6 xl} {
     place XMB $fold_dev $xf $yf w $fold_w l $fold_l nf $nf guard 0 topc 0
     set yb [pad $yf $fold_w -1 1]
     set r [list [expr {$xf - $half - 1.2}] [expr {$yb - 0.9}] [expr {$xf + $half + 1.2}] [expr {$yf + $fold_w / 2.0 + 0.9}]]
-    # MB3 takes the inner drain columns, so ng gets two of them and the cheap n1 the three others
-    set nets [colnets {B A A B B A A B} [dict create A ng B n1] vdd vdd]
-    set track [dict create ng [expr {$yf + 3.5}] vdd $yf n1 [expr {$yf - 3.5}]]
+    # A A B B B B A A with the sources on the even columns, so that d3 (MB3) and d4 (MB4) have two
+    # drain columns each and load the two sides of the chopper alike
+    set nets {vdd d3 vdd d4 vdd d4 vdd d3 vdd}
+    set track [dict create d3 [expr {$yf + 3.5}] vdd $yf d4 [expr {$yf - 3.5}]]
     set xa [col $xf $nf $fold_l 0]
     set xb [col $xf $nf $fold_l $nf]
-    hw m2 [dict get $track ng] [expr {$xa - 0.3}] [expr {$xb + 0.3}] 0.6
+    hw m2 [dict get $track d3] [expr {$xa - 0.3}] [expr {$xb + 0.3}] 0.6
     hw m2 [dict get $track vdd] [lindex $r 0] [lindex $r 2] 0.6
-    hw m2 [dict get $track n1] [expr {$xa - 0.3}] $xl 0.6
+    hw m2 [dict get $track d4] [expr {$xa - 0.3}] [expr {$xb + 0.3}] 0.6
     for {set j 0} {$j <= $nf} {incr j} {
         via 1 [col $xf $nf $fold_l $j] [dict get $track [lindex $nets $j]]
     }
@@ -582,18 +678,81 @@ proc fold_row {bm r6 xl} {
     bx {*}$r
     sky130::nwell_draw
     ring_box {*}$r
-    return [list $r [dict get $track ng] [dict get $track n1] $xv $yb]
+    return [list $r [dict get $track d3] [dict get $track d4] $xv $yb]
 }
-lassign [fold_row $bm $r6 $xl] rf yng yn1f xvbb yvbb
+lassign [fold_row $bm $r6] rf yd3f yd4f xvbb yvbb
 label_at vbb metal3 [expr {$xvbb - 2.3}] $yvbb 11
-# ng from MC3's drains past the mirror's gate contacts down to MB3's drains
-vw m3 0 $ydk $yng 0.4
-via 2 0 $yng
-label_at ng metal3 0 $ylab
-# n1 from M6's gate line down to MB4's drains
+
+# output chopper in the boosters' row, d3's switches left of the boosters' ring and d4's right, with
+# the ng switches (MOA3, MOB4) inner and the n1 switches (MOB3, MOA4) outer. The two sides are mirror
+# images, so d3 and d4 see equal loads and ng and n1 take one switch from either side.
+set op  [expr {$ch_l + 0.33}]
+set ohx [expr {$och_nf / 2.0 * $op + 0.835}]
+set ohy [hh $och_w 0]
+set ojo [expr {$och_nf / 2.0 * $op + 1.1}]
+set ot  [expr {$och_w / 4.0}]
+set yoc [expr {$ysb - $sb_h / 2.0}]
+set xoi [expr {$xdr + 0.6 + $ohx}]
+set xoo [expr {$xoi + $ojo + $ohx + 0.6}]
+# cha and chb run on metal 4 above the row, n1 below it
+set ycha [expr {[lindex $rk 1] - 1.9}]
+set ychb [expr {[lindex $rk 1] - 1.0}]
+set yn1c [expr {($yoc - $ohy + [lindex $rm 3]) / 2.0}]
+foreach {name sx inner clock} {XMOA3 -1 1 cha XMOB3 -1 0 chb XMOB4 1 1 chb XMOA4 1 0 cha} {
+    set x [expr {$sx * ($inner ? $xoi : $xoo)}]
+    chop_switch $name $x $yoc $och_w $och_nf [expr {$yoc - $ot}] [expr {$yoc + $ot}]
+    set xj [chop_gate $x $yoc $och_w $och_nf $sx]
+    set yt [pad $yoc $och_w 1 0]
+    stack $xj $yt 1 3
+    set yc [expr {$clock eq "cha" ? $ycha : $ychb}]
+    vw m3 $xj $yt $yc 0.4
+    via 3 $xj $yc
+    if {$inner} {
+        # ng: down to the mirror's gate line
+        vw m2 $x [expr {$yoc - $ot}] $ygm 0.4
+        via 1 $x $ygm
+    } else {
+        vw m3 $x [expr {$yoc - $ot}] $yn1c 0.4
+        via 2 $x [expr {$yoc - $ot}]
+        via 3 $x $yn1c
+    }
+    # ring to the mirror's ring
+    vw m1 [expr {$x + $sx * 0.8}] [expr {$yoc - $ohy + 0.265}] [lindex $rm 3] 0.4 0
+}
+# d3 and d4: risers beside the boosters' ring from the cascodes' drains past the chopper and the
+# mirror to the folding sources, both as far as the lower track so that each crosses the other's
+foreach {sx net yf} [list -1 d3 $yd3f 1 d4 $yd4f] {
+    set x [expr {$sx * $xdr}]
+    hw m2 [expr {$yoc + $ot}] $x [expr {$sx * ($xoo + ($och_nf / 2.0 - 1) * $op)}] 0.5
+    via 2 $x [expr {$yoc + $ot}]
+    stack $x $ydk 1 3
+    vw m3 $x $ydk $yd4f 0.4
+    via 2 $x $yf
+    label_at $net metal3 $x $yoc
+}
+label_at ng metal2 [expr {-$xoi}] [expr {$yn1c + 0.8}]
+# n1 across to M6's gate line
+hw m4 $yn1c [expr {-$xoo}] $xl 0.4
+via 3 $xl $yn1c
+vw m3 $xl $yn1c $yg6 0.4
 stack $xl $yg6 2 3
-vw m3 $xl $yg6 $yn1f 0.4
-via 2 $xl $yn1f
+label_at n1 metal3 $xl [expr {($yn1c + $yg6) / 2.0}]
+# cha and chb from the input chopper's left joins, down the left side to the lines above the row
+set xcha [expr {$xjic - 2.4}]
+set xchb [expr {$xjic - 1.2}]
+hw m3 $dyic $xcha $xjic 0.4
+via 3 $xcha $dyic
+vw m4 $xcha $dyic $ycha 0.4
+hw m4 $ycha $xcha [expr {$xoo + $ojo}] 0.4
+hw m4 [expr {-$dyic}] $xchb $xjic 0.4
+vw m4 $xchb [expr {-$dyic}] $ychb 0.4
+hw m4 $ychb $xchb [expr {$xoi + $ojo}] 0.4
+label_at cha metal4 $xcha -20 16
+label_at chb metal4 $xchb -20 17
+# the input chopper's rings to the cascodes' ring
+set xvs [expr {$xic - $dxic}]
+vw m1 $xvs [expr {-$dyic - $hyic + 0.265}] [lindex $rk 3] 0.4 0
+hw m1 [lindex $rk 3] $xvs [lindex $rk 0] 0.4 0
 # vdd: the quad's ring to the folding sources' ring
 set xvd [expr {[lindex $rf 0] + 3.0}]
 set yvd [expr {-$ringy + 0.8}]

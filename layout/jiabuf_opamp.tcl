@@ -70,7 +70,7 @@ set mkp_w     2
 set ch_dev    sky130_fd_pr__nfet_01v8
 set ch_l      0.15
 set ich_w     5
-set ich_nf    2
+set ich_nf    4
 set och_w     5
 set och_nf    4
 

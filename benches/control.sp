@@ -19,8 +19,9 @@ rsource drive in 1k
 *  23 0100  24 0101  25 0111  26 0110  27 0100
 *  28 0000  29 0100  30 1100  31 1000  32 0000
 * with chop low the codes walk 00 01 11 10 00 10 11 01 00 in each mode, every one-pin change in
-* both directions, and with chop high 00 01 11 10 00; at code 00 fast and chop then take every
-* edge of their square, each in both directions
+* both directions, and with chop high 00 01 11 10 00. At code 00 fast and chop then take every
+* edge of their square, each in both directions. The deck drives chop itself, so a chop parameter
+* from a row has no effect here.
 vmode mode 0 pwl(0 0
 + {9 * hold} 0 {9 * hold + edge} {vdd} {23 * hold} {vdd} {23 * hold + edge} 0
 + {30 * hold} 0 {30 * hold + edge} {vdd} {32 * hold} {vdd} {32 * hold + edge} 0)
@@ -55,9 +56,9 @@ xload out cap trk vdd 0 sar_load
 .save v(xdut.xcore.rzen) v(xdut.xcore.rzen_b) v(xdut.xcore.sel2) v(xdut.xcore.sel2_b)
 .save v(xdut.xcore.sel4) v(xdut.xcore.sel8) v(xdut.xcore.sel8_b)
 .save v(xdut.xcore.cha) v(xdut.xcore.chb)
-* a 5 ns step leaves sub-millivolt kinks in the held output at ff_hot, 2 ns none
 * the default trtol crosses a phase swap in one or two steps and reads a 0.49 ns dead time as 0.1 ns
 .options trtol=1
+* a 5 ns step leaves sub-millivolt kinks in the held output at ff_hot, 2 ns none
 .tran 0.1n {33 * hold} 0 2n
 
 .control

@@ -245,22 +245,22 @@ C {lab_pin.sym} 2020 290 0 1 {name=l765 lab=cha}
 C {lab_pin.sym} 2020 350 0 1 {name=l766 lab=vss}
 C {lab_pin.sym} 1980 320 0 0 {name=l767 lab=qa_b}
 C {lab_pin.sym} 2020 320 0 1 {name=l768 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 200 0 0 {name=MHA3P L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 200 0 0 {name=MHA3P L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 170 0 1 {name=l769 lab=vdd}
 C {lab_pin.sym} 2220 230 0 1 {name=l770 lab=cha_i}
 C {lab_pin.sym} 2180 200 0 0 {name=l771 lab=cha}
 C {lab_pin.sym} 2220 200 0 1 {name=l772 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 320 0 0 {name=MHA3N L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 320 0 0 {name=MHA3N L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 290 0 1 {name=l773 lab=cha_i}
 C {lab_pin.sym} 2220 350 0 1 {name=l774 lab=vss}
 C {lab_pin.sym} 2180 320 0 0 {name=l775 lab=cha}
 C {lab_pin.sym} 2220 320 0 1 {name=l776 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 200 0 0 {name=MHA4P L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 200 0 0 {name=MHA4P L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 170 0 1 {name=l777 lab=vdd}
 C {lab_pin.sym} 2420 230 0 1 {name=l778 lab=cha_d}
 C {lab_pin.sym} 2380 200 0 0 {name=l779 lab=cha_i}
 C {lab_pin.sym} 2420 200 0 1 {name=l780 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 320 0 0 {name=MHA4N L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 320 0 0 {name=MHA4N L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 290 0 1 {name=l781 lab=cha_d}
 C {lab_pin.sym} 2420 350 0 1 {name=l782 lab=vss}
 C {lab_pin.sym} 2380 320 0 0 {name=l783 lab=cha_i}
@@ -305,25 +305,25 @@ C {lab_pin.sym} 2020 690 0 1 {name=l813 lab=chb}
 C {lab_pin.sym} 2020 750 0 1 {name=l814 lab=vss}
 C {lab_pin.sym} 1980 720 0 0 {name=l815 lab=qb_b}
 C {lab_pin.sym} 2020 720 0 1 {name=l816 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 600 0 0 {name=MHB3P L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 600 0 0 {name=MHB3P L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 570 0 1 {name=l817 lab=vdd}
 C {lab_pin.sym} 2220 630 0 1 {name=l818 lab=chb_i}
 C {lab_pin.sym} 2180 600 0 0 {name=l819 lab=chb}
 C {lab_pin.sym} 2220 600 0 1 {name=l820 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 720 0 0 {name=MHB3N L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 720 0 0 {name=MHB3N L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 690 0 1 {name=l821 lab=chb_i}
 C {lab_pin.sym} 2220 750 0 1 {name=l822 lab=vss}
 C {lab_pin.sym} 2180 720 0 0 {name=l823 lab=chb}
 C {lab_pin.sym} 2220 720 0 1 {name=l824 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 600 0 0 {name=MHB4P L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 600 0 0 {name=MHB4P L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 570 0 1 {name=l825 lab=vdd}
 C {lab_pin.sym} 2420 630 0 1 {name=l826 lab=chb_d}
 C {lab_pin.sym} 2380 600 0 0 {name=l827 lab=chb_i}
 C {lab_pin.sym} 2420 600 0 1 {name=l828 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 720 0 0 {name=MHB4N L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 720 0 0 {name=MHB4N L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 690 0 1 {name=l829 lab=chb_d}
 C {lab_pin.sym} 2420 750 0 1 {name=l830 lab=vss}
 C {lab_pin.sym} 2380 720 0 0 {name=l831 lab=chb_i}
 C {lab_pin.sym} 2420 720 0 1 {name=l832 lab=vss}
 T {buffers: w 4/2 drive the eight chopper gates, about 0.1 pF a phase, in a fraction of a nanosecond} 1200 950 0 0 0.2 0.2 {}
-T {delay inverters: minimum width at l 0.5, slow on purpose, so the dead time outlasts the phases' edges} 1200 970 0 0 0.2 0.2 {}
+T {delay inverters: minimum width at l 1, slow on purpose; at l 0.5 the dead time was 0.35 ns at ff_hot} 1200 970 0 0 0.2 0.2 {}

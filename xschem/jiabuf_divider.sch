@@ -68,8 +68,9 @@ C {ipin.sym} -520 -780 0 0 {name=p6 lab=sel8}
 C {ipin.sym} -520 -750 0 0 {name=p7 lab=sel2_b}
 C {ipin.sym} -520 -720 0 0 {name=p8 lab=sel8_b}
 T {tap switches} 800 -900 0 0 0.3 0.3 {}
+T {mt4 at 1 um: its on-resistance keeps the string off mid above the crossover, where cf takes over} 800 -870 0 0 0.2 0.2 {}
 T {no dc current flows, so ron sets no gain error; its pole with the input capacitance lies far above the crossover} 800 -870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 820 -780 0 0 {name=MT4 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 820 -780 0 0 {name=MT4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 840 -810 0 1 {name=l101 lab=tap4}
 C {lab_pin.sym} 840 -750 0 1 {name=l102 lab=mid}
 C {lab_pin.sym} 800 -780 0 0 {name=l103 lab=sel2}
@@ -99,7 +100,7 @@ C {lab_pin.sym} 1060 -490 0 1 {name=l119 lab=cfa}
 C {lab_pin.sym} 1060 -430 0 1 {name=l120 lab=vss}
 C {lab_pin.sym} 1020 -460 0 0 {name=l121 lab=sel8}
 C {lab_pin.sym} 1060 -460 0 1 {name=l122 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -560 0 0 {name=CFB W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -560 0 0 {name=CFB W=12 L=12 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1200 -590 0 1 {name=l123 lab=out}
 C {lab_pin.sym} 1200 -530 0 1 {name=l124 lab=cfb}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 -460 0 0 {name=MFB L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -113,4 +114,3 @@ C {lab_pin.sym} 1440 -430 0 1 {name=l130 lab=vss}
 C {lab_pin.sym} 1400 -460 0 0 {name=l131 lab=sel2_b}
 C {lab_pin.sym} 1440 -460 0 1 {name=l132 lab=vss}
 T {added at gains 2 and 4 (cfa) and at gain 2 (cfb)} 1180 -620 0 0 0.2 0.2 {}
-T {cfb 14 um also cancels the input chopper on inn, about 45 fF} 1180 -600 0 0 0.2 0.2 {}

@@ -1,6 +1,6 @@
 # jiabuf
 
-jiabuf is a dual-speed, non-inverting driver with a gain of 2, 4 or 8 for the 10-bit SAR converter of a wearable ECG and PPG sensor hub, built from SKY130 transistors at 1.8 V. At gain 2 it takes 0.15 to 0.65 V through a 1 kΩ source, at gain G it takes 0.3/G to 1.3/G V, and it drives 0.3 to 1.3 V into the converter's sampling switch and 2 pF sampling capacitor. A monitoring mode runs continuously at under 100 µA, and a fast mode serves burst acquisition at under 0.9 mA. The fast pin selects the mode and the pins gain1 and gain0 the gain.
+jiabuf is a dual-speed, non-inverting driver with a gain of 2, 4 or 8 for the 10-bit SAR converter of a wearable ECG and PPG sensor hub, built from SKY130 transistors at 1.8 V. At gain 2 it takes 0.15 to 0.65 V through a 1 kΩ source, at gain G it takes 0.3/G to 1.3/G V, and it drives 0.3 to 1.3 V into the converter's sampling switch and 2 pF sampling capacitor. A monitoring mode runs continuously at under 100 µA, and a fast mode serves burst acquisition at under 0.9 mA. The fast pin selects the mode and the pins gain1 and gain0 the gain. In the monitoring mode the chop pin swaps the polarity of the first stage, and a converter that toggles it between conversions and averages each pair removes the op-amp's random offset.
 
 The driver is a two-stage Miller op-amp with a PMOS input pair, closed by a string of eight matched res_high_po_5p73 units. A switch joins one tap of the string (four, two or one unit from vss) to the inverting input, and the gain code switches Cc and the divider's Cf with it, so Cc falls from 2.4 pF at gain 2 to 1.8 and 1.2 pF at gains 4 and 8 and the loop keeps its bandwidth. The pair's drains sit on the sources of two cascodes held near 0.3 V, which keep the pair saturated at the bottom of the input range at every corner, and the NMOS mirror below them takes its gate from the cascode on the diode side. In the monitoring mode two slew boosters, PMOS devices from each drain of the pair to the far side of its cascode, carry the tail current into the first-stage output once a large step cuts a cascode off, so the output falls as fast as it rises. A constant-gm reference feeds a mirror bank that scales the tail and the second stage by eight between the modes, and in the fast mode a second diode on the tail and second-stage gate line holds it against the output swing. The Miller zero is held near infinity by a nulling resistor of triode nfet_01v8 segments. A servo sets their gate line so that a chain of segment units carries a fixed current at a drop that an M6 replica at M6's current density turns into the same current, which holds one segment's conductance at gm6 at any inversion level, and the number of segments switched in follows gm6 from one mode to the other.
 
@@ -16,9 +16,10 @@ The op-amp core is drawn in Magic (doc/jiabuf_opamp_layout.png), DRC and LVS cle
  | R_B, kick -- iref> vrz (Rz servo)                 M3/M4, M6 lvt          |
  |                    vbb, vcn (folding, cascode)    MC3/MC4, MB3/MB4       |
  |                                                   MSB3/MSB4 boosters     |
- | jiabuf_control     fast -> rzen, rzen_b  -------> Cc 1.2 + 0.6 + 0.6 pF  |
+ | jiabuf_control     fast -> rzen, rzen_b  -------> Cc 1.2 + 0.6 + 0.75 pF |
  | static CMOS        gain1, gain0 -> sel2, sel4,    switched units, Rz     |
  |                    sel8, sel2_b, sel8_b  -------> segments               |
+ |                    chop, fast -> cha, chb ------> input, output choppers |
  |                                                                          |
  vin -[1 kOhm]-----------------------------------> inp       out ----------+-- vout
  |                                          inn <--+                       |   |
@@ -30,12 +31,12 @@ The op-amp core is drawn in Magic (doc/jiabuf_opamp_layout.png), DRC and LVS cle
 
 | Cell | Ports | Contents |
 |---|---|---|
-| jiabuf | vdd vss vin vout fast gain0 gain1 | jiabuf_core with mid joined to inn |
-| jiabuf_core | vdd vss vin vout fast gain0 gain1 mid inn | the five blocks and their estimated wire loads |
+| jiabuf | vdd vss vin vout fast gain0 gain1 chop | jiabuf_core with mid joined to inn |
+| jiabuf_core | vdd vss vin vout fast gain0 gain1 chop mid inn | the five blocks and their estimated wire loads |
 | jiabuf_bias | vdd vss iref | beta multiplier, R_B in res_high_po, start-up kick |
 | jiabuf_mirrors | vdd vss iref vbp vrz rzen rzen_b vcn vbb | mirror bank with drain-switched segments, fast-mode vbp diode, Rz servo, cascode gate and folding-source bias |
-| jiabuf_control | vdd vss fast gain0 gain1 rzen rzen_b sel2 sel2_b sel4 sel8 sel8_b | static CMOS decode of the gain pins, the mode buffers, weak pull-downs on fast, gain0 and gain1 |
-| jiabuf_opamp | vdd vss inp inn out vbp vrz rzen rzen_b vcn vbb cc3 cc3_b cc4 cc4_b | two-stage Miller op-amp with a cascoded mirror load, slew boosters, cap_mim_m3_1 Cc in four units of which two are switched, and switched Rz segments, drawn in layout/jiabuf_opamp.tcl |
+| jiabuf_control | vdd vss fast gain0 gain1 chop rzen rzen_b sel2 sel2_b sel4 sel8 sel8_b cha chb | static CMOS decode of the gain pins, the mode buffers, break-before-make chopper phases, weak pull-downs on fast, gain0, gain1 and chop |
+| jiabuf_opamp | vdd vss inp inn out vbp vrz rzen rzen_b vcn vbb cc3 cc3_b cc4 cc4_b cha chb | two-stage Miller op-amp with a cascoded mirror load, input and output choppers, slew boosters, cap_mim_m3_1 Cc in four units of which two are switched, and switched Rz segments, drawn in layout/jiabuf_opamp.tcl |
 | jiabuf_divider | out mid vss sel2 sel4 sel8 sel2_b sel8_b | eight res_high_po_5p73 units of 7.95 kΩ from out to vss, the upper four over an n-well on out, tap switches at four, two and one unit, Cf of 0.08 pF with 0.08 and 0.3 pF switched in at the lower gains |
 
 | Port | Direction | Description |
@@ -46,6 +47,7 @@ The op-amp core is drawn in Magic (doc/jiabuf_opamp_layout.png), DRC and LVS cle
 | vout | output | 0.3 to 1.3 V into the SAR switch and 2 pF |
 | fast | input | high selects the fast mode; a weak pull-down holds a floating pin in the monitoring mode |
 | gain1, gain0 | input | gain code: 00 gives 2, 01 gives 4, 10 and 11 give 8; weak pull-downs give gain 2 on floating pins |
+| chop | input | chopper state in the monitoring mode, toggled between conversions; ignored in the fast mode; a weak pull-down gives state a |
 
 ## Results
 

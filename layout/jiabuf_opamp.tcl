@@ -49,11 +49,10 @@ set mg2_l     0.18
 set mg1_w     1
 set mg2_w     2
 set mg3_w     1
-# Miller capacitor: nx by ny cap_mim_m3_1 units, side in um; top row C1 C2 on cz, bottom row C3 on cz3
-# and C4 on cz4
+# Miller capacitor: cap_mim_m3_1 units, side in um; top row C1 C2 on cz, bottom row C3 on cz3 and C4
+# (cc4_side) on cz4
 set cc_side   17
-set cc_nx     2
-set cc_ny     2
+set cc4_side  19
 # Cc switches under the bottom row: MS3/MS4 in series (cz to cz3/cz4), channel-charge dummies MD3/MD4
 # on cz, park gates MK3/MKP3 and MK4/MKP4 from cz3/cz4 to out
 set ms_dev    sky130_fd_pr__nfet_01v8
@@ -761,31 +760,26 @@ via 1 [expr {-$ringx}] $yvd
 vw m2 $xvd $yvd [lindex $rf 3] 0.6
 via 1 $xvd [lindex $rf 3]
 
-# Miller capacitor: MIM units, metal 3 bottom plates on out, top plates on cz, cz3 and cz4, so the
-# generator does not join the top plates of a column (tconnect 0)
-proc cc_array {x y} {
-    global cc_side cc_nx cc_ny
-    set b [place XCC sky130_fd_pr__cap_mim_m3_1 $x $y w $cc_side l $cc_side nx $cc_nx ny $cc_ny tconnect 0]
-    return $b
+# Miller capacitor: MIM units with metal 3 bottom plates on out, 1.2 um apart. C1 and C2 are one
+# generated row on cz. C3 and C4 are generated on their own, because C4 is larger, with their tops
+# level and C4 reaching further right and down.
+proc cc_unit {name side nx x y} {
+    set b [place $name sky130_fd_pr__cap_mim_m3_1 0 0 w $side l $side nx $nx ny 1]
+    return [moveinst $name [expr {$x - [lindex $b 0]}] [expr {$y - [lindex $b 1]}]]
 }
-set ccx 0
-set bcc [cc_array 0 0]
-set ccw [expr {[lindex $bcc 2] - [lindex $bcc 0]}]
-set ccx [expr {$ringx + 1.5 + $ccw / 2.0}]
-set bcc [moveinst XCC $ccx 0]
-# the bottom plates (metal 3) joined across the 1.2 um gaps between units on out (metal 3 painted over
-# a unit would replace its capacitor), the generator's top plates (metal 4) joined by the cz strip
-set cc_px [expr {([lindex $bcc 2] - [lindex $bcc 0] + 1.2) / $cc_nx}]
-set cc_py [expr {([lindex $bcc 3] - [lindex $bcc 1] - 1.2 + 1.2) / $cc_ny}]
-for {set k 1} {$k < $cc_nx} {incr k} {
-    set x [expr {[lindex $bcc 0] + $k * $cc_px - 0.6}]
-    rect m3 [expr {$x - 0.6}] [expr {[lindex $bcc 1] + 0.6}] [expr {$x + 0.6}] [expr {[lindex $bcc 3] - 0.6}]
-}
-for {set k 1} {$k < $cc_ny} {incr k} {
-    set y [expr {[lindex $bcc 1] + 0.6 + $k * $cc_py - 0.6}]
-    rect m3 [lindex $bcc 0] [expr {$y - 0.6}] [lindex $bcc 2] [expr {$y + 0.6}]
-}
-set ccy [expr {([lindex $bcc 1] + [lindex $bcc 3]) / 2.0}]
+# centre of a lone unit's MIM layer, which its bottom plate overhangs by 0.2 um on the left and by
+# 1.66 um on the right, under the plate's contact column
+proc cc_centre {b} { return [expr {([lindex $b 0] + [lindex $b 2] - 1.46) / 2.0}] }
+set bc12 [cc_unit XC12 $cc_side 2 [expr {$ringx + 1.5}] 0.6]
+set bc3  [cc_unit XC3 $cc_side 1 [expr {$ringx + 1.5}] [expr {-0.6 - $cc_side - 0.4}]]
+set bc4  [cc_unit XC4 $cc4_side 1 [expr {[lindex $bc3 2] + 1.2}] [expr {-0.6 - $cc4_side - 0.4}]]
+set bcc  [list [lindex $bc3 0] [lindex $bc4 1] [lindex $bc4 2] [lindex $bc12 3]]
+set ccx  [expr {[lindex $bc3 2] + 0.6}]
+set cc_px [expr {([lindex $bc12 2] - [lindex $bc12 0] + 1.2) / 2.0}]
+# the bottom plates joined across the gaps on out (metal 3 painted over a unit would replace its
+# capacitor)
+rect m3 [expr {$ccx - 0.6}] [lindex $bc4 1] [expr {$ccx + 0.6}] [lindex $bc12 3]
+rect m3 [lindex $bc12 0] -0.6 [lindex $bc12 2] 0.6
 
 # out: M7's drains, the capacitor's bottom plates and M6's drains on one metal 3 line
 hw m2 [expr {$y7 + 2.5}] [col 0 $m7_nf $m7_l $m7_nf] [expr {$ccx + 0.5}] 1.0
@@ -837,10 +831,10 @@ proc rz_group {} {
 lassign [rz_group] xr yr ycz yn1 ybz xrzg dnw
 # cz: the bottom-plate risers run between the columns, so the top row's plates are joined above the
 # array and led to the segments' drains
-set ycz_top [expr {[lindex $bcc 3] + 0.55}]
-for {set k 0} {$k < $cc_nx} {incr k} {
-    set x [expr {[lindex $bcc 0] + $k * $cc_px + 0.2 + $cc_side / 2.0}]
-    vw m4 $x [expr {[lindex $bcc 3] - 1.4}] $ycz_top 0.52 0
+set ycz_top [expr {[lindex $bc12 3] + 1.15}]
+for {set k 0} {$k < 2} {incr k} {
+    set x [expr {[lindex $bc12 0] + $k * $cc_px + 0.2 + $cc_side / 2.0}]
+    vw m4 $x [expr {[lindex $bc12 3] - 0.8}] $ycz_top 0.52 0
     if {$k == 0} { set xcz0 $x }
 }
 hw m4 $ycz_top $xcz0 $xr 0.4
@@ -939,7 +933,7 @@ via 1 $xg2 [lindex $rg2 3]
 # on their even ones (middle track, reached from the unit above on metal 4). Their gate contacts
 # alternate top and bottom at a pitch of l + 0.33, and the two lines join outside the ring through
 # its open corners.
-set ysw  [expr {[lindex $bcc 1] - 1.5 - [hh $ms_w 0]}]
+set ysw  [expr {[lindex $bc3 1] - 2.1 - [hh $ms_w 0]}]
 set yszt [expr {$ysw + 2.5}]
 set yszb [expr {$ysw - 2.5}]
 set yszl [expr {$ysw - 4.2}]
@@ -970,8 +964,8 @@ proc split_gate {x y w nf side} {
     vw m3 $xj [pad $y $w -1 0] [expr {[pad $y $w -1 0] - 1.0}] 0.4
     return [list $xj [expr {[pad $y $w -1 0] - 0.8}]]
 }
-proc cc_switch {n side x k} {
-    global ms_dev ms_w ms_l ms_nf md_w md_nf mk_w mkp_w mp vias ccx ringx ringy r6 bcc cc_px cc_side
+proc cc_switch {n side x unit} {
+    global ms_dev ms_w ms_l ms_nf md_w md_nf mk_w mkp_w mp vias ccx ringx ringy r6
     global ysw yszt yszb yszl yr2 ymd ymk ykp yo2
     place XMS$n $ms_dev $x $ysw w $ms_w l $ms_l nf $ms_nf {*}$vias
     set h [expr {$ms_nf / 2.0}]
@@ -983,8 +977,8 @@ proc cc_switch {n side x k} {
     hw m2 $yszl [expr {$x + $side * $mp}] [expr {$x + $side * ($h - 1) * $mp}] 0.5
     lassign [split_gate $x $ysw $ms_w $ms_nf $side] xj yj
     # cz3 or cz4: from the unit above on metal 4
-    set xu [expr {[lindex $bcc 0] + $k * $cc_px + 0.2 + $cc_side / 2.0}]
-    vw m4 $xu [expr {[lindex $bcc 1] + 1.4}] $yszb 0.52 0
+    set xu [cc_centre $unit]
+    vw m4 $xu [expr {[lindex $unit 1] + 0.8}] $yszb 0.52 0
     stack $xu $yszb 2 4
 
     # channel-charge dummy, all columns on cz, joined to the switch's bottom cz track. Its vias
@@ -1041,8 +1035,8 @@ proc cc_switch {n side x k} {
     }
     return [list $xj $yj $xjd $yjd $xu]
 }
-lassign [cc_switch 3 1 $xs3 0] xj3 yj3 xb3 yb3 xu3
-lassign [cc_switch 4 -1 $xs4 1] xj4 yj4 xb4 yb4 xu4
+lassign [cc_switch 3 1 $xs3 $bc3] xj3 yj3 xb3 yb3 xu3
+lassign [cc_switch 4 -1 $xs4 $bc4] xj4 yj4 xb4 yb4 xu4
 # vdd for MKP4 leaves the quad's ring on metal 4
 stack $ringx [expr {-$ringy}] 1 4
 # cz: the switches' top tracks to the first of the segments' drain columns, on metal 4 past n1 and vrz
@@ -1056,8 +1050,8 @@ label_at cc3 metal3 $xj3 $yj3 12
 label_at cc3_b metal3 $xb3 $yb3 13
 label_at cc4 metal3 $xj4 $yj4 14
 label_at cc4_b metal3 $xb4 $yb4 15
-label_at cz3 metal4 $xu3 [expr {[lindex $bcc 1] - 1.0}]
-label_at cz4 metal4 $xu4 [expr {[lindex $bcc 1] - 1.0}]
+label_at cz3 metal4 $xu3 [expr {[lindex $bc3 1] - 1.6}]
+label_at cz4 metal4 $xu4 [expr {[lindex $bc4 1] - 1.6}]
 
 # write
 select top cell

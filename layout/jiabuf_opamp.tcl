@@ -52,7 +52,7 @@ set mg3_w     1
 # Miller capacitor: cap_mim_m3_1 units, side in um; top row C1 C2 on cz, bottom row C3 on cz3 and C4
 # (cc4_side) on cz4
 set cc_side   17
-set cc4_side  19
+set cc4_side  17
 # Cc switches under the bottom row: MS3/MS4 in series (cz to cz3/cz4), channel-charge dummies MD3/MD4
 # on cz, park gates MK3/MKP3 and MK4/MKP4 from cz3/cz4 to out
 set ms_dev    sky130_fd_pr__nfet_01v8

@@ -68,8 +68,8 @@ C {ipin.sym} -520 -780 0 0 {name=p6 lab=sel8}
 C {ipin.sym} -520 -750 0 0 {name=p7 lab=sel2_b}
 C {ipin.sym} -520 -720 0 0 {name=p8 lab=sel8_b}
 T {tap switches} 800 -900 0 0 0.3 0.3 {}
-T {no dc current flows, so ron sets no gain error; mt4 at 1 um keeps the string off mid above the crossover, where cf takes over} 800 -870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 820 -780 0 0 {name=MT4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {no dc current flows, so ron sets no gain error; mt4 at 0.8 um keeps the string off mid above the crossover, where cf takes over} 800 -870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 820 -780 0 0 {name=MT4 L=0.15 W=0.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 840 -810 0 1 {name=l101 lab=tap4}
 C {lab_pin.sym} 840 -750 0 1 {name=l102 lab=mid}
 C {lab_pin.sym} 800 -780 0 0 {name=l103 lab=sel2}

@@ -257,9 +257,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2580 -750 0 0 {name=C1 W=17 L=17 MF=1 model=ca
 C {lab_wire.sym} 2480 -820 0 0 {name=l29 lab=cz}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2740 -750 0 0 {name=C2 W=17 L=17 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 -750 0 0 {name=C3 W=17 L=17 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3060 -750 0 0 {name=C4 W=19 L=19 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {cc 2.55 pF at gain 2, 1.8 pF at gain 4, 1.2 pF at gain 8} 2560 -900 0 0 0.2 0.2 {}
-T {17 um units and a 19 um c4, which wins back the margin of the input chopper at gain 2; generator's limit 30 um} 2560 -875 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3060 -750 0 0 {name=C4 W=17 L=17 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {cc 2.4 pF at gain 2, 1.8 pF at gain 4, 1.2 pF at gain 8} 2560 -900 0 0 0.2 0.2 {}
+T {four 17 um units, the generator's limit is 30 um; top plate on cz, metal 3 bottom plate on out} 2560 -875 0 0 0.2 0.2 {}
 T {nulling resistor segments, isolated p-well on n1} 1400 -940 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1420 -750 0 0 {name=MZ0 L=0.5 W=25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1400 -750 0 0 {name=l31 lab=vrz}

@@ -26,6 +26,7 @@ CORNER = "tt"
 SIZE = (6.4, 3.6)
 DPI = 90
 VOS = re.compile(r"^vos_mv = (\S+)$", re.MULTILINE)
+CHOP = {name: re.compile(rf"^{name} = (\S+)$", re.MULTILINE) for name in ("vos_a_uv", "chop_residual_uv")}
 
 
 class MissingRun(Exception):
@@ -133,6 +134,35 @@ def offset(spec, output):
     figure.savefig(output / "jiabuf_offset.png", dpi=DPI)
 
 
+def chop_offset(spec, output):
+    folder = spec / "chop"
+    values = {name: [] for name in CHOP}
+    for sample in sorted(folder.glob(f"{CORNER}_fast_0_gain_2_sample_*")):
+        text = (sample / "post.log").read_text() if (sample / "post.log").is_file() else ""
+        for name, pattern in CHOP.items():
+            found = pattern.search(text)
+            if not found:
+                raise MissingRun(f"{sample}: no {name} in post.log")
+            values[name].append(float(found.group(1)))
+    if len(values["vos_a_uv"]) < 2:
+        raise MissingRun(f"{folder}: fewer than two mismatch samples at {CORNER}, gain 2")
+    single, mean = (np.array(values[name]) for name in CHOP)
+
+    figure, axes = plt.subplots(1, 2, figsize=SIZE)
+    axes[0].hist(1e-3 * single, bins=np.arange(-5, 5.01, 0.5), color="C0")
+    axes[0].set_xlabel("input offset in chopper state a (mV)")
+    axes[0].set_title(f"one state, sigma {1e-3 * single.std(ddof=1):.2f} mV", fontsize=9)
+    axes[1].hist(mean, bins=20, color="C1")
+    axes[1].set_xlabel("mean of the two states (µV)")
+    axes[1].set_title(f"chopped, sigma {mean.std(ddof=1):.2f} µV", fontsize=9)
+    axes[0].set_ylabel("samples")
+    figure.suptitle(f"Input offset with and without chopping, {len(single)} samples at {CORNER}, "
+                    "monitoring mode, gain 2, core extracted", fontsize=9)
+    footer(figure, shown_path(folder))
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(output / "jiabuf_chop_offset.png", dpi=DPI)
+
+
 def noise(spec, output):
     folder, drivers = model_run(spec)
     figure, axis = plt.subplots(figsize=SIZE)
@@ -211,7 +241,7 @@ def main():
     arguments = parser.parse_args()
     spec = arguments.spec.resolve()
     try:
-        for draw in (open_loop, step, offset, noise, supply_rejection, settle_gain):
+        for draw in (open_loop, step, offset, chop_offset, noise, supply_rejection, settle_gain):
             draw(spec, arguments.output)
     except (MissingRun, datafile.DataError) as error:
         print(f"plots: {error}", file=sys.stderr)

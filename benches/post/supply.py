@@ -30,7 +30,7 @@ SERVO = re.compile(r"x?mv")
 # feeds, whose labels the layout keeps, and not by device names
 BRANCHES = {
     "tail": {OPAMP + "tail"},
-    "folding": {OPAMP + "ng", OPAMP + "n1"},
+    "folding": {OPAMP + "d3", OPAMP + "d4"},
     "second_stage": {OUTPUT},
 }
 

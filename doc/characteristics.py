@@ -105,7 +105,39 @@ LINES = [
     ("Lowest output over gain changes", "monitoring", EXTRACTED, "V", "≥ 0 (own)", ("row", "gain_change_floor", "fast=0")),
     ("Lowest output over gain changes", "fast", EXTRACTED, "V", "≥ 0 (own)", ("row", "gain_change_floor", "fast=1")),
     ("Capacitance of the tap and Cf switches at inn", "fast", EXTRACTED, "fF", "", ("figure", "loop", "inn_switch_ff fast=1")),
+    ("Capacitance of the input chopper at inn", "fast", EXTRACTED, "fF", "", ("figure", "loop", "inn_chopper_ff fast=1")),
+    ("Systematic input offset in either chopper state", "monitoring", EXTRACTED, "mV", "±0.05 (own)",
+     ("row", "offset_systematic_monitor_budget", "fast=0")),
+    ("Output chopper's pole over the loop crossover", "fast", EXTRACTED, "", "≥ 10 (own)", ("row", "chop_pole_ratio", "fast=1")),
+    ("Chopper phase dead time", "both", EXTRACTED, "ns", "≥ 0.3 (own)", ("row", "chop_dead_time", "")),
+    ("Chopper phase excursion on a chop edge", "fast", EXTRACTED, "mV", "≤ 100 (own)", ("row", "chop_hold", "")),
+    ("Open-loop DC gain in chopper state b", "monitoring", EXTRACTED, "dB", "≥ 60 (own)", ("row", "gain_monitor_chopped", "chop=1")),
+    ("Loop phase margin in chopper state b", "monitoring", EXTRACTED, "°", "≥ 55 (own)", ("row", "pm_monitor_chopped", "chop=1")),
+    ("0.1% settling of the output step in chopper state b", "monitoring", EXTRACTED, "ns", "≤ 2000 (own)",
+     ("row", "settle_monitor_chopped", "chop=1")),
+    ("Input-referred noise at 1 kHz in chopper state b", "monitoring", EXTRACTED, "nV/√Hz", "≤ 100 (own)",
+     ("row", "noise_monitor_chopped", "chop=1")),
+    ("Sampled output error of SAR acquisitions in chopper state b", "monitoring", EXTRACTED, "mV", "≤ 5.1 (own)",
+     ("row", "function_corners_chopped", "chop=1")),
+    ("Chopped residual, the model's outside offset and charge left at 2 µs", "monitoring", MODEL, "µV", "",
+     ("figure", "model", "model_chop_residual_uv")),
 ]
+
+# the chopped input at gains 2 and 8, monitoring mode
+for gain in (2, 8):
+    at = f"fast=0 gain={gain}"
+    LINES += [
+        (f"Chopped residual, sigma of 50 seeds at tt, gain {gain}", "monitoring", EXTRACTED, "µV", "≤ 50 (own)",
+         ("row", "chop_residual_random", at)),
+        (f"Chopped residual, mean of the two states' offsets, gain {gain}", "monitoring", EXTRACTED, "µV", "±50 (own)",
+         ("row", "chop_residual_systematic", at)),
+        (f"Output within 0.1% after a chop edge, gain {gain}", "monitoring", EXTRACTED, "ns", "≤ 2000 (own)",
+         ("row", "chop_settle", at)),
+        (f"Output excursion after a chop edge, gain {gain}", "monitoring", EXTRACTED, "mV", "",
+         ("figure", "chopsettle", f"chop_glitch_mv {at}")),
+        (f"Mean error of a pair of SAR acquisitions, one in each state, gain {gain}", "monitoring", EXTRACTED, "mV",
+         "≤ 5.1 (own)", ("row", "chop_acquire", at)),
+    ]
 
 # rows at gains 4 and 8, each gain a line of its own
 for gain in (4, 8):

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of jiabuf was reviewed before any design work by reviewers who had no part in it. They worked concrete cases through the plan by hand, with the kit's model files, and reported the faults that they could show. A second reading of the plan and the specification later added DR14. A review of the fifth corner and of the layout of the op-amp core, made with short ngspice runs and netgen on the first landing's netlists, added DR15 to DR19, and the same review found the three repairs L1 to L3 in the first landing's files. A third review of the landed driver and of the steps beyond the specification, made with runs on the extracted core and on copies of the schematic, added DR20 to DR29, numbered as that review numbers them, and DR30 came from a review of the landing with the string divider. Runs made while the programmable gain was built added DR31 to DR35. The table gives each finding with the fix that the design carries and the test or run that covers it.
+The plan of jiabuf was reviewed before any design work by reviewers who had no part in it. They worked concrete cases through the plan by hand, with the kit's model files, and reported the faults that they could show. A second reading of the plan and the specification later added DR14. A review of the fifth corner and of the layout of the op-amp core, made with short ngspice runs and netgen on the first landing's netlists, added DR15 to DR19, and the same review found the three repairs L1 to L3 in the first landing's files. A third review of the landed driver and of the steps beyond the specification, made with runs on the extracted core and on copies of the schematic, added DR20 to DR29, numbered as that review numbers them, and DR30 came from a review of the landing with the string divider. Runs made while the programmable gain was built added DR31 to DR35, and runs made while the chopped input was built added DR36 to DR41. The table gives each finding with the fix that the design carries and the test or run that covers it.
 
 Every figure in the table comes from the whole run ``signoff run signoff/jiabuf.toml``, in which jiabuf_opamp is extracted from its layout and the other blocks are schematics with junction areas and estimated wire loads, unless another run is named. Its corners are tt, ss_cold, ss_hot, ff_hot and fs_hot_low. ``make crossings`` runs the crossing corners outside CI (design note *Crossings of process, supply and temperature*).
 
@@ -158,7 +158,7 @@ Every figure in the table comes from the whole run ``signoff run signoff/jiabuf.
      - serious
      - Systematic offset with the folding current raised: the monitoring mode moved from −26 to −294 µV at ff_hot.
      - Folding current not raised, and V(n1) held at V(ng). The boosters are off in the fast mode, where a gate on vss let them conduct from ng and n1.
-     - offset_systematic in both modes at every corner: the boosters move it by 3.4 µV at most (fs_hot_low, monitoring mode). The sign-off figures are −0.24 to −0.10 mV (fast) and −0.023 to +0.006 mV (monitoring).
+     - offset_systematic in both modes at every corner: the boosters move it by 3.4 µV at most (fs_hot_low, monitoring mode). The sign-off figures are −0.24 to −0.10 mV (fast) and −0.023 to +0.006 mV (monitoring). With the choppers, offset_systematic_monitor_budget holds it within ±50 µV in either chopper state (−24.8 to +6.5 µV), beside chop_residual_systematic (−25.7 to +6.6 µV).
    * - DR27
      - fatal
      - settle_fast with a 128 kΩ string of 400 µm² units: 212 to 239 ns against 200 ns, and the divider doublet 190 to 380 ns.
@@ -204,3 +204,33 @@ Every figure in the table comes from the whole run ``signoff run signoff/jiabuf.
      - Supply rejection above a few hundred hertz in the monitoring mode: the 200 µm Cc series switches have their gates at vdd, and their channels couple the supply into cz.
      - None. psrr_1k holds with 14 dB of room in the monitoring mode, and the loss is given in the datasheet.
      - psrr bench at tt on the schematic: 81.7 dB at 1 kHz and 41.7 dB at 100 kHz, against 86.9 dB and 47.0 dB on a copy with 40 µm switches. psrr_1k in the sign-off run: 65.4 dB (fs_hot_low, fast) and 79.1 dB (ss_cold, monitoring).
+   * - DR36
+     - serious
+     - pm_fast at fs_hot_low with the choppers: 54.75° on the schematic and 53.6° on the drawn core with a 10 µm input chopper, against 55°.
+     - The input chopper is 20 µm (four fingers), and the gain-2 tap switch MT4 narrows to 0.8 µm, whose on-resistance keeps the string off mid above the crossover, where Cf sets β. The output chopper is 20 µm, where its pole with the gate lines lies above ten times the crossover.
+     - pm_fast at every corner: 55.2° (fs_hot_low), the row with the least room. chop_pole_ratio (own, at least 10): 13.4 (fs_hot_low). The loop bench prints the input chopper's load on inn (inn_chopper_ff). The design note *Chopped input in the monitoring mode* gives the trials.
+   * - DR37
+     - serious
+     - A larger Cf (CFB 13 or 14 µm) restored the margin (55.8° at fs_hot_low, extracted core), but the transistors' step then settled without the small undershoot that the model shows, and model_agreement read 27% to 38% at ff_hot, fs_hot_low and ss_hot.
+     - CFB stays 12 µm. A feedthrough term from inp to inn in the model matched the transistors' overshoot (38.7 mV against 38.7 mV at ff_hot) but left a slow tail that the large step does not show, so the model keeps its structure and the fix is in the divider (DR36).
+     - model_agreement at every corner: 3.5% to 13.2% (ss_cold).
+   * - DR38
+     - note
+     - recovery_fast at ss_cold moved from 291.6 ns to 298 ns with the choppers, and C4 at 19 µm (Cc 2.55 pF at gain 2), which gave 56.0° at fs_hot_low, took it to 307.7 ns (extracted core).
+     - C4 stays 17 µm.
+     - recovery_fast at every corner: at most 298.1 ns (ss_cold), the row with the least room after pm_fast.
+   * - DR39
+     - note
+     - The chopper phases' dead time was 0.354 ns at ff_hot with the feedback delay inverters at L = 0.5 µm, and the control bench at the default transient tolerance read 0.10 ns at tt for a dead time of 0.49 ns.
+     - The delay inverters are L = 1 µm, and the control bench runs with trtol = 1.
+     - chop_dead_time (own, at least 0.3 ns) at every corner: 0.835 ns (ff_hot) to 1.76 ns. chop_hold (own): a fast-mode chop edge moves a phase by 0.067 mV at most.
+   * - DR40
+     - note
+     - What the mean of the two chopper states leaves: the offset outside the choppers, the two states' parasitics and unsettled charge.
+     - The choppers and the first stage are symmetric in schematic and layout. The model computes the outside part from copies of one half of the first stage.
+     - chop_residual_random (own, sigma at most 50 µV, 50 samples at tt, gains 2 and 8): 1.15 µV. chop_residual_systematic: −25.7 to +6.6 µV. chop_settle (own, at most 2 µs): 381 ns (ss_hot, gain 8). chop_acquire (own): 3.44 mV. With mismatch at ff_hot, single samples reach −65 µV (schematic), which no row gates.
+   * - DR41
+     - note
+     - A chopper that never swaps leaves the random offset in the mean of a pair.
+     - The planted fault chop_pin_ignored ties the inputs of the gate that forms c to vdd, so the phases hold state a whatever chop does.
+     - The fault fails chop_residual_systematic, whose bench finds no run in state b and prints no figure.

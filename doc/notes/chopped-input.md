@@ -26,26 +26,32 @@ Two parts. The on-resistance of the input switch lies between inn and the quad's
 
 ### Attempts
 
-All at fs_hot_low in the fast mode, loop bench. The model agreement is the row model_agreement (at most 15%).
+All at fs_hot_low in the fast mode, loop bench, unless a row names another bench. model_agreement is the row of the model against the transistors (at most 15%), and recovery_fast the overload row (at most 300 ns, worst at ss_cold).
 
-| Change | pm_fast | Note |
+| Change | pm_fast | Other rows |
 |---|---|---|
 | input chopper W = 5, 10, 20, 40 µm (nf 2, 2, 4, 8) | 53.39°, 54.75°, 55.11°, 54.83° (schematic) | 20 µm kept; beyond it the junctions cost more than the resistance saves |
 | output chopper W = 40 µm | 54.49° against 54.75° (schematic) | its capacitance costs more than its resistance |
-| CFB 13 µm, then 14 µm | 54.95°, 55.76° (extracted core) | model_agreement 26.9% (ff_hot) and 35.3% (fs_hot_low) with CFB 13, 38.1% (ss_hot) with CFB 14 |
-| MT4 W = 6 µm, 1 µm, 0.6 µm (CFB 12 µm) | 53.53°, 54.94°, 55.50° (extracted core) | at 0.6 µm settle_fast reached 175 ns at ss_cold and model_agreement 15.5% |
+| CFB 13 µm, then 14 µm | 54.95°, 55.76° (extracted core) | model_agreement 31.9% (ff_hot) with CFB 13, 38.1% (ss_hot) with CFB 14; recovery_fast 295.7 ns with CFB 14 |
+| MT4 W = 6 µm, 1 µm (CFB 12 µm) | 53.53°, 54.94° (extracted core) | with 1 µm model_agreement at most 12.2% and recovery_fast 298.2 ns |
+| MT4 W = 1 µm with CFB 13 µm | 55.98° (extracted core) | model_agreement 26.9% (ff_hot) and 35.3% (fs_hot_low) |
+| MT4 W = 0.6 µm (CFB 12 µm) | 55.50° (extracted core) | settle_fast 175 ns and model_agreement 15.5% at ss_cold |
 | M7 7.7% wider | +0.3° (schematic) | not worth its monitoring current |
-| C4 19 µm, then 21 µm (CFB 12 µm, MT4 2 µm) | 56.23°, 57.36° (schematic) | recovery_fast at ss_cold 280.1 ns and 288.3 ns (schematic) |
+| C4 19 µm (MT4 1 µm, CFB 12 µm) | 55.97° (extracted core) | recovery_fast 307.7 ns |
 
-A larger Cf restores the margin, but the transistors' step then settles without the small undershoot that the model still shows, and the model's settling runs up to 38% long. The model overshoots the 0.6 V to 1.1 V step about twice as far as the transistors (85 mV against 43 mV at ff_hot, also before the choppers), so its settling time jumps once the transistors' undershoot falls inside the band.
+A larger Cf restores the margin, but the transistors' step then settles without the small undershoot that the model still shows, and the model's settling runs up to 38% long. The model overshoots the 0.6 V to 1.1 V step about twice as far as the transistors (85 mV against 43 mV at ff_hot, also before the choppers). The closed-loop runs show why: inp reaches inn past the loop, through the quad's gate capacitance and the tail, by s·tf/(1 + s·tg) with tf near 4 ns and tg near 25 ns. With that term in the model the closed-loop response matched the transistors' to 1% at 5 MHz and the overshoot matched (38.7 mV at ff_hot on both), but the term then left a tail of about 1 mV for 100 ns after the step, which the transistors do not show because the quad is steered fully during the step and the tail stops following inp. The settling error grew to 58% at ss_hot, and a term gated by the quad's linear range still gave 36% at fs_hot_low, so the model was left as it was.
 
 ### Fix
 
-C4 grows from 17 µm to 19 µm (Cc at gain 2 from 2.4 to about 2.55 pF), and MT4 narrows from 2 µm to 1 µm, whose on-resistance keeps the string off mid above the crossover so that Cf sets β there. CFB stays at 12 µm. On the schematic this gives 57.19° at fs_hot_low and 58.61° at ff_hot, recovery_fast 279.3 ns and settle_fast 157.3 ns at ss_cold, and divider_doublet at most 162.4 ns (ss_hot, fast mode).
+MT4 narrows from 2 µm to 0.8 µm, whose on-resistance keeps the string off mid above the crossover, so that Cf sets β there. CFB stays at 12 µm and C4 at 17 µm. The three rows that the choppers bear on most then hold with little room at fs_hot_low and ss_cold: pm_fast, model_agreement and recovery_fast (figures below).
+
+### Figures
+
+From the sign-off run `signoff run signoff/jiabuf.toml` with the core extracted: pm_fast 55.2° (fs_hot_low), model_agreement 3.5% to 13.2% (ss_cold), recovery_fast 298.1 ns (ss_cold), settle_fast 164.9 ns (ss_cold), divider_doublet 162.7 ns (ss_hot, fast mode) and chop_pole_ratio 13.4 (fs_hot_low). Before the choppers the same run gave 55.98°, 0.8% to 10.5%, 291.6 ns, 148 ns and 129 ns.
 
 ## Chopped residual in the model
 
-The first cut of the model took the outside offset as the difference of the current of a folding source copy with its drain at V(ng) and at V(n1), over gm1, and gave −19.3 µV at tt in the monitoring mode against −1.1 µV from the transistors. With copies of the whole half (folding source, cascode, booster, mirror and quad) it gave −25.4 µV. Most of V(ng) − V(n1) is what holds n1 at the level that the output needs, which the loop's finite gain already counts, so the model takes vout/a0 off (model/amplifier.py, Chopper). It then gives +3.2 µV at tt against −1.1 µV from the transistors (schematic).
+The first cut of the model took the outside offset as the difference of the current of a folding source copy with its drain at V(ng) and at V(n1), over gm1, and gave −19.3 µV at tt in the monitoring mode against −1.1 µV from the transistors. With copies of the whole half (folding source, cascode, booster, mirror and quad) it gave −25.4 µV. Most of V(ng) − V(n1) is what holds n1 at the level that the output needs, which the loop's finite gain already counts, so the model takes vout/a0 off (model/amplifier.py, Chopper). It then gives +3.2 µV at tt against −1.1 µV from the transistors (schematic). In the sign-off run, with the core extracted, it gives +3.2 µV against −0.5 µV at tt, 13.4 against 6.1 µV at ss_cold, 2.4 against 6.0 µV at ss_hot, −4.8 against −6.5 µV at fs_hot_low and −4.3 against −24.0 µV at ff_hot. The gap at ff_hot, where the outside offset is largest, is not explained yet: the copies of the half carry no wiring and see the drain levels of the closed loop only, and the junction leakage of the choppers is not in the model.
 
 ## Dead time at ff_hot
 

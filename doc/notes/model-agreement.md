@@ -53,3 +53,7 @@ The fitted zero lies in the right half-plane in both modes at every corner, a de
 With the tap switches and the switched Cf units in the divider, the model's fit of one doublet over the whole divider sweep (1 kHz to 100 MHz) returned 10.9 ns and 13.0 ns at ss_hot in the fast mode, against 17.5 ns and 20.3 ns from the divider bench, which fits below 20 MHz. The shorter doublet made the model settle the rising step in 96.8 ns against 129.2 ns on the extracted core, and model_agreement read 25.1% (ss_hot) and 24.4% (ss_cold) in the sign-off run. The transistors' step at ss_hot was unchanged from the landing before the gain codes (settle_rise_ns 130.8 ns then, 129.2 ns now, `signoff sim signoff/jiabuf.toml step --corner ss_hot --at fast=1` on both). The model now fits the divider over the divider bench's band, and the same run gives 0.65% at ss_hot (`signoff sim signoff/jiabuf.toml model --corner ss_hot`, core extracted). At gains 4 and 8 the doublet's corners lie above 20 MHz (2.5 to 7.6 ns on the divider bench), where a fit below 20 MHz sets them to zero, so the model fits those codes over the whole sweep.
 
 At gains 4 and 8 the model is not fitted again. It scales p1, the slew rates and the fitted zero by the Cc of the code over that of gain 2, taken from copies of the Miller units in force (model/decks/miller.sp), holds a0, p2 and the doublet, and takes β from the divider run at that code. It prints its settling and gain error at each code beside the transistors' step at that code, and no row gates them.
+
+## With the choppers
+
+The choppers moved model_agreement to 3.5% to 13.2% (ss_cold) in the sign-off run. A larger Cf, tried for the phase margin, made the transistors' step settle without its small undershoot while the model kept it, and the agreement read up to 38%. An input feedthrough term fitted from the closed-loop runs matched the overshoot but not the settling. Both are in the design note *Chopped input in the monitoring mode*.

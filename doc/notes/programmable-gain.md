@@ -12,7 +12,7 @@ Two pins, gain1 and gain0, select the closed-loop gain. Each has a weak pull-dow
 
 jiabuf_control decodes the pins with static CMOS (two input inverters, a NAND, a NOR and buffers) into sel2, sel4 and sel8, with sel2_b and sel8_b for the park switches, and it holds the mode buffers that drive rzen and rzen_b. It has no clock and no state.
 
-The tap switches MT4, MT2 and MT1 (nfet_01v8, 2 µm by 0.15 µm) join one tap of the string to mid, which drives only the op-amp's gate, so no DC current flows through a switch and its on-resistance sets no gain error. Its on-resistance and the input capacitance form a pole inside the loop, which the phase margin rows at each gain include. The loop bench prints the capacitance that the five switches on mid add there (inn_switch_ff), 8.7 to 16.7 fF over the corners and gains on the schematic.
+The tap switches MT4, MT2 and MT1 (nfet_01v8, 2 µm by 0.15 µm, MT4 0.8 µm since the chopped input, design note *Chopped input in the monitoring mode*) join one tap of the string to mid, which drives only the op-amp's gate, so no DC current flows through a switch and its on-resistance sets no gain error. Its on-resistance and the input capacitance form a pole inside the loop, which the phase margin rows at each gain include. The loop bench prints the capacitance that the five switches on mid add there (inn_switch_ff), 8.7 to 16.7 fF over the corners and gains on the schematic.
 
 Cc is the four 17 µm MIM units of gain 2. C1 and C2 stay on cz. C3 joins at gains 2 and 4 and C4 at gain 2, each through a series switch on the cz side (MS3, MS4), where the level is near V(n1) and an nfet conducts well. The crossover is β·gm1/(2π·Cc), so Cc falls with β, but never below half of gain 2's Cc because the output pole gm6/(C2 + C1 + C1·C2/Cc) falls with it.
 

@@ -25,8 +25,7 @@ MODES = {"fast": "fast mode", "monitor": "monitoring mode"}
 CORNER = "tt"
 SIZE = (6.4, 3.6)
 DPI = 90
-VOS = re.compile(r"^vos_mv = (\S+)$", re.MULTILINE)
-CHOP = {name: re.compile(rf"^{name} = (\S+)$", re.MULTILINE) for name in ("vos_a_uv", "chop_residual_uv")}
+CHOP = ("vos_a_uv", "chop_residual_uv")
 
 
 class MissingRun(Exception):
@@ -55,6 +54,19 @@ def shown_path(folder):
         return folder.relative_to(ROOT)
     except ValueError:
         return folder
+
+
+def sample_figures(folder, pattern, names):
+    """Figures printed in post.log by each mismatch sample of a bench, by name, in the samples' order."""
+    values = {name: [] for name in names}
+    for sample in sorted(folder.glob(pattern)):
+        text = (sample / "post.log").read_text() if (sample / "post.log").is_file() else ""
+        for name in names:
+            found = re.search(rf"^{name} = (\S+)$", text, re.MULTILINE)
+            if not found:
+                raise MissingRun(f"{sample}: no {name} in post.log")
+            values[name].append(float(found.group(1)))
+    return {name: np.array(found) for name, found in values.items()}
 
 
 def footer(figure, source):
@@ -114,15 +126,9 @@ def offset(spec, output):
     folder = spec / "offset"
     figure, axis = plt.subplots(figsize=SIZE)
     for fast, label in ((1, "fast mode"), (0, "monitoring mode")):
-        values = []
-        for sample in sorted(folder.glob(f"{CORNER}_fast_{fast}_sample_*")):
-            found = VOS.search((sample / "post.log").read_text()) if (sample / "post.log").is_file() else None
-            if not found:
-                raise MissingRun(f"{sample}: no vos_mv in post.log")
-            values.append(float(found.group(1)))
+        values = sample_figures(folder, f"{CORNER}_fast_{fast}_sample_*", ("vos_mv",))["vos_mv"]
         if len(values) < 2:
             raise MissingRun(f"{folder}: fewer than two mismatch samples at {CORNER}, fast = {fast}")
-        values = np.array(values)
         axis.hist(values, bins=np.arange(-5, 5.01, 0.5), alpha=0.6,
                   label=f"{label}: {len(values)} samples, sigma {values.std(ddof=1):.2f} mV")
     axis.set_xlabel("input offset (mV)")
@@ -136,17 +142,10 @@ def offset(spec, output):
 
 def chop_offset(spec, output):
     folder = spec / "chop"
-    values = {name: [] for name in CHOP}
-    for sample in sorted(folder.glob(f"{CORNER}_fast_0_gain_2_sample_*")):
-        text = (sample / "post.log").read_text() if (sample / "post.log").is_file() else ""
-        for name, pattern in CHOP.items():
-            found = pattern.search(text)
-            if not found:
-                raise MissingRun(f"{sample}: no {name} in post.log")
-            values[name].append(float(found.group(1)))
+    values = sample_figures(folder, f"{CORNER}_fast_0_gain_2_sample_*", CHOP)
     if len(values["vos_a_uv"]) < 2:
         raise MissingRun(f"{folder}: fewer than two mismatch samples at {CORNER}, gain 2")
-    single, mean = (np.array(values[name]) for name in CHOP)
+    single, mean = (values[name] for name in CHOP)
 
     figure, axes = plt.subplots(1, 2, figsize=SIZE)
     axes[0].hist(1e-3 * single, bins=np.arange(-5, 5.01, 0.5), color="C0")

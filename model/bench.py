@@ -25,8 +25,8 @@ DECKS = {
     "rz": ROOT / "benches" / "rz.sp",
     "miller": ROOT / "model" / "decks" / "miller.sp",
 }
-# the chopped residual, monitoring mode only, with the offset run again in chopper state b
-CHOP_DECKS = {"folding": ROOT / "model" / "decks" / "folding.sp", "offset_chopped": ROOT / "benches" / "offset.sp"}
+# the chopped residual, monitoring mode only, with the offset deck run again in chopper state b
+FOLDING_DECK = ROOT / "model" / "decks" / "folding.sp"
 # a conversion is sampled no sooner after a chop edge than the settling bar of the chop edge
 CHOP_DELAY = 2e-6
 # decks run again at the higher gain codes, where the model is scaled rather than fitted
@@ -267,9 +267,8 @@ def main():
         for mode, fast in MODES.items():
             folders = {name: runner.run(deck, fast, f"{name}_{mode}") for name, deck in DECKS.items()}
             if not fast:
-                folders["folding"] = runner.run(CHOP_DECKS["folding"], fast, f"folding_{mode}")
-                folders["offset_chopped"] = runner.run(CHOP_DECKS["offset_chopped"], fast, f"offset_{mode}_chopped",
-                                                       chop=1)
+                folders["folding"] = runner.run(FOLDING_DECK, fast, f"folding_{mode}")
+                folders["offset_chopped"] = runner.run(DECKS["offset"], fast, f"offset_{mode}_chopped", chop=1)
             for gain in HIGHER_GAINS:
                 for name in GAIN_DECKS:
                     folders[f"{name}_gain{gain}"] = runner.run(DECKS[name], fast, f"{name}_{mode}_gain{gain}", gain)

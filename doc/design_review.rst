@@ -132,7 +132,7 @@ Every figure in the table comes from the whole run ``signoff run signoff/jiabuf.
    * - DR21
      - serious
      - rz_gm6 in the monitoring mode: 0.77 at ss_cold, 1.45 at ff_hot and 1.31 at fs_hot_low.
-     - A servo in jiabuf_mirrors drives vrz. A mode-independent 1.1 µA flows through a chain of twelve segment units from n1r, the node of an M6 replica at M6's density, and a copy of that replica with its gate at the chain's end pulls vrz against half of the replica's current, so one segment's conductance is held at gm6 whatever the inversion level (design note *Nulling resistor does not track gm6 over corners*). The servo draws 2.81 µA in the monitoring mode at tt, and the planted fault servo_input_on_replica puts the copy's gate on the replica diode.
+     - A servo in jiabuf_mirrors drives vrz. A mode-independent 1.1 µA flows through a chain of twelve segment units from n1r, the node of an M6 replica at M6's density, and a copy of that replica with its gate at the chain's end pulls vrz against half of the replica's current, so at mid-scale output one segment's conductance is held at gm6 whatever the inversion level (design note *Nulling resistor does not track gm6 over corners*). The servo draws 2.81 µA in the monitoring mode at tt, and the planted fault servo_input_on_replica puts the copy's gate on the replica diode.
      - Own row rz_gm6 at every corner: 0.888 to 1.143 (monitoring) and 0.958 to 1.045 (fast), and 0.891 to 1.152 over the crossings of `make crossings`. The start-up figure now waits for vrz within 2% of its final value (125 µs at ss_cold). Own row servo_overshoot on the servo bench (a 40 nA step into the chain's end, at most 10%): no overshoot at any corner or crossing, with 2% settling in 1.1 to 1.9 µs (fast) and 6.6 to 10.3 µs (monitoring). mode_change_line reads 3.48% at worst, and the sequence bench's error over start-up and mode changes is 2.91 mV.
    * - DR22
      - serious

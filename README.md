@@ -2,7 +2,7 @@
 
 jiabuf is a dual-speed, non-inverting driver with a gain of 2, 4 or 8 for the 10-bit SAR converter of a wearable ECG and PPG sensor hub, built from SKY130 transistors at 1.8 V. At gain 2 it takes 0.15 to 0.65 V through a 1 kΩ source, at gain G it takes 0.3/G to 1.3/G V, and it drives 0.3 to 1.3 V into the converter's sampling switch and 2 pF sampling capacitor. A monitoring mode runs continuously at under 100 µA, and a fast mode serves burst acquisition at under 0.9 mA. The fast pin selects the mode and the pins gain1 and gain0 the gain. In the monitoring mode the chop pin swaps the polarity of the first stage, and a converter that toggles it between conversions and averages each pair removes the op-amp's random offset.
 
-The driver is a two-stage Miller op-amp with a PMOS input pair, closed by a string of eight matched res_high_po_5p73 units. A switch joins one tap of the string (four, two or one unit from vss) to the inverting input, and the gain code switches Cc and the divider's Cf with it, so Cc falls from 2.4 pF at gain 2 to 1.8 and 1.2 pF at gains 4 and 8 and the loop keeps its bandwidth. The pair's drains sit on the sources of two cascodes held near 0.3 V, which keep the pair saturated at the bottom of the input range at every corner, and the NMOS mirror below them takes its gate from the cascode on the diode side. In the monitoring mode two slew boosters, PMOS devices from each drain of the pair to the far side of its cascode, carry the tail current into the first-stage output once a large step cuts a cascode off, so the output falls as fast as it rises. A constant-gm reference feeds a mirror bank that scales the tail and the second stage by eight between the modes, and in the fast mode a second diode on the tail and second-stage gate line holds it against the output swing. The Miller zero is held near infinity by a nulling resistor of triode nfet_01v8 segments. A servo sets their gate line so that a chain of segment units carries a fixed current at a drop that an M6 replica at M6's current density turns into the same current, which holds one segment's conductance at gm6 at any inversion level, and the number of segments switched in follows gm6 from one mode to the other.
+The driver is a two-stage Miller op-amp with a PMOS input pair, closed by a string of eight matched res_high_po_5p73 units. A switch joins one tap of the string (four, two or one unit from vss) to the inverting input, and the gain code switches Cc and the divider's Cf with it, so Cc falls from 2.4 pF at gain 2 to 1.8 and 1.2 pF at gains 4 and 8 and the loop keeps its bandwidth. The pair's drains sit on the sources of two cascodes held near 0.3 V, which keep the pair saturated at the bottom of the input range at every corner, and the NMOS mirror below them takes its gate from the cascode on the diode side. In the monitoring mode two slew boosters, PMOS devices from each drain of the pair to the far side of its cascode, carry the tail current into the first-stage output once a large step cuts a cascode off, so the output falls as fast as it rises. A constant-gm reference feeds a mirror bank that scales the tail and the second stage by eight between the modes, and in the fast mode a second diode on the tail and second-stage gate line holds it against the output swing. The Miller zero is held near infinity by a nulling resistor of triode nfet_01v8 segments. A servo sets their gate line so that a chain of segment units carries a fixed current at a drop that an M6 replica at M6's current density turns into the same current, which holds one segment's conductance at gm6 at mid-scale output in either mode, and the number of segments switched in follows gm6 from one mode to the other. M6 also carries the divider's current, so in the monitoring mode Rz·gm6 leaves the 0.8 to 1.25 band toward both ends of the output range, low near 1.3 V out and high near 0.3 V out.
 
 The op-amp core is drawn in Magic (doc/jiabuf_opamp_layout.png), DRC and LVS clean, and every row of the driver is simulated with the core extracted. A Python model of errors and noise (model/) is fitted at each corner to runs of the same netlists. The datasheet, doc/datasheet.md, gives the pins, operating conditions, electrical characteristics over the corners, curves, modes and application circuit.
 
@@ -70,14 +70,14 @@ Every figure below comes from the whole run `signoff run signoff/jiabuf.toml` of
 | Closed-loop gain error, end points (own) | within ±0.1% | −0.008% (ff_hot) | −0.013% (ff_hot) | met, extracted core |
 | Overload recovery to 0.8 mV (own) | 300 ns fast, 2 µs monitoring | 298 ns (ss_cold) | 1403 ns (ss_cold) | met, extracted core |
 | Falling over rising slew rate (own) | at least 0.5 | 0.79 (ss_cold) | 0.61 (fs_hot_low) | met, extracted core |
-| Rz·gm6 (own) | 0.8 to 1.25 | 0.958 to 1.045 | 0.888 to 1.143 | met, extracted core |
+| Rz·gm6 at 0.8 V out (own) | 0.8 to 1.25 | 0.958 to 1.045 | 0.888 to 1.143 | met, extracted core |
 | Supply rejection at 1 kHz, vin 0.4 V (own) | at least 60 dB | 65.4 dB (fs_hot_low) | 78.5 dB (ss_cold) | met, extracted core |
 | Rz servo overshoot on a small step (own) | at most 10% | 0% | 0% | met, extracted core |
 | Divider doublet below a tenth of the band (own) | at most 200 ns | 163 ns (ss_hot) | 138 ns (ss_hot) | met, extracted core |
 | Mirror gate line dip at mode edges (own) | at most 5% | 3.43% (ff_hot) | | met, extracted core |
 | Bench SAR switch on-resistance (own) | at most 2 kΩ | 1.34 kΩ (ss_cold) | | met |
 | Loop margin against small-step overshoot, tt (own) | at most 3° | 1.94° | 1.51° | met, extracted core |
-| Rz·gm6 through a Cc unit's series switch (own) | 0.8 to 1.25 | 1.01 to 1.15 | 0.896 to 1.157 | met, extracted core |
+| Rz·gm6 through a Cc unit's series switch at 0.8 V out (own) | 0.8 to 1.25 | 1.01 to 1.15 | 0.896 to 1.157 | met, extracted core |
 | Open-loop DC gain at gains 4 and 8 (own) | at least 60 dB | 85.0 dB (ff_hot, gain 8) | 79.8 dB (ff_hot, gain 8) | met, extracted core |
 | Loop phase margin at gains 4 and 8 (own) | at least 55° | 56.7° (fs_hot_low, gain 4) | 69.4° (fs_hot_low, gain 4) | met, extracted core |
 | 0.1% settling at gains 4 and 8 (own) | 200 ns fast, 2 µs monitoring | 164 ns (ss_hot, gain 4) | 1464 ns (ss_cold, gain 4) | met, extracted core |

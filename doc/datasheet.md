@@ -11,10 +11,10 @@ Every figure in this datasheet comes from the sign-off run `signoff run signoff/
 - Untrimmed random input offset sigma of 1.25 mV in the monitoring mode over 300 samples at tt (offset bench, `signoff sim signoff/jiabuf.toml offset --corner tt --samples 300 --seed 2 --at fast=0`, core extracted)
 - Two modes from one pin: 92 µA and 716 µA at tt, reference and divider included
 - Chopped input in the monitoring mode: the mean of the two chopper states' offsets has a sigma of about 1 µV over 50 samples at tt and stays within ±26 µV at every corner
-- 0.1% settling of a 0.5 V output step in under 150 ns (fast) and under 1 µs (monitoring) with the SAR load at gain 2, with both edges slewing at comparable rates
+- 0.1% settling of a 0.5 V output step in at most 165 ns (fast) and under 1 µs (monitoring) with the SAR load at gain 2, with both edges slewing at comparable rates
 - Recovery from a 2 µs input overload to 0.8 mV in under 300 ns (fast) and 1.5 µs (monitoring), with no output reversal
 - Open-loop gain of 79.8 dB or more and phase margin above 55° at every corner and gain
-- Miller compensation with a nulling resistor of switched triode segments, held at 1/gm6 by a servo and with a segment count that follows gm6 between the modes
+- Miller compensation with a nulling resistor of switched triode segments, held at 1/gm6 at mid-scale output by a servo and with a segment count that follows gm6 between the modes
 - Start-up from a 100 µs supply ramp in under 130 µs, the nulling resistor's gate included
 - Drawn, DRC and LVS clean op-amp core of 16876 µm², both choppers included
 
@@ -170,16 +170,16 @@ vdd, temperature and load as in the operating conditions, SAR switch tracking, 1
 | Output late in an input overload at −0.05 V, greatest | fast | 0.00691 | 0.00765 | 0.0194 | V |  | extracted core |
 | Output within 0.1% after a mode edge, vout 1.3 V | either edge | 393 | 393 | 587 | ns |  | extracted core |
 | Mirror gate line dip at a mode edge | either edge | 1.89 | 2.54 | 3.43 | % | ≤ 5 (own) | extracted core |
-| Rz·gm6 | monitoring | 0.888 | 1.02 | 1.14 |  | 0.8 to 1.25 (own) | extracted core |
-| Rz·gm6 | fast | 0.958 | 0.979 | 1.05 |  | 0.8 to 1.25 (own) | extracted core |
+| Rz·gm6 at 0.8 V out | monitoring | 0.888 | 1.02 | 1.14 |  | 0.8 to 1.25 (own) | extracted core |
+| Rz·gm6 at 0.8 V out | fast | 0.958 | 0.979 | 1.05 |  | 0.8 to 1.25 (own) | extracted core |
 | Rz servo step overshoot | monitoring | 0 | 8.57e-07 | 3.05e-05 | % | ≤ 10 (own) | extracted core |
 | Rz servo step overshoot | fast | 0 | 0 | 3.74e-07 | % | ≤ 10 (own) | extracted core |
 | Rz servo settling to 2% of a small step | monitoring | 6.56 | 7.97 | 10.3 | µs |  | extracted core |
 | Rz servo settling to 2% of a small step | fast | 1.14 | 1.48 | 1.89 | µs |  | extracted core |
 | Divider doublet below a tenth of the 0.1% band | monitoring | 96.6 | 114 | 138 | ns | ≤ 200 (own) | extracted core |
 | Divider doublet below a tenth of the 0.1% band | fast | 113 | 135 | 163 | ns | ≤ 200 (own) | extracted core |
-| Rz·gm6 through a Cc unit's series switch | monitoring | 0.896 | 1.03 | 1.16 |  | 0.8 to 1.25 (own) | extracted core |
-| Rz·gm6 through a Cc unit's series switch | fast | 1.01 | 1.03 | 1.15 |  | 0.8 to 1.25 (own) | extracted core |
+| Rz·gm6 through a Cc unit's series switch at 0.8 V out | monitoring | 0.896 | 1.03 | 1.16 |  | 0.8 to 1.25 (own) | extracted core |
+| Rz·gm6 through a Cc unit's series switch at 0.8 V out | fast | 1.01 | 1.03 | 1.15 |  | 0.8 to 1.25 (own) | extracted core |
 | Select and mode lines from their rails | both | 6.54e-06 | 1.18e-05 | 0.00336 | % | ≤ 10 (own) | extracted core |
 | Pin edge to the last select line edge | both | 1.87 | 2.31 | 3.26 | ns | ≤ 20 (own) | extracted core |
 | Closed-loop DC gain against the code, vin 0.15 V | both | 0.0928 | 0.12 | 0.19 | % | ≤ 1 (own) | extracted core |
@@ -319,6 +319,6 @@ The Python model in model/ is a two-stage Miller op-amp closed by the divider: A
 - Only the op-amp core is drawn. The bias, mirror bank, control cell and divider are simulated from their schematics, with estimated wire loads.
 - The control bench changes one pin at a time. A code change that moves both pins at once (01 to 10, 00 to 11) can select another tap for the skew between the pins, and it is not simulated.
 - Noise is from .noise at the operating point. ngspice has no periodic noise analysis, so the noise sampled by the SAR is not simulated.
-- The model does not include the input pair's feedthrough from inp to inn, so its closed-loop response peaks a few percent above the transistors' between 3 and 10 MHz in the fast mode, and its step overshoots by 35 mV against 13 mV on the transistors at tt. Its settling times are the figures to use, and the step curve above shows the difference.
+- The model does not include the input pair's feedthrough from inp to inn, so its closed-loop response peaks a few percent above the transistors' between 3 and 10 MHz in the fast mode, and its step overshoots further than the transistors' (step curve above). Its settling times are the figures to use.
 - Output short circuit, ESD and electromigration are not characterised.
 - The chop rows are taken with chop edges at mid-scale and with the converter sampling at least 2 µs after an edge. With mismatch, single samples of the chopped residual reach −65 µV at ff_hot (50 samples on the schematic), and only the sigma at tt is a row.

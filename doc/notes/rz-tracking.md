@@ -22,7 +22,7 @@ The design keeps the top diode at W = 1.5 µm, L = 0.5 µm and segments of W = 2
 
 ## Fix
 
-A servo in jiabuf_mirrors now drives vrz, so the tracking no longer depends on the inversion level of either device. The fixed-overdrive replica (MP2, MTOP, MBOT, MP3) is gone.
+A servo in jiabuf_mirrors now drives vrz, so at mid-scale output the tracking no longer depends on the inversion level of either device. The fixed-overdrive replica (MP2, MTOP, MBOT, MP3) is gone.
 
 - MVA is M6 at 1/49 of its width and its length (nfet_01v8_lvt, W = 7 µm, L = 1 µm), diode-connected at n1r and fed from vbp by MVP3, so it runs at M6's current density in both modes and V(n1r) follows V(n1).
 - A mode-independent current ix of 1.1 µA (MVPX on vbr into n1r, MVNX on iref out of rzp) flows through a chain of twelve segment units MVR0 to MVR11 (nfet_01v8, W = 7 µm, L = 0.5 µm, gates on vrz, one p-well on rzp). The chain drops dv = ix/G.

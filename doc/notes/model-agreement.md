@@ -20,7 +20,7 @@ A linear feedthrough term, vinn = β·vout + γ(s)·vinp with γ fitted from the
 
 ## What is left
 
-The model still rises faster than the transistors in the fast mode. At ss_cold its output slope peaks at 15 V/µs against 12 V/µs, so the input pair compresses more than the tanh of the model, and at tt, on the design of that time, the model overshot the 1.1 V level by 35 mV against 13 mV. The two errors partly cancel in the settling time. With the feedthrough term the overshoot fell to 17 mV at tt, which was the better waveform, but the settling agreement is the one the row judges.
+The model still rises faster than the transistors in the fast mode. On the design of that time, its output slope peaked at 15 V/µs against 12 V/µs at ss_cold, so the input pair compresses more than the tanh of the model, and at tt the model overshot the 1.1 V level by 35 mV against 13 mV. The two errors partly cancel in the settling time. With the feedthrough term the overshoot fell to 17 mV at tt, which was the better waveform, but the settling agreement is the one the row judges.
 
 ## Each edge at its own current
 
